@@ -1,0 +1,62 @@
+# Design review
+
+The first issue of mandrel builds the finger-array MOS generator with its gate resistance, the guard ring, the stage-1 input pair cells and CI. The findings of *Design review of the first release* are fixed in the architecture, but none of the parts that carry those fixes is built yet, so all findings below are open. Each row names the issue from the architecture's "Order of work" that builds the fix, and the test or run that shows it. When you build one of these parts, take its rows as requirements and close them with the named test. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+
+## Findings of the first review
+
+| Id | Finding | Status | Test or run that shows it |
+|---|---|---|---|
+| O1, L2, B3 | vcas at 0.9 V leaves M2 in triode and short of its 3 mA | open, built in the issue that builds the LNA schematic and benches | dc bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing |
+| O2 | Ld carries the inverter output voltage to the gate of M2 | open, built in the issue that builds the LNA schematic and benches | schematic operating point with the M2 current within 10% of 3 mA |
+| O3, L4 | the own extraction writes the same netlist when the secondary is cut | open, built in the issue that builds the LNA layout and extraction | fault `secondary_opened_s11` passes clean, fails patched, and does not crash |
+| O4 | the sign of the coupling card is not tied to the drawn winding | open, built in the issue that builds the spiral and transformer generators | unit test in which a mirrored coil flips the sign of M, and Re{Zin} at 5.4 GHz rising with k |
+| O5, L3 | NF is read with the source away from 290 K and with the load's noise counted | open, built in the issue that builds the LNA schematic and benches | 3 dB pad reads 3.07 dB at 27 C and 3.48 dB at 85 C within 0.02 dB, and the fit agrees with the `.sp` NFmin at 3.6 GHz within 0.05 dB |
+| L1 | no rppd reference of the form V/R with a fixed V stays within 10% | open, built in the issue that builds the bias block | `iout` bench at three corners and three supplies, with the crossings recorded |
+| L5 | the hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF | open, built in the issue that builds the hand-sizing script | sizing script against the `.sp` noise parameters, and the three input-width faults in CI |
+| B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | open, built in the issue that builds the hand-sizing script | sizing case with the plan's first values must fail, and the noise bench at tt |
+| B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | open, built in the issue that builds the spiral and transformer generators | M against hand values at three spacings, and S11 at tt |
+| B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | open, built in the issue that builds the spiral and transformer generators | generator case in which R at 85 C and at the high sheet is 1.20 and 1.59 times typical, and the noise bench at slow_hot |
+| B5 | the CI time figure is not built up from runs | open, built in the issue that builds the CI time table | table from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
+
+## Cases of the second review
+
+A second review of the architecture raised four cases. None of the parts they touch exists yet, so each rule below is the requirement for the issue that builds that part. The last column says whether the case held and how it was checked. Nothing was extracted or simulated at circuit level for these cases, and the only simulation is the rppd deck of case 3.
+
+| Case | Applies to | Rule for the part | Status | Check |
+|---|---|---|---|---|
+| 1. The coupling card takes its sign from LA to LB, while an extracted coil carries the deck's terminal order | own extraction and coupling cards (LNA layout and extraction) | Match each terminal net that the kit's deck reports for a coil to the drawn LA or LB pin by location, and write every coil instance in LA, LB order. Run one coil in both placements (as drawn and mirrored) through extraction and simulation, and the coupling sign seen in simulation must follow the drawing. | not built yet | Held, by reading. The kit's KLayout LVS deck sorts an inductor's two ports by the position of their first vertex and does not use the pin names, and the architecture writes each instance from the deck's terminal nets with no step that maps them back to LA and LB. Not run, because no coil or extraction exists. |
+| 2. Coupling between coils outside the transformer is not simulated | coupling cards and the mutual-inductance calculation (LNA layout and extraction) | Run the Neumann integral on every pair of placed coils, and write a signed coupling card for each pair whose two coils were both found. | not built yet | Held, by arithmetic and reading. With k = 0.02 between L3 (6 nH) and Lg (3 nH), M = 0.02 sqrt(6 x 3) nH = 0.085 nH, which is 42% of the 0.2 nH that eq. 31 asks. The architecture writes cards for transformers only. The value k = 0.02 is an assumption, since no placement exists to compute it from. |
+| 3. The T^0.5/R reference cancels the resistor spread only where slow is paired with hot and fast with cold | bias reference and the `iout` bench (bias block) | The voltage across rppd must be nearly flat over temperature and follow process (for example through a VGS term that rises at ss). The `iout` figure must meet the 10% limit at typical, at ss with wcs and at ff with bcs, each at -40 C and at 85 C, in addition to the specification's corners. | not built yet | Held, by simulation and arithmetic. The deck `doc/cases/rppd_temperature.sp` shows a corner shift of about 10% from process and under 1% from temperature. The computed current moves by -11.2% and +8.2% at typical, by -19.1% at ss with wcs at -40 C and by +19.9% at ff with bcs at 85 C (tables below). |
+| 4. S11 and stability at fast_cold are judged with coils that are too lossy | inductor model (spiral and transformer generators), S-parameter bench at fast_cold | Select the TopMetal2 sheet in the coil model from the temperature, with the high sheet at 85 C, the typical sheet at 27 C and the low sheet at -40 C, and keep tc1 on top. Keep the runs with the high sheet at every temperature as extra crossings. | not built yet | Held, by arithmetic. With the high sheet the coil resistance at -40 C is 1.01 times typical at 27 C. Under the rule it is 0.52 times (table below). |
+
+### rppd over corner and temperature
+
+The deck `doc/cases/rppd_temperature.sp` runs one rppd resistor (w = 0.5 um, l = 10 um, 0.1 V across it) from each resistor section of the kit at -40, 27 and 85 C. You run it with ngspice in a folder that holds a copy of the kit's `.spiceinit`, with PDK=ihp-sg13g2 and PDK_ROOT=/opt/pdk set. It prints the resistance relative to typ at 27 C (5218.1 ohm).
+
+| Resistor section | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| typ | 0.9924 | 1.0000 | 1.0094 |
+| wcs | 1.0888 | 1.0973 | 1.1078 |
+| bcs | 0.8960 | 0.9027 | 0.9110 |
+
+The reference current below was computed from that table for a voltage proportional to T^0.5 (T in kelvin) over the resistor, relative to typical at 27 C. The voltage is taken as free of process spread, and the mirrors are ideal.
+
+| Resistor section | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| typ | 0.888 (-11.2%) | 1.000 | 1.082 (+8.2%) |
+| wcs | 0.810 (-19.1%) | 0.911 (-8.9%) | 0.986 (-1.4%) |
+| bcs | 0.984 (-1.6%) | 1.108 (+10.8%) | 1.199 (+19.9%) |
+
+The specification's slow_hot and fast_cold corners land at -1.4% and -1.6%. Of the points that the rule of case 3 adds, typical at 85 C stays within the 10% limit and the other three exceed it.
+
+### Coil resistance over temperature
+
+The coil resistance factor 1.32 x (1 + tc1 x (T - 27)) was computed with tc1 = 3.53e-3 per kelvin and compared with the typical and the low sheet. The sheet ratios come from the TopMetal2 sheet resistance of 7.5, 11 and 14.5 mohm/sq (minimum, target, maximum) in *SG13G2 Process Specification*, section "Resistances, Line Width Deltas, Temperature Coefficients". All factors are relative to the typical sheet at 27 C.
+
+| Sheet | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| high (1.32) | 1.008 | 1.320 | 1.590 |
+| typical (1.00) | 0.763 | 1.000 | 1.205 |
+| low (0.68) | 0.521 | 0.682 | 0.821 |
+
+Note that the same section of the process specification lists a TopMetal2 temperature coefficient of 3800 ppm/K, while 3.53e-3 per kelvin is the TC1 of the kit's parasitic metal resistor model (`Rparasitic`). With 3800 ppm/K the high-sheet factor is 0.984 at -40 C and 1.611 at 85 C. The issue that builds the coil model must choose one value and state its source.
