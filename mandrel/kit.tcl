@@ -11,8 +11,8 @@ namespace eval mandrel::kit {
     variable sources
 }
 
-# Load a kit table by name
-proc mandrel::kit::use {kit} {
+# Load a kit table by name, from mandrel/kit or from the folder given
+proc mandrel::kit::use {kit {folder ""}} {
     variable name
     variable rules
     variable sheets
@@ -22,9 +22,13 @@ proc mandrel::kit::use {kit} {
     variable layers
     variable sources
 
-    set path [file join $mandrel::root kit $kit.tcl]
-    if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || ![file exists $path]} {
-        set known [lmap f [glob -nocomplain -directory [file join $mandrel::root kit] *.tcl] {file rootname [file tail $f]}]
+    if {$folder eq ""} {
+        set folder [file join $mandrel::root kit]
+    }
+    set path [file join $folder $kit.tcl]
+    if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || ![file isfile $path]} {
+        set name ""
+        set known [lmap f [glob -nocomplain -directory $folder *.tcl] {file rootname [file tail $f]}]
         error "mandrel: unknown kit '$kit' (kit tables: [join [lsort $known] {, }])"
     }
 

@@ -205,6 +205,67 @@ proc ::model_rg::agree {a b} {
     return [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-12)}]
 }
 
+# Read the AC sweep that the deck writes: a header line, then one row a
+# frequency of frequency, Re{Z11} of the full card, of the bare card and,
+# with ngcon 2 only, of the kit wrapper. Each row must show the model's rg as
+# the difference of the first two.
+proc ::model_rg::read_sweep {path rg ngcon} {
+    variable points
+    if {![file isfile $path]} {
+        error "model_gate_resistance: ngspice wrote no AC data, $path is missing"
+    }
+    set channel [open $path r]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    if {[llength $rows] != $points} {
+        error "model_gate_resistance: expected $points AC points, got [llength $rows] in $path"
+    }
+    set result [dict create frequency {} re_z11 {} re_z11_channel {} difference {}]
+    foreach row $rows {
+        set columns [regexp -all -inline {\S+} $row]
+        if {[llength $columns] != ($ngcon == 2 ? 4 : 3)} {
+            error "model_gate_resistance: unreadable AC row '$row' in $path"
+        }
+        foreach value $columns {
+            if {![finite $value]} {
+                error "model_gate_resistance: unreadable AC row '$row' in $path"
+            }
+        }
+        lassign $columns frequency full bare wrapper
+        set difference [expr {$full - $bare}]
+        if {![agree $difference $rg]} {
+            error "model_gate_resistance: Re{Z11} less channel share is $difference ohm at $frequency Hz, model rg is $rg ohm, in $path"
+        }
+        if {$ngcon == 2 && ![agree $full $wrapper]} {
+            error "model_gate_resistance: Re{Z11} of kit wrapper $wrapper ohm, direct card $full ohm at $frequency Hz, in $path"
+        }
+        dict lappend result frequency $frequency
+        dict lappend result re_z11 $full
+        dict lappend result re_z11_channel $bare
+        dict lappend result difference $difference
+    }
+    return $result
+}
+
+# Value of a parameter of the kit's RF card at rfmode=1, read from the
+# card's text: a plain number or 'rfmode * number'
+proc ::model_rg::card_value {type key {kit_models ""}} {
+    if {$kit_models eq ""} {
+        set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set kit_models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    }
+    set card [bare_card $kit_models $type probe]
+    set found [regexp -all -inline -nocase "\\m$key\\s*=\\s*'(\[^'\]*)'" $card]
+    if {[llength $found] != 2} {
+        error "model_gate_resistance: card sg13g2_lv_${type}_psp_rf sets $key [expr {[llength $found] / 2}] times, expected once"
+    }
+    set text [string trim [lindex $found 1]]
+    if {[regexp {^(?:rfmode\s*\*\s*)?([-+0-9.eE]+)$} $text -> value] && [finite $value]} {
+        return $value
+    }
+    error "model_gate_resistance: card sg13g2_lv_${type}_psp_rf has $key = '$text', not a number"
+}
+
 # Return the gate resistance in ohm of an sg13_lv device, RF card, at
 # mos_tt and 27 C, as the model's own operating-point output rg: the
 # device total, already divided by the finger count. That output is the
@@ -332,39 +393,7 @@ proc model_gate_resistance {type wf l nf ngcon args} {
     }
 
     # Read the sweep
-    set path [file join $folder z11.dat]
-    if {![file isfile $path]} {
-        error "model_gate_resistance: ngspice wrote no AC data, see $folder/run.log"
-    }
-    set channel [open $path r]
-    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    if {[llength $rows] != $::model_rg::points} {
-        error "model_gate_resistance: expected $::model_rg::points AC points, got [llength $rows], see $folder"
-    }
-    foreach key {frequency re_z11 re_z11_channel difference} {
-        dict set result $key {}
-    }
-    foreach row $rows {
-        set columns [regexp -all -inline {\S+} $row]
-        foreach value $columns {
-            if {![::model_rg::finite $value]} {
-                error "model_gate_resistance: unreadable AC row '$row' in $path"
-            }
-        }
-        lassign $columns frequency full bare wrapper
-        set difference [expr {$full - $bare}]
-        if {![::model_rg::agree $difference $rg]} {
-            error "model_gate_resistance: Re{Z11} less channel share is $difference ohm at $frequency Hz, model rg is $rg ohm, see $folder"
-        }
-        if {$ngcon == 2 && ![::model_rg::agree $full $wrapper]} {
-            error "model_gate_resistance: Re{Z11} of kit wrapper $wrapper ohm, direct card $full ohm at $frequency Hz, see $folder"
-        }
-        dict lappend result frequency $frequency
-        dict lappend result re_z11 $full
-        dict lappend result re_z11_channel $bare
-        dict lappend result difference $difference
-    }
+    set result [dict merge $result [::model_rg::read_sweep [file join $folder z11.dat] $rg $ngcon]]
 
     if {[dict get $options -details]} {
         return $result

@@ -1,0 +1,103 @@
+# Test case, deliberately broken: the ihp-sg13g2 kit table with Cnt.e with an empty source.
+# IHP SG13G2 kit table
+
+# Sources
+set layout_rules "SG13G2 Layout Rules, Rev. 0.4"
+set process_spec "SG13G2 Process Specification, Rev. 1.2"
+set magic_tech "Magic technology file for ihp-sg13g2"
+set mos_models "SG13G2 ngspice model library, low-voltage MOS parameters (PSP 103.6 RF cards)"
+
+# Drawing grid
+rule grid    0.005 "$layout_rules, 3.1 Grid Rules"
+
+# NWell
+rule NW.a    0.62  "$layout_rules, 5.1 NWell"
+rule NW.c    0.31  "$layout_rules, 5.1 NWell"
+rule NW.e    0.24  "$layout_rules, 5.1 NWell"
+rule NW.f    0.24  "$layout_rules, 5.1 NWell"
+
+# Activ
+rule Act.a   0.15  "$layout_rules, 5.5 Activ"
+rule Act.b   0.21  "$layout_rules, 5.5 Activ"
+
+# GatPoly
+rule Gat.a1  0.13  "$layout_rules, 5.8 GatPoly"
+rule Gat.a2  0.13  "$layout_rules, 5.8 GatPoly"
+rule Gat.b   0.18  "$layout_rules, 5.8 GatPoly"
+rule Gat.c   0.18  "$layout_rules, 5.8 GatPoly"
+rule Gat.d   0.07  "$layout_rules, 5.8 GatPoly"
+
+# pSD
+rule pSD.i   0.30  "$layout_rules, 5.10 pSD"
+rule pSD.j   0.30  "$layout_rules, 5.10 pSD"
+
+# Cont
+rule Cnt.a   0.16  "$layout_rules, 5.14 Cont"
+rule Cnt.b   0.18  "$layout_rules, 5.14 Cont"
+rule Cnt.c   0.07  "$layout_rules, 5.14 Cont"
+rule Cnt.d   0.07  "$layout_rules, 5.14 Cont"
+rule Cnt.e   0.14 ""
+rule Cnt.f   0.11  "$layout_rules, 5.14 Cont"
+
+# Metal1
+rule M1.a    0.16  "$layout_rules, 5.16 Metal1"
+rule M1.b    0.18  "$layout_rules, 5.16 Metal1"
+rule M1.c1   0.05  "$layout_rules, 5.16 Metal1"
+rule M1.e    0.22  "$layout_rules, 5.16 Metal1"
+rule M1.wide 0.30  "$layout_rules, 5.16 Metal1 (width above which M1.e applies)"
+
+# Metal2 to Metal5
+rule Mn.a    0.20  "$layout_rules, 5.17 Metal(n=2-5)"
+rule Mn.b    0.21  "$layout_rules, 5.17 Metal(n=2-5)"
+rule Mn.c    0.005 "$layout_rules, 5.17 Metal(n=2-5)"
+rule Mn.c1   0.05  "$layout_rules, 5.17 Metal(n=2-5)"
+rule Mn.e    0.24  "$layout_rules, 5.17 Metal(n=2-5)"
+
+# Via1 and Via2
+rule V1.a    0.19  "$layout_rules, 5.19 Via1"
+rule V1.b    0.22  "$layout_rules, 5.19 Via1"
+rule V1.c    0.01  "$layout_rules, 5.19 Via1"
+rule V1.c1   0.05  "$layout_rules, 5.19 Via1"
+rule Vn.a    0.19  "$layout_rules, 5.20 Via(n=2-4)"
+
+# Latch-up
+rule LU.b    20.0  "$layout_rules, 7.2.2 Additional Rules for Substrate and NWell Ties"
+
+# Magic's via tile is larger than the cut it writes by this border on every side
+rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 and VIA2 squares-grid"
+
+# Gate sheet and interface resistance of the RF-fitted model cards (RSHG, RINT)
+sheet gate.nmos 3.0 "$mos_models, sg13g2_lv_nmos_psp_rf RSHG"
+sheet gate.pmos 20.0 "$mos_models, sg13g2_lv_pmos_psp_rf RSHG"
+interface gate.nmos 13.025 "$mos_models, sg13g2_lv_nmos_psp_rf RINT (ohm um2)"
+interface gate.pmos 1.0 "$mos_models, sg13g2_lv_pmos_psp_rf RINT (ohm um2)"
+
+# Sheet and contact resistances
+sheet rsil     7.0  "$process_spec, 2.7 Rsil (salicided n+ GatPoly bar, target)"
+sheet metal1   0.110 "$process_spec, 2.13 Resistances (RSMET1, target)"
+sheet metal2   0.088 "$process_spec, 2.13 Resistances (RSMET2, target)"
+contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY, target)"
+
+# Devices
+device nmos sg13_lv_nmos
+device pmos sg13_lv_pmos
+
+# Magic layers
+layer diff.nmos  ndiff
+layer diff.pmos  pdiff
+layer gate.nmos  nfet
+layer gate.pmos  pfet
+layer dcont.nmos ndc
+layer dcont.pmos pdc
+layer poly       poly
+layer pcont      pc
+layer metal1     m1
+layer metal2     m2
+layer metal3     m3
+layer via1       via1
+layer via2       via2
+layer nwell      nwell
+layer tap.sub    psd
+layer tapcont.sub psc
+layer tap.well   nsd
+layer tapcont.well nsc
