@@ -1,0 +1,51 @@
+# mandrel: `make` builds every layout and netlist from source and runs
+# signoff on every configuration; `make test` runs the unit tests first.
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS := primitives lna bias
+CELLS := nmos_1f nmos_8f nmos_dc pmos_1f pmos_8f pmos_dc ring stage1_pair
+STAGE := bash .ci/stage
+
+.NOTPARALLEL:
+.PHONY: all test setup views layouts netlists unit signoff clean
+
+all: setup views signoff
+
+test: setup views unit signoff
+
+setup:
+	@$(STAGE) setup bash .ci/setup
+
+views: layouts netlists
+
+# Layouts of the primitives, drawn by Magic through the mandrel package
+layouts:
+	@rm -rf build/gds && mkdir -p build
+	@$(STAGE) layouts $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null
+	@for cell in $(CELLS); do \
+	    [ -s build/gds/$$cell.gds ] || { echo "layouts: build/gds/$$cell.gds was not written"; exit 1; }; \
+	done
+
+# Netlists written from the sizes file, compared by signoff with the
+# committed copies
+netlists:
+	@$(STAGE) netlists $(TCLSH) primitives/netlist.tcl build/netlists/stage1_pair.spice
+
+unit:
+	@$(STAGE) unit $(TCLSH) tests/run.tcl
+
+# Every configuration is run; the target fails if any of them fails
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(STAGE) signoff-$$config signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build
