@@ -1,5 +1,4 @@
-# mandrel: `make` builds every layout and netlist from source and runs
-# signoff on every configuration; `make test` runs the unit tests first.
+# mandrel build
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk

@@ -66,12 +66,16 @@ proc mandrel::kit::Entry {kind args} {
     variable sources
 
     switch -- $kind {
-        rule - sheet - contact - interface {
+        rule - sheet - contact - interface - device - layer {
             if {[llength $args] != 3} {
                 error "$kind takes a name, a value and a source: $args"
             }
             lassign $args key value source
-            if {![string is double -strict $value] || $value < 0} {
+            if {$kind in {device layer}} {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                    error "$kind $key: name '$value' is not a plain name"
+                }
+            } elseif {![string is double -strict $value] || $value < 0} {
                 error "$kind $key: value '$value' is not a non-negative number"
             }
             if {[string trim $source] eq ""} {
@@ -79,13 +83,6 @@ proc mandrel::kit::Entry {kind args} {
             }
             set ${kind}s($key) $value
             set sources($kind.$key) $source
-        }
-        device - layer {
-            if {[llength $args] != 2} {
-                error "$kind takes a key and a name: $args"
-            }
-            lassign $args key value
-            set ${kind}s($key) $value
         }
     }
 }

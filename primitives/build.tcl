@@ -1,6 +1,7 @@
-# Primitives layout build, run by Magic: draws every sample cell with
-# primitives/draw.tcl and leaves Magic with status 1 on any error, which
-# Magic alone would report only as a message.
+# Primitives layout build
+
+# Draw every sample cell. Magic reports an error in a script only as a
+# message and exits with status 0, so the error is turned into status 1.
 if {[catch {source [file join [file dirname [file normalize [info script]]] draw.tcl]} message]} {
     puts stderr "primitives: $message"
     exit 1

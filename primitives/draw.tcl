@@ -1,4 +1,4 @@
-# Primitives layout: draws every sample cell into build/gds (run through primitives/build.tcl)
+# Primitives layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root mandrel]

@@ -1,11 +1,7 @@
-# Runs every tests/test_*.tcl in its own tclsh, reads the PASS and FAIL
-# lines, holds failures against tests/misses, and ends with
-# 'N passed, N failed'. It exits 1 on a failure that is not listed, on a
-# listed case that passes or did not run, and on a script that crashed or
-# did not end with its count line.
+# Test runner
 
-# An optional argument names another folder of scripts and misses, for
-# the runner's own test.
+# Take the folder of scripts and misses from the argument, for the
+# runner's own test
 set here [file dirname [file normalize [info script]]]
 if {$argc > 0} {
     set here [file normalize [lindex $argv 0]]
@@ -27,6 +23,9 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# Run each script in its own tclsh. A failure that is not listed, a
+# listed case that passes or does not run, and a script that stops
+# without its count line all fail the run.
 set passed 0
 set failed 0
 set broken {}

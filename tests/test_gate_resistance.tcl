@@ -76,6 +76,19 @@ if {[info exists model_both] && [info exists model_one]} {
         "both-ends generator $gen_both ohm agreed with one-end model $model_one ohm ([format %+.1f [expr {100 * [deviation $gen_both $model_one]}]]%)"
 }
 
+# The stage-1 PMOS at the first-cut size, 60 fingers of 5 um by 0.13 um,
+# both ends: the model takes the gate resistance over an effective length
+# of about 0.20 um (the card's gate length offset), the generator over the
+# drawn 0.13 um
+set m1p [mandrel::mos -type pmos -w 5.0 -l 0.13 -nf 60 -gate both]
+if {[expect_value model_run_pmos [list model_gate_resistance pmos 5.0 0.13 60 2] value]} {
+    set pmos_model [expr {$value - [::model_rg::card_value pmos rgo]}]
+    set gen_pmos [dict get $m1p rg]
+    puts "  pmos: generator [format %.4f $gen_pmos] ohm, model rg $value ohm, less rgo [format %.4f $pmos_model] ohm"
+    report model_pmos_both_ends [agrees $gen_pmos $pmos_model 0.25] \
+        "generator $gen_pmos ohm against model $pmos_model ohm ([format %+.1f [expr {100 * [deviation $gen_pmos $pmos_model]}]]%)"
+}
+
 # A missing or garbled kit table, and an unknown kit
 set kits [file join $here cases kits]
 expect_error kit_nokit "*unknown kit 'nokit'*" {mandrel::kit::use nokit}

@@ -5,6 +5,7 @@ set layout_rules "SG13G2 Layout Rules, Rev. 0.4"
 set process_spec "SG13G2 Process Specification, Rev. 1.2"
 set magic_tech "Magic technology file for ihp-sg13g2"
 set mos_models "SG13G2 ngspice model library, low-voltage MOS parameters (PSP 103.6 RF cards)"
+set mos_wrappers "SG13G2 ngspice model library, low-voltage MOS subcircuits"
 
 # Drawing grid
 rule grid    0.005 "$layout_rules, 3.1 Grid Rules"
@@ -78,25 +79,25 @@ sheet metal2   0.088 "$process_spec, 2.13 Resistances (RSMET2, target)"
 contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY, target)"
 
 # Devices
-device nmos sg13_lv_nmos
-device pmos sg13_lv_pmos
+device nmos sg13_lv_nmos "$mos_wrappers"
+device pmos sg13_lv_pmos "$mos_wrappers"
 
 # Magic layers
-layer diff.nmos  ndiff
-layer diff.pmos  pdiff
-layer gate.nmos  nfet
-layer gate.pmos  pfet
-layer dcont.nmos ndc
-layer dcont.pmos pdc
-layer poly       poly
-layer pcont      pc
-layer metal1     m1
-layer metal2     m2
-layer metal3     m3
-layer via1       via1
-layer via2       via2
-layer nwell      nwell
-layer tap.sub    psd
-layer tapcont.sub psc
-layer tap.well   nsd
-layer tapcont.well nsc
+layer diff.nmos  ndiff "$magic_tech, types section"
+layer diff.pmos  pdiff "$magic_tech, types section"
+layer gate.nmos  nfet "$magic_tech, types section"
+layer gate.pmos  pfet "$magic_tech, types section"
+layer dcont.nmos ndc "$magic_tech, types section"
+layer dcont.pmos pdc "$magic_tech, types section"
+layer poly       poly "$magic_tech, types section"
+layer pcont      pc "$magic_tech, types section"
+layer metal1     m1 "$magic_tech, types section"
+layer metal2     m2 "$magic_tech, types section"
+layer metal3     m3 "$magic_tech, types section"
+layer via1       via1 "$magic_tech, types section"
+layer via2       via2 "$magic_tech, types section"
+layer nwell      nwell "$magic_tech, types section"
+layer tap.sub    psd "$magic_tech, types section"
+layer tapcont.sub psc "$magic_tech, types section"
+layer tap.well   nsd "$magic_tech, types section"
+layer tapcont.well nsc "$magic_tech, types section"

@@ -1,4 +1,4 @@
-# Agreement of a computed figure with a reference figure
+# Agreement of two figures
 
 # Deviation of value from reference, relative to the reference. Both must
 # be positive finite numbers; anything else fails.

@@ -1,5 +1,4 @@
-# Case reporting for the test scripts: each case prints PASS or FAIL with
-# its name, and the script ends with 'N passed, N failed'.
+# Test case reporting
 
 namespace eval ::check {
     variable passed 0

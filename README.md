@@ -1,0 +1,72 @@
+# mandrel
+
+mandrel is a Tcl library of layout primitives for the IHP SG13G2 process, run inside Magic, and the RF blocks built from it. Its first blocks are a broadband low-noise amplifier for 2.4 to 5.4 GHz, designed by the dual reactive feedback method (feedback through Cgd and a transformer, LC-ladder input, current-reuse inverter and cascode), and the bias block that feeds it. You can place both next to a receiver.
+
+The library draws multi-finger MOS arrays that report their gate resistance and guard rings. Common-centroid pairs and mirrors with dummies, MIM arrays, spiral inductors and transformers follow in later releases. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
+
+## Blocks
+
+| Block | Configuration | State |
+|---|---|---|
+| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair | `signoff/primitives.toml` | signed off, SIGNOFF PASS |
+| LNA (`blocks/lna/`) | `signoff/lna.toml` | first-cut stage-1 sizes only, SIGNOFF OPEN |
+| Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |
+
+## Setting up and building
+
+On a fresh machine, run one of:
+
+```
+make        # installs what is missing, builds every layout and netlist, runs signoff on every configuration
+make test   # the same, with the unit tests before signoff
+```
+
+Both start with `.ci/setup`, which installs the Debian packages that the project uses (`tcl`, `make`) and checks the tools that must already be on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
+| Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
+| ngspice 45 | the gate-resistance checks against the kit model |
+| KLayout | the kit's DRC and LVS decks, run by signoff |
+| ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
+
+`.ci/run` is what CI runs. It calls `make test`, prints the rows of `signoff/pending` with their count, and prints the time of each stage.
+
+## Sign-off
+
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA and the bias block exist, their layouts are empty and their rows stand in `signoff/pending`.
+
+## Using the library
+
+Load the package and a kit table in Magic, then ask for a device and paint it:
+
+```tcl
+lappend auto_path /path/to/mandrel/mandrel
+package require mandrel
+mandrel::kit::use ihp-sg13g2
+
+set m1n [mandrel::mos -type nmos -w 3.0 -l 0.13 -nf 40 -gate both -name M1N -nets {OUT GN VSS VSS}]
+mandrel::paint [dict get $m1n shapes]
+set ring [mandrel::ring -kind sub -around [dict get $m1n bbox] -net VSS]
+mandrel::paint [dict get $ring shapes]
+puts [dict get $m1n instance]   ;# XM1N OUT GN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=40
+puts [dict get $m1n rg]         ;# gate resistance in ohm
+```
+
+`doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews.
+
+## Tests
+
+`tclsh tests/run.tcl` runs every `tests/test_*.tcl` and ends with `N passed, N failed`. A case that fails and is understood stays in the tests and is listed with its reason in `tests/misses`. A listed miss is counted as failed but does not fail the run, and any other failure does.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `mandrel/` | the Tcl package and its kit tables |
+| `blocks/lna/`, `blocks/bias/` | sizes, schematics, layout scripts and benches of the blocks |
+| `primitives/` | the sample cells, their schematics and bench |
+| `signoff/` | configurations, the locked limits, `pending` |
+| `tests/` | test scripts, `cases/` (inputs written for the tests), `lib/` |
+| `doc/` | user guide and the design review table |
