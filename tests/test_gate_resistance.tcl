@@ -76,6 +76,17 @@ if {[info exists model_both] && [info exists model_one]} {
         "both-ends generator $gen_both ohm agreed with one-end model $model_one ohm ([format %+.1f [expr {100 * [deviation $gen_both $model_one]}]]%)"
 }
 
+# Compare one instance of 40 fingers with 40 single-finger instances in
+# parallel, as the extraction writes the array. The model adds rgo to each
+# instance, so the two differ by rgo (1 - 1/40).
+if {[info exists model_both] && [expect_value model_run_finger [list model_gate_resistance nmos 3.0 0.13 1 2] finger]} {
+    set parallel [expr {$finger / 40.0}]
+    set schematic [expr {$model_both + $rgo}]
+    puts "  model: one instance ng=40 [format %.4f $schematic] ohm, 40 instances of one finger in parallel [format %.4f $parallel] ohm"
+    report model_rgo_per_instance [near $parallel [expr {$model_both + $rgo / 40.0}]] \
+        "parallel $parallel ohm, expected [expr {$model_both + $rgo / 40.0}] ohm"
+}
+
 # The stage-1 PMOS at the first-cut size, 60 fingers of 5 um by 0.13 um,
 # both ends: the model takes the gate resistance over an effective length
 # of about 0.20 um (the card's gate length offset), the generator over the
