@@ -1,6 +1,6 @@
 # Design review
 
-The first issue of mandrel builds the finger-array MOS generator with its gate resistance, the guard ring, the stage-1 input pair cells and CI. The findings of *Design review of the first release* are fixed in the architecture, but none of the parts that carry those fixes is built yet, so all findings below are open. Each row names the issue from the architecture's "Order of work" that builds the fix, and the test or run that shows it. When you build one of these parts, take its rows as requirements and close them with the named test. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The findings of *Design review of the first release* are fixed in the architecture. None of the parts that carry those fixes is built yet, so every finding below is open. Each row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements and close them with the named test. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 ## Findings of the first review
 
@@ -16,7 +16,14 @@ The first issue of mandrel builds the finger-array MOS generator with its gate r
 | B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | open, built in the issue that builds the hand-sizing script | sizing case with the plan's first values must fail, and the noise bench at tt |
 | B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | open, built in the issue that builds the spiral and transformer generators | M against hand values at three spacings, and S11 at tt |
 | B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | open, built in the issue that builds the spiral and transformer generators | generator case in which R at 85 C and at the high sheet is 1.20 and 1.59 times typical, and the noise bench at slow_hot |
-| B5 | the CI time figure is not built up from runs | open, built in the issue that builds the CI time table | table from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
+| B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the primitives and the empty LNA and bias configurations (19 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
+
+## Findings while building
+
+| Id | Finding | Status | Test or run that shows it |
+|---|---|---|---|
+| G1 | The kit model adds its 40 ohm `rgo` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm | open, for the hand-sizing script and the LNA schematic, which must take the gate resistance of the extracted form | `model_rgo_per_instance` in `tests/test_gate_resistance.tcl`, figures in `doc/primitives.md` |
+| G2 | The kit's MOS subcircuits pass ngcon=2 to the card whatever the drawing, so an array drawn with one gate end is simulated after extraction as contacted at both ends | open, for the LNA layout, whose input devices are drawn with both ends | read from the kit's low-voltage MOS subcircuits; no run yet |
 
 ## Cases of the second review
 

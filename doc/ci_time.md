@@ -1,0 +1,16 @@
+# CI time
+
+CI runs `.ci/run`, which calls `make test`. Each stage prints its own time, and `.ci/run` repeats the list at the end. The table below is from `.ci/run` on a clean clone of main, run with an empty HOME under `taskset -c 0,1` on 2026-12-23, so that two cores were used.
+
+| Stage | Time |
+|---|---|
+| setup | 0.0 s |
+| layouts (Magic, eight primitive cells) | 0.5 s |
+| netlists | 0.0 s |
+| unit tests | 1.1 s |
+| signoff on `primitives` (DRC, LVS, extraction and the stage-1 bench at three corners) | 16.1 s |
+| signoff on `lna` (no layout yet) | 0.7 s |
+| signoff on `bias` (no layout yet) | 0.7 s |
+| whole run | 19 s |
+
+The budget is 50 minutes on two cores. The LNA benches, its two-tone runs and its faults are not built yet and will take most of it, so this table must be rebuilt from timed runs whenever a block or bench is added.
