@@ -4,7 +4,7 @@ namespace eval mandrel {}
 
 proc mandrel::mos {args} {
     set o [geom::options mandrel::mos {
-        -type "\0required" -w "\0required" -l 0.13 -nf 1 -gate both -column left
+        -type "\0required" -w "\0required" -l "" -nf 1 -gate both -column left
         -name M1 -nets {D G S B} -at {0 0} -gate_strap 1.0
     } $args]
 
@@ -37,8 +37,11 @@ proc mandrel::mos {args} {
     set oy [geom::grid_nm [lindex $at 1] "mandrel::mos: -at y"]
 
     set w [geom::grid_nm [dict get $o -w] "mandrel::mos: -w"]
-    set l [geom::grid_nm [dict get $o -l] "mandrel::mos: -l"]
     set lmin [kit::nm [expr {$type eq "nmos" ? "Gat.a1" : "Gat.a2"}]]
+    if {[dict get $o -l] eq ""} {
+        dict set o -l [geom::um $lmin]
+    }
+    set l [geom::grid_nm [dict get $o -l] "mandrel::mos: -l"]
     if {$l < $lmin} {
         error "mandrel::mos: -l [dict get $o -l] um is under the kit's minimum gate length [geom::um $lmin] um"
     }

@@ -25,6 +25,10 @@ if {[expect_value w_at_minimum {mandrel::mos -type nmos -w 0.83 -nf 1} small]} {
     report w_at_minimum 1 ""
 }
 
+# The gate length defaults to the kit minimum
+set short [mandrel::mos -type pmos -w 2 -nf 2 -name M2]
+report default_length [string match "*l=0.13u ng=2" [dict get $short instance]] [dict get $short instance]
+
 # Shapes of an 8-finger nmos with one gate end
 set m [mandrel::mos -type nmos -w 2 -l 0.13 -nf 8 -gate one -name M3 -nets {d g s b}]
 proc count {shapes layer} {

@@ -10,7 +10,7 @@ The mandrel package draws devices as lists of boxes in integer nanometres on nam
 |---|---|---|
 | `-type` | required | `nmos` or `pmos` |
 | `-w` | required | finger width in um, at least 0.83 um so that both Metal2 straps fit across it |
-| `-l` | 0.13 | gate length in um, at least the kit minimum |
+| `-l` | kit minimum (0.13) | gate length in um, at least the kit minimum |
 | `-nf` | 1 | finger count, a whole number of at least 1 |
 | `-gate` | `both` | gate contacts at `one` end or `both` ends |
 | `-column` | `left` | side of the gate column when both ends are contacted |
