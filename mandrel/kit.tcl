@@ -2,160 +2,111 @@
 
 namespace eval mandrel::kit {
     variable name ""
-    variable rules
-    variable sheets
-    variable contacts
-    variable interfaces
-    variable devices
-    variable layers
+    variable values
     variable sources
 }
 
 # Load a kit table by name, from mandrel/kit or from the folder given
 proc mandrel::kit::use {kit {folder ""}} {
     variable name
-    variable rules
-    variable sheets
-    variable contacts
-    variable interfaces
-    variable devices
-    variable layers
+    variable values
     variable sources
 
+    set name ""
+    array unset values
+    array unset sources
     if {$folder eq ""} {
         set folder [file join $mandrel::root kit]
     }
     set path [file join $folder $kit.tcl]
     if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || ![file isfile $path]} {
-        set name ""
         set known [lmap f [glob -nocomplain -directory $folder *.tcl] {file rootname [file tail $f]}]
         error "mandrel: unknown kit '$kit' (kit tables: [join [lsort $known] {, }])"
     }
 
-    array unset rules
-    array unset sheets
-    array unset contacts
-    array unset interfaces
-    array unset devices
-    array unset layers
-    array unset sources
-    set name ""
-
     # Read the table in a sandbox so that a broken table leaves no kit loaded
     set table [interp create -safe]
-    foreach cmd {rule sheet contact interface device layer} {
-        $table alias $cmd mandrel::kit::Entry $cmd
+    foreach kind {rule sheet contact interface device layer} {
+        $table alias $kind mandrel::kit::Entry $kind
     }
     set code [catch {$table invokehidden source $path} message]
     interp delete $table
     if {$code} {
-        array unset rules
+        array unset values
+        array unset sources
         error "mandrel: kit table '$kit' is broken: $message"
     }
     set name $kit
     return $kit
 }
 
+# Store one entry: a number, or a plain name for devices and layers
 proc mandrel::kit::Entry {kind args} {
-    variable rules
-    variable sheets
-    variable contacts
-    variable interfaces
-    variable devices
-    variable layers
+    variable values
     variable sources
 
-    switch -- $kind {
-        rule - sheet - contact - interface - device - layer {
-            if {[llength $args] != 3} {
-                error "$kind takes a name, a value and a source: $args"
-            }
-            lassign $args key value source
-            if {$kind in {device layer}} {
-                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
-                    error "$kind $key: name '$value' is not a plain name"
-                }
-            } elseif {![string is double -strict $value] || $value < 0} {
-                error "$kind $key: value '$value' is not a non-negative number"
-            }
-            if {[string trim $source] eq ""} {
-                error "$kind $key has no source"
-            }
-            set ${kind}s($key) $value
-            set sources($kind.$key) $source
-        }
+    if {[llength $args] != 3} {
+        error "$kind takes a name, a value and a source: $args"
     }
+    lassign $args key value source
+    if {$kind in {device layer}} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+            error "$kind $key: name '$value' is not a plain name"
+        }
+    } elseif {![string is double -strict $value] || $value < 0} {
+        error "$kind $key: value '$value' is not a non-negative number"
+    }
+    if {[string trim $source] eq ""} {
+        error "$kind $key has no source"
+    }
+    set values($kind.$key) $value
+    set sources($kind.$key) $source
 }
 
-proc mandrel::kit::Need {} {
+# Look up one entry of the loaded table
+proc mandrel::kit::Lookup {array kind what key} {
     variable name
+    variable $array
     if {$name eq ""} {
         error "mandrel: no kit loaded (call mandrel::kit::use first)"
     }
+    if {![info exists ${array}($kind.$key)]} {
+        error "mandrel: kit $name has no $what $key"
+    }
+    return [set ${array}($kind.$key)]
 }
 
 # Rule value in um
 proc mandrel::kit::rule {key} {
-    variable rules
-    Need
-    if {![info exists rules($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no rule $key"
-    }
-    return $rules($key)
+    Lookup values rule rule $key
 }
 
 # Rule value in integer nm
 proc mandrel::kit::nm {key} {
-    return [mandrel::geom::nm [rule $key] $key]
+    mandrel::geom::nm [rule $key] $key
 }
 
 proc mandrel::kit::sheet {key} {
-    variable sheets
-    Need
-    if {![info exists sheets($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no sheet resistance for $key"
-    }
-    return $sheets($key)
+    Lookup values sheet "sheet resistance for" $key
 }
 
 proc mandrel::kit::contact {key} {
-    variable contacts
-    Need
-    if {![info exists contacts($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no contact resistance for $key"
-    }
-    return $contacts($key)
+    Lookup values contact "contact resistance for" $key
 }
 
 proc mandrel::kit::interface {key} {
-    variable interfaces
-    Need
-    if {![info exists interfaces($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no interface resistance for $key"
-    }
-    return $interfaces($key)
+    Lookup values interface "interface resistance for" $key
 }
 
 proc mandrel::kit::device {key} {
-    variable devices
-    Need
-    if {![info exists devices($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no device $key"
-    }
-    return $devices($key)
+    Lookup values device device $key
 }
 
 proc mandrel::kit::layer {key} {
-    variable layers
-    Need
-    if {![info exists layers($key)]} {
-        error "mandrel: kit $mandrel::kit::name has no layer $key"
-    }
-    return $layers($key)
+    Lookup values layer layer $key
 }
 
+# Document and section an entry was read from
 proc mandrel::kit::source {kind key} {
-    variable sources
-    Need
-    return $sources($kind.$key)
+    Lookup sources $kind "source for $kind" $key
 }

@@ -32,15 +32,20 @@ proc draw_device {name size at column nets} {
     return [list $device $ring]
 }
 
+# Label the drain, gate and source straps of a device
+proc pin_device {device} {
+    mandrel::pin D [list metal2 {*}[dict get $device drain]]
+    mandrel::pin G [list metal2 {*}[lindex [dict get $device gates] 0]]
+    mandrel::pin S [list metal2 {*}[dict get $device source]]
+}
+
 # Finger-array samples
 foreach {cell size} $mos_samples {
     start_cell $cell
     lassign [draw_device M1 $size {0 0} left {D G S B}] device ring
     mandrel::paint [dict get $ring shapes]
     mandrel::paint [dict get $device shapes]
-    mandrel::pin D [list metal2 {*}[dict get $device drain]]
-    mandrel::pin G [list metal2 {*}[lindex [dict get $device gates] 0]]
-    mandrel::pin S [list metal2 {*}[dict get $device source]]
+    pin_device $device
     mandrel::pin B [dict get $ring pin]
     finish_cell $cell $out
 }
@@ -52,9 +57,7 @@ set sub [mandrel::ring -kind sub -around [dict get $well bbox] -gap $ring_gap -n
 mandrel::paint [dict get $sub shapes]
 mandrel::paint [dict get $well shapes]
 mandrel::paint [dict get $device shapes]
-mandrel::pin D [list metal2 {*}[dict get $device drain]]
-mandrel::pin G [list metal2 {*}[lindex [dict get $device gates] 0]]
-mandrel::pin S [list metal2 {*}[dict get $device source]]
+pin_device $device
 mandrel::pin VDD [dict get $well pin]
 mandrel::pin VSS [dict get $sub pin]
 finish_cell ring $out

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib check.tcl]
 source [file join $here lib agreement.tcl]
 source [file join $here lib model_rg.tcl]
+source [file join $here lib kit_cases.tcl]
 lappend auto_path [file dirname $here]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
@@ -101,7 +102,9 @@ if {[expect_value model_run_pmos [list model_gate_resistance pmos 5.0 0.13 60 2]
 }
 
 # A missing or garbled kit table, and an unknown kit
-set kits [file join $here cases kits]
+set kits [file join [file dirname $here] build kit_cases]
+file delete -force $kits
+expect_value kit_cases [list write_broken_tables [file join [file dirname $here] mandrel kit ihp-sg13g2.tcl] [file join $here cases kits broken_tables.txt] $kits] written
 expect_error kit_nokit "*unknown kit 'nokit'*" {mandrel::kit::use nokit}
 expect_error mos_without_kit "*no kit loaded*" [list mandrel::mos {*}$m1n]
 expect_error kit_garbled "*kit table 'garbled' is broken*not a non-negative number*" [list mandrel::kit::use garbled $kits]
