@@ -73,11 +73,6 @@ proc mandrel::geom::move_box {box dx dy} {
     list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
 }
 
-proc mandrel::geom::grow {box by} {
-    lassign $box x0 y0 x1 y1
-    list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]
-}
-
 # Parse -option value pairs against a dict of defaults
 proc mandrel::geom::options {command defaults arguments} {
     if {[llength $arguments] % 2 != 0} {

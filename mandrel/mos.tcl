@@ -84,7 +84,6 @@ proc mandrel::mos {args} {
     }
     set strap_height [geom::floor_grid [expr {($w - 2 * $strap_inset - $m2_wide_space) / 2}]]
 
-    set diff [list diff.$type]
     set shapes {}
 
     # Diffusion strips and gate fingers

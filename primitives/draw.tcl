@@ -52,7 +52,7 @@ foreach {cell size} $mos_samples {
 
 # Double ring: a pmos in its well ring inside a substrate ring
 start_cell ring
-lassign [draw_device M1 {type pmos wf 1.0 l 0.13 nf 1 gate one} {0 0} left {D G S VDD}] device well
+lassign [draw_device M1 [dict get $mos_samples pmos_1f] {0 0} left {D G S VDD}] device well
 set sub [mandrel::ring -kind sub -around [dict get $well bbox] -gap $ring_gap -net VSS]
 mandrel::paint [dict get $sub shapes]
 mandrel::paint [dict get $well shapes]
@@ -75,8 +75,7 @@ set yp [mandrel::geom::um [expr {max($wn - $wp, 0)}]]
 lassign [draw_device M1N $sizes_n [list 0 $yn] left {OUT GN VSS VSS}] nmos nring
 lassign [draw_device M1P $sizes_p [list 0 $yp] right {OUT GP VDD VDD}] pmos pring
 
-# Place the pmos ring beyond the nmos ring, with room for the well
-set nwell_margin [mandrel::kit::nm NW.e]
+# Place the pmos well 1 um beyond the nmos ring
 set spacing 1000
 set shift [expr {[lindex [dict get $nring bbox] 2] + $spacing - [lindex [dict get $pring bbox] 0]}]
 set shift [mandrel::geom::ceil_grid $shift]
