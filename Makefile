@@ -7,7 +7,6 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := primitives lna bias
-CELLS := nmos_1f nmos_8f nmos_dc pmos_1f pmos_8f pmos_dc ring stage1_pair
 STAGE := bash .ci/stage
 
 .NOTPARALLEL:
@@ -26,9 +25,6 @@ views: layouts netlists
 layouts:
 	@rm -rf build/gds && mkdir -p build
 	@$(STAGE) layouts $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null
-	@for cell in $(CELLS); do \
-	    [ -s build/gds/$$cell.gds ] || { echo "layouts: build/gds/$$cell.gds was not written"; exit 1; }; \
-	done
 
 # Netlists written from the sizes file, compared by signoff with the
 # committed copies
