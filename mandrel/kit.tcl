@@ -26,7 +26,7 @@ proc mandrel::kit::use {kit {folder ""}} {
 
     # Read the table in a sandbox so that a broken table leaves no kit loaded
     set table [interp create -safe]
-    foreach kind {rule sheet contact interface device layer} {
+    foreach kind {rule sheet contact card device layer} {
         $table alias $kind mandrel::kit::Entry $kind
     }
     set code [catch {$table invokehidden source $path} message]
@@ -40,7 +40,8 @@ proc mandrel::kit::use {kit {folder ""}} {
     return $kit
 }
 
-# Store one entry: a number, or a plain name for devices and layers
+# Store one entry: a number, signed only for model cards, or a plain name
+# for devices and layers
 proc mandrel::kit::Entry {kind args} {
     variable values
     variable sources
@@ -52,6 +53,10 @@ proc mandrel::kit::Entry {kind args} {
     if {$kind in {device layer}} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
             error "$kind $key: name '$value' is not a plain name"
+        }
+    } elseif {$kind eq "card"} {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$kind $key: value '$value' is not a number"
         }
     } elseif {![string is double -strict $value] || $value < 0} {
         error "$kind $key: value '$value' is not a non-negative number"
@@ -94,8 +99,9 @@ proc mandrel::kit::contact {key} {
     Lookup values contact "contact resistance for" $key
 }
 
-proc mandrel::kit::interface {key} {
-    Lookup values interface "interface resistance for" $key
+# Model card parameter, lengths in um
+proc mandrel::kit::card {key} {
+    Lookup values card "model card value" $key
 }
 
 proc mandrel::kit::device {key} {

@@ -188,21 +188,22 @@ proc mandrel::mos {args} {
         set shapes [linsert $shapes 0 [list nwell [expr {-$well}] [expr {-$well}] [expr {$width + $well}] [expr {$w + $well}]]]
     }
 
+    # Gate resistance of the RF card, one instance a finger as extracted
+    set card [card_gate $type [geom::um $w] [geom::um $l] [expr {$gate eq "both" ? 2 : 1}]]
+    set rg [expr {[dict get $card instance] / $nf}]
+
     # Gate resistance from the drawn poly and contacts
-    set rsh [kit::sheet gate.$type]
-    set rint [kit::interface gate.$type]
+    set rsh [kit::sheet rsil]
     set rcont [kit::contact gatpoly]
-    set contacts_per_end 1
     set access [expr {$rsh * (double($poly_act) / $l + double($pcont_act - $poly_act) / max($cont, $l))}]
-    set end_term [expr {$rcont / $contacts_per_end + $access}]
+    set end_term [expr {$rcont + $access}]
     set channel [expr {$rsh * double($w) / $l}]
-    set vertical [expr {$rint * 1e6 / (double($w) * $l)}]
     if {$gate eq "one"} {
-        set finger [expr {$end_term + $channel / 3.0 + $vertical}]
+        set finger [expr {$end_term + $channel / 3.0}]
     } else {
-        set finger [expr {$end_term / 2.0 + $channel / 12.0 + $vertical}]
+        set finger [expr {$end_term / 2.0 + $channel / 12.0}]
     }
-    set rg [expr {$finger / $nf}]
+    set rg_drawn [expr {$finger / $nf}]
 
     # Place at -at
     set shapes [geom::move $shapes $ox $oy]
@@ -211,13 +212,31 @@ proc mandrel::mos {args} {
     set gate_boxes [lmap box $gate_boxes {geom::move_box $box $ox $oy}]
 
     lassign $nets dnet gnet snet bnet
-    set total [expr {$w * $nf}]
-    set line [format "X%s %s %s %s %s %s w=%su l=%su ng=%d" [dict get $o -name] $dnet $gnet $snet $bnet \
-        [kit::device $type] [geom::spice $total] [geom::spice $l] $nf]
+    set line [format "X%s %s %s %s %s %s w=%su l=%su ng=1 m=%d rfmode=1" [dict get $o -name] $dnet $gnet $snet $bnet \
+        [kit::device $type] [geom::spice $w] [geom::spice $l] $nf]
 
     return [dict create \
-        instance $line rg $rg type $type wf $w l $l nf $nf gate $gate \
+        instance $line rg $rg rg_drawn $rg_drawn type $type wf $w l $l nf $nf gate $gate \
         shapes $shapes bbox [geom::bbox $shapes] \
         source $source_box drain $drain_box gates $gate_boxes \
-        rg_terms [dict create contact $rcont access $access channel $channel interface $vertical finger $finger]]
+        rg_terms $card \
+        rg_drawn_terms [dict create contact $rcont access $access channel $channel finger $finger]]
+}
+
+# Gate resistance that the kit's PSP RF card gives one instance of finger
+# width w and length l (um) with the given number of gate contacts. The
+# card scales its length and width offsets by a reference length of 1 um.
+proc mandrel::card_gate {type w l contacts} {
+    foreach key {rshg rint rvpoly rgo lvaro lvarl lvarw wvaro wvarl wvarw dlsil xgw} {
+        set $key [kit::card $type.$key]
+    }
+    set dl [expr {$lvaro * (1 + $lvarl / $l) * (1 + $lvarw / $w)}]
+    set dw [expr {$wvaro * (1 + $wvarl / $l) * (1 + $wvarw / $w)}]
+    set length [expr {$l + $dl}]
+    set width [expr {$w + $dw}]
+    set silicided [expr {$length + $dlsil}]
+    set sheet [expr {$rshg * ($width / (3.0 * $contacts) + $xgw - 0.5 * $dw) / ($contacts * $silicided)}]
+    set interface [expr {($rint + $rvpoly) / ($width * $length)}]
+    return [dict create sheet $sheet interface $interface offset $rgo length $length width $width \
+        contacts $contacts instance [expr {$sheet + $interface + $rgo}]]
 }

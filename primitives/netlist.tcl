@@ -6,8 +6,7 @@ set target [expr {$argc > 0 ? [lindex $argv 0] : [file join $root primitives sta
 
 proc device_line {name nets size} {
     set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} [dict get $size type]]
-    set total [expr {[dict get $size wf] * [dict get $size nf]}]
-    format "X%s %s %s w=%gu l=%gu ng=%d" $name $nets $model $total [dict get $size l] [dict get $size nf]
+    format "X%s %s %s w=%gu l=%gu ng=1 m=%d rfmode=1" $name $nets $model [dict get $size wf] [dict get $size l] [dict get $size nf]
 }
 
 set lines [list \

@@ -13,7 +13,8 @@ mandrel::kit::use ihp-sg13g2
 report rule_value [expr {[mandrel::kit::rule Cnt.a] == 0.16 && [mandrel::kit::nm Cnt.a] == 160}] [mandrel::kit::rule Cnt.a]
 report rule_source [string match "SG13G2 Layout Rules*5.14 Cont" [mandrel::kit::source rule Cnt.a]] [mandrel::kit::source rule Cnt.a]
 report layer_source [string match "Magic technology file*" [mandrel::kit::source layer pcont]] [mandrel::kit::source layer pcont]
-report sheet_source [string match "*RSHG" [mandrel::kit::source sheet gate.nmos]] [mandrel::kit::source sheet gate.nmos]
+report card_source [string match "*sg13g2_lv_nmos_psp_rf RSHG*" [mandrel::kit::source card nmos.rshg]] [mandrel::kit::source card nmos.rshg]
+report card_signed [expr {[mandrel::kit::card pmos.lvarl] < 0}] [mandrel::kit::card pmos.lvarl]
 expect_error rule_unknown "*has no rule Cnt.z*" {mandrel::kit::rule Cnt.z}
 expect_error source_unknown "*has no source for layer nolayer*" {mandrel::kit::source layer nolayer}
 

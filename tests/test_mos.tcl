@@ -27,7 +27,7 @@ if {[expect_value w_at_minimum {mandrel::mos -type nmos -w 0.83 -nf 1} small]} {
 
 # The gate length defaults to the kit minimum
 set short [mandrel::mos -type pmos -w 2 -nf 2 -name M2]
-report default_length [string match "*l=0.13u ng=2" [dict get $short instance]] [dict get $short instance]
+report default_length [string match "* l=0.13u *" [dict get $short instance]] [dict get $short instance]
 
 # Shapes of an 8-finger nmos with one gate end
 set m [mandrel::mos -type nmos -w 2 -l 0.13 -nf 8 -gate one -name M3 -nets {d g s b}]
@@ -39,7 +39,7 @@ report gate_count [expr {[count $shapes gate.nmos] == 8}] "[count $shapes gate.n
 report diffusion_contacts [expr {[count $shapes dcont.nmos] == 9}] "[count $shapes dcont.nmos] contact strips"
 report gate_contacts_one_end [expr {[count $shapes pcont] == 8}] "[count $shapes pcont] gate contacts"
 report no_well [expr {[count $shapes nwell] == 0}] "nmos has a well"
-report instance [expr {[dict get $m instance] eq "XM3 d g s b sg13_lv_nmos w=16u l=0.13u ng=8"}] [dict get $m instance]
+report instance [expr {[dict get $m instance] eq "XM3 d g s b sg13_lv_nmos w=2u l=0.13u ng=1 m=8 rfmode=1"}] [dict get $m instance]
 
 # Each finger's gate is under the poly and inside the diffusion
 set inside 1
@@ -69,14 +69,20 @@ foreach shape [concat $shapes $pshapes] {
 }
 report on_grid [expr {[llength $off] == 0}] "off-grid shapes: [lrange $off 0 3]"
 
-# Gate resistance: the finger value divided by the finger count, and both
-# ends lower than one end
+# Gate resistance: the finger value divided by the finger count, both
+# ends lower than one end, and the pmos card's gate sheet above the nmos one
 set one1 [mandrel::mos -type nmos -w 2 -nf 1 -gate one]
 report rg_per_finger [near [expr {[dict get $one1 rg] / 8.0}] [dict get $m rg]] "nf 1: [dict get $one1 rg], nf 8: [dict get $m rg]"
+report rg_drawn_per_finger [near [expr {[dict get $one1 rg_drawn] / 8.0}] [dict get $m rg_drawn]] \
+    "nf 1: [dict get $one1 rg_drawn], nf 8: [dict get $m rg_drawn]"
 set both8 [mandrel::mos -type nmos -w 2 -nf 8 -gate both]
 report rg_both_below_one [expr {[dict get $both8 rg] < [dict get $m rg]}] "both [dict get $both8 rg], one [dict get $m rg]"
+report rg_drawn_both_below_one [expr {[dict get $both8 rg_drawn] < [dict get $m rg_drawn]}] \
+    "both [dict get $both8 rg_drawn], one [dict get $m rg_drawn]"
 set pm [mandrel::mos -type pmos -w 2 -nf 8 -gate one]
-report rg_pmos_above_nmos [expr {[dict get $pm rg] > [dict get $m rg]}] "pmos [dict get $pm rg], nmos [dict get $m rg]"
+set sheet_p [dict get $pm rg_terms sheet]
+set sheet_n [dict get $m rg_terms sheet]
+report rg_pmos_sheet_above_nmos [expr {$sheet_p > $sheet_n}] "pmos $sheet_p, nmos $sheet_n"
 
 # Placement moves every shape by the offset
 set moved [mandrel::mos -type nmos -w 2 -l 0.13 -nf 8 -gate one -name M3 -nets {d g s b} -at {1.5 -2}]

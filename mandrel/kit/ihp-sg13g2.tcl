@@ -6,6 +6,7 @@ set process_spec "SG13G2 Process Specification, Rev. 1.2"
 set magic_tech "Magic technology file for ihp-sg13g2"
 set mos_models "SG13G2 ngspice model library, low-voltage MOS parameters (PSP 103.6 RF cards)"
 set mos_wrappers "SG13G2 ngspice model library, low-voltage MOS subcircuits"
+set psp_code "PSP 103.6 Verilog-A model shipped with the kit, instance parameters"
 
 # Drawing grid
 rule grid    0.005 "$layout_rules, 3.1 Grid Rules"
@@ -66,17 +67,39 @@ rule LU.b    20.0  "$layout_rules, 7.2.2 Additional Rules for Substrate and NWel
 # Magic's via tile is larger than the cut it writes by this border on every side
 rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 and VIA2 squares-grid"
 
-# Gate sheet and interface resistance of the RF-fitted model cards (RSHG, RINT)
-sheet gate.nmos 3.0 "$mos_models, sg13g2_lv_nmos_psp_rf RSHG"
-sheet gate.pmos 20.0 "$mos_models, sg13g2_lv_pmos_psp_rf RSHG"
-interface gate.nmos 13.025 "$mos_models, sg13g2_lv_nmos_psp_rf RINT (ohm um2)"
-interface gate.pmos 1.0 "$mos_models, sg13g2_lv_pmos_psp_rf RINT (ohm um2)"
+# Gate resistance terms of the RF model cards at rfmode=1. Lengths are in
+# um and RINT in ohm um2; the cards give them in m and ohm m2.
+card nmos.rshg   3.0       "$mos_models, sg13g2_lv_nmos_psp_rf RSHG (ohm/sq)"
+card nmos.rint   13.025    "$mos_models, sg13g2_lv_nmos_psp_rf RINT"
+card nmos.rvpoly 0.0       "$mos_models, sg13g2_lv_nmos_psp_rf RVPOLY"
+card nmos.rgo    40.0      "$mos_models, sg13g2_lv_nmos_psp_rf RGO (ohm)"
+card nmos.lvaro  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf LVARO"
+card nmos.lvarl  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf LVARL"
+card nmos.lvarw  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf LVARW"
+card nmos.wvaro  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf WVARO"
+card nmos.wvarl  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf WVARL"
+card nmos.wvarw  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf WVARW"
+card nmos.dlsil  0.0       "$mos_models, sg13g2_lv_nmos_psp_rf DLSIL"
+card nmos.xgw    0.1       "$psp_code, default of the instance parameter XGW, which the kit's subcircuits leave unset"
+card pmos.rshg   20.0      "$mos_models, sg13g2_lv_pmos_psp_rf RSHG (ohm/sq)"
+card pmos.rint   1.0       "$mos_models, sg13g2_lv_pmos_psp_rf RINT"
+card pmos.rvpoly 0.0       "$mos_models, sg13g2_lv_pmos_psp_rf RVPOLY"
+card pmos.rgo    22.0      "$mos_models, sg13g2_lv_pmos_psp_rf RGO (ohm)"
+card pmos.lvaro  0.09695   "$mos_models, sg13g2_lv_pmos_psp_rf LVARO"
+card pmos.lvarl  -0.03438  "$mos_models, sg13g2_lv_pmos_psp_rf LVARL"
+card pmos.lvarw  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf LVARW"
+card pmos.wvaro  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf WVARO"
+card pmos.wvarl  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf WVARL"
+card pmos.wvarw  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf WVARW"
+card pmos.dlsil  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf DLSIL"
+card pmos.xgw    0.1       "$psp_code, default of the instance parameter XGW, which the kit's subcircuits leave unset"
 
-# Sheet and contact resistances
+# Sheet and contact resistances. The process specification gives the
+# salicided gate poly only as the n+ Rsil bar; it is taken for both dopings.
 sheet rsil     7.0  "$process_spec, 2.7 Rsil (salicided n+ GatPoly bar, target)"
 sheet metal1   0.110 "$process_spec, 2.13 Resistances (RSMET1, target)"
 sheet metal2   0.088 "$process_spec, 2.13 Resistances (RSMET2, target)"
-contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY, target)"
+contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY and RCM1PPLY, target)"
 
 # Devices
 device nmos sg13_lv_nmos "$mos_wrappers"

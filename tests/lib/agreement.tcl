@@ -22,3 +22,21 @@ proc agrees {value reference tolerance} {
     }
     expr {abs([deviation $value $reference]) <= $tolerance}
 }
+
+# The entry of a list of name and deviation pairs that lies farthest from
+# zero, as a name and deviation pair; the first one wins a tie
+proc worst {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "worst: '$pairs' is not a list of name and deviation pairs"
+    }
+    set best {}
+    foreach {name value} $pairs {
+        if {![string is double -strict $value] || $value != $value} {
+            error "worst: deviation '$value' of $name is not a number"
+        }
+        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}

@@ -69,8 +69,8 @@ proc ::model_rg::junctions {wf nf} {
         pd [expr {($wj + $z2) * $nf}]]
 }
 
-# Copy the RF card without its gate resistance terms
-proc ::model_rg::bare_card {kit_models type name} {
+# Lines of the kit's RF card, the .model line first
+proc ::model_rg::card_text {kit_models type} {
     set source [file join $kit_models sg13g2_moslv_parm.lib]
     set channel [open $source r]
     set lines [split [read $channel] \n]
@@ -81,13 +81,20 @@ proc ::model_rg::bare_card {kit_models type name} {
     if {$start < 0} {
         error "model_gate_resistance: model card $card not found in $source"
     }
-    set body [list [regsub "^\\.model\\s+$card" [lindex $lines $start] ".model $name"]]
+    set body [list [lindex $lines $start]]
     foreach line [lrange $lines [expr {$start + 1}] end] {
         if {![string match +* $line]} {
             break
         }
         lappend body $line
     }
+    return $body
+}
+
+# Copy the RF card under a new name without its gate resistance terms
+proc ::model_rg::bare_card {kit_models type name} {
+    set body [card_text $kit_models $type]
+    lset body 0 [regsub "^\\.model\\s+\\S+" [lindex $body 0] ".model $name"]
 
     # A later value overrides the earlier one in an OSDI card; the run
     # checks that the copy reports zero gate resistance.
@@ -112,8 +119,10 @@ proc ::model_rg::run_folder {tag} {
     }
 }
 
-# Write the deck
-proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
+# Write the deck. With split, the array is nf single-finger instances in
+# parallel, as the extraction writes it; otherwise one instance of nf
+# fingers.
+proc ::model_rg::deck {type wf l nf ngcon vgs vds split call} {
     variable fstart
     variable fstop
     variable points
@@ -122,10 +131,12 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
     set sign [expr {$type eq "nmos" ? 1 : -1}]
     set vg [expr {$sign * $vgs}]
     set vd [expr {$sign * $vds}]
-    set width [expr {$wf * $nf * 1e-6}]
+    set fingers [expr {$split ? 1 : $nf}]
+    set copies [expr {$split ? $nf : 1}]
+    set width [expr {$wf * $fingers * 1e-6}]
     set length [expr {$l * 1e-6}]
-    set geometry [format "w=%.12g l=%.12g nf=%d mult=1" $width $length $nf]
-    foreach {key value} [junctions [expr {$wf * 1e-6}] $nf] {
+    set geometry [format "w=%.12g l=%.12g nf=%d mult=1" $width $length $fingers]
+    foreach {key value} [junctions [expr {$wf * 1e-6}] $fingers] {
         append geometry [format " %s=%.12g" $key $value]
     }
     append geometry " dta=0 ngcon=$ngcon delvto=0 factuo=1"
@@ -136,14 +147,14 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
     lappend out ""
     # Give the parm file rfmode, ng, w, l and pre_layout as globals. It
     # normally reads them from the wrapper subcircuit; w is total width.
-    lappend out [format ".param rfmode=1 pre_layout=1 ng=%d w=%.12g l=%.12g" $nf $width $length]
+    lappend out [format ".param rfmode=1 pre_layout=1 ng=%d w=%.12g l=%.12g" $fingers $width $length]
     lappend out ".include sg13g2_moslv_parm.lib"
     lappend out ".include bare_card.lib"
     lappend out ".temp 27"
     lappend out ".option seed=1"
     lappend out ""
 
-    # One copy per case, each on its own nodes
+    # One array per case, each on its own nodes
     set cases [list full sg13g2_lv_${type}_psp_rf bare bare_$type]
     if {$ngcon == 2} {
         lappend cases wrapper sg13_lv_$type
@@ -156,15 +167,18 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
         lappend out [format "vbias_%s bias_%s 0 dc %g" $case $case $vg]
         lappend out "lchoke_$case bias_$case gate_$case 1e3"
         lappend out [format "itest_%s 0 gate_%s dc 0 ac %g" $case $case $drive]
-        if {$case eq "wrapper"} {
-            lappend out [format "xwrapper drain_wrapper gate_wrapper 0 0 %s w=%.12g l=%.12g ng=%d m=1 rfmode=1" \
-                $model $width $length $nf]
-        } else {
-            lappend out "n$case drain_$case gate_$case 0 0 $model $geometry"
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            if {$case eq "wrapper"} {
+                lappend out [format "xwrapper%d drain_wrapper gate_wrapper 0 0 %s w=%.12g l=%.12g ng=%d m=1 rfmode=1" \
+                    $copy $model $width $length $fingers]
+            } else {
+                lappend out "n${case}$copy drain_$case gate_$case 0 0 $model $geometry"
+            }
         }
         lappend out ""
     }
 
+    # The op rg of one instance divided by the copies is the array's
     lappend out ".control"
     lappend out "set num_threads=1"
     lappend out "set rndseed=1"
@@ -172,11 +186,11 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
     lappend out "set wr_vecnames"
     lappend out "set numdgt=12"
     lappend out "op"
-    lappend out "let rg_full = @nfull\[rg\]"
-    lappend out "let rg_bare = @nbare\[rg\]"
+    lappend out "let rg_full = @nfull1\[rg\] / $copies"
+    lappend out "let rg_bare = @nbare1\[rg\] / $copies"
     lappend out "print rg_full rg_bare"
     if {$ngcon == 2} {
-        lappend out "let rg_wrapper = @n.xwrapper.nsg13_lv_$type\[rg\]"
+        lappend out "let rg_wrapper = @n.xwrapper1.nsg13_lv_$type\[rg\] / $copies"
         lappend out "print rg_wrapper"
     }
     lappend out [format "ac lin %d %g %g" $points $fstart $fstop]
@@ -189,6 +203,73 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds call} {
     lappend out ".endc"
     lappend out ".end"
     return [join $out \n]\n
+}
+
+# Find the kit's ngspice set-up under PDK_ROOT and the simulator
+proc ::model_rg::find_kit {kit ngspice} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set spiceinit [file join $pdk_root $kit libs.tech ngspice .spiceinit]
+    set kit_models [file join $pdk_root $kit libs.tech ngspice models]
+    if {![file isfile $spiceinit] || ![file isdirectory $kit_models]} {
+        error "model_gate_resistance: kit '$kit' has no ngspice setup under $pdk_root"
+    }
+    set program [auto_execok $ngspice]
+    if {$program eq ""} {
+        error "model_gate_resistance: ngspice program '$ngspice' not found"
+    }
+    return [list $pdk_root $kit_models $program]
+}
+
+# Run deck.cir in its folder beside a copy of the kit's .spiceinit, and
+# return what ngspice printed. A failed run or a printed error fails.
+proc ::model_rg::simulate {folder program pdk_root kit who} {
+    file copy -force [file join $pdk_root $kit libs.tech ngspice .spiceinit] $folder
+    set settings [dict create PDK_ROOT $pdk_root PDK $kit OMP_NUM_THREADS 1]
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    set saved_dir [pwd]
+    set status 0
+    try {
+        cd $folder
+        exec {*}$program -b deck.cir > run.log 2> run.err
+    } trap CHILDSTATUS {message details} {
+        set status [lindex [dict get $details -errorcode] 2]
+    } trap CHILDKILLED {message details} {
+        set status "killed by [lindex [dict get $details -errorcode] 2]"
+    } trap POSIX {message} {
+        set status "not started: $message"
+    } finally {
+        cd $saved_dir
+        dict for {name value} $settings {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset ::env($name)
+            }
+        }
+    }
+
+    set log ""
+    foreach name {run.log run.err} {
+        set path [file join $folder $name]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append log [read $channel]
+            close $channel
+        }
+    }
+    if {$status ne "0"} {
+        error "$who: ngspice failed, status $status, see $folder/run.log"
+    }
+    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $log line]} {
+        error "$who: ngspice reported '[string trim $line]', see $folder/run.log"
+    }
+    return $log
 }
 
 # Read a scalar printed by the deck
@@ -243,25 +324,28 @@ proc ::model_rg::read_sweep {path rg ngcon} {
         dict lappend result re_z11 $full
         dict lappend result re_z11_channel $bare
         dict lappend result difference $difference
+        if {$ngcon == 2} {
+            dict lappend result re_z11_wrapper $wrapper
+        }
     }
     return $result
 }
 
 # Value of a parameter of the kit's RF card at rfmode=1, read from the
-# card's text: a plain number or 'rfmode * number'
+# card's text: a plain number, or 'number' or 'rfmode * number' quoted
 proc ::model_rg::card_value {type key {kit_models ""}} {
     if {$kit_models eq ""} {
         set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
         set kit_models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
     }
-    set card [bare_card $kit_models $type probe]
-    set found [regexp -all -inline -nocase "\\m$key\\s*=\\s*'(\[^'\]*)'" $card]
+    set card [join [card_text $kit_models $type] \n]
+    set found [regexp -all -inline -nocase "\\m$key\\s*=\\s*('\[^'\]*'|\[^\\s'\]+)" $card]
     if {[llength $found] != 2} {
         error "model_gate_resistance: card sg13g2_lv_${type}_psp_rf sets $key [expr {[llength $found] / 2}] times, expected once"
     }
-    set text [string trim [lindex $found 1]]
+    set text [string trim [lindex $found 1] "' "]
     if {[regexp {^(?:rfmode\s*\*\s*)?([-+0-9.eE]+)$} $text -> value] && [finite $value]} {
-        return $value
+        return [expr {double($value)}]
     }
     error "model_gate_resistance: card sg13g2_lv_${type}_psp_rf has $key = '$text', not a number"
 }
@@ -274,12 +358,14 @@ proc ::model_rg::card_value {type key {kit_models ""}} {
 # |VGS| = |VDS| = 0.6 V, 1 to 5 GHz, less Re{Z11} of the same card with
 # rshg, rgo, rint and rvpoly at zero, must equal rg at every frequency.
 # With ngcon 2 the kit wrapper at rfmode=1 runs alongside and must agree.
-# Options: -vgs and -vds in volt as magnitudes, -kit, -ngspice, and
-# -details 1 for a dict of every reading instead of the bare value.
+# Options: -vgs and -vds in volt as magnitudes, -kit, -ngspice, -split 1
+# for nf single-finger instances in parallel (the extracted form) in place
+# of one instance of nf fingers, and -details 1 for a dict of every
+# reading instead of the bare value.
 proc model_gate_resistance {type wf l nf ngcon args} {
     set call [list model_gate_resistance $type $wf $l $nf $ngcon {*}$args]
     set options [dict create -vgs $::model_rg::vgs -vds $::model_rg::vds \
-        -kit ihp-sg13g2 -ngspice ngspice -details 0]
+        -kit ihp-sg13g2 -ngspice ngspice -split 0 -details 0]
     if {[llength $args] % 2} {
         error "model_gate_resistance: options come in pairs, got '$args'"
     }
@@ -296,84 +382,30 @@ proc model_gate_resistance {type wf l nf ngcon args} {
     set vgs [dict get $options -vgs]
     set vds [dict get $options -vds]
     set kit [dict get $options -kit]
+    set split [dict get $options -split]
+    if {$split ni {0 1}} {
+        error "model_gate_resistance: -split '$split' is not 0 or 1"
+    }
     foreach {name value} [list -vgs $vgs -vds $vds] {
         if {![::model_rg::finite $value] || $value < 0 || $value > 1.5} {
             error "model_gate_resistance: $name '$value' is not a bias from 0 to 1.5 V"
         }
     }
 
-    # Find the kit and the simulator
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set spiceinit [file join $pdk_root $kit libs.tech ngspice .spiceinit]
-    set kit_models [file join $pdk_root $kit libs.tech ngspice models]
-    if {![file isfile $spiceinit] || ![file isdirectory $kit_models]} {
-        error "model_gate_resistance: kit '$kit' has no ngspice setup under $pdk_root"
-    }
-    set program [auto_execok [dict get $options -ngspice]]
-    if {$program eq ""} {
-        error "model_gate_resistance: ngspice program '[dict get $options -ngspice]' not found"
-    }
-
-    # Lay out the run folder
-    set folder [::model_rg::run_folder [format "%s-wf%g-l%g-nf%d-ngcon%d" $type $wf $l $nf $ngcon]]
-    file copy $spiceinit $folder
+    # Find the kit and the simulator, and lay out the run folder
+    lassign [::model_rg::find_kit $kit [dict get $options -ngspice]] pdk_root kit_models program
+    set folder [::model_rg::run_folder [format "%s-wf%g-l%g-nf%d-ngcon%d-split%d" $type $wf $l $nf $ngcon $split]]
     set channel [open [file join $folder bare_card.lib] w]
     puts $channel "* generated by tests/lib/model_rg.tcl from the kit card sg13g2_lv_${type}_psp_rf: $call"
     puts $channel [::model_rg::bare_card $kit_models $type bare_$type]
     close $channel
     set channel [open [file join $folder deck.cir] w]
-    puts -nonewline $channel [::model_rg::deck $type $wf $l $nf $ngcon $vgs $vds $call]
+    puts -nonewline $channel [::model_rg::deck $type $wf $l $nf $ngcon $vgs $vds $split $call]
     close $channel
 
-    # Run ngspice in the folder so it reads the copied .spiceinit
-    set settings [dict create PDK_ROOT $pdk_root PDK $kit OMP_NUM_THREADS 1]
-    set saved {}
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        set ::env($name) $value
-    }
-    set saved_dir [pwd]
     set started [clock milliseconds]
-    set status 0
-    try {
-        cd $folder
-        exec {*}$program -b deck.cir > run.log 2> run.err
-    } trap CHILDSTATUS {message details} {
-        set status [lindex [dict get $details -errorcode] 2]
-    } trap CHILDKILLED {message details} {
-        set status "killed by [lindex [dict get $details -errorcode] 2]"
-    } trap POSIX {message} {
-        set status "not started: $message"
-    } finally {
-        cd $saved_dir
-        dict for {name value} $settings {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            } else {
-                unset ::env($name)
-            }
-        }
-    }
+    set log [::model_rg::simulate $folder $program $pdk_root $kit model_gate_resistance]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # Check the run
-    set log ""
-    foreach name {run.log run.err} {
-        set path [file join $folder $name]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            append log [read $channel]
-            close $channel
-        }
-    }
-    if {$status ne "0"} {
-        error "model_gate_resistance: ngspice failed, status $status, see $folder/run.log"
-    }
-    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $log line]} {
-        error "model_gate_resistance: ngspice reported '[string trim $line]', see $folder/run.log"
-    }
 
     # Read the operating point
     set rg [::model_rg::scalar $log rg_full]
