@@ -50,11 +50,12 @@ set m1n [mandrel::mos -type nmos -w 3.0 -l 0.13 -nf 40 -gate both -name M1N -net
 mandrel::paint [dict get $m1n shapes]
 set ring [mandrel::ring -kind sub -around [dict get $m1n bbox] -net VSS]
 mandrel::paint [dict get $ring shapes]
-puts [dict get $m1n instance]   ;# XM1N OUT GN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=40
-puts [dict get $m1n rg]         ;# gate resistance in ohm
+puts [dict get $m1n instance]   ;# XM1N OUT GN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=40 rfmode=1
+puts [dict get $m1n rg]         ;# 2.008, the kit's RF card for the extracted array, in ohm
+puts [dict get $m1n rg_drawn]   ;# 0.609, the estimate from the drawn poly and contacts
 ```
 
-`doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews.
+The instance line is written in the extracted form, one finger times m with `rfmode=1`, so that a schematic simulates the gate resistance of its layout. `doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews.
 
 ## Tests
 
@@ -68,5 +69,5 @@ puts [dict get $m1n rg]         ;# gate resistance in ohm
 | `blocks/lna/`, `blocks/bias/` | sizes, schematics, layout scripts and benches of the blocks |
 | `primitives/` | the sample cells, their schematics and bench |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `tests/` | test scripts, `cases/` (inputs written for the tests), `lib/` |
+| `tests/` | test scripts, `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `lib/` |
 | `doc/` | user guide and the design review table |

@@ -22,8 +22,15 @@ The findings of *Design review of the first release* are fixed in the architectu
 
 | Id | Finding | Status | Test or run that shows it |
 |---|---|---|---|
-| G1 | The kit model adds its 40 ohm `rgo` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm | open, for the hand-sizing script and the LNA schematic, which must take the gate resistance of the extracted form | `model_rgo_per_instance` in `tests/test_gate_resistance.tcl`, figures in `doc/primitives.md` |
-| G2 | The kit's MOS subcircuits pass ngcon=2 to the card whatever the drawing, so an array drawn with one gate end is simulated after extraction as contacted at both ends | open, for the LNA layout, whose input devices are drawn with both ends | read from the kit's low-voltage MOS subcircuits; no run yet |
+| G1 | The kit model adds its 40 ohm `rgo` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm | closed for the library and the stage-1 schematic: `rg` is the extracted form's figure, and RF devices are written one finger times m; open for the hand-sizing script, which must read `rg` | `one_instance_rgo_once` in `tests/test_gate_resistance.tcl` and `schematic_GN`, `schematic_GP`, `caught_ng40_*` in `tests/test_rf_instances.tcl` |
+| G2 | The kit's MOS subcircuits pass ngcon=2 to the card whatever the drawing, so an array drawn with one gate end is simulated after extraction as contacted at both ends | open, for the LNA layout, whose RF devices are drawn with both ends; `rg` of a one-end array is the card's figure with one contact, which the kit's subcircuit cannot simulate | read from the kit's low-voltage MOS subcircuits; every both-ends card run in `tests/test_gate_resistance.tcl` checks the subcircuit against the card at ngcon=2 |
+
+## Findings of the review after the first cells
+
+| Id | Finding | Status | Test or run that shows it |
+|---|---|---|---|
+| R1 | The library's gate resistance agreed with the card at one size only. A random draw of twelve geometries (seed 72031) had ten outside 25% of the card, all above it, because the generator mixed the card's sheet values with the drawn length and its own contact terms | closed: `rg` is the card's closed form for the extracted array, and `rg_drawn` is the physical estimate beside it | the fixed list of 28 geometries in `tests/cases/gate_resistance/geometries.txt`, which holds the twelve, against the simulated card within 10% in `tests/test_gate_resistance.tcl`; every one agreed, the worst by 3.8e-13 (run of 2026-12-23) |
+| R2 | Signoff's Magic extraction writes one instance per finger and no `rfmode`, so the kit's subcircuit selects the quasi-static card, which keeps RINT but has no RSHG and no RGO | closed for schematics, which carry `rfmode=1`; open for the own extraction of the LNA, which must write `rfmode=1` on every MOS instance. That rule stands in the reason of the pending row `mandrel:build:lna_extraction`, because signoff's extraction cannot carry it | `caught_extracted_as_written_*` and `extracted_rfmode_*` in `tests/test_rf_instances.tcl`: the stage-1 pair as signoff extracted it simulates 0.8349 ohm at GN and 0.0166 ohm at GP, and with `rfmode=1` added 2.0080 and 1.1559 ohm, equal to the card (run of 2026-12-23) |
 
 ## Cases of the second review
 

@@ -23,43 +23,72 @@ Every length must lie on the kit's 5 nm drawing grid. A bad argument fails with 
 
 | Key of the result | Contents |
 |---|---|
-| `instance` | SPICE line, for example `XM1N OUT GN VSS VSS sg13_lv_nmos w=120u l=0.13u ng=40` |
-| `rg` | gate resistance in ohm |
-| `rg_terms` | contact, access, channel and interface terms of one finger, and the finger total |
+| `instance` | SPICE line in the extracted form, for example `XM1N OUT GN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=40 rfmode=1` |
+| `rg` | gate resistance in ohm that the kit's RF card gives for the array as extracted |
+| `rg_terms` | sheet, interface and offset terms of one instance of the card, its length and width, the contact count and the instance total |
+| `rg_drawn` | gate resistance in ohm estimated from the drawn poly and contacts |
+| `rg_drawn_terms` | contact, access and channel terms of one finger, and the finger total |
 | `shapes`, `bbox` | boxes in nm and their bounding box |
 | `source`, `drain`, `gates` | the Metal2 straps, for routing |
 
 ### Gate resistance
 
-The gate resistance is computed from the drawn poly and contacts. Each finger end has one contact (15 ohm, from *SG13G2 Process Specification*, 2.14) and a stretch of poly from the contact to the channel, Gat.d at the gate length and then Cnt.e minus Gat.d at the contact width. The gate sheet resistance and the gate interface resistance are those of the kit's RF model cards (RSHG and RINT), since the process specification gives only the silicided poly resistor. With R_end for the contact and access, R_ch for the sheet resistance times W/L, and R_int for RINT/(W L), one finger gives:
+The generator returns two figures. `rg` is the gate resistance that the kit's RF model card (`rfmode=1`) gives for the array as the extraction writes it, one single-finger instance per finger, all in parallel. `rg_drawn` is a physical estimate from the drawn poly and contacts. The sizing of the LNA takes `rg`, because that is what every simulation of the block sees.
 
-| Gate contacts | Finger resistance |
+`rg` is the card's own closed form (PSP 103.6) with the card's parameters from the kit table. With W the finger width, L + dL the gate length that the card uses, XGW the distance from the gate contact to the channel (0.1 um, since the kit's subcircuits leave it at its default) and n gate contacts (1 or 2, as drawn), one instance has:
+
+| Term | Value |
 |---|---|
-| one end | R_end + R_ch/3 + R_int |
-| both ends | R_end/2 + R_ch/12 + R_int |
+| sheet | RSHG (W / 3n + XGW) / (n (L + dL)) |
+| interface | RINT / (W (L + dL)) |
+| offset | RGO, once per instance |
 
-The array's gate resistance is the finger value divided by the finger count.
+`rg` is the sum divided by the finger count. The nmos card has no length offset. The pmos card lengthens the gate by LVARO (1 + LVARL / L), with L in um, which is 71.3 nm at L = 0.13 um. RGO is 40 ohm for the nmos card and 22 ohm for the pmos card. Note that in the extracted form each finger carries its own RGO, so RGO adds RGO/nf to the array.
 
-The test `tests/test_gate_resistance.tcl` holds the formula against a hand calculation written out in the test, and against the kit model in ngspice 45 with the ihp-sg13g2 0.3.0 cards at rfmode=1, mos_tt and 27 C. The model's figure is its own operating-point output `rg`, checked in every run against Re{Z11} of the gate at |VGS| = |VDS| = 0.6 V from 1 to 5 GHz less Re{Z11} of the same card with its gate resistance terms at zero. The model adds `rgo` once per instance whatever the finger count, and a drawn array has no such term, so `rgo` (40 ohm for nmos, 22 ohm for pmos) is taken off the model's figure before the comparison. Agreement is required within 25%. The figures below are from the run of that test on 2026-12-23.
+`rg_drawn` takes only what the process specification gives: a contact of 15 ohm at each contacted end of a finger and salicided poly of 7 ohm/sq (the n+ Rsil value, taken for both gate dopings). The poly runs from the contact to the channel (Gat.d at the gate length, then Cnt.e minus Gat.d at the contact width) and across the channel, where it counts one third of W/L with one end contacted and one twelfth with both.
 
-| Device | Generator | Model less rgo | Difference | Result |
-|---|---|---|---|---|
-| M1N, nmos 40 x 3 um / 0.13 um, both ends (model ngcon 2) | 1.2033 ohm | 1.0080 ohm | +19.4% | agrees |
-| Same, one end (model ngcon 1) | 1.8601 ohm | 1.4696 ohm | +26.6% | listed miss |
-| M1P, pmos 60 x 5 um / 0.13 um, both ends (model ngcon 2) | 1.3817 ohm | 0.7893 ohm | +75.1% | listed miss |
+The stage-1 sizes give, from `tclsh tests/test_gate_resistance.tcl` on 2026-12-23 (ngspice 45, ihp-sg13g2 0.3.0, mos_tt, 27 C):
 
-The hand value at M1N is 1.203265 ohm with both ends and 1.860056 ohm with one end, equal to the generator's. A doubled or halved figure and a one-end layout read against a both-ends model (+84.5%) are caught by the 25% agreement. A both-ends layout read against a one-end model is not (-18.1%), because the interface term is 70% of a finger at this width. The generator's excess at one end comes from the contact and poly access, which the model does not carry. For the pmos card the model takes the gate sheet over an effective length of L + 96.95 nm (1 - 0.03438 um / L), 0.2013 um at L = 0.13 um, where the generator takes the drawn length, and the card's RSHG of 20 ohm/sq is large beside the channel. These three cases stand in `tests/misses`.
+| Device | `rg` | Card, simulated | `rg_drawn` |
+|---|---|---|---|
+| M1N, nmos 40 x 3 um / 0.13 um, both ends | 2.0080 ohm | 2.0080 ohm | 0.6094 ohm |
+| Same, one end | 2.4696 ohm | 2.4696 ohm | 1.8919 ohm |
+| M1P, pmos 60 x 5 um / 0.13 um, both ends | 1.1559 ohm | 1.1559 ohm | 0.5559 ohm |
 
-### Gate resistance in schematic and layout
+The two figures differ because the card is fitted to measured RF structures and not built from the drawing. One M1N finger carries 80.3 ohm on the card (6.9 ohm sheet, 33.4 ohm interface, 40 ohm offset) against 24.4 ohm drawn (7.5 ohm of contacts, 3.4 ohm of poly access and 13.5 ohm across the channel). The interface term RINT and the offset RGO have no counterpart in the process specification, and the nmos card's RSHG of 3 ohm/sq lies below the 7 ohm/sq of the salicided poly. One M1P finger carries 69.4 ohm on the card, mostly from an RSHG of 20 ohm/sq over the lengthened gate, against 33.4 ohm drawn. `rg_drawn` shows how much of the card's figure the drawn poly and contacts account for, and is not used in simulation.
 
-The model's `rgo` makes a schematic device and its extracted layout differ. A schematic instance with ng=40 carries 40 ohm of `rgo` once. The extraction writes the array as 40 single-finger instances, each with its own 40 ohm, so the parallel value is only 1 ohm. The same test run gave:
+### Proof against the card
 
-| M1N, nmos 40 x 3 um / 0.13 um | Model gate resistance |
-|---|---|
-| one instance, ng=40 | 41.0080 ohm |
-| 40 instances of one finger in parallel | 2.0080 ohm |
+The test `tests/test_gate_resistance.tcl` holds `rg` against a hand calculation written out in the test and against the card in ngspice. The card run places one single-finger instance per finger in parallel, with the gate contact count as drawn, and reads the card's operating-point `rg`. Every run checks that figure against Re{Z11} of the gate at |VGS| = |VDS| = 0.6 V from 1 to 5 GHz, less Re{Z11} of the same card with its gate resistance terms at zero, and with two contacts against the kit's `sg13_lv_nmos` or `sg13_lv_pmos` subcircuit at `rfmode=1`. The kit table's card values are also compared with the model library itself, so that a new kit release that changes them fails the test.
 
-You should therefore size from the extracted form, or write the schematic with one instance per finger as the extraction does, because a 41 ohm gate resistance in front of a 50 ohm match dominates the noise figure. Note also that the kit's `sg13_lv_nmos` and `sg13_lv_pmos` subcircuits pass ngcon=2 to the card, so an extracted array is simulated as contacted at both ends even when it is drawn with one.
+The fixed list `tests/cases/gate_resistance/geometries.txt` holds 28 geometries at L = 0.13 um: a random draw of twelve (seed 72031) and nmos and pmos at 1 and 64 fingers of 1 um and 8 um, each with one and both ends. The limit is 10% at every geometry. In the run of 2026-12-23 all 28 agreed, and the worst differences were +2.8e-13 for nmos and -3.8e-13 for pmos (relative), because `rg` is the card's own formula.
+
+A figure 10.01% high or low, a doubled or halved figure, and a missing or cut-short model library all fail the comparison. A one-end figure held against a both-ends run, and the reverse, is caught wherever the two figures lie more than 10% apart each way. In the fixed list that holds for every size but the nmos at 1 um fingers, where the interface term and RGO dominate. There one end and both ends differ by 4.8% (150.19 and 143.27 ohm at one finger, 2.3468 and 2.2386 ohm at 64 fingers), and the two cannot be told apart. At the M1N size the mix-ups read -18.7% and +23.0% and are caught.
+
+### RF devices in a schematic
+
+The card adds RGO once per instance. M1N written as one instance with ng=40 simulates 41.0080 ohm, while its extraction, 40 single-finger instances, simulates 2.0080 ohm. A 41 ohm gate resistance in front of a 50 ohm match would dominate the noise figure. Write every RF device of a schematic in the extracted form, one finger times m, with `rfmode=1`:
+
+```
+XM1N OUT GN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=40 rfmode=1
+```
+
+The kit's subcircuit takes `m` as its own parameter and passes it to the card as `mult`, and signoff's LVS matches the line against the 40 extracted fingers. `mandrel::mos` writes its `instance` line in this form, and `primitives/netlist.tcl` writes the stage-1 pair so.
+
+The test `tests/test_rf_instances.tcl` simulates each gate net of the committed stage-1 schematic and adds the card's operating-point `rg` of every instance on it in parallel. It holds the result against 40 and 60 single-finger instances of the card within 10%. The run of 2026-12-23 gave:
+
+| Netlist | GN (M1N) | GP (M1P) |
+|---|---|---|
+| card, 40 and 60 single-finger instances | 2.0080 ohm | 1.1559 ohm |
+| committed schematic, ng=1 with m and `rfmode=1` | 2.0080 ohm | 1.1559 ohm |
+| one instance of all fingers (`tests/cases/rf_schematic/ng40.spice`) | 41.0080 ohm | 22.7893 ohm |
+| extracted form without `rfmode` (`tests/cases/rf_schematic/no_rfmode.spice`) | 0.8349 ohm | 0.0166 ohm |
+| signoff's extraction as written (`tests/fixtures/stage1_pair_extracted.spice`) | 0.8349 ohm | 0.0166 ohm |
+| signoff's extraction with `rfmode=1` added to every MOS line | 2.0080 ohm | 1.1559 ohm |
+
+Without `rfmode` the kit's subcircuit selects the quasi-static card, which keeps RINT but has no RSHG and no RGO, so M1N reads 58% low and M1P 99% low. Signoff's Magic extraction writes no `rfmode`, so every post-layout RF figure must come from a netlist that adds it, which is the own extraction of the LNA. Note also that the kit's subcircuits pass ngcon=2 to the card whatever the drawing, so an array drawn with one gate end simulates through them as contacted at both ends. Draw RF devices with both ends, which is the generator's default.
+
+The stage-1 bench of the primitives configuration is a DC operating point and is not an RF bench. It runs the extracted pair as signoff writes it, at `rfmode=0`.
 
 ## Guard ring
 
