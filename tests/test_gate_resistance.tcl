@@ -66,6 +66,10 @@ foreach type {nmos pmos} {
             lappend differ "$key table $table card $card"
         }
     }
+    lassign [::model_rg::psp_default XGW] xgw set_by_wrapper
+    if {$set_by_wrapper || ![near [expr {$xgw * 1e6}] [mandrel::kit::card $type.xgw] 1e-9]} {
+        lappend differ "xgw table [mandrel::kit::card $type.xgw] PSP default $xgw m, set by the kit's subcircuits: $set_by_wrapper"
+    }
     report card_table_$type [expr {[llength $differ] == 0}] [join $differ "; "]
 }
 

@@ -350,6 +350,25 @@ proc ::model_rg::card_value {type key {kit_models ""}} {
     error "model_gate_resistance: card sg13g2_lv_${type}_psp_rf has $key = '$text', not a number"
 }
 
+# Default of a PSP instance parameter, from the Verilog-A source in the kit,
+# and whether the kit's low-voltage MOS subcircuits set it
+proc ::model_rg::psp_default {key {kit_tech ""}} {
+    if {$kit_tech eq ""} {
+        set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set kit_tech [file join $pdk_root ihp-sg13g2 libs.tech]
+    }
+    set channel [open [file join $kit_tech verilog-a psp103 PSP103_module.include] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^`IPR\\w+\\(\\s*$key\\s*,\\s*(\[^,\\s\]+)\\s*," $text -> value] || ![finite $value]} {
+        error "model_gate_resistance: no default for the instance parameter $key in the PSP source"
+    }
+    set channel [open [file join $kit_tech ngspice models sg13g2_moslv_mod.lib] r]
+    set wrappers [read $channel]
+    close $channel
+    return [list [expr {double($value)}] [regexp -nocase "\\m$key\\s*=" $wrappers]]
+}
+
 # Return the gate resistance in ohm of an sg13_lv device, RF card, at
 # mos_tt and 27 C, as the model's own operating-point output rg: the
 # device total, already divided by the finger count. That output is the
