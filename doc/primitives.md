@@ -33,9 +33,9 @@ Every length must lie on the kit's 5 nm drawing grid. A bad argument fails with 
 
 ### Gate resistance
 
-The generator returns two figures. `rg` is the gate resistance that the kit's RF model card (`rfmode=1`) gives for the array as the extraction writes it, one single-finger instance per finger, all in parallel. `rg_drawn` is a physical estimate from the drawn poly and contacts. The sizing of the LNA takes `rg`, because that is what every simulation of the block sees.
+The generator returns two figures. `rg` is the gate resistance that the kit's RF model card (`rfmode=1`) gives for the array as the extraction writes it, one single-finger instance per finger, all in parallel. `rg_drawn` is a physical estimate from the drawn poly and contacts. The hand sizing of the LNA must take `rg`, because that is the figure that every simulation of the block sees.
 
-`rg` is the card's own closed form (PSP 103.6) with the card's parameters from the kit table. With W the finger width, L + dL the gate length that the card uses, XGW the distance from the gate contact to the channel (0.1 um, since the kit's subcircuits leave it at its default) and n gate contacts (1 or 2, as drawn), one instance has:
+`rg` is the card's own closed form (PSP 103.6) with the card's parameters from the kit table. With W the finger width (the card's width offsets are zero in this kit), L + dL the gate length that the card uses, XGW the distance from the gate contact to the channel (0.1 um, since the kit's subcircuits leave it at its default) and n gate contacts (1 or 2, as drawn), one instance has:
 
 | Term | Value |
 |---|---|
