@@ -16,7 +16,7 @@ The findings of *Design review of the first release* are fixed in the architectu
 | B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | open, built in the issue that builds the hand-sizing script | sizing case with the plan's first values must fail, and the noise bench at tt |
 | B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | open, built in the issue that builds the spiral and transformer generators | M against hand values at three spacings, and S11 at tt |
 | B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | open, built in the issue that builds the spiral and transformer generators | generator case in which R at 85 C and at the high sheet is 1.20 and 1.59 times typical, and the noise bench at slow_hot |
-| B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the primitives and the empty LNA and bias configurations (17 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
+| B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the primitives and the empty LNA and bias configurations (35 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
 
 ## Findings while building
 
