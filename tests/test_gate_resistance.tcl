@@ -92,6 +92,7 @@ expect_error worst_garbled "*not a number*" {worst {a 0.05 b x}}
 
 # Geometry lists: the fixed one, and bad ones that must fail
 set cases [file join $here cases gate_resistance]
+set geometries {}
 expect_value geometries_read [list read_geometries [file join $cases geometries.txt]] geometries
 expect_error geometries_missing "*is missing*" [list read_geometries [file join $cases absent.txt]]
 expect_error geometries_garbled "*unreadable line 2*" [list read_geometries [file join $cases garbled.txt]]
@@ -103,7 +104,7 @@ expect_error geometries_empty "*no geometry*" [list read_geometries [file join $
 set model [dict create]
 set generator [dict create]
 set spread [dict create nmos {} pmos {}]
-if {[info exists geometries]} {
+if {[llength $geometries]} {
     puts "  type  finger  fingers  ends  generator (ohm)  card (ohm)  difference"
     foreach geometry $geometries {
         dict with geometry {}

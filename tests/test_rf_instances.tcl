@@ -81,7 +81,8 @@ if {[dict size $reference] == 2 && [expect_value extracted_rfmode_run [list comp
 }
 
 # A garbled or missing netlist and a missing gate fail
-expect_error netlist_garbled "*unreadable MOS line*" [list netlist_gate_resistance [file join $cases garbled.spice] stage1_pair $bias]
+expect_error netlist_garbled "*not a whole kit MOS line*" [list netlist_gate_resistance [file join $cases garbled.spice] stage1_pair $bias]
+expect_error netlist_nested "*not a whole kit MOS line*Xhalf*" [list netlist_gate_resistance [file join $cases nested.spice] stage1_pair $bias]
 expect_error netlist_missing "*is missing*" [list netlist_gate_resistance [file join $cases absent.spice] stage1_pair $bias]
 expect_error netlist_no_subckt "*no subcircuit stage2*" [list netlist_gate_resistance $schematic stage2 $bias]
 expect_error netlist_no_bias "*no bias for port VSS*" [list netlist_gate_resistance $schematic stage1_pair {GN 0.6 GP 0.6 OUT 0.6 VDD 1.2}]

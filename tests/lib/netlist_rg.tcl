@@ -1,8 +1,8 @@
 # Gate resistance of a netlist's MOS instances, with tests/lib/model_rg.tcl
 
 # Ports and MOS instances of a subcircuit in a SPICE file. Each instance is
-# a name, gate net and model; an X line of the kit's MOS that is cut short
-# or a continuation line fails.
+# a name, gate net and model. An X line that is not a whole kit MOS line,
+# such as a nested subcircuit, and a continuation line fail.
 proc ::model_rg::mos_instances {path subckt} {
     if {![file isfile $path]} {
         error "netlist_gate_resistance: $path is missing"
@@ -26,11 +26,8 @@ proc ::model_rg::mos_instances {path subckt} {
             error "netlist_gate_resistance: continuation line in $path is not read: '$line'"
         } elseif {$inside && [string match x* $first]} {
             set model [lsearch -inline -regexp [lrange $fields 1 end] {^sg13_lv_(nmos|pmos)$}]
-            if {$model eq ""} {
-                continue
-            }
-            if {[lsearch -exact $fields $model] != 5} {
-                error "netlist_gate_resistance: unreadable MOS line in $path: '$line'"
+            if {$model eq "" || [lsearch -exact $fields $model] != 5} {
+                error "netlist_gate_resistance: X line in $path is not a whole kit MOS line: '$line'"
             }
             lappend instances [list $first [lindex $fields 2] $model]
         }
