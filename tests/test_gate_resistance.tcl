@@ -62,7 +62,7 @@ foreach type {nmos pmos} {
         set scale [expr {[dict exists $micron $key] ? [dict get $micron $key] : 1.0}]
         set card [expr {[::model_rg::card_value $type $key] * $scale}]
         set table [mandrel::kit::card $type.$key]
-        if {!($card == $table || [near $card $table 1e-9])} {
+        if {![near $card $table 1e-9]} {
             lappend differ "$key table $table card $card"
         }
     }
@@ -200,7 +200,7 @@ if {[expect_value card_run_one_instance [list model_gate_resistance nmos 3.0 0.1
 }
 
 # A missing or garbled model library fails the comparison
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk_root [::model_rg::pdk_root]
 foreach what {missing garbled} {
     set case_root [file normalize [file join $root build model_cases $what]]
     write_model_case $pdk_root ihp-sg13g2 $case_root $what

@@ -205,9 +205,14 @@ proc ::model_rg::deck {type wf l nf ngcon vgs vds split call} {
     return [join $out \n]\n
 }
 
+# Folder of the process kits, /opt/pdk unless PDK_ROOT names another
+proc ::model_rg::pdk_root {} {
+    expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
+}
+
 # Find the kit's ngspice set-up under PDK_ROOT and the simulator
 proc ::model_rg::find_kit {kit ngspice} {
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk_root [pdk_root]
     set spiceinit [file join $pdk_root $kit libs.tech ngspice .spiceinit]
     set kit_models [file join $pdk_root $kit libs.tech ngspice models]
     if {![file isfile $spiceinit] || ![file isdirectory $kit_models]} {
@@ -335,7 +340,7 @@ proc ::model_rg::read_sweep {path rg ngcon} {
 # card's text: a plain number, or 'number' or 'rfmode * number' quoted
 proc ::model_rg::card_value {type key {kit_models ""}} {
     if {$kit_models eq ""} {
-        set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set pdk_root [pdk_root]
         set kit_models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
     }
     set card [join [card_text $kit_models $type] \n]
@@ -354,7 +359,7 @@ proc ::model_rg::card_value {type key {kit_models ""}} {
 # and whether the kit's low-voltage MOS subcircuits set it
 proc ::model_rg::psp_default {key {kit_tech ""}} {
     if {$kit_tech eq ""} {
-        set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set pdk_root [pdk_root]
         set kit_tech [file join $pdk_root ihp-sg13g2 libs.tech]
     }
     set channel [open [file join $kit_tech verilog-a psp103 PSP103_module.include] r]
