@@ -7,6 +7,8 @@ set magic_tech "Magic technology file for ihp-sg13g2"
 set mos_models "SG13G2 ngspice model library, low-voltage MOS parameters (PSP 103.6 RF cards)"
 set mos_wrappers "SG13G2 ngspice model library, low-voltage MOS subcircuits"
 set psp_code "PSP 103.6 Verilog-A model shipped with the kit, instance parameters"
+set res_models "SG13G2 ngspice model library, resistors (parasitic R/C models)"
+set cap_models "SG13G2 ngspice model library, capacitors and their corner sections"
 
 # Drawing grid
 rule grid    0.005 "$layout_rules, 3.1 Grid Rules"
@@ -99,7 +101,22 @@ card pmos.xgw    0.1       "$psp_code, default of the instance parameter XGW, wh
 sheet rsil     7.0  "$process_spec, 2.7 Rsil (salicided n+ GatPoly bar, target)"
 sheet metal1   0.110 "$process_spec, 2.13 Resistances (RSMET1, target)"
 sheet metal2   0.088 "$process_spec, 2.13 Resistances (RSMET2, target)"
+sheet topmetal2      0.011  "$process_spec, 2.13 Resistances (RSTM2, target)"
+sheet topmetal2.high 0.0145 "$process_spec, 2.13 Resistances (RSTM2, maximum)"
 contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY and RCM1PPLY, target)"
+
+# Temperature coefficient of aluminium wiring, 1/K, as the kit's models
+# carry it (the process specification gives 3800 ppm/K for TopMetal2)
+card metal.tc1 0.00353 "$res_models, subcircuit Rparasitic TC1"
+
+# MIM capacitor: area and perimeter capacitance, F/um2 and F/um; bottom
+# plate oxide capacitance of the RF model, c0 + cp (w + l) + ca w l with w
+# and l in um
+card cmim.carea 1.5e-15     "$cap_models, cap_carea of the typical section"
+card cmim.cperim 40e-18     "$cap_models, model cmim_core CJSW"
+card cmim.cox0 0.48922e-15  "$cap_models, subcircuit cap_rfcmim cox_val, constant term"
+card cmim.coxp 0.0965145e-15 "$cap_models, subcircuit cap_rfcmim cox_val, (w + l) term"
+card cmim.coxa 0.00610947e-15 "$cap_models, subcircuit cap_rfcmim cox_val, w l term"
 
 # Devices
 device nmos sg13_lv_nmos "$mos_wrappers"
