@@ -10,14 +10,24 @@ CONFIGS := primitives lna bias
 STAGE := bash .ci/stage
 
 .NOTPARALLEL:
-.PHONY: all test setup views layouts netlists unit signoff clean
+.PHONY: all test setup sizing sizes views layouts netlists unit signoff clean
 
-all: setup views signoff
+all: setup sizing views signoff
 
-test: setup views unit signoff
+test: setup sizing views unit signoff
 
 setup:
 	@$(STAGE) setup bash .ci/setup
+
+# Sizing: the device table from the kit's models, then the sizes file and
+# the report from the table, each rebuilt under build/sizing and compared
+# with the committed copy. A missed bound or a difference fails.
+sizing:
+	@$(STAGE) sizing bash sizing/rebuild.sh build/sizing compare
+
+# Write the rebuilt table, sizes file and report over the committed ones
+sizes:
+	@bash sizing/rebuild.sh build/sizing update
 
 views: layouts netlists
 

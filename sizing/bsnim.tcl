@@ -1,0 +1,58 @@
+# BSNIM hand sizing of the LNA (build step 1)
+#
+# Reads the device table that sizing/characterise.tcl wrote from the
+# kit's models, picks the width of the stage-1 pair, sizes the ladder,
+# the transformer, Ld and Cc by the equations of "Low-Noise Amplifier
+# Design With Dual Reactive Feedback for Broadband Simultaneous Noise and
+# Impedance Matching" (sections II and III), writes the sizes file, then
+# runs sizing/design.sp at every corner for the currents, the headroom and
+# the slow_hot noise budget, and writes the report.
+#
+#   tclsh sizing/bsnim.tcl ?-kit NAME? ?-table PATH? ?-sizes PATH?
+#       ?-report PATH? ?-limits PATH?
+#
+# Exits 1 when a bound is missed: an LC product more than 5% off, a
+# device under 50 mV of headroom, or a total current of 8 mA or more.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here equations.tcl]
+source [file join $here spice.tcl]
+source [file join $here settings.tcl]
+source [file join $here table.tcl]
+source [file join $here sizing.tcl]
+source [file join $here budget.tcl]
+lappend auto_path $root
+package require mandrel
+
+set options [dict create -kit ihp-sg13g2 -table [file join $here devices.tcl] \
+    -sizes [file join $root blocks lna sizes.tcl] -report [file join $here report.txt] \
+    -limits [file join $root signoff lna.limits.toml]]
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "bsnim: unknown option $key"
+        exit 2
+    }
+    dict set options $key $value
+}
+
+try {
+    mandrel::kit::use [dict get $options -kit]
+    set table [::bsnim::table::read [dict get $options -table]]
+    set corners [::bsnim::spice::corners [dict get $options -limits]]
+    set result [::bsnim::size $table]
+    ::bsnim::write_sizes [dict get $options -sizes] $result
+    set checks [::bsnim::budget $result $table $corners [dict get $options -kit] \
+        [file join $root build sizing design] $here]
+    ::bsnim::write_report [dict get $options -report] $result $checks $table
+    puts "bsnim: wrote [dict get $options -sizes] and [dict get $options -report]"
+    if {[llength [dict get $checks failures]] > 0} {
+        foreach line [dict get $checks failures] {
+            puts stderr "bsnim: $line"
+        }
+        exit 1
+    }
+} on error message {
+    puts stderr "bsnim: $message"
+    exit 1
+}

@@ -1,0 +1,374 @@
+# Sizing from the device table, the sizes file, the corner runs of the
+# sized amplifier and the report
+
+# All sizes from the device table. The typical corner sets the values;
+# M2's gate capacitance is taken at its largest over the corners for Cc.
+proc ::bsnim::size {table} {
+    variable pi
+    set corner typical
+    if {![dict exists $table pairs $corner]} {
+        error "size: the device table has no typical corner"
+    }
+    set choice [pick_width $table $corner]
+    set name [dict get $choice name]
+    set record [dict get $table pairs $corner $name]
+    lassign [::bsnim::table::devices $record] n p
+    set cgs [expr {[dict get $n cgs] + [dict get $p cgs]}]
+    set cgd [expr {[dict get $n cgd] + [dict get $p cgd]}]
+    set gm [expr {[dict get $n gm] + [dict get $p gm]}]
+    set gds [expr {[dict get $n gds] + [dict get $p gds]}]
+    set fc $::bsnim::setting::fc
+    set z0 $::bsnim::setting::z0
+
+    # Ladder (eq. 22): Lg from the pair's Cgs + Cgd, L1 for the least
+    # worst noise figure over the band at typical (coils at the model's
+    # high sheet), C1 from L1; values rounded to 10 pH and 1 fF
+    set exact [ladder $cgs $cgd $fc $z0]
+    set t [expr {[dict get $table corners $corner temp] + 273.15}]
+    set l1_choice [choose_l1 $record [dict get $exact lg] $cgs $cgd $t \
+        [coil_factor [dict get $table corners $corner temp]]]
+    dict set exact l1 [dict get $l1_choice l1]
+    dict set exact c1 [dict get $l1_choice c1]
+    set lad $exact
+    foreach {key step} {l1 1e-11 lg 1e-11 c1 1e-15} {
+        dict set lad $key [expr {round([dict get $exact $key] / $step) * $step}]
+    }
+    set lc [check_ladder $lad $fc $::bsnim::setting::lc_tolerance]
+
+    # Transformer (eq. 31): Rs,TF = gm M / Cgs with Cgs alone, set to
+    # Re{Zopt*} at the upper band edge, where the inductive path carries
+    # the match; the capacitive path's Rs,CF (eq. 24) is set against
+    # Re{Zopt*} at the lower edge
+    set source [dict get $choice source]
+    set ropt_hi [chosen_ropt $table $corner $name $source hi [lindex $::bsnim::setting::frequencies 2]]
+    set ropt_lo [chosen_ropt $table $corner $name $source lo [lindex $::bsnim::setting::frequencies 0]]
+    set ropt_mid [chosen_ropt $table $corner $name $source mid $fc]
+    set mutual [expr {$ropt_hi * $cgs / $gm}]
+
+    # Load of Ld: M2's gate capacitance (drain held by the cascode) in
+    # series with Cc, plus Cc's bottom plate
+    set cin2 0.0
+    dict for {c s2} [dict get $table stage2] {
+        set cin2 [expr {max($cin2, [dict get $s2 m2_cgs] + [dict get $s2 m2_cgd])}]
+    }
+    set s2 [dict get $table stage2 $corner]
+    set cin2_typ [expr {[dict get $s2 m2_cgs] + [dict get $s2 m2_cgd]}]
+    set cc [round_up [expr {$::bsnim::setting::cc_factor * $cin2}] 10e-15]
+    set plate [mim_plate $cc]
+    set cl [expr {$cin2_typ * $cc / ($cin2_typ + $cc) + [dict get $plate bottom]}]
+
+    # Eq. 27 (Ls folded into Lg, the transformer's primary) and eq. 28.
+    # The paper's Cgs || C1 is the series combination: with the sum, f0,IF
+    # would fall near 1.3 GHz, below the band.
+    set c1 [dict get $lad c1]
+    set lg [dict get $lad lg]
+    set f0if [expr {1.0 / (2 * $pi * sqrt($lg * $cgs * $c1 / ($cgs + $c1)))}]
+    set ld [expr {round(1.0 / ((2 * $pi * $f0if) ** 2 * $cl) / 1e-11) * 1e-11}]
+    set k [expr {$mutual / sqrt($lg * $ld)}]
+    set rs_cf [expr {($cl + $cgd) / ($gm * $cgd)}]
+    set f0cf [expr {1.0 / (2 * $pi * sqrt($lg * $gm / $gds * $cgd))}]
+    set cs [expr {$cgd * $cl / ($cgd + $cl)}]
+    set fpeak [expr {1.0 / (2 * $pi * sqrt($ld * $cs))}]
+
+    # vcas: Vgs3 + Vdsat2 + 50 mV at the worst corner, up to 5 mV
+    set vcas 0.0
+    set vcas_corner ""
+    dict for {c s} [dict get $table stage2] {
+        if {[dict get $s vcas_need] > $vcas} {
+            set vcas [dict get $s vcas_need]
+            set vcas_corner $c
+        }
+    }
+    set vcas [round_up $vcas 0.005]
+
+    set nfn [expr {int(round([dict get $record wn] / [dict get $table settings wfn]))}]
+    set nfp [expr {int(round([dict get $record wp] / [dict get $table settings wfp]))}]
+    dict create choice $choice name $name record $record nfn $nfn nfp $nfp \
+        wfn [dict get $table settings wfn] wfp [dict get $table settings wfp] \
+        cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad lc $lc l1_choice $l1_choice \
+        ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual k $k \
+        cin2 $cin2 cin2_typ $cin2_typ cc $cc plate $plate cl $cl f0if $f0if ld $ld \
+        rs_cf $rs_cf f0cf $f0cf fpeak $fpeak vcas $vcas vcas_corner $vcas_corner \
+        wdiode1 [expr {double([dict get $record wn]) / $::bsnim::setting::ratio}] \
+        corner_order [dict keys [dict get $table corners]]
+}
+
+# The sizes file that the schematic and the layout read
+proc ::bsnim::write_sizes {path r} {
+    set s ::bsnim::setting
+    set lad [dict get $r ladder]
+    set lines [list \
+        "# Generated by sizing/bsnim.tcl from sizing/devices.tcl; do not edit. Rebuild with make sizes." \
+        "# Devices: finger width and length in um, finger count; values below in H, F, ohm and V." \
+        "" \
+        "# Stage-1 current-reuse inverter, picked for Re{Zopt*} near [format %g [set ${s}::target]] ohm at 3.6 GHz" \
+        [format "dict set sizes M1N {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] [set ${s}::length] [dict get $r nfn]] \
+        [format "dict set sizes M1P {type pmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfp] [set ${s}::length] [dict get $r nfp]] \
+        "# Mirror diode of stage 1, 1:[set ${s}::ratio] to M1N" \
+        [format "dict set sizes MD1 {type nmos wf %.3f l %.2f nf 1 gate both}" [dict get $r wdiode1] [set ${s}::length]] \
+        "" \
+        "# Stage-2 cascode and its mirror diode (1:[set ${s}::ratio]) under a replica cascode" \
+        [format "dict set sizes M2 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf2] [set ${s}::length] [set ${s}::nf2]] \
+        [format "dict set sizes M3 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf3] [set ${s}::length] [set ${s}::nf3]] \
+        [format "dict set sizes MD2 {type nmos wf %.2f l %.2f nf 1 gate both}" [set ${s}::wf2] [set ${s}::length]] \
+        [format "dict set sizes M3R {type nmos wf %.2f l %.2f nf 1 gate both}" [set ${s}::wf3] [set ${s}::length]] \
+        "" \
+        "# Ladder (eq. 22): C1 across L1 at the input, Lg in series with the gates" \
+        [format "dict set sizes L1 %.4g" [dict get $lad l1]] \
+        [format "dict set sizes C1 %.4g" [dict get $lad c1]] \
+        [format "dict set sizes Lg %.4g" [dict get $lad lg]] \
+        "# Drain inductor (eqs. 27 and 28) and the coupling MIM to M2's gate" \
+        [format "dict set sizes Ld %.4g" [dict get $r ld]] \
+        [format "dict set sizes Cc %.4g" [dict get $r cc]] \
+        "# Transformer Lg to Ld (eq. 31): M > 0 in the sense that makes Rs,TF = gm M / Cgs positive," \
+        "# as a source inductor would; the transformer generator maps it to the winding directions" \
+        [format "dict set sizes M %.4g" [dict get $r mutual]] \
+        [format "dict set sizes k %.4g" [dict get $r k]] \
+        "# Stage-2 peaking and load: the plan's first cuts, not derived by this script" \
+        [format "dict set sizes L2 %.4g" [set ${s}::l2]] \
+        [format "dict set sizes L3 %.4g" [set ${s}::l3]] \
+        [format "dict set sizes R3 %.4g" [set ${s}::r3]] \
+        "# Self-bias of the inverter (the paper's section IV) and the gate feeds" \
+        [format "dict set sizes Rf %.4g" [set ${s}::rf]] \
+        [format "dict set sizes Rfeed %.4g" [set ${s}::rfeed]] \
+        "# Cascode gate: Vgs3 + Vdsat2 + 50 mV at the worst corner ([dict get $r vcas_corner])" \
+        [format "dict set sizes vcas %.3f" [dict get $r vcas]] \
+        [format "dict set sizes iref %.4g" [set ${s}::iref]]]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Corner runs of the sized amplifier and the slow_hot noise budget.
+# Returns the figures and a list of failures.
+proc ::bsnim::budget {r table corners kit base decks} {
+    set s ::bsnim::setting
+    set failures {}
+    file delete -force $base
+    set f_hi [lindex [set ${s}::frequencies] 2]
+    set lad [dict get $r ladder]
+
+    # Typical series resistance of each coil at 5.4 GHz
+    set coils [dict create]
+    foreach {key l} [list L1 [dict get $lad l1] Lg [dict get $lad lg] Ld [dict get $r ld] \
+            L2 [set ${s}::l2] L3 [set ${s}::l3]] {
+        dict set coils $key [coil $l [set ${s}::coil_width] [set ${s}::coil_spacing] \
+            [mandrel::kit::sheet topmetal2] [set ${s}::tm2_thickness] $f_hi]
+    }
+
+    set runs [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set factor [coil_factor [dict get $corner temp]]
+        set params [dict create \
+            iref [set ${s}::iref] rfeed [set ${s}::rfeed] rf [set ${s}::rf] \
+            wdiode1 [format %.4g [dict get $r wdiode1]] \
+            wfn [dict get $r wfn] nfn [dict get $r nfn] wfp [dict get $r wfp] nfp [dict get $r nfp] \
+            wf2 [set ${s}::wf2] nf2 [set ${s}::nf2] wf3 [set ${s}::wf3] nf3 [set ${s}::nf3] \
+            vcas [dict get $r vcas] ld [dict get $r ld] cc [dict get $r cc] \
+            cbp [format %.4g [dict get $r plate bottom]] \
+            l2 [set ${s}::l2] l3 [set ${s}::l3] r3 [set ${s}::r3] \
+            rld [format %.4g [expr {[dict get $coils Ld r] * $factor}]] \
+            rl2 [format %.4g [expr {[dict get $coils L2 r] * $factor}]] \
+            rl3 [format %.4g [expr {[dict get $coils L3 r] * $factor}]]]
+        set variants [list 1]
+        if {$name eq "slow_hot"} {
+            lappend variants 0
+        }
+        foreach stage2 $variants {
+            dict set params stage2 $stage2
+            set folder [::bsnim::spice::folder $base "$name-stage2-$stage2"]
+            set output [::bsnim::spice::run [file join $decks design.sp] $folder \
+                [::bsnim::spice::corner_text $corner $params] $kit]
+            set run [dict create factor $factor temp [dict get $corner temp]]
+            foreach key {i_stage1 i_stage2 i_bias m1n_margin m1p_margin v_out v_gn} {
+                dict set run $key [::bsnim::spice::scalar $output $key]
+            }
+            if {$stage2} {
+                foreach key {m2_margin m3_margin m2_vgs} {
+                    dict set run $key [::bsnim::spice::scalar $output $key]
+                }
+            }
+            dict set run noise [::bsnim::spice::table [file join $folder noise.txt]]
+            dict set runs $name $stage2 $run
+        }
+
+        # Bounds: 50 mV on every device, 8 mA in all with the bias block's
+        # budget in place of the ideal references of the deck
+        set run [dict get $runs $name 1]
+        set total [expr {[dict get $run i_stage1] + [dict get $run i_stage2] + [set ${s}::bias_current]}]
+        dict set runs $name 1 total $total
+        lappend failures {*}[check_bounds $name [dict get $runs $name 1]]
+    }
+    if {![dict exists $runs slow_hot]} {
+        error "budget: the specification has no slow_hot corner"
+    }
+
+    # Noise budget at slow_hot, 5.4 GHz, in cascade
+    set hot [dict get $runs slow_hot 0]
+    set t [expr {[dict get $hot temp] + 273.15}]
+    set factor [dict get $hot factor]
+    set r1 [expr {[dict get $coils L1 r] * $factor}]
+    set rlg [expr {[dict get $coils Lg r] * $factor}]
+    set network [ladder_network $lad $r1 $rlg $f_hi]
+    set av [available $network [set ${s}::z0]]
+    set ga [dict get $av ga]
+    set zs [dict get $av zout]
+    set f_ladder [passive_noise_factor $ga $t]
+    set figures [dict create]
+    foreach variant {0 1} {
+        set row [::bsnim::spice::at [dict get $runs slow_hot $variant noise] $f_hi]
+        set np [from_sp [dict get $row sp_nfmin_re] [dict get $row sp_rn_re] \
+            [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] [set ${s}::z0] $t]
+        set zopt [list [lindex [dict get $np zopt_conj] 0] [expr {-[lindex [dict get $np zopt_conj] 1]}]]
+        dict set figures $variant [noise_factor [dict get $np fmin] [dict get $np gn] $zopt $zs]
+        dict set figures np$variant $np
+    }
+    set f_dev [dict get $figures 0]
+    set f_full [dict get $figures 1]
+    set total [expr {$f_ladder + ($f_dev - 1) / $ga + ($f_full - $f_dev) / $ga}]
+    set noise [dict create ga $ga zs $zs r1 $r1 rlg $rlg t $t \
+        nf_ladder [expr {10 * log10($f_ladder)}] \
+        nf_after_ladder [expr {10 * log10($f_ladder + ($f_dev - 1) / $ga)}] \
+        nf_total [expr {10 * log10($total)}] f_dev $f_dev f_full $f_full \
+        np_dev [dict get $figures np0] np_full [dict get $figures np1]]
+    dict create runs $runs coils $coils noise $noise failures $failures
+}
+
+# Bounds of one corner's run: each of M1N, M1P, M2 and M3 keeps at least
+# the headroom of VDS - VDSsat, and the total current stays under the
+# limit. Returns one line for each bound missed; a missing figure fails.
+proc ::bsnim::check_bounds {corner run} {
+    set s ::bsnim::setting
+    set failures {}
+    foreach device {m1n m1p m2 m3} {
+        if {![dict exists $run ${device}_margin]} {
+            error "bounds: $corner has no headroom figure for [string toupper $device]"
+        }
+        set margin [number [dict get $run ${device}_margin] "bounds: headroom of $device"]
+        if {$margin < [set ${s}::headroom]} {
+            lappend failures [format "%s: %s has %.1f mV of VDS - VDSsat, under %.0f mV" \
+                $corner [string toupper $device] [expr {$margin * 1e3}] [expr {[set ${s}::headroom] * 1e3}]]
+        }
+    }
+    if {![dict exists $run total]} {
+        error "bounds: $corner has no total current"
+    }
+    set total [number [dict get $run total] "bounds: total current"]
+    if {$total >= [set ${s}::current_limit]} {
+        lappend failures [format "%s: total current %.3f mA is not under %.1f mA" \
+            $corner [expr {$total * 1e3}] [expr {[set ${s}::current_limit] * 1e3}]]
+    }
+    return $failures
+}
+
+# Text report of the run
+proc ::bsnim::write_report {path r checks table} {
+    set s ::bsnim::setting
+    set out {}
+    lappend out "# Generated by sizing/bsnim.tcl from sizing/devices.tcl and runs of sizing/design.sp; do not edit."
+    lappend out "# Made by make sizing: [dict get $table settings_text]"
+    lappend out ""
+    set choice [dict get $r choice]
+    set source [expr {[dict get $choice source] eq "hand" ? "the hand equations" : "the .sp simulation"}]
+    lappend out "Width pick at typical, 3.6 GHz, target Re{Zopt*} [format %g [set ${s}::target]] ohm, taken from $source (the hand equations alone pick [dict get $choice by_hand])"
+    lappend out [format "%-6s %6s %6s %10s %10s %9s %9s %9s %9s" candidate Wn_um Wp_um Re_hand Re_sim Im_hand Im_sim NFmin_h NFmin_s]
+    set order [lsort -command [list ::bsnim::by_width [dict get $choice noise]] [dict keys [dict get $choice noise]]]
+    foreach name $order {
+        set pn [dict get $choice noise $name]
+        lassign [dict get $pn hand zopt_conj] rh ih
+        lassign [dict get $pn sim zopt_conj] rs is
+        lappend out [format "%-6s %6.0f %6.0f %10.1f %10.1f %9.1f %9.1f %9.3f %9.3f%s" $name \
+            [dict get [lindex [::bsnim::table::devices [dict get $pn record]] 0] width] \
+            [dict get [lindex [::bsnim::table::devices [dict get $pn record]] 1] width] \
+            $rh $rs $ih $is [dict get $pn hand nfmin_db] [dict get $pn sim nfmin_db] \
+            [expr {$name eq [dict get $r name] ? "  <- picked" : ""}]]
+    }
+    set a [dict get $choice agreement]
+    lappend out [format "Agreement at the pick: Re{Zopt*} %+.1f%% (bound %.0f%%), NFmin %+.3f dB (bound %.1f dB): %s" \
+        [expr {100 * [dict get $a zopt_error]}] [expr {100 * [set ${s}::zopt_agreement]}] \
+        [dict get $a nfmin_error_db] [set ${s}::nfmin_agreement_db] [expr {[dict get $a ok] ? "within" : "outside"}]]
+    set terms {}
+    dict for {term value} [dict get $a terms] {
+        lappend terms [format "%s %+.1f%%" $term [expr {100 * $value}]]
+    }
+    lappend out "Terms of eq. 13, hand against simulation: [join $terms {, }]; furthest off: [dict get $a worst]"
+    lappend out ""
+    lappend out "Noise parameters of the picked pair at 3 mA, hand (eqs. 13 to 19) beside ngspice .sp:"
+    lappend out [format "%-10s %5s %9s %9s %9s %9s %8s %8s %8s %8s" corner GHz Re_hand Re_sim Im_hand Im_sim NFmin_h NFmin_s Rn_h Rn_s]
+    foreach corner [dict get $r corner_order] {
+        set t [expr {[dict get $table corners $corner temp] + 273.15}]
+        foreach f $::bsnim::setting::frequencies tag {lo mid hi} {
+            set pn [pair_noise [dict get $table pairs $corner [dict get $r name]] $f $t $tag]
+            lappend out [format "%-10s %5.1f %9.1f %9.1f %9.1f %9.1f %8.3f %8.3f %8.1f %8.1f" $corner [expr {$f / 1e9}] \
+                {*}[dict get $pn hand zopt_conj] {*}[dict get $pn sim zopt_conj] \
+                [dict get $pn hand nfmin_db] [dict get $pn sim nfmin_db] [dict get $pn hand rn] [dict get $pn sim rn]]
+        }
+    }
+    lappend out ""
+    lappend out "Pair at the pick, typical: gm [format %.2f [expr {[dict get $r gm] * 1e3}]] mS, Cgs [format %.1f [expr {[dict get $r cgs] * 1e15}]] fF, Cgd [format %.1f [expr {[dict get $r cgd] * 1e15}]] fF, gds [format %.2f [expr {[dict get $r gds] * 1e3}]] mS"
+    lappend out [format "Re{Zopt*} used: %.1f ohm at 2.4 GHz, %.1f ohm at 3.6 GHz, %.1f ohm at 5.4 GHz" \
+        [dict get $r ropt_lo] [dict get $r ropt_mid] [dict get $r ropt_hi]]
+    set lad [dict get $r ladder]
+    set lc [dict get $r lc]
+    lappend out [format "Ladder: L1 %.3f nH with C1 %.1f fF across it, Lg %.3f nH; L1 C1 %+.2f%%, Lg (Cgs + Cgd) %+.2f%% from %.4g s^2" \
+        [expr {[dict get $lad l1] * 1e9}] [expr {[dict get $lad c1] * 1e15}] [expr {[dict get $lad lg] * 1e9}] \
+        [expr {100 * [dict get $lc error_l1c1]}] [expr {100 * [dict get $lc error_lgc]}] [dict get $lc target]]
+    lappend out [format "Transformer: M %.4f nH for Rs,TF %.1f ohm (eq. 31), k %.4f with Ld %.3f nH" \
+        [expr {[dict get $r mutual] * 1e9}] [dict get $r ropt_hi] [dict get $r k] [expr {[dict get $r ld] * 1e9}]]
+    lappend out [format "Load: M2 gate %.1f fF (typical), %.1f fF (largest); Cc %.0f fF, plate %.1f um, bottom plate %.2f fF; CL %.1f fF" \
+        [expr {[dict get $r cin2_typ] * 1e15}] [expr {[dict get $r cin2] * 1e15}] [expr {[dict get $r cc] * 1e15}] \
+        [dict get $r plate side] [expr {[dict get $r plate bottom] * 1e15}] [expr {[dict get $r cl] * 1e15}]]
+    lappend out [format "Frequencies: f0,IF %.2f GHz (eq. 27), f0,CF %.2f GHz (eq. 26), f0,Peak %.2f GHz (eq. 29); Rs,CF %.1f ohm (eq. 24) against Re{Zopt*} %.1f ohm at 2.4 GHz" \
+        [expr {[dict get $r f0if] / 1e9}] [expr {[dict get $r f0cf] / 1e9}] [expr {[dict get $r fpeak] / 1e9}] \
+        [dict get $r rs_cf] [dict get $r ropt_lo]]
+    lappend out [format "vcas %.3f V (worst corner %s)" [dict get $r vcas] [dict get $r vcas_corner]]
+    lappend out ""
+    lappend out "Coils (first cut on TopMetal2, [format %.0f [expr {[set ${s}::coil_width] * 1e6}]] um wide, typical sheet, 5.4 GHz):"
+    dict for {key c} [dict get $checks coils] {
+        lappend out [format "  %-3s %4.1f turns, outer %5.0f um, R %.2f ohm (dc %.2f, skin x%.2f)" $key \
+            [dict get $c turns] [expr {[dict get $c dout] * 1e6}] [dict get $c r] [dict get $c rdc] [dict get $c skin]]
+    }
+    lappend out ""
+    lappend out "Operating points on the design's own bias, vcas fixed:"
+    lappend out [format "%-10s %9s %9s %9s %9s %8s %8s %8s %8s" corner I1_mA I2_mA bias_mA total_mA M1N_mV M1P_mV M2_mV M3_mV]
+    dict for {name variants} [dict get $checks runs] {
+        set run [dict get $variants 1]
+        lappend out [format "%-10s %9.3f %9.3f %9.3f %9.3f %8.1f %8.1f %8.1f %8.1f" $name \
+            [expr {[dict get $run i_stage1] * 1e3}] [expr {[dict get $run i_stage2] * 1e3}] \
+            [expr {[set ${s}::bias_current] * 1e3}] [expr {[dict get $run total] * 1e3}] \
+            [expr {[dict get $run m1n_margin] * 1e3}] [expr {[dict get $run m1p_margin] * 1e3}] \
+            [expr {[dict get $run m2_margin] * 1e3}] [expr {[dict get $run m3_margin] * 1e3}]]
+    }
+    lappend out "(bias: the plan's budget for the bias block, which is not built yet)"
+    lappend out ""
+    set n [dict get $checks noise]
+    lappend out [format "Noise budget, slow_hot, 5.4 GHz, coils at %.2f times typical:" [dict get [dict get $checks runs] slow_hot 0 factor]]
+    lappend out [format "  ladder and Lg: R(L1) %.2f ohm, R(Lg) %.2f ohm, available gain %.3f dB, NF %.2f dB" \
+        [dict get $n r1] [dict get $n rlg] [expr {10 * log10([dict get $n ga])}] [dict get $n nf_ladder]]
+    lappend out [format "  source seen by the gates: %.1f %+.1fj ohm" {*}[dict get $n zs]]
+    lappend out [format "  input devices with their bias feeds (.sp): NFmin %.2f dB; NF after the ladder %.2f dB" \
+        [dict get $n np_dev nfmin_db] [dict get $n nf_after_ladder]]
+    lappend out [format "  stage 2 (.sp with Ld, Cc and the cascode): total NF %.2f dB against the plan's 3.3 dB and the limit 4.5 dB" \
+        [dict get $n nf_total]]
+    if {[llength [dict get $checks failures]] > 0} {
+        lappend out ""
+        lappend out "Bounds missed:"
+        foreach line [dict get $checks failures] {
+            lappend out "  $line"
+        }
+    } else {
+        lappend out ""
+        lappend out "Bounds: every device keeps at least 50 mV and the total stays under 8 mA at every corner."
+    }
+    set channel [open $path w]
+    puts $channel [join $out \n]
+    close $channel
+}
+
+proc ::bsnim::by_width {noise a b} {
+    set wa [dict get $noise $a record wn]
+    set wb [dict get $noise $b record wn]
+    expr {$wa < $wb ? -1 : $wa > $wb ? 1 : 0}
+}

@@ -1,0 +1,91 @@
+* The sized amplifier on its own bias, without the input ladder: stage 1
+* with its 1:30 mirror diode and Rf, and (with stage2=1) Ld, Cc with its
+* bottom plate, and the cascode on its mirror under a replica cascode with
+* vcas fixed. Prints the currents and each device's VDS - VDSsat, then the
+* noise parameters of the two-port from the gates to the output.
+* Run by sizing/bsnim.tcl, which writes corner.spice: the kit's corner
+* sections, the temperature and every value named in braces below. The
+* inductors, capacitors, feed resistors and reference currents are ideal
+* here; the coils carry their series resistance at this corner. Ideal
+* sources and large capacitors set the bias and the ports only.
+
+.include corner.spice
+.nodeset v(gn)=0.7 v(out)=0.5 v(gp)=0.5 v(dg1)=0.7 v(dg)=0.7 v(g2)=0.7 v(x)=0.35 v(dd)=0.35
+
+Vdd vdd 0 {vdd}
+Vs1 vdd vdd1 0
+Vs2 vdd vdd2 0
+Vsb vdd vddb 0
+
+* Stage-1 mirror diode (one finger of a thirtieth of M1N's width) and
+* the NMOS gate feed; the PMOS gate is fed from the output through Rf
+Iref1 vddb dg1 {iref}
+XD1 dg1 dg1 0 0 sg13_lv_nmos w={wdiode1*1e-6} l=0.13u ng=1 m=1 rfmode=1
+Rfeed1 dg1 gn {rfeed}
+XM1N out gn 0 0 sg13_lv_nmos w={wfn*1e-6} l=0.13u ng=1 m={nfn} rfmode=1
+XM1P out gp vdd1 vdd1 sg13_lv_pmos w={wfp*1e-6} l=0.13u ng=1 m={nfp} rfmode=1
+Rf out gp {rf}
+
+* Port 1 drives both gates through coupling capacitors
+Cinn in gn 1n
+Cinp in gp 1n
+Vp1 in 0 dc 0 ac 1 portnum 1 z0 50
+
+.if (stage2 == 1)
+* Ld to the coupling capacitor, its bottom plate at the M2 side
+Ld out ld1 {ld}
+Rld ld1 ld2 {rld}
+Cc ld2 g2 {cc}
+Cbp g2 0 {cbp}
+* Stage-2 diode under its replica cascode, M2's gate feed
+Iref2 vddb dg {iref}
+XM3R dg cas dd 0 sg13_lv_nmos w={wf3*1e-6} l=0.13u ng=1 m=1 rfmode=1
+XM2D dd dg 0 0 sg13_lv_nmos w={wf2*1e-6} l=0.13u ng=1 m=1 rfmode=1
+Rfeed2 dg g2 {rfeed}
+Vcas cas 0 {vcas}
+* Cascode with L2 between M2 and M3, L3 with R3 across it as the load
+XM2 x g2 0 0 sg13_lv_nmos w={wf2*1e-6} l=0.13u ng=1 m={nf2} rfmode=1
+L2 x x2 {l2}
+Rl2 x2 x3 {rl2}
+XM3 top cas x3 0 sg13_lv_nmos w={wf3*1e-6} l=0.13u ng=1 m={nf3} rfmode=1
+L3 vdd2 t3 {l3}
+Rl3 t3 top {rl3}
+R3 vdd2 top {r3}
+Cout top o2 2p
+.else
+Cout out o2 1n
+.endif
+Vp2 o2 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set numdgt=10
+op
+let i_stage1 = i(Vs1)
+let i_stage2 = i(Vs2)
+let i_bias = i(Vsb)
+let i_total = -i(Vdd)
+let m1n_margin = @n.xm1n.nsg13_lv_nmos[vds] - @n.xm1n.nsg13_lv_nmos[vdss]
+let m1p_margin = @n.xm1p.nsg13_lv_pmos[vds] - @n.xm1p.nsg13_lv_pmos[vdss]
+let v_out = v(out)
+let v_gn = v(gn)
+print i_stage1 i_stage2 i_bias i_total m1n_margin m1p_margin v_out v_gn
+if i_stage2 > 0
+  let m2_margin = @n.xm2.nsg13_lv_nmos[vds] - @n.xm2.nsg13_lv_nmos[vdss]
+  let m3_margin = @n.xm3.nsg13_lv_nmos[vds] - @n.xm3.nsg13_lv_nmos[vdss]
+  let m2_vgs = @n.xm2.nsg13_lv_nmos[vgs]
+  print m2_margin m3_margin m2_vgs
+end
+
+* NFmin in dB, Rn in ohm, SOpt at 50 ohm
+sp lin 31 2.4e9 5.4e9 1
+let sp_nfmin = NFmin
+let sp_rn = Rn
+let sp_sopt = SOpt
+let sp_s21 = S_2_1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt sp_nfmin sp_rn sp_sopt sp_s21
+echo "deck complete"
+.endc
+.end

@@ -1,0 +1,216 @@
+# Running the sizing decks in ngspice, and reading the corners of the
+# specification
+
+namespace eval ::bsnim::spice {
+    variable sequence 0
+}
+
+# Corners of a limits file: each [[corner]] table with name, process,
+# vdd, temp, res and cap. Anything unread fails.
+proc ::bsnim::spice::corners {path} {
+    if {![file isfile $path]} {
+        error "corners: no limits file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend corners [finish_corner $current $path]
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside || $line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|(\S+))$} $line -> key quoted bare]} {
+            error "corners: unreadable line '$line' in $path"
+        }
+        dict set current $key [expr {$quoted ne "" ? $quoted : $bare}]
+    }
+    if {$inside} {
+        lappend corners [finish_corner $current $path]
+    }
+    if {[llength $corners] == 0} {
+        error "corners: no \[\[corner\]\] in $path"
+    }
+    return $corners
+}
+
+proc ::bsnim::spice::finish_corner {corner path} {
+    foreach key {name process vdd temp res cap} {
+        if {![dict exists $corner $key]} {
+            error "corners: a corner in $path has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        ::bsnim::number [dict get $corner $key] "corner [dict get $corner name] $key"
+    }
+    return $corner
+}
+
+# The corner include: the kit's corner sections, the temperature and the
+# parameters given
+proc ::bsnim::spice::corner_text {corner parameters} {
+    set lines [list \
+        "* corner [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]"]
+    set params "vdd=[dict get $corner vdd]"
+    dict for {key value} $parameters {
+        append params " $key=$value"
+    }
+    lappend lines ".param $params"
+    join $lines \n
+}
+
+# A run folder of its own under base
+proc ::bsnim::spice::folder {base tag} {
+    variable sequence
+    file mkdir $base
+    while 1 {
+        incr sequence
+        set path [file join $base "$tag-[pid]-$sequence"]
+        if {![file exists $path]} {
+            file mkdir $path
+            return $path
+        }
+    }
+}
+
+# Run deck in folder with the corner include beside it, PDK set to kit.
+# Returns the printed output. A failed run, a printed error or a deck
+# that does not reach its last line fails.
+proc ::bsnim::spice::run {deck folder corner_text kit} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set spiceinit [file join $pdk_root $kit libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {
+        error "ngspice: kit '$kit' has no ngspice set-up under $pdk_root"
+    }
+    if {![file isfile $deck]} {
+        error "ngspice: no deck $deck"
+    }
+    set program [auto_execok ngspice]
+    if {$program eq ""} {
+        error "ngspice: program not found"
+    }
+    file copy -force $spiceinit $folder
+    file copy -force $deck [file join $folder deck.sp]
+    set channel [open [file join $folder corner.spice] w]
+    puts $channel $corner_text
+    close $channel
+
+    set settings [dict create PDK_ROOT $pdk_root PDK $kit OMP_NUM_THREADS 1]
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    set status 0
+    try {
+        cd $folder
+        exec {*}$program -b deck.sp > run.out 2> run.err
+    } trap CHILDSTATUS {message details} {
+        set status [lindex [dict get $details -errorcode] 2]
+    } trap CHILDKILLED {message details} {
+        set status "killed by [lindex [dict get $details -errorcode] 2]"
+    } trap POSIX {message} {
+        set status "not started: $message"
+    } finally {
+        cd $here
+        dict for {name value} $settings {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset ::env($name)
+            }
+        }
+    }
+    set output ""
+    foreach name {run.out run.err} {
+        set channel [open [file join $folder $name] r]
+        append output [read $channel]
+        close $channel
+    }
+    if {$status ne "0"} {
+        error "ngspice: [file tail $deck] failed with status $status, see $folder/run.out"
+    }
+    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $output line]} {
+        error "ngspice: [file tail $deck] reported '[string trim $line]', see $folder/run.out"
+    }
+    if {![regexp -line {^deck complete$} $output]} {
+        error "ngspice: [file tail $deck] stopped before its end, see $folder/run.out"
+    }
+    return $output
+}
+
+# A scalar printed as 'name = value'
+proc ::bsnim::spice::scalar {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $output -> value]} {
+        error "ngspice: no value for $name in the output"
+    }
+    ::bsnim::number $value "ngspice value $name"
+}
+
+# A table written by wrdata with vector names: one row for each
+# frequency. A complex vector takes two columns, real then imaginary,
+# read as name_re and name_im. Returns a list of dicts, one per row.
+proc ::bsnim::spice::table {path} {
+    if {![file isfile $path]} {
+        error "ngspice: no table $path"
+    }
+    set channel [open $path r]
+    set lines [lmap line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "ngspice: table $path has no rows"
+    }
+    set names {}
+    set header [lindex $lines 0]
+    set seen [dict create]
+    foreach name $header {
+        if {[dict exists $seen $name]} {
+            lset names [dict get $seen $name] ${name}_re
+            lappend names ${name}_im
+        } else {
+            dict set seen $name [llength $names]
+            lappend names $name
+        }
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "ngspice: row of [llength $line] columns in a table of [llength $names] in $path"
+        }
+        set row [dict create]
+        foreach name $names value $line {
+            dict set row $name [::bsnim::number $value "table $path column $name"]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The row of a table at frequency f (within 1 Hz)
+proc ::bsnim::spice::at {rows f} {
+    foreach row $rows {
+        if {abs([dict get $row frequency] - $f) < 1.0} {
+            return $row
+        }
+    }
+    error "ngspice: no row at $f Hz"
+}
