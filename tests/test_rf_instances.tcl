@@ -10,19 +10,32 @@ source [file join $here lib netlist_rg.tcl]
 set tolerance 0.10
 set bias {GN 0.6 GP 0.6 OUT 0.6 VDD 1.2 VSS 0}
 
-# The card for 40 nmos and 60 pmos single-finger instances in parallel at
-# |VGS| = |VDS| = 0.6 V, the extracted form of M1N and M1P
-set reference [dict create]
-foreach {net type wf nf} {GN nmos 3.0 40 GP pmos 5.0 60} {
-    if {[expect_value card_$net [list model_gate_resistance $type $wf 0.13 $nf 2 -split 1] value]} {
-        dict set reference $net $value
-        puts "  $net: card, $nf single-finger instances: [format %.4f $value] ohm"
+# The card for the single-finger instances of M1N and M1P in parallel at
+# |VGS| = |VDS| = 0.6 V, the extracted form of the sizes given
+proc card_reference {tag devices} {
+    set reference [dict create]
+    foreach {net type wf nf} $devices {
+        if {[expect_value card_${tag}_$net [list model_gate_resistance $type $wf 0.13 $nf 2 -split 1] value]} {
+            dict set reference $net $::value
+            puts "  $tag $net: card, $nf single-finger instances of $wf um: [format %.4f $::value] ohm"
+        }
     }
+    return $reference
 }
 
+# The committed schematic is written from the sizes file; the planted
+# forms and the extraction fixture keep the first cut's 40 x 3 um and
+# 60 x 5 um, which they were written for
+source [file join $root blocks lna sizes.tcl]
+set schematic_reference [card_reference sizes [list \
+    GN nmos [dict get $sizes M1N wf] [dict get $sizes M1N nf] \
+    GP pmos [dict get $sizes M1P wf] [dict get $sizes M1P nf]]]
+set reference [card_reference first_cut {GN nmos 3.0 40 GP pmos 5.0 60}]
+
 # Compare every gate net of a netlist with the card's extracted form
-proc compare {netlist} {
-    upvar reference reference tolerance tolerance bias bias
+proc compare {netlist {which reference}} {
+    upvar $which reference
+    upvar tolerance tolerance bias bias
     set found [netlist_gate_resistance $netlist stage1_pair $bias]
     set verdict [dict create]
     dict for {net value} $reference {
@@ -43,7 +56,7 @@ proc compare {netlist} {
 
 # The committed schematic agrees on both gates
 set schematic [file join $root primitives stage1_pair.spice]
-if {[dict size $reference] == 2 && [expect_value schematic_run [list compare $schematic] verdict]} {
+if {[dict size $schematic_reference] == 2 && [expect_value schematic_run [list compare $schematic schematic_reference] verdict]} {
     dict for {net result} $verdict {
         report schematic_$net [expr {$result eq "ok"}] $result
     }
