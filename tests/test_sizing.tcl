@@ -1,0 +1,239 @@
+# BSNIM hand sizing: width pick, bounds, ladder check, device table,
+# command line, noise parameters, available gain, coil and complex helpers
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib check.tcl]
+lappend auto_path $root
+package require mandrel
+mandrel::kit::use ihp-sg13g2
+foreach name {equations.tcl settings.tcl spice.tcl table.tcl sizing.tcl budget.tcl} {
+    source [file join $root sizing $name]
+}
+set cases [file join $here cases sizing]
+
+# Width pick. Targets and Re{Zopt*} in ohm, widths in um. With a target
+# of 50 ohm, n12 (45 ohm) is nearest; n8 (55 ohm) and n12 tie at 5 ohm
+# in the second list, where the narrower n8 must win.
+set spread {
+    {name n4 width 84 re 120.0}
+    {name n8 width 168 re 60.0}
+    {name n12 width 252 re 45.0}
+    {name n16 width 336 re 30.0}
+}
+set forward [dict get [::bsnim::pick $spread 50.0] name]
+set backward [dict get [::bsnim::pick [lreverse $spread] 50.0] name]
+set shuffled [dict get [::bsnim::pick [lmap i {2 0 3 1} {lindex $spread $i}] 50.0] name]
+report pick_nearest_either_order [expr {$forward eq "n12" && $backward eq "n12" && $shuffled eq "n12"}] \
+    "picked $forward, $backward (reversed) and $shuffled (shuffled); expected n12"
+
+set tie {
+    {name n8 width 168 re 55.0}
+    {name n12 width 252 re 45.0}
+}
+set forward [dict get [::bsnim::pick $tie 50.0] name]
+set backward [dict get [::bsnim::pick [lreverse $tie] 50.0] name]
+report pick_tie_goes_to_narrower [expr {$forward eq "n8" && $backward eq "n8"}] \
+    "picked $forward and $backward (reversed); expected n8"
+
+expect_error pick_empty_list_fails "*no candidates*" {::bsnim::pick {} 50.0}
+expect_error pick_garbled_re_fails "*n8*not a number*4o.5*" \
+    {::bsnim::pick {{name n4 width 84 re 120.0} {name n8 width 168 re 4o.5}} 50.0}
+
+# Headroom bound: 50 mV of VDS - VDSsat on each device. All margins but
+# the one under test are 200 mV; the total is 6 mA, under the 8 mA limit.
+proc run_with {key value} {
+    set run [dict create m1n_margin 0.200 m1p_margin 0.200 m2_margin 0.200 m3_margin 0.200 total 6e-3]
+    dict set run $key $value
+    return $run
+}
+foreach device {M1N M1P M2 M3} {
+    set key "[string tolower $device]_margin"
+    set lines [::bsnim::check_bounds typical [run_with $key 0.0499]]
+    report headroom_[string tolower $device]_0.0499V_flagged \
+        [expr {[llength $lines] == 1 && [string match "*$device *" [lindex $lines 0]]}] \
+        "failure lines: '[join $lines {; }]'"
+    set lines [::bsnim::check_bounds typical [run_with $key 0.0501]]
+    report headroom_[string tolower $device]_0.0501V_passes [expr {[llength $lines] == 0}] \
+        "failure lines: '[join $lines {; }]'"
+}
+# The bound is "at least 50 mV", so exactly 50 mV passes
+set lines [::bsnim::check_bounds typical [run_with m1n_margin 0.050]]
+report headroom_m1n_0.0500V_passes [expr {[llength $lines] == 0}] "failure lines: '[join $lines {; }]'"
+expect_error headroom_missing_figure_fails "*headroom figure for M2*" \
+    {::bsnim::check_bounds typical [dict remove [run_with total 6e-3] m2_margin]}
+expect_error current_missing_figure_fails "*total current*" \
+    {::bsnim::check_bounds typical [dict remove [run_with total 6e-3] total]}
+
+# Current bound: the total must stay under 8 mA
+set lines [::bsnim::check_bounds typical [run_with total 7.999e-3]]
+report current_7.999mA_passes [expr {[llength $lines] == 0}] "failure lines: '[join $lines {; }]'"
+foreach {label total} {8.000mA 8.0e-3 8.001mA 8.001e-3} {
+    set lines [::bsnim::check_bounds typical [run_with total $total]]
+    report current_${label}_flagged \
+        [expr {[llength $lines] == 1 && [string match "*total current*" [lindex $lines 0]]}] \
+        "failure lines: '[join $lines {; }]'"
+}
+
+# LC bound of eq. 22 at fc = 3.6 GHz: L1 C1 and Lg (Cgs + Cgd) within 5%
+# of 1/(2 pi fc)^2 = 1.9545e-21 s^2. L1 is 2 nH; Cgs 210 fF and Cgd
+# 100 fF give 310 fF, so Lg is near 6.3 nH. Each case puts one product
+# off by the factor given and keeps the other on target.
+set fc 3.6e9
+set lc_target [expr {1.0 / (2 * acos(-1) * $fc) ** 2}]
+proc ladder_off {l1c1_factor lgc_factor} {
+    global lc_target
+    dict create l1 2e-9 c1 [expr {$lc_target * $l1c1_factor / 2e-9}] c1_across L1 \
+        lg [expr {$lc_target * $lgc_factor / 310e-15}] cgs 210e-15 cgd 100e-15
+}
+foreach {name l1c1 lgc pattern} {
+    l1c1_plus_5.1pct  1.051 1.0 "*L1 C1*+5.1% off*"
+    l1c1_minus_5.1pct 0.949 1.0 "*L1 C1*-5.1% off*"
+    lgc_plus_5.1pct   1.0 1.051 "*Lg (Cgs + Cgd)*+5.1% off*"
+    lgc_minus_5.1pct  1.0 0.949 "*Lg (Cgs + Cgd)*-5.1% off*"
+} {
+    expect_error ladder_${name}_fails $pattern [list ::bsnim::check_ladder [ladder_off $l1c1 $lgc] $fc]
+}
+foreach {name l1c1 lgc} {
+    l1c1_plus_4.9pct  1.049 1.0
+    l1c1_minus_4.9pct 0.951 1.0
+    lgc_plus_4.9pct   1.0 1.049
+    lgc_minus_4.9pct  1.0 0.951
+} {
+    set ok [expr {![catch {::bsnim::check_ladder [ladder_off $l1c1 $lgc] $fc} message]}]
+    report ladder_${name}_passes $ok $message
+}
+
+# The plan's earlier first values. L1 2 nH with C1 0.975 pF gives
+# L1 C1 = 1.95e-21 s^2, 0.2% under the target. C1 drawn in series with
+# L1 must fail on its placement even with Lg on target (6.30 nH with
+# 310 fF). Lg 2 nH with 310 fF gives 6.2e-22 s^2, 68% under the target,
+# where eq. 22 asks 6.3 nH.
+set plan_series [dict create l1 2e-9 c1 0.975e-12 c1_across series lg 6.30e-9 cgs 210e-15 cgd 100e-15]
+expect_error plan_c1_in_series_fails "*C1*across L1*series*" [list ::bsnim::check_ladder $plan_series $fc]
+set plan_lg [dict create l1 2e-9 c1 0.975e-12 c1_across L1 lg 2e-9 cgs 210e-15 cgd 100e-15]
+expect_error plan_lg_2nH_fails "*Lg (Cgs + Cgd)*-68.3% off*" [list ::bsnim::check_ladder $plan_lg $fc]
+
+# Device table. good.txt is the control: the broken cases are copies of
+# it, so that each fails only for the fault it holds.
+if {[expect_value table_good_reads [list ::bsnim::table::read [file join $cases good.txt]] good]} {
+    report table_good_reads [dict exists $good pairs typical n4 n_gm_um] "no pair typical n4 in '$good'"
+}
+expect_error table_missing_file_fails "*no file*absent.txt*" \
+    [list ::bsnim::table::read [file join $cases absent.txt]]
+expect_error table_garbled_number_fails "*n_gm_um is not a number: '3.0q'*" \
+    [list ::bsnim::table::read [file join $cases garbled_number.txt]]
+expect_error table_cut_in_pair_fails "*unreadable line 7 *" \
+    [list ::bsnim::table::read [file join $cases cut_in_pair.txt]]
+expect_error table_unknown_entry_fails "*unknown entry 'stage3'*" \
+    [list ::bsnim::table::read [file join $cases unknown_entry.txt]]
+
+# Command line with an unknown kit: it must stop before it writes
+# anything, with a message naming the kit
+set out [file join $root build tests sizing]
+file mkdir $out
+file delete [file join $out sizes.tcl] [file join $out report.txt]
+set status 0
+try {
+    set message [exec [info nameofexecutable] [file join $root sizing bsnim.tcl] -kit nokit \
+        -table [file join $root sizing devices.tcl] -sizes [file join $out sizes.tcl] \
+        -report [file join $out report.txt] 2>@1]
+} trap CHILDSTATUS {message details} {
+    set status [lindex [dict get $details -errorcode] 2]
+}
+report cli_nokit_fails [expr {$status != 0 && [string match "*unknown kit 'nokit'*" $message]}] \
+    "status $status, message '$message'"
+report cli_nokit_writes_nothing \
+    [expr {![file exists [file join $out sizes.tcl]] && ![file exists [file join $out report.txt]]}] \
+    "sizes.tcl or report.txt was written under build/tests/sizing"
+
+# Noise parameters at one point, worked out in these comments.
+#   gm = 40 mS, Cgs = 250 fF, Cgd = 100 fF, Rg = 2 ohm, f = 3.6 GHz
+#   sid = 4 k T0 gm with T0 = 290 K, no induced gate noise (sig = 0, cigid = 0)
+#   Rnd = sid / (4 k T0 gm^2) = 1 / gm = 25 ohm
+#   kappa = 0, so C_N = Cgs + Cgd = 350 fF and |c| = 1
+#   w = 2 pi 3.6e9 = 2.26195e10 rad/s
+#   w C = 2.26195e10 * 350e-15 = 7.91681e-3 S
+#   1/(w C) = 126.313 ohm; (1/(w C))^2 = 15955.1 ohm^2; (w C)^2 = 6.26759e-5 S^2
+# At t = 290 K the gate resistance noise is Rg' = Rg = 2 ohm:
+#   Rg'/Rnd = 2 / 25 = 0.08
+#   Re{Zopt*} = sqrt(Rg^2 + (Rg'/Rnd)/(w C)^2) = sqrt(4 + 0.08 * 15955.1)
+#             = sqrt(4 + 1276.41) = sqrt(1280.41) = 35.783 ohm
+#   Im{Zopt*} = -1/(w C) = -126.313 ohm
+#   Gn = Rnd (w C)^2 = 25 * 6.26759e-5 = 1.56690e-3 S
+#   Fmin = 1 + 2 Gn (Re{Zopt} + Rg) = 1 + 2 * 1.56690e-3 * 37.783 = 1.11840
+#   NFmin = 10 log10(1.11840) = 0.4860 dB
+# At t = 358.15 K the noise term takes Rg' = 2 * 358.15 / 290 = 2.470 ohm;
+# the Rg^2 term and the Fmin term keep Rg = 2 ohm:
+#   Rg'/Rnd = 2.470 / 25 = 0.09880
+#   Re{Zopt*} = sqrt(4 + 0.09880 * 15955.1) = sqrt(4 + 1576.36)
+#             = sqrt(1580.36) = 39.754 ohm
+#   Im{Zopt*} and Gn as at 290 K
+#   Fmin = 1 + 2 * 1.56690e-3 * (39.754 + 2) = 1.13085
+#   NFmin = 10 log10(1.13085) = 0.5340 dB
+# With Rg' and Rg swapped, Re{Zopt*} would be sqrt(2.470^2 + 1276.41)
+# = 35.81 ohm, 10% under 39.754 ohm.
+set k 1.380649e-23
+set point [dict create gm 40e-3 rg 2.0 cgs 250e-15 cgd 100e-15 \
+    sid [expr {4 * $k * 290.0 * 40e-3}] sig 0.0 cigid 0.0]
+foreach {label t re im gn nfmin} {
+    290K    290.0  35.783 -126.313 1.56690e-3 0.4860
+    358.15K 358.15 39.754 -126.313 1.56690e-3 0.5340
+} {
+    if {![expect_value noise_${label} [list ::bsnim::noise_parameters $point 3.6e9 $t] np]} {
+        continue
+    }
+    lassign [dict get $np zopt_conj] got_re got_im
+    report noise_${label}_re_zopt [near $got_re $re 0.01] "Re{Zopt*} $got_re ohm, hand value $re ohm"
+    report noise_${label}_im_zopt [near $got_im $im 0.01] "Im{Zopt*} $got_im ohm, hand value $im ohm"
+    report noise_${label}_gn [near [dict get $np gn] $gn 0.01] "Gn [dict get $np gn] S, hand value $gn S"
+    report noise_${label}_nfmin [near [dict get $np nfmin_db] $nfmin 0.01] \
+        "NFmin [dict get $np nfmin_db] dB, hand value $nfmin dB"
+}
+
+# Available gain from a 50 ohm source.
+#   Series 10 ohm: Zout = 50 + 10 = 60 ohm; Voc = Vs, so
+#   Ga = (Vs^2 / (4 * 60)) / (Vs^2 / (4 * 50)) = 50/60 = 0.8333
+#   Shunt 200 ohm: Zout = 50 || 200 = 40 ohm; Voc = Vs * 200/250, so
+#   Ga = (0.64 Vs^2 / (4 * 40)) / (Vs^2 / (4 * 50)) = 200/250 = 0.8
+# A lossy passive two-port at 290 K has F = 1/Ga.
+if {[expect_value available_series_10ohm {::bsnim::available [::bsnim::series {10.0 0}] 50.0} av]} {
+    report available_series_10ohm [expr {[near [dict get $av ga] [expr {50.0 / 60.0}] 1e-6] \
+        && [near [lindex [dict get $av zout] 0] 60.0 1e-6] && abs([lindex [dict get $av zout] 1]) < 1e-9}] \
+        "Ga [dict get $av ga], Zout [dict get $av zout] ohm; hand values 0.8333 and 60 ohm"
+    set f [::bsnim::passive_noise_factor [dict get $av ga] 290.0]
+    report passive_noise_factor_series_10ohm [near $f [expr {60.0 / 50.0}] 1e-6] "F $f, hand value 1.2"
+}
+if {[expect_value available_shunt_200ohm {::bsnim::available [::bsnim::shunt [list [expr {1.0 / 200}] 0]] 50.0} av]} {
+    report available_shunt_200ohm [expr {[near [dict get $av ga] 0.8 1e-6] \
+        && [near [lindex [dict get $av zout] 0] 40.0 1e-6]}] \
+        "Ga [dict get $av ga], Zout [dict get $av zout] ohm; hand values 0.8 and 40 ohm"
+    set f [::bsnim::passive_noise_factor [dict get $av ga] 290.0]
+    report passive_noise_factor_shunt_200ohm [near $f 1.25 1e-6] "F $f, hand value 1.25"
+}
+
+# Mohan current-sheet inductance of one octagon, worked out here:
+#   n = 3.5 turns, w = 10 um, s = 2 um, dout = 200 um
+#   span = 2 n w + 2 (n - 1) s = 70 um + 10 um = 80 um; din = 120 um
+#   davg = (200 + 120) / 2 = 160 um; rho = (200 - 120) / (200 + 120) = 0.25
+#   ln(2.29 / 0.25) = ln(9.16) = 2.21485; 0.19 * 0.25^2 = 0.011875; sum 2.22672
+#   mu0 n^2 = 4 pi 1e-7 * 12.25 = 1.53938e-5 H/m
+#   L = 1.53938e-5 * 160e-6 * 1.07 / 2 * 2.22672 = 2.9342 nH
+set l [::bsnim::mohan 3.5 200e-6 80e-6]
+report mohan_octagon_3.5_turns [near $l 2.9342e-9 0.01] "L $l H, hand value 2.9342e-9 H"
+expect_error coil_zero_width_fails "*width must be positive*" \
+    {::bsnim::coil 2e-9 0 2e-6 0.01 3e-6 5.4e9}
+expect_error coil_not_number_fails "*not a number: 'two'*" \
+    {::bsnim::coil two 20e-6 2e-6 0.01 3e-6 5.4e9}
+
+# Complex helpers
+expect_error cdiv_by_zero_fails "*zero*" {::bsnim::cdiv {1 2} {0 0}}
+set z [::bsnim::impedance {0 0} 50.0]
+report impedance_sopt_zero_is_50ohm [expr {[near [lindex $z 0] 50.0] && abs([lindex $z 1]) < 1e-12}] \
+    "Zopt $z ohm"
+set np [::bsnim::from_sp 1.0 20.0 {0 0} 50.0]
+report from_sp_sopt_zero_is_50ohm \
+    [expr {[near [lindex [dict get $np zopt_conj] 0] 50.0] && abs([lindex [dict get $np zopt_conj] 1]) < 1e-12}] \
+    "Zopt* [dict get $np zopt_conj] ohm"
+
+finish

@@ -1,0 +1,56 @@
+# BSNIM sizing against ngspice: the temperature reference of .sp, and the
+# stage-1 bench's mirror diode against the sizes file
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib check.tcl]
+lappend auto_path $root
+package require mandrel
+mandrel::kit::use ihp-sg13g2
+foreach name {equations.tcl settings.tcl spice.tcl table.tcl sizing.tcl budget.tcl} {
+    source [file join $root sizing $name]
+}
+
+# A 3 dB T pad matched to 50 ohm has Ga = 1/2, so its noise factor from a
+# 50 ohm source at 290 K is 1 + T/290: at 27 C 1 + 300.15/290 = 2.0350,
+# or 3.0856 dB; at 85 C 1 + 358.15/290 = 2.2350, or 3.4928 dB. ngspice
+# reads 3.0103 dB at both, because it refers NF to the circuit's
+# temperature. The noise parameters that from_sp returns must give the
+# 290 K figure at Zs = 50 ohm through F = Fmin + Gn/Rs |Zs - Zopt|^2.
+set base [file join $root build tests sizing_sim]
+file delete -force $base
+foreach {temp nf_db} {27 3.0856 85 3.4928} {
+    set corner [dict create name t$temp process tt vdd 1.2 temp $temp res typ cap typ]
+    set folder [::bsnim::spice::folder $base pad$temp]
+    set call [list ::bsnim::spice::run [file join $here cases sizing pad.sp] $folder \
+        [::bsnim::spice::corner_text $corner {}] ihp-sg13g2]
+    if {![expect_value pad_run_$temp $call output]} {
+        continue
+    }
+    set row [lindex [::bsnim::spice::table [file join $folder noise.txt]] 0]
+    set raw [dict get $row sp_nf_re]
+    report pad_ngspice_reads_circuit_temperature_$temp [expr {abs($raw - 3.0103) < 0.001}] \
+        "ngspice NF $raw dB, expected 3.0103 dB"
+    set np [::bsnim::from_sp [dict get $row sp_nfmin_re] [dict get $row sp_rn_re] \
+        [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] 50.0 [expr {$temp + 273.15}]]
+    set zopt [list [lindex [dict get $np zopt_conj] 0] [expr {-[lindex [dict get $np zopt_conj] 1]}]]
+    set f [::bsnim::noise_factor [dict get $np fmin] [dict get $np gn] $zopt {50.0 0.0}]
+    report pad_nf_at_290K_$temp [expr {abs(10 * log10($f) - $nf_db) < 0.002}] \
+        "NF [format %.4f [expr {10 * log10($f)}]] dB, expected $nf_db dB"
+}
+
+# The stage-1 bench of the primitives feeds M1N from the mirror diode MD1
+# of the sizes file; a width that no longer matches would move the
+# bench's current away from 1:30
+source [file join $root blocks lna sizes.tcl]
+set channel [open [file join $root primitives bench stage1_dc.sp] r]
+set bench [read $channel]
+close $channel
+if {[regexp -line {^XMD \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u } $bench -> width]} {
+    report bench_diode_matches_sizes [expr {abs($width - [dict get $sizes MD1 wf]) < 1e-9}] \
+        "bench diode $width um, sizes file MD1 [dict get $sizes MD1 wf] um"
+} else {
+    report bench_diode_matches_sizes 0 "no XMD line in primitives/bench/stage1_dc.sp"
+}
+
+finish
