@@ -9,7 +9,7 @@ The library draws multi-finger MOS arrays that report their gate resistance and 
 | Block | Configuration | State |
 |---|---|---|
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair | `signoff/primitives.toml` | signed off, SIGNOFF PASS |
-| LNA (`blocks/lna/`) | `signoff/lna.toml` | first-cut stage-1 sizes only, SIGNOFF OPEN |
+| LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
 | Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |
 
 ## Setting up and building
@@ -27,11 +27,15 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
 | Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
-| ngspice 45 | the gate-resistance checks against the kit model |
+| ngspice 45 | the sizing decks and the gate-resistance checks against the kit model |
 | KLayout | the kit's DRC and LVS decks, run by signoff |
 | ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
 
 `.ci/run` is what CI runs. It calls `make test`, prints the rows of `signoff/pending` with their count, and prints the time of each stage.
+
+## Sizing
+
+`sizing/bsnim.tcl` sizes the LNA by the dual reactive feedback method from device values that ngspice takes from the kit's models at each corner, and writes `blocks/lna/sizes.tcl`, which the schematics and layouts read. `make sizing` rebuilds the device table, the sizes file and `sizing/report.txt` and fails when they differ from the committed ones or when a bound of headroom, current or the ladder is missed. `make sizes` writes the rebuilt files over the committed ones. `doc/sizing.md` gives the chosen values, the hand and simulated noise parameters side by side, and the noise budget.
 
 ## Sign-off
 
@@ -55,7 +59,7 @@ puts [dict get $m1n rg]         ;# 2.008, the kit's RF card for the extracted ar
 puts [dict get $m1n rg_drawn]   ;# 0.609, the estimate from the drawn poly and contacts
 ```
 
-The instance line is written in the extracted form, one finger times m with `rfmode=1`, so that a schematic simulates the gate resistance of its layout. `doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews.
+The instance line is written in the extracted form, one finger times m with `rfmode=1`, so that a schematic simulates the gate resistance of its layout. `doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews, and `doc/sizing.md` describes the sizing.
 
 ## Tests
 
@@ -66,6 +70,7 @@ The instance line is written in the extracted form, one finger times m with `rfm
 | Folder | Contents |
 |---|---|
 | `mandrel/` | the Tcl package and its kit tables |
+| `sizing/` | the hand-sizing script, its decks and the device table |
 | `blocks/lna/`, `blocks/bias/` | sizes, schematics, layout scripts and benches of the blocks |
 | `primitives/` | the sample cells, their schematics and bench |
 | `signoff/` | configurations, the locked limits, `pending` |

@@ -1,29 +1,37 @@
 # Design review
 
-The findings of *Design review of the first release* are fixed in the architecture. None of the parts that carry those fixes is built yet, so every finding below is open. Each row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements and close them with the named test. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The findings of *Design review of the first release* are fixed in the architecture. Most of the parts that carry those fixes are not built yet, so most findings below are open. Each row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements and close them with the named test. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 ## Findings of the first review
 
 | Id | Finding | Status | Test or run that shows it |
 |---|---|---|---|
-| O1, L2, B3 | vcas at 0.9 V leaves M2 in triode and short of its 3 mA | open, built in the issue that builds the LNA schematic and benches | dc bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing |
-| O2 | Ld carries the inverter output voltage to the gate of M2 | open, built in the issue that builds the LNA schematic and benches | schematic operating point with the M2 current within 10% of 3 mA |
+| O1, L2, B3 | vcas at 0.9 V leaves M2 in triode and short of its 3 mA | closed in the sizing: vcas is 1.205 V, and M2 keeps 53 mV at slow_hot, its worst corner (`make sizing`, 2026-12-23); open for the dc bench of the LNA schematic and the crossings | the sizing report's headroom table at three corners, and the dc bench's VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing |
+| O2 | Ld carries the inverter output voltage to the gate of M2 | closed in the sizing: with Cc of 970 fF in place, M2 carries 3.01 to 3.03 mA through its own bias (`make sizing`, 2026-12-23); open for the LNA schematic | the sizing report's stage-2 current, and the schematic operating point with the M2 current within 10% of 3 mA |
 | O3, L4 | the own extraction writes the same netlist when the secondary is cut | open, built in the issue that builds the LNA layout and extraction | fault `secondary_opened_s11` passes clean, fails patched, and does not crash |
 | O4 | the sign of the coupling card is not tied to the drawn winding | open, built in the issue that builds the spiral and transformer generators | unit test in which a mirrored coil flips the sign of M, and Re{Zin} at 5.4 GHz rising with k |
 | O5, L3 | NF is read with the source away from 290 K and with the load's noise counted | open, built in the issue that builds the LNA schematic and benches | 3 dB pad reads 3.07 dB at 27 C and 3.48 dB at 85 C within 0.02 dB, and the fit agrees with the `.sp` NFmin at 3.6 GHz within 0.05 dB |
 | L1 | no rppd reference of the form V/R with a fixed V stays within 10% | open, built in the issue that builds the bias block | `iout` bench at three corners and three supplies, with the crossings recorded |
-| L5 | the hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF | open, built in the issue that builds the hand-sizing script | sizing script against the `.sp` noise parameters, and the three input-width faults in CI |
-| B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | open, built in the issue that builds the hand-sizing script | sizing case with the plan's first values must fail, and the noise bench at tt |
-| B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | open, built in the issue that builds the spiral and transformer generators | M against hand values at three spacings, and S11 at tt |
-| B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | open, built in the issue that builds the spiral and transformer generators | generator case in which R at 85 C and at the high sheet is 1.20 and 1.59 times typical, and the noise bench at slow_hot |
+| L5 | the hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF | closed for the sizing: the hand Re{Zopt*} is 6.8% under `.sp` at 3.6 GHz (`make sizing`, 2026-12-23); open for the three input-width faults, which come with the LNA benches | the agreement line of `sizing/report.txt`, and the three input-width faults in CI |
+| B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | closed for the sizing: Lg is 5.14 nH from eq. 22, C1 is placed across L1, and `plan_c1_in_series_fails` and `plan_lg_2nH_fails` in `tests/test_sizing.tcl` fail the plan's values; open for the noise bench at tt | the two sizing cases, and the noise bench at tt |
+| B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | closed for the sizing: M is 0.1925 nH from eq. 31 with Cgs alone, and k is 0.0296 (`make sizing`, 2026-12-23); open for the transformer generator | M against hand values at three spacings, and S11 at tt |
+| B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | closed for the sizing's budget, which takes the coils at 1.59 times typical and reads 4.91 dB (`make sizing`, 2026-12-23); open for the coil model of the spiral generator and the noise bench | generator case in which R at 85 C and at the high sheet is 1.20 and 1.59 times typical, and the noise bench at slow_hot |
 | B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the primitives and the empty LNA and bias configurations (35 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
 
 ## Findings while building
 
 | Id | Finding | Status | Test or run that shows it |
 |---|---|---|---|
-| G1 | The kit model adds its 40 ohm `rgo` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm | closed for the library and the stage-1 schematic: `rg` is the extracted form's figure, and RF devices are written one finger times m; open for the hand-sizing script, which must read `rg` | `one_instance_rgo_once` in `tests/test_gate_resistance.tcl` and `schematic_GN`, `schematic_GP`, `caught_ng40_*` in `tests/test_rf_instances.tcl` |
+| G1 | The kit model adds its 40 ohm `rgo` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm | closed: `rg` is the extracted form's figure, RF devices are written one finger times m, and the sizing decks write the pair so | `one_instance_rgo_once` in `tests/test_gate_resistance.tcl` and `schematic_GN`, `schematic_GP`, `caught_ng40_*` in `tests/test_rf_instances.tcl` |
 | G2 | The kit's MOS subcircuits pass ngcon=2 to the card whatever the drawing, so an array drawn with one gate end is simulated after extraction as contacted at both ends | open, for the LNA layout, whose RF devices are drawn with both ends; `rg` of a one-end array is the card's figure with one contact, which the kit's subcircuit cannot simulate | read from the kit's low-voltage MOS subcircuits; every both-ends card run in `tests/test_gate_resistance.tcl` checks the subcircuit against the card at ngcon=2 |
+
+## Findings of the sizing
+
+| Id | Finding | Status | Test or run that shows it |
+|---|---|---|---|
+| S1 | ngspice's `.sp` refers NF, NFmin and Rn to the circuit's temperature, not to 290 K, so every `.sp` noise figure of a hot corner reads low (a 3 dB pad reads 3.01 dB at 85 C, where 3.49 dB is right) | closed for the sizing, which scales Rn and Fmin - 1 by T/290 K; open for the LNA's noise bench, whose comparison with `.sp` NFmin must scale it too | `pad_nf_at_290K_27` and `pad_nf_at_290K_85` in `tests/test_sizing_sim.tcl` |
+| S2 | The sizing's noise budget at slow_hot and 5.4 GHz is 4.91 dB, over the 4.5 dB limit, mostly from noise mismatch: Zopt has a Q of 2.2 to 2.4, and Lg resonates at 3.6 GHz by eq. 22 | open, for the issue that builds the LNA schematic and benches; `lna:spec:nf` stays pending | the noise budget of `sizing/report.txt` (`make sizing`, 2026-12-23), and the noise bench at slow_hot |
+| S3 | A stage-1 mirror diode of one 2 um finger gives 3.43 mA at typical where the pair is sized at 3 mA, because it does not match M1N's 6 um fingers | open, for the bias block, whose mirrors are unit-matched | the stage-1 current of the sizing report and of the primitives' stage-1 bench |
 
 ## Findings of the review after the first cells
 

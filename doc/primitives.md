@@ -47,7 +47,7 @@ The generator returns two figures. `rg` is the gate resistance that the kit's RF
 
 `rg_drawn` takes only what the process specification gives: a contact of 15 ohm at each contacted end of a finger and salicided poly of 7 ohm/sq (the n+ Rsil value, taken for both gate dopings). The poly runs from the contact to the channel (Gat.d at the gate length, then Cnt.e minus Gat.d at the contact width) and across the channel, where it counts one third of W/L with one end contacted and one twelfth with both.
 
-The stage-1 sizes give, from `tclsh tests/test_gate_resistance.tcl` on 2026-12-23 (ngspice 45, ihp-sg13g2 0.3.0, mos_tt, 27 C):
+The first-cut stage-1 sizes, which the sizing has since replaced, give, from `tclsh tests/test_gate_resistance.tcl` on 2026-12-23 (ngspice 45, ihp-sg13g2 0.3.0, mos_tt, 27 C):
 
 | Device | `rg` | Card, simulated | `rg_drawn` |
 |---|---|---|---|
@@ -75,12 +75,12 @@ XM1N OUT GN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=40 rfmode=1
 
 The kit's subcircuit takes `m` as its own parameter and passes it to the card as `mult`, and signoff's LVS matches the line against the 40 extracted fingers. `mandrel::mos` writes its `instance` line in this form, and `primitives/netlist.tcl` writes the stage-1 pair so.
 
-The test `tests/test_rf_instances.tcl` simulates each gate net of the committed stage-1 schematic and adds the card's operating-point `rg` of every instance on it in parallel. It holds the result against 40 and 60 single-finger instances of the card within 10%. The run of 2026-12-23 gave:
+The test `tests/test_rf_instances.tcl` simulates each gate net of a stage-1 schematic and adds the card's operating-point `rg` of every instance on it in parallel. It holds the result against the same number of single-finger instances of the card within 10%. The committed schematic follows the sizes file (M1N 10 x 6 um, M1P 15 x 10 um) and reads 6.9391 ohm at GN and 7.3503 ohm at GP, equal to the card. The planted forms below keep the first cut's 40 x 3 um and 60 x 5 um, for which they were written. The run of 2026-12-23 gave:
 
 | Netlist | GN (M1N) | GP (M1P) |
 |---|---|---|
 | card, 40 and 60 single-finger instances | 2.0080 ohm | 1.1559 ohm |
-| committed schematic, ng=1 with m and `rfmode=1` | 2.0080 ohm | 1.1559 ohm |
+| first-cut schematic, ng=1 with m and `rfmode=1` | 2.0080 ohm | 1.1559 ohm |
 | one instance of all fingers (`tests/cases/rf_schematic/ng40.spice`) | 41.0080 ohm | 22.7893 ohm |
 | extracted form without `rfmode` (`tests/cases/rf_schematic/no_rfmode.spice`) | 0.8349 ohm | 0.0166 ohm |
 | signoff's extraction as written (`tests/fixtures/stage1_pair_extracted.spice`) | 0.8349 ohm | 0.0166 ohm |
@@ -104,12 +104,12 @@ The configuration `signoff/primitives.toml` signs off eight cells drawn by `prim
 | `nmos_8f`, `pmos_8f` | 8 fingers of 2 um, one gate end | 30.1 um², 39.2 um² |
 | `nmos_dc`, `pmos_dc` | 4 fingers of 5 um, both gate ends | 46.9 um², 55.9 um² |
 | `ring` | a pmos in its well ring, inside a substrate ring | 32.0 um² |
-| `stage1_pair` | M1N and M1P at the first-cut sizes, each in its ring, drains joined on Metal2 | 553.7 um² |
+| `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 299.5 um² |
 
-The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-23, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA and M1P's gate fed from the output through 10 kohm.
+The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-23, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
 
 | Corner | Current through the pair |
 |---|---|
-| typical | 2.863 mA |
-| slow_hot | 2.764 mA |
-| fast_cold | 2.938 mA |
+| typical | 3.432 mA |
+| slow_hot | 3.316 mA |
+| fast_cold | 3.526 mA |
