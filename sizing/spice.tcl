@@ -91,8 +91,7 @@ proc ::bsnim::spice::folder {base tag} {
 # that does not reach its last line fails.
 proc ::bsnim::spice::run {deck folder corner_text kit} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set spiceinit [file join $pdk_root $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
+    if {![file isfile [file join $pdk_root $kit libs.tech ngspice .spiceinit]]} {
         error "ngspice: kit '$kit' has no ngspice set-up under $pdk_root"
     }
     if {![file isfile $deck]} {
@@ -102,12 +101,22 @@ proc ::bsnim::spice::run {deck folder corner_text kit} {
     if {$program eq ""} {
         error "ngspice: program not found"
     }
-    file copy -force $spiceinit $folder
     file copy -force $deck [file join $folder deck.sp]
     set channel [open [file join $folder corner.spice] w]
     puts $channel $corner_text
     close $channel
+    set output [execute $folder deck.sp $program $pdk_root $kit "ngspice: [file tail $deck]"]
+    if {![regexp -line {^deck complete$} $output]} {
+        error "ngspice: [file tail $deck] stopped before its end, see $folder/run.out"
+    }
+    return $output
+}
 
+# Run a deck in its folder beside a copy of the kit's .spiceinit, one
+# thread, and return what ngspice printed. A failed run or a printed
+# error fails with a message that starts with who.
+proc ::bsnim::spice::execute {folder deck program pdk_root kit who} {
+    file copy -force [file join $pdk_root $kit libs.tech ngspice .spiceinit] $folder
     set settings [dict create PDK_ROOT $pdk_root PDK $kit OMP_NUM_THREADS 1]
     set saved {}
     dict for {name value} $settings {
@@ -120,7 +129,7 @@ proc ::bsnim::spice::run {deck folder corner_text kit} {
     set status 0
     try {
         cd $folder
-        exec {*}$program -b deck.sp > run.out 2> run.err
+        exec {*}$program -b $deck > run.out 2> run.err
     } trap CHILDSTATUS {message details} {
         set status [lindex [dict get $details -errorcode] 2]
     } trap CHILDKILLED {message details} {
@@ -139,18 +148,18 @@ proc ::bsnim::spice::run {deck folder corner_text kit} {
     }
     set output ""
     foreach name {run.out run.err} {
-        set channel [open [file join $folder $name] r]
-        append output [read $channel]
-        close $channel
+        set path [file join $folder $name]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append output [read $channel]
+            close $channel
+        }
     }
     if {$status ne "0"} {
-        error "ngspice: [file tail $deck] failed with status $status, see $folder/run.out"
+        error "$who: ngspice failed, status $status, see $folder/run.out"
     }
     if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $output line]} {
-        error "ngspice: [file tail $deck] reported '[string trim $line]', see $folder/run.out"
-    }
-    if {![regexp -line {^deck complete$} $output]} {
-        error "ngspice: [file tail $deck] stopped before its end, see $folder/run.out"
+        error "$who: ngspice reported '[string trim $line]', see $folder/run.out"
     }
     return $output
 }

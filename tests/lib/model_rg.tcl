@@ -1,5 +1,7 @@
 # Gate resistance from the kit MOS model
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing spice.tcl]
+
 namespace eval ::model_rg {
     variable repository [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable sequence 0
@@ -228,53 +230,7 @@ proc ::model_rg::find_kit {kit ngspice} {
 # Run deck.cir in its folder beside a copy of the kit's .spiceinit, and
 # return what ngspice printed. A failed run or a printed error fails.
 proc ::model_rg::simulate {folder program pdk_root kit who} {
-    file copy -force [file join $pdk_root $kit libs.tech ngspice .spiceinit] $folder
-    set settings [dict create PDK_ROOT $pdk_root PDK $kit OMP_NUM_THREADS 1]
-    set saved {}
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        set ::env($name) $value
-    }
-    set saved_dir [pwd]
-    set status 0
-    try {
-        cd $folder
-        exec {*}$program -b deck.cir > run.log 2> run.err
-    } trap CHILDSTATUS {message details} {
-        set status [lindex [dict get $details -errorcode] 2]
-    } trap CHILDKILLED {message details} {
-        set status "killed by [lindex [dict get $details -errorcode] 2]"
-    } trap POSIX {message} {
-        set status "not started: $message"
-    } finally {
-        cd $saved_dir
-        dict for {name value} $settings {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            } else {
-                unset ::env($name)
-            }
-        }
-    }
-
-    set log ""
-    foreach name {run.log run.err} {
-        set path [file join $folder $name]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            append log [read $channel]
-            close $channel
-        }
-    }
-    if {$status ne "0"} {
-        error "$who: ngspice failed, status $status, see $folder/run.log"
-    }
-    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $log line]} {
-        error "$who: ngspice reported '[string trim $line]', see $folder/run.log"
-    }
-    return $log
+    ::bsnim::spice::execute $folder deck.cir $program $pdk_root $kit $who
 }
 
 # Read a scalar printed by the deck
