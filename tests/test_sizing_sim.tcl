@@ -39,6 +39,34 @@ foreach {temp nf_db} {27 3.0856 85 3.4928} {
         "NF [format %.4f [expr {10 * log10($f)}]] dB, expected $nf_db dB"
 }
 
+# When the hand figures miss the .sp ones at the pick, the pick follows
+# .sp. Each candidate of the committed table is given the .sp figures of
+# the candidate two steps wider, so the hand pick n10 (hand 50.6 ohm) sees
+# the .sp Re{Zopt*} of n14 (36.5 ohm), 28% off; the .sp pick is then n6,
+# which carries n10's 54.3 ohm
+set table [::bsnim::table::read [file join $root sizing devices.tcl]]
+set names [dict keys [dict get $table pairs typical]]
+set shifted $table
+foreach name [lrange $names 0 end-2] wider [lrange $names 2 end] {
+    set record [dict get $table pairs typical $name]
+    foreach tag {lo mid hi} {
+        foreach key [list sp_nfmin_db_$tag sp_rn_$tag sp_sopt_re_$tag sp_sopt_im_$tag] {
+            dict set record $key [dict get $table pairs typical $wider $key]
+        }
+    }
+    dict set shifted pairs typical $name $record
+}
+foreach name [lrange $names end-1 end] {
+    dict unset shifted pairs typical $name
+}
+set choice [::bsnim::pick_width $shifted typical]
+report pick_follows_simulation [expr {[dict get $choice source] eq "simulation" && [dict get $choice name] eq "n6" \
+    && [dict get $choice by_hand] eq "n10"}] \
+    "source [dict get $choice source], pick [dict get $choice name], hand pick [dict get $choice by_hand]"
+set choice [::bsnim::pick_width $table typical]
+report pick_follows_hand_when_agreeing [expr {[dict get $choice source] eq "hand" && [dict get $choice name] eq "n10"}] \
+    "source [dict get $choice source], pick [dict get $choice name]"
+
 # The stage-1 bench of the primitives feeds M1N from the mirror diode MD1
 # of the sizes file; a width that no longer matches would move the
 # bench's current away from 1:30
