@@ -33,7 +33,7 @@ proc format_dict {values} {
     return $out
 }
 
-# What made the table: the simulator's version, the kit and its version
+# What made the table: the simulator's version and the kit
 proc run_text {kit} {
     set program [auto_execok ngspice]
     if {$program eq ""} {
@@ -43,7 +43,6 @@ proc run_text {kit} {
         error "ngspice: could not read its version"
     }
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kit_version unknown
     set source [file join $pdk_root $kit libs.tech ngspice models sg13g2_moslv_mod.lib]
     if {![file isfile $source]} {
         error "kit '$kit' has no MOS models under $pdk_root"
