@@ -4,7 +4,6 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 
 namespace eval ::model_rg {
     variable repository [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable sequence 0
 
     # bias magnitudes in volt, sign follows the device type
     variable vgs 0.6
@@ -107,18 +106,7 @@ proc ::model_rg::bare_card {kit_models type name} {
 # Make a run folder of its own
 proc ::model_rg::run_folder {tag} {
     variable repository
-    variable sequence
-
-    set base [file join $repository build model_rg]
-    file mkdir $base
-    while 1 {
-        incr sequence
-        set folder [file join $base "$tag-[pid]-$sequence"]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
+    ::bsnim::spice::folder [file join $repository build model_rg] $tag
 }
 
 # Write the deck. With split, the array is nf single-finger instances in
