@@ -153,8 +153,7 @@ proc ::bsnim::budget {r table corners kit base decks} {
     set coils [dict create]
     foreach {key l} [list L1 [dict get $lad l1] Lg [dict get $lad lg] Ld [dict get $r ld] \
             L2 [set ${s}::l2] L3 [set ${s}::l3]] {
-        dict set coils $key [coil $l [set ${s}::coil_width] [set ${s}::coil_spacing] \
-            [mandrel::kit::sheet topmetal2] [set ${s}::tm2_thickness] $f_hi]
+        dict set coils $key [first_cut_coil $l $f_hi]
     }
 
     set runs [dict create]
@@ -221,8 +220,7 @@ proc ::bsnim::budget {r table corners kit base decks} {
         set row [::bsnim::spice::at [dict get $runs slow_hot $variant noise] $f_hi]
         set np [from_sp [dict get $row sp_nfmin_re] [dict get $row sp_rn_re] \
             [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] [set ${s}::z0] $t]
-        set zopt [list [lindex [dict get $np zopt_conj] 0] [expr {-[lindex [dict get $np zopt_conj] 1]}]]
-        dict set figures $variant [noise_factor [dict get $np fmin] [dict get $np gn] $zopt $zs]
+        dict set figures $variant [noise_factor $np $zs]
         dict set figures np$variant $np
     }
     set f_dev [dict get $figures 0]

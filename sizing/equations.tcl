@@ -145,15 +145,18 @@ proc ::bsnim::noise_parameters {dev f t} {
         cn $cn mc $mc rnd $rnd kcgsi $kcgsi
 }
 
-# Noise factor at a source impedance from noise parameters in the Z form:
+# Noise factor at source impedance zs from noise parameters np (Fmin,
+# Gn and Zopt*, as noise_parameters and from_sp return them):
 # F = Fmin + Gn/Rs |Zs - Zopt|^2 (eq. 17)
-proc ::bsnim::noise_factor {fmin gn zopt zs} {
+proc ::bsnim::noise_factor {np zs} {
     set rs [lindex $zs 0]
     if {$rs <= 0} {
         error "noise_factor: source resistance must be positive, got $rs"
     }
-    set d [csub $zs $zopt]
-    expr {$fmin + $gn / $rs * ([lindex $d 0] ** 2 + [lindex $d 1] ** 2)}
+    lassign [dict get $np zopt_conj] ropt xconj
+    set dr [expr {[lindex $zs 0] - $ropt}]
+    set dx [expr {[lindex $zs 1] + $xconj}]
+    expr {[dict get $np fmin] + [dict get $np gn] / $rs * ($dr ** 2 + $dx ** 2)}
 }
 
 # Noise parameters in the Z form from ngspice's .sp figures (NFmin in dB,

@@ -17,7 +17,7 @@ proc ::bsnim::pair_noise {record f t tag} {
 # Gn (the drain noise, eq. 18), the capacitance term Im{Zopt*} (C_N |c|,
 # eqs. 14 and 15), or the gate resistance term (what is left of Re{Zopt*}
 # once Gn and C_N are taken from the simulation).
-proc ::bsnim::agreement {hand sim f} {
+proc ::bsnim::agreement {hand sim} {
     set re_hand [lindex [dict get $hand zopt_conj] 0]
     set re_sim [lindex [dict get $sim zopt_conj] 0]
     set im_hand [lindex [dict get $hand zopt_conj] 1]
@@ -61,12 +61,12 @@ proc ::bsnim::pick_width {table corner} {
     }
     set by_hand [pick $hand_list $::bsnim::setting::target]
     set name [dict get $by_hand name]
-    set check [agreement [dict get $noise $name hand] [dict get $noise $name sim] $::bsnim::setting::fc]
+    set check [agreement [dict get $noise $name hand] [dict get $noise $name sim]]
     set source hand
     if {![dict get $check ok]} {
         set source simulation
         set name [dict get [pick $sim_list $::bsnim::setting::target] name]
-        set check [agreement [dict get $noise $name hand] [dict get $noise $name sim] $::bsnim::setting::fc]
+        set check [agreement [dict get $noise $name hand] [dict get $noise $name sim]]
     }
     dict create name $name source $source by_hand [dict get $by_hand name] agreement $check \
         noise $noise
@@ -118,11 +118,14 @@ proc ::bsnim::coil_factor {temp} {
         * [mandrel::kit::sheet topmetal2.high] / [mandrel::kit::sheet topmetal2]}
 }
 
-# Typical series resistance of a coil of inductance l at frequency f
+# First-cut coil of inductance l at frequency f on the typical sheet, and
+# its series resistance
+proc ::bsnim::first_cut_coil {l f} {
+    coil $l $::bsnim::setting::coil_width $::bsnim::setting::coil_spacing \
+        [mandrel::kit::sheet topmetal2] $::bsnim::setting::tm2_thickness $f
+}
 proc ::bsnim::coil_resistance {l f} {
-    set c [coil $l $::bsnim::setting::coil_width $::bsnim::setting::coil_spacing \
-        [mandrel::kit::sheet topmetal2] $::bsnim::setting::tm2_thickness $f]
-    dict get $c r
+    dict get [first_cut_coil $l $f] r
 }
 
 # Noise factor of the pair behind the ladder at frequency f, from the
@@ -132,8 +135,7 @@ proc ::bsnim::ladder_noise_factor {record lad r1 rlg f t} {
     lassign [::bsnim::table::devices $record] n p
     set np [noise_parameters [combine $n $p $f] $f $t]
     set av [available [ladder_network $lad $r1 $rlg $f] $::bsnim::setting::z0]
-    set zopt [list [lindex [dict get $np zopt_conj] 0] [expr {-[lindex [dict get $np zopt_conj] 1]}]]
-    set fdev [noise_factor [dict get $np fmin] [dict get $np gn] $zopt [dict get $av zout]]
+    set fdev [noise_factor $np [dict get $av zout]]
     expr {[passive_noise_factor [dict get $av ga] $t] + ($fdev - 1) / [dict get $av ga]}
 }
 

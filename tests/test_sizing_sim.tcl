@@ -33,8 +33,7 @@ foreach {temp nf_db} {27 3.0856 85 3.4928} {
         "ngspice NF $raw dB, expected 3.0103 dB"
     set np [::bsnim::from_sp [dict get $row sp_nfmin_re] [dict get $row sp_rn_re] \
         [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] 50.0 [expr {$temp + 273.15}]]
-    set zopt [list [lindex [dict get $np zopt_conj] 0] [expr {-[lindex [dict get $np zopt_conj] 1]}]]
-    set f [::bsnim::noise_factor [dict get $np fmin] [dict get $np gn] $zopt {50.0 0.0}]
+    set f [::bsnim::noise_factor $np {50.0 0.0}]
     report pad_nf_at_290K_$temp [expr {abs(10 * log10($f) - $nf_db) < 0.002}] \
         "NF [format %.4f [expr {10 * log10($f)}]] dB, expected $nf_db dB"
 }
