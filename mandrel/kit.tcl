@@ -26,7 +26,7 @@ proc mandrel::kit::use {kit {folder ""}} {
 
     # Read the table in a sandbox so that a broken table leaves no kit loaded
     set table [interp create -safe]
-    foreach kind {rule sheet contact card device layer} {
+    foreach kind {rule sheet contact card device layer gds} {
         $table alias $kind mandrel::kit::Entry $kind
     }
     set code [catch {$table invokehidden source $path} message]
@@ -53,6 +53,10 @@ proc mandrel::kit::Entry {kind args} {
     if {$kind in {device layer}} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
             error "$kind $key: name '$value' is not a plain name"
+        }
+    } elseif {$kind eq "gds"} {
+        if {![regexp {^\d+/\d+$} $value]} {
+            error "$kind $key: '$value' is not a layer/datatype pair"
         }
     } elseif {$kind eq "card"} {
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
@@ -110,6 +114,11 @@ proc mandrel::kit::device {key} {
 
 proc mandrel::kit::layer {key} {
     Lookup values layer layer $key
+}
+
+# GDS layer and data type, as layer/datatype
+proc mandrel::kit::gds {key} {
+    Lookup values gds "GDS layer" $key
 }
 
 # Document and section an entry was read from
