@@ -6,11 +6,12 @@ export PDK_ROOT
 TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CONFIGS := primitives lna bias
+CONFIGS := primitives coupling lna bias
+COILS := spiral_small spiral_lg transformer concentric
 STAGE := bash .ci/stage
 
 .NOTPARALLEL:
-.PHONY: all test setup sizing sizes views layouts netlists unit signoff clean
+.PHONY: all test setup sizing sizes views layouts netlists models extract unit signoff clean
 
 all: setup sizing views signoff
 
@@ -29,9 +30,10 @@ sizing:
 sizes:
 	@bash sizing/rebuild.sh build/sizing update
 
-views: layouts netlists
+views: layouts netlists models extract
 
-# Layouts of the primitives, drawn by Magic through the mandrel package
+# Layouts of the primitives, drawn by Magic through the mandrel package;
+# the coils are written as GDS and placed in their ring cells
 layouts:
 	@rm -rf build/gds && mkdir -p build
 	@$(STAGE) layouts $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null
@@ -39,7 +41,27 @@ layouts:
 # Netlists written from the sizes file, compared by signoff with the
 # committed copies
 netlists:
-	@$(STAGE) netlists $(TCLSH) primitives/netlist.tcl build/netlists/stage1_pair.spice
+	@$(STAGE) netlists $(TCLSH) primitives/netlist.tcl build/netlists
+
+# Inductor models from the coil model and the kit table, compared here
+# with the committed copies: signoff's rebuilt check reads every .lib
+# file as Liberty
+models:
+	@$(STAGE) models bash -c '$(TCLSH) models/write.tcl build/models && \
+	    for lib in inductor2.lib inductor2_high.lib; do \
+	        cmp -s build/models/$$lib models/$$lib || \
+	        { echo "models: models/$$lib differs from the rebuilt library; run tclsh models/write.tcl"; exit 1; }; \
+	    done'
+
+# Own extraction of the coil cells from the inductors that the kit's LVS
+# deck finds, and the transformer's coupling card
+extract:
+	@$(STAGE) extract bash -c 'for cell in $(COILS); do \
+	    coupling=""; [ $$cell = transformer ] && coupling="-coupling build/extracted/coupling.lib"; \
+	    $(TCLSH) models/extract.tcl -gds build/gds/$$cell.gds -cell $$cell -schematic primitives/$$cell.spice \
+	        -coils build/gds/$$cell.coils -out build/extracted/$$cell.spice $$coupling || exit 1; \
+	done'
+
 
 unit:
 	@$(STAGE) unit $(TCLSH) tests/run.tcl

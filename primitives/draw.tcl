@@ -5,6 +5,7 @@ lappend auto_path [file join $root mandrel]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
 source [file join $root primitives cells.tcl]
+source [file join $root primitives coils.tcl]
 source [file join $root blocks lna sizes.tcl]
 
 set out [file join $root build gds]
@@ -117,3 +118,9 @@ mandrel::pin VDD [dict get $pring pin]
 mandrel::pin VSS [dict get $nring pin]
 finish_cell stage1_pair $out
 
+
+# Coil samples
+gds readonly true
+foreach cell $coil_samples {
+    draw_coil_cell $cell [coil_sample $cell $sizes] $out
+}
