@@ -10,8 +10,6 @@ namespace eval ::bsnim {
     # reference temperature of the noise figure
     variable t0 290.0
     variable pi [expr {acos(-1)}]
-    # magnetic constant, H/m
-    variable mu0 [expr {4e-7 * acos(-1)}]
 }
 
 # A finite number, or an error naming what it is
@@ -288,10 +286,10 @@ proc ::bsnim::passive_noise_factor {ga t} {
 # (Mohan et al., Simple accurate expressions for planar spiral
 # inductances, 1999: c1 1.07, c2 2.29, c3 0, c4 0.19 for octagons). The
 # resistance is the trace length over width times the sheet, with a skin
-# term for a strip of thickness t at frequency f. The spiral and
-# transformer generators replace this with drawn geometry.
+# term for a strip of thickness t at frequency f. Half turns leave the
+# leads on opposite sides; mandrel::spiral_for draws whole turns with
+# both leads on one side.
 proc ::bsnim::coil {l width spacing sheet thickness f {dmax 400e-6}} {
-    variable mu0
     variable pi
     foreach {name value} [list inductance $l width $width spacing $spacing sheet $sheet thickness $thickness frequency $f] {
         if {[number $value "coil $name"] <= 0} {
@@ -320,9 +318,7 @@ proc ::bsnim::coil {l width spacing sheet thickness f {dmax 400e-6}} {
         # Octagon perimeter across flats d is 8 d tan(pi/8)
         set length [expr {$turns * 8 * $davg * tan($pi / 8)}]
         set rdc [expr {$sheet * $length / $width}]
-        set rho [expr {$sheet * $thickness}]
-        set delta [expr {sqrt($rho / ($pi * $f * $mu0))}]
-        set skin [expr {$thickness / ($delta * (1 - exp(-$thickness / $delta)))}]
+        set skin [mandrel::coil::skin $sheet $thickness $f]
         set r [expr {$rdc * $skin}]
         if {$best eq "" || $r < [dict get $best r]} {
             set best [dict create turns $turns dout $dout length $length rdc $rdc skin $skin r $r]
@@ -337,12 +333,9 @@ proc ::bsnim::coil {l width spacing sheet thickness f {dmax 400e-6}} {
 # Current-sheet inductance of an octagonal spiral: outer diameter dout,
 # radial span of the winding span (so din = dout - span)
 proc ::bsnim::mohan {turns dout span} {
-    variable mu0
     set din [expr {$dout - $span}]
     if {$din <= 0} {
         return 0.0
     }
-    set davg [expr {($dout + $din) / 2}]
-    set rho [expr {($dout - $din) / ($dout + $din)}]
-    expr {$mu0 * $turns ** 2 * $davg * 1.07 / 2 * (log(2.29 / $rho) + 0.19 * $rho ** 2)}
+    mandrel::coil::mohan $turns $dout $din
 }

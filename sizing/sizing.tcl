@@ -114,8 +114,7 @@ proc ::bsnim::mim_plate {cc} {
 # Series resistance factor of a TopMetal2 coil at temperature temp
 # (celsius) against its typical value at 27 C: tc1 and the high sheet
 proc ::bsnim::coil_factor {temp} {
-    expr {(1 + [mandrel::kit::card metal.tc1] * ($temp - 27.0)) \
-        * [mandrel::kit::sheet topmetal2.high] / [mandrel::kit::sheet topmetal2]}
+    mandrel::coil::factor $temp high
 }
 
 # First-cut coil of inductance l at frequency f on the typical sheet, and
