@@ -2,13 +2,14 @@
 
 mandrel is a Tcl library of layout primitives for the IHP SG13G2 process, run inside Magic, and the RF blocks built from it. Its first blocks are a broadband low-noise amplifier for 2.4 to 5.4 GHz, designed by the dual reactive feedback method (feedback through Cgd and a transformer, LC-ladder input, current-reuse inverter and cascode), and the bias block that feeds it. You can place both next to a receiver.
 
-The library draws multi-finger MOS arrays that report their gate resistance and guard rings. Common-centroid pairs and mirrors with dummies, MIM arrays, spiral inductors and transformers follow in later releases. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
+The library draws multi-finger MOS arrays that report their gate resistance, guard rings, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Common-centroid pairs and mirrors with dummies and MIM arrays follow in later releases. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
 
 ## Blocks
 
 | Block | Configuration | State |
 |---|---|---|
-| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair | `signoff/primitives.toml` | signed off, SIGNOFF PASS |
+| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | signed off, SIGNOFF PASS |
+| The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
 | Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |
 
@@ -27,8 +28,8 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
 | Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
-| ngspice 45 | the sizing decks and the gate-resistance checks against the kit model |
-| KLayout | the kit's DRC and LVS decks, run by signoff |
+| ngspice 45 | the sizing decks, the gate-resistance checks against the kit model and the inductor model tests |
+| KLayout | the kit's DRC and LVS decks, run by signoff, and the kit's LVS deck in the own extraction of the coils |
 | ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
 
 `.ci/run` is what CI runs. It calls `make test`, prints the rows of `signoff/pending` with their count, and prints the time of each stage.
@@ -40,6 +41,10 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 ## Sign-off
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA and the bias block exist, their layouts are empty and their rows stand in `signoff/pending`.
+
+## Coils
+
+`make views` draws the coil cells, writes the inductor model libraries `models/inductor2.lib` and `models/inductor2_high.lib` with `models/write.tcl` and fails when they differ from the committed ones, and extracts each coil cell with `models/extract.tcl`. The extraction runs the kit's KLayout LVS deck, writes one model instance with its oxide and substrate network for each coil that the deck finds (`build/extracted/CELL.spice`), and writes the transformer's coupling card (`build/extracted/coupling.lib`) only when both of its coils were found. `doc/primitives.md` describes the generators, the model and the extraction.
 
 ## Using the library
 
@@ -70,6 +75,7 @@ The instance line is written in the extracted form, one finger times m with `rfm
 | Folder | Contents |
 |---|---|
 | `mandrel/` | the Tcl package and its kit tables |
+| `models/` | the inductor model libraries and their generator, and the own extraction of coil cells |
 | `sizing/` | the hand-sizing script, its decks and the device table |
 | `blocks/lna/`, `blocks/bias/` | sizes, schematics, layout scripts and benches of the blocks |
 | `primitives/` | the sample cells, their schematics and bench |

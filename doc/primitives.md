@@ -1,6 +1,6 @@
 # Primitives
 
-The mandrel package draws devices as lists of boxes in integer nanometres on named layers. `mandrel::paint` puts a list into the cell that Magic has open, and `mandrel::pin` adds a labelled port. Every layer name, rule and resistance comes from the kit table loaded by `mandrel::kit::use`. An unknown kit name, a table with a garbled value or a missing source, and a call made before any table is loaded all fail with a message.
+The mandrel package draws devices as lists of boxes in integer nanometres on named layers. `mandrel::paint` puts a list into the cell that Magic has open, and `mandrel::pin` adds a labelled port. Spirals and transformers are octagonal, so they are point lists on GDS layers instead, and `mandrel::gds::write` writes them as a GDS cell. Every layer name, rule and resistance comes from the kit table loaded by `mandrel::kit::use`. An unknown kit name, a table with a garbled value or a missing source, and a call made before any table is loaded all fail with a message.
 
 ## Finger-array MOS
 
@@ -94,9 +94,114 @@ The stage-1 bench of the primitives configuration is a DC operating point and is
 
 `mandrel::ring` draws a closed ring around a box given in nm. A `sub` ring is a p+ tap on the substrate, and a `well` ring is an n+ tap inside its own NWell. The tap is contacted along all four sides and covered by Metal1. The inner edge keeps at least `-gap` (default 0.5 um, at least the Activ space) from the box. The result holds the net, the shapes, the inner and outer edges, and a Metal1 pin box.
 
+## Spiral inductors
+
+`mandrel::spiral` draws an octagonal spiral on TopMetal2 that the kit's KLayout LVS deck extracts as an `inductor2`. Both leads leave at the bottom: LA on TopMetal2 into the outer turn, and LB on a TopMetal1 underpass from the inner end. Seen from above, the winding runs counter-clockwise from LA (`-sense ccw`) or clockwise (`cw`, the mirror image).
+
+```tcl
+set lg [mandrel::spiral -w 20 -s 2 -dout 335.41 -turns 4 -name LG]
+puts [dict get $lg l]        ;# 5.14e-09 H
+puts [dict get $lg din]      ;# 163410 nm, the d that the deck reads
+set ld [mandrel::spiral_for -l 8.2e-9 -w 20 -s 2]
+puts "[dict get $ld turns] turns, [dict get $ld dout] nm"   ;# 4 turns, 428850 nm
+mandrel::gds::write build/lg.gds lg [dict get $lg polygons] [dict get $lg texts]
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-w` | required | trace width in um, at least TM2.a (2 um), on a 0.01 um grid |
+| `-s` | required | space between turns in um, at least TM2.b (2 um) |
+| `-dout` | required | outer diameter across the flats in um |
+| `-turns` | required | whole turns, at least 1 |
+| `-sense` | `ccw` | winding seen from above, from LA |
+| `-name` | `L1` | instance name |
+| `-frequency` | 5.4e9 | frequency of the skin factor in Hz |
+
+The inner diameter is din = dout - 2 turns w - 2 (turns - 1) s. A diameter whose inner end has no room for its via pad, a turn too short for its bridge, or leads that do not clear the outer turn fail with a message that names `-dout`.
+
+`mandrel::spiral_for -l L -w W -s S` bisects the outer diameter on the 0.01 um grid for each count of turns (`-turns`, default 1 to 8, up to `-dmax`, default 500 um) and returns the spiral with the least series resistance.
+
+### Drawing
+
+Each turn is one piece of TopMetal2. The winding is cut on the left side of every inner turn and the cut is bridged on TopMetal1 through two TopVia2 arrays, because the kit's deck counts the turns by the TopMetal2 pieces and derives the inner diameter from that count. Without the bridges the deck reads a spiral with an underpass as one turn. The diagonals are stepped in by the width and space rounded up to the grid, so that neither falls under its rule.
+
+The IND marker is an octagon 2 um outside the coil with a tab down to the pins, which lie 10 um below the outer turn on the marker's edge. The IND pins carry the texts LA and LB that the deck looks for, and a text `inductor2` on TEXT sits on the outer turn. Both leads go on 4 um past the marker. Label the ports there, because inside the marker the deck takes TopMetal1 and TopMetal2 as inductor core, so a label on them names no net.
+
+Magic has no layers for the IND pins and texts, so `mandrel::gds::write` writes the coil as a GDS cell of its own. Read it into Magic with `gds readonly true`, which keeps every layer, and place it as a subcell, as `primitives/coils.tcl` does.
+
+| Key of the result | Contents |
+|---|---|
+| `polygons`, `texts` | shapes as point lists in nm on the kit table's GDS layers, and texts |
+| `pins`, `ports` | IND pin boxes and the metal boxes past the marker, by LA and LB |
+| `centre` | centre line in um, walked from LA to LB |
+| `w`, `s`, `dout`, `din`, `turns`, `sense` | the geometry, lengths in nm |
+| `l`, `r`, `r_high` | inductance in H, and series resistance in ohm at 27 C on the typical and on the high TopMetal2 sheet |
+| `cs`, `cox`, `csub`, `rsub` | the underpass capacitance across the terminals, and at each terminal the oxide capacitance and the substrate's C and R |
+| `tm2_length`, `tm1_length`, `drawn` | the model's path lengths on each metal and the drawn TopMetal2 centre line, in um |
+
+### Model
+
+The spiral carries a lumped model, because the kit ships no inductor model.
+
+- L is the current-sheet expression for octagons (Mohan et al., Simple accurate expressions for planar spiral inductances, 1999): L = mu0 n^2 davg 1.07 / 2 (ln(2.29 / rho) + 0.19 rho^2), with davg the mean and rho the fill of the diameters across the flats.
+- R is the sheet resistance times the centre-line length over the width, on TopMetal2 (11 mohm/sq, 3 um) and on the TopMetal1 underpass and bridges (18 mohm/sq, 2 um), each with the skin factor t / (delta (1 - exp(-t / delta))) at `-frequency`. At 5.4 GHz the factors are 2.649 and 1.960. A turn of centre-line apothem R has a length of 16 (sqrt 2 - 1) R, and the step to the next turn shortens its last diagonal by as much as it lengthens the next bottom side. The analytic length agrees with the drawn centre line within 0.01%.
+- The sheet follows the temperature, because a deck cannot see the resistor corner: the low TopMetal2 sheet (7.5 mohm/sq) at -40 C, the typical (11) at 27 C and the high (14.5) at 85 C, linear between the three and held beyond, as the specification's corners pair them. tc1 = 3.53e-3 per kelvin, the kit models' `Rparasitic` TC1, comes on top. R at 85 C is then 1.20 times the typical value from tc1 and 1.59 times with the high sheet, and R at -40 C is 0.52 times. Note that the process specification gives 3800 ppm/K for TopMetal2 itself. With the high sheet at every temperature, which is for the crossings, R at -40 C is 1.01 times typical.
+- Cs = n w^2 x 13 aF/um^2 (CATOPMET2) is the overlap of the underpass with the n turns it crosses.
+- At each terminal, half the oxide capacitance of the TopMetal2 area is in series with the substrate's R and C. The oxide is the layer stack from the substrate to TopMetal2, 11.23 um at a relative permittivity of 4.1 (the field oxide scaled from 3.95), which gives 3.23 aF/um^2. The substrate path is the epi layer, 3.75 um at 20 ohm cm and 11.9, and the bulk below it is taken as the return.
+
+Every value is in the kit table with the title and section of the kit document it was read from. `models/write.tcl` writes the same formulas as ngspice expressions of the deck's instance parameters w, s, d and nr_r into two libraries, which define the subcircuit `inductor2` with the series L and R only:
+
+| Library | TopMetal2 sheet |
+|---|---|
+| `models/inductor2.lib` | from the temperature, as above; used by every configuration |
+| `models/inductor2_high.lib` | the high sheet at every temperature, for the crossings |
+
+An instance line reads `XL1 LA LB VSS inductor2 w=20u s=2u d=163.41u nr_r=4`, with d the inner diameter, as the deck extracts it. `make models` rebuilds both libraries and fails when they differ from the committed ones. signoff's `rebuilt` check cannot compare them, because it reads every `.lib` file as Liberty.
+
+## Transformers
+
+`mandrel::transformer` places two spirals, each a separate `inductor2` for the deck. `-primary` and `-secondary` take the options of `mandrel::spiral`. The metal ports are named LA1, LB1, LA2 and LB2.
+
+| `-form` | Placement |
+|---|---|
+| `side` | side by side, `-gap` um between the outer flats (at least 6 um, so that the two markers stay apart) |
+| `offset` | side by side, with the secondary raised by `-dy` um |
+| `concentric` | the secondary inside the primary, turned upside down so that its leads leave at the top |
+
+The concentric form needs two measures, because the deck merges touching IND markers and then finds one device, and takes TopMetal1 and TopMetal2 inside any marker as inductor core. The primary's marker is therefore a ring with a hole 2 um inside its inner via pad, and the secondary keeps its own marker inside the hole. The secondary's leads drop to Metal5 through TopVia2 and TopVia1 between the two markers and cross under the primary to Metal5 pins beyond it.
+
+The mutual inductance `m` is a Neumann integral over both centre lines, each walked from LA to LB, with three filaments across each trace. `mandrel::mutual::neumann` sums a closed form for every pair of straight filaments. M is therefore signed: positive when currents entering both LA terminals aid each other. Two coils side by side and wound the same way couple negatively, because their facing sides carry opposite currents, and mirroring one of them flips the sign. `k` is m / sqrt(L1 L2).
+
+`mandrel::transformer_for -k K` chooses the secondary's winding for the sign of K and bisects the gap on the 0.01 um grid for its size, which falls as the gap grows. For the sizes file's k of 0.02965 with Lg and Ld at 20 um and 2 um, it places the coils 31.06 um apart with the secondary clockwise, and M is 0.1925 nH.
+
+## Own extraction of coils
+
+Magic cannot extract the kit's inductors, so every coil cell is signed off on the project's own netlist (`extracted` in its signoff configuration). `models/extract.tcl` runs the kit's KLayout LVS deck on the cell's GDS as one flat cell and reads the `inductor` devices that it finds, with w, s, d, nr_r and the nets of their three terminals. The layout build writes a record of the drawn coils beside the GDS (`build/gds/CELL.coils`), and each found device is matched to the drawn coil whose LA and LB nets it joins, in either order, since the deck orders the terminals by position. The extraction fails when the deck's w, s or d differs from the drawing by more than 1%, when the turns differ, when a device matches no drawn coil, and on any line of the deck's netlist that it cannot read.
+
+For each found coil the netlist holds the model instance in LA, LB order with the deck's parameters, Cs across the terminals, and at each terminal the oxide capacitance in series with the substrate's R and C to the substrate net:
+
+```
+XL1 LA1 LB1 VSS inductor2 w=20u s=2u d=163.41u nr_r=4
+CL1s LA1 LB1 2.08e-14
+CL1a LA1 L1_a 1.06508e-13
+RL1a L1_a VSS 22.773
+CL1as L1_a VSS 9.2535e-13
+```
+
+A coil that the deck does not find is left out, and its nets stay open. The coupling card of a transformer, `build/extracted/coupling.lib`, is written from the same list, only when both of its coils were found. It couples their inductors by the flattened names under the bench's DUT instance `xdut`, with the generator's signed k, and defines `k_L1_L2` for the bench:
+
+```
+.param k_L1_L2 = 0.0296505
+KL1_L2 l.xdut.xl1.l1 l.xdut.xl2.l1 0.0296505
+```
+
+A card that names a missing inductor stops ngspice with "coupling to non-existent inductor", which catches no fault. `tests/test_extract.tcl` cuts the secondary's underpass of the sample transformer by 2 um inside its LB pin in a copy. The deck then finds only the primary, the netlist leaves the secondary out, the card couples nothing, and ngspice runs. The clean card on the cut netlist stops ngspice.
+
+Note that the deck joins TopMetal1 and TopMetal2 into one core, so the underpass joins every turn that it crosses. A coil opened between its turns, for example without one of its bridges, is still found, and only an opening in a lead or in the underpass below its last crossing is seen. The case `bridge_not_written` of `tests/test_extract.tcl` shows this and is a listed miss. Plant an opened coil in a lead.
+
 ## Sample cells
 
-The configuration `signoff/primitives.toml` signs off eight cells drawn by `primitives/draw.tcl`. Their schematics are the SPICE files beside them, written apart from the layout, except `stage1_pair.spice`, which `primitives/netlist.tcl` writes from `blocks/lna/sizes.tcl`.
+The configuration `signoff/primitives.toml` signs off twelve cells drawn by `primitives/draw.tcl`. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl` and the generators, and signoff compares them with the committed copies.
 
 | Cell | Contents | Area |
 |---|---|---|
@@ -105,11 +210,50 @@ The configuration `signoff/primitives.toml` signs off eight cells drawn by `prim
 | `nmos_dc`, `pmos_dc` | 4 fingers of 5 um, both gate ends | 46.9 um², 55.9 um² |
 | `ring` | a pmos in its well ring, inside a substrate ring | 32.0 um² |
 | `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 299.5 um² |
+| `spiral_small` | spiral of 2 turns, 10 um wide at 2 um, 110 um across | 17036 um² |
+| `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126750 um² |
+| `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 368950 um² |
+| `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106560 um² |
 
-The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-23, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
+Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-23, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
 
 | Corner | Current through the pair |
 |---|---|
 | typical | 3.432 mA |
 | slow_hot | 3.316 mA |
 | fast_cold | 3.526 mA |
+
+The coil model of each coil of the sample cells, at 27 C on the typical sheet, agrees with the hand calculation written out in `tests/test_spiral.tcl` (run of 2026-12-23):
+
+| Coil | L | R | R at 85 C | Cs | Cox | Csub | Rsub |
+|---|---|---|---|---|---|---|---|
+| 10 um, 2 turns, 110 um (`spiral_small`, inside `concentric`) | 0.527 nH | 1.890 ohm | 3.002 ohm | 2.6 fF | 9.6 fF | 83.5 fF | 252.4 ohm |
+| 20 um, 4 turns, 335.41 um (Lg) | 5.140 nH | 5.020 ohm | 7.973 ohm | 20.8 fF | 106.5 fF | 925.4 fF | 22.8 ohm |
+| 20 um, 4 turns, 428.85 um (Ld) | 8.200 nH | 6.825 ohm | 10.838 ohm | 20.8 fF | 146.6 fF | 1273.3 fF | 16.5 ohm |
+| 20 um, 2 turns, 300 um (`concentric`) | 1.838 nH | 2.640 ohm | 4.193 ohm | 10.4 fF | 55.9 fF | 485.4 fF | 43.4 ohm |
+
+Cox, Csub and Rsub are each terminal's. The generator's k is 0.02965 for `transformer` and 0.1334 for `concentric`.
+
+### Coupling bench
+
+`spice.include` reaches every run of a configuration, and the coupling card names inductors that only the transformer has. Under `signoff/primitives.toml` it stops the stage-1 bench with "coupling to non-existent inductor", so the transformer's bench has a configuration of its own, `signoff/coupling.toml`, which also signs off the cell. The bench `primitives/bench/coupling.sp` drives each coil of the extracted transformer in turn with 1 A at 100 MHz, the other open, and takes k = M / sqrt(L1 L2) from the open-circuit voltages. A project row holds it within 1% of the generator's k, which the card also carries. From `signoff run signoff/coupling.toml` on 2026-12-23:
+
+| Corner | Generator's k | k in ngspice | Difference | Lg | Ld |
+|---|---|---|---|---|---|
+| typical | 0.029650 | 0.029686 | +0.12% | 5.138 nH | 8.197 nH |
+| slow_hot | 0.029650 | 0.029721 | +0.24% | 5.133 nH | 8.185 nH |
+| fast_cold | 0.029650 | 0.029669 | +0.06% | 5.141 nH | 8.202 nH |
+
+The secondary is drawn clockwise and the deck lists its LB terminal first, so the positive k in ngspice shows that the card's sign follows the drawing through the extraction.
+
+### Proof
+
+| Test | What it holds |
+|---|---|
+| `tests/test_spiral.tcl` | L, R, Cs, Cox, Csub and Rsub of six geometries against hand calculations within 1% (all agree to 0.001%), the analytic length against the drawn centre line within 0.5%, the model's L against the kit's own estimate for its one-turn cell (33.303 pH, model 35.243 pH, +5.8%, within 10%), R at 85 C 1.20 times typical and 1.59 with the high sheet, and every argument just past and just inside its limit |
+| `tests/test_mutual.tcl` | the Neumann integral against Maxwell's formula for coaxial circles on concentric 256-gons at three gaps (within 0.005%) and against Grover's parallel-filament formula summed over two squares side by side at three gaps, the sign of both, and the sign flip of a mirrored or reversed path |
+| `tests/test_transformer.tcl` | the sign of M side by side and concentric and its flip with a mirrored secondary, the fall of k with the gap, `transformer_for` within 0.01% of its k, and the arguments |
+| `tests/test_inductor_model.tcl` | L and R of both libraries in ngspice against the generator at -40, 27 and 85 C within 0.1% |
+| `tests/test_extract.tcl` | the reading of the deck's netlist, the matching in both terminal orders, garbled and missing inputs and the kit name `nokit`, and the cut coil |
+
+Three cases of `tests/test_transformer.tcl` are listed misses. They hold M of the drawn pair against single loops at the coils' mean diameters as a rough bound, which comes 8% to 19% under it. One loop for each turn comes within 3% to 5%.
