@@ -222,14 +222,14 @@ proc mandrel::spiral {args} {
         error "$command: -frequency must be a positive number in Hz, got '$frequency'"
     }
 
-    # Inner diameter across flats
+    # Find the inner diameter across the flats
     set pitch [expr {$w + $s}]
     set din [expr {$dout - 2 * $turns * $w - 2 * ($turns - 1) * $s}]
     if {$din <= 0} {
         error "$command: -dout [dict get $o -dout] um closes up the inner diameter for $turns turns of [dict get $o -w] um at [dict get $o -s] um"
     }
 
-    # Centre-line half-widths of the turns; leads half a pitch each side of the axis
+    # Place the turns' centre lines, and the leads half a pitch each side of the axis
     set radius {}
     for {set k 0} {$k <= $turns} {incr k} {
         lappend radius [expr {($dout - $w) / 2 - $k * $pitch}]
@@ -278,7 +278,7 @@ proc mandrel::spiral {args} {
         error "$command: -dout [dict get $o -dout] um is too small for the leads"
     }
 
-    # Marker: octagon around the coil and a tab down to the pins
+    # Draw the marker: an octagon around the coil and a tab down to the pins
     set apothem [expr {$dout / 2 + $margin}]
     set octagon [coil::Octagon $apothem]
     set tab0 [expr {$xa - $half - $margin}]
@@ -313,7 +313,7 @@ proc mandrel::spiral {args} {
     }
     lappend polygons [list topmetal2 [coil::Outline [lrange $walk $first end] $w $from $end]]
 
-    # Underpass from the inner end to LB
+    # Run the underpass from the inner end to LB
     set pad [list [expr {$xb - $half}] [expr {-$inner - $half}] [expr {$xb + $half}] [expr {-$inner + $half}]]
     lappend polygons \
         [list topmetal1 [coil::Box [expr {$xb - $half}] [expr {$bottom - $stub}] [expr {$xb + $half}] [lindex $pad 3]]] \
@@ -334,11 +334,11 @@ proc mandrel::spiral {args} {
             [list $key.text $pin [expr {($x0 + $x1) / 2}] [expr {$y0 - $stub / 2}]]
     }
 
-    # Centre line from LA to LB in um, the underpass last
+    # Walk the centre line from LA to LB in um, the underpass last
     set centre [coil::Centre $walk [list h $bottom 1 0] [list v $xb 0 1]]
     lappend centre [expr {$xb / 1000.0}] [expr {$bottom / 1000.0}]
 
-    # Drawn length of the winding from LA to the inner end, for the model's check
+    # Keep the drawn length from LA to the inner end for the model's check
     set coil [dict create name $name w $w s $s dout $dout din $din turns $turns sense ccw \
         frequency $frequency polygons $polygons texts $texts pins $pins ports $ports \
         names {LA LA LB LB} centre $centre origin {0 0} marker $marker \

@@ -47,7 +47,7 @@ proc mandrel::coil::Drop {coil top reach} {
     set ports {}
     dict for {pin shape} [dict get $coil pins] {
         lassign $shape key x0 y0 x1 y1
-        # Drop square just past the stub, and the Metal5 lead from it
+        # Drop to Metal5 just past the stub and run the lead out
         set d0 [expr {$y1 + $stub}]
         set d1 [expr {$d0 + $w}]
         if {$key eq "topmetal2"} {
@@ -65,7 +65,7 @@ proc mandrel::coil::Drop {coil top reach} {
             error "mandrel::transformer: the inner coil's leads need [mandrel::geom::um [expr {$d1 - $top}]] um more room inside the outer coil"
         }
     }
-    # Metal port labels of the inner coil move to its Metal5 ends
+    # Move the inner coil's port labels to its Metal5 ends
     set kept [lmap text [dict get $coil texts] {
         expr {[string match *.text [lindex $text 0]] && [lindex $text 0] ne "ind.text" ? [continue] : $text}
     }]
@@ -150,7 +150,7 @@ proc mandrel::transformer {args} {
         set markers [list [list ind [coil::Ring [dict get $a marker] $hole]] [list ind [dict get $b marker]]]
     }
 
-    # Shapes of both coils, with the markers drawn here
+    # Collect both coils' shapes, with the markers drawn here
     set polygons {}
     foreach coil [list $a $b] {
         foreach polygon [dict get $coil polygons] {
@@ -200,7 +200,7 @@ proc mandrel::transformer_for {args} {
             -form [dict get $o -form] -dy [dict get $o -dy] -gap [format %.2f [expr {$steps / 100.0}]]
     }} $o]
 
-    # Winding of the secondary that gives the sign
+    # Choose the secondary's winding for the sign
     set sense $primary_sense
     set near [{*}$build $sense $lo]
     if {[dict get $near k] * $target < 0} {

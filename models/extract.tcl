@@ -31,7 +31,7 @@ proc ::extract::deck {gds cell kit work} {
     set netlist [file join $work layout.cir]
     set log [file join $work deck.log]
 
-    # Extract only, as one flat cell, with the top-level pins kept
+    # Extract only, as one flat cell, keeping the top-level pins
     set command [list timeout 600 klayout -b -r $script \
         -rd input=[file normalize $gds] -rd topcell=$cell \
         -rd target_netlist=[file normalize $netlist] -rd report=[file normalize [file join $work deck.lvsdb]] \
@@ -233,7 +233,7 @@ proc ::extract::run {options} {
     lappend lines ".ends $cell"
     Write [dict get $options -out] $lines
 
-    # Coupling under the bench's DUT instance, in the sign of the drawing
+    # Write the coupling under the bench's DUT instance, in the sign of the drawing
     if {[dict get $options -coupling] ne ""} {
         set cards [list $header "* Coupling of $cell under the bench's DUT instance xdut"]
         foreach pair [dict get $record pairs] {

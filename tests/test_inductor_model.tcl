@@ -6,6 +6,9 @@ set root [file dirname $here]
 lappend auto_path [file join $root mandrel]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
+source [file join $root sizing equations.tcl]
+source [file join $root sizing spice.tcl]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 set started [clock milliseconds]
 set library [file join $root models inductor2.lib]
@@ -51,8 +54,9 @@ proc deck {library parameters} {
     return [join $lines \n]\n
 }
 
-# Run a deck in a folder of its own, one thread, and return what ngspice
-# printed. A failed run or a printed error fails.
+# Run a deck in a folder of its own through the sizing's runner, one
+# thread, and return what ngspice printed. A failed run or a printed error
+# fails, and the message quotes the line that ngspice printed.
 proc simulate {name library parameters} {
     set folder [file join $::base $name]
     file mkdir $folder
@@ -60,44 +64,28 @@ proc simulate {name library parameters} {
     if {$program eq ""} {
         error "ngspice: program not found"
     }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
     set channel [open [file join $folder deck.cir] w]
     puts -nonewline $channel [deck $library $parameters]
     close $channel
 
-    set here [pwd]
-    set status 0
     set began [clock milliseconds]
-    try {
-        cd $folder
-        exec {*}$program -b deck.cir > run.out 2> run.err
-    } trap CHILDSTATUS {message details} {
-        set status [lindex [dict get $details -errorcode] 2]
-    } trap CHILDKILLED {message details} {
-        set status "killed by [lindex [dict get $details -errorcode] 2]"
-    } trap POSIX {message} {
-        set status "not started: $message"
-    } finally {
-        cd $here
-    }
-    set output ""
-    foreach file {run.out run.err} {
-        set channel [open [file join $folder $file] r]
-        append output [read $channel]
-        close $channel
+    if {[catch {::bsnim::spice::execute $folder deck.cir $program $::pdk_root ihp-sg13g2 "inductor model"} output]} {
+        set printed ""
+        foreach file {run.out run.err} {
+            set path [file join $folder $file]
+            if {[file isfile $path]} {
+                set channel [open $path r]
+                regexp -line -nocase {^.*\m(error|fatal)\M.*$} [read $channel] printed
+                close $channel
+            }
+            if {$printed ne ""} {
+                break
+            }
+        }
+        error "$output: '[string trim $printed]'"
     }
     puts [format "ran ngspice on %s in %.2f s" [file join $folder deck.cir] \
         [expr {([clock milliseconds] - $began) / 1000.0}]]
-    set printed ""
-    regexp -line -nocase {^.*\m(error|fatal)\M.*$} $output printed
-    if {$status ne "0"} {
-        error "ngspice failed, status $status: '[string trim $printed]', see $folder"
-    }
-    if {$printed ne ""} {
-        error "ngspice reported '[string trim $printed]', see $folder"
-    }
     return $output
 }
 
