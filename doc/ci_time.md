@@ -5,13 +5,16 @@ CI runs `.ci/run`, which calls `make test`. Each stage prints its own time, and 
 | Stage | Time |
 |---|---|
 | setup | 0.0 s |
-| sizing (the device table at three corners, the sizes file, and the sized amplifier at three corners) | 7.8 s |
-| layouts (Magic, eight primitive cells) | 0.4 s |
-| netlists | 0.0 s |
-| unit tests, of which 19.4 s for the gate resistance over the fixed list of geometries, 3.3 s for the RF instances and 0.4 s for the sizing against ngspice | 23.5 s |
-| signoff on `primitives` (DRC, LVS, extraction and the stage-1 bench at three corners) | 10.1 s |
-| signoff on `lna` (no layout yet) | 0.5 s |
+| sizing (the device table at three corners, the sizes file, and the sized amplifier at three corners) | 5.2 s |
+| layouts (Magic, eight primitive cells and four coil cells, with the coils written as GDS and the transformer's gap bisected) | 2.1 s |
+| netlists | 1.9 s |
+| models (the two inductor model libraries, compared with the committed ones) | 0.0 s |
+| extract (the kit's LVS deck on each of the four coil cells) | 11.6 s |
+| unit tests, of which 15.7 s for the gate resistance over the fixed list of geometries, 15.2 s for the coil extraction (three transformers drawn in Magic and run through the kit's deck), 5.8 s for the transformers, 3.1 s for the RF instances and 2.1 s for the mutual inductance | 44.8 s |
+| signoff on `primitives` (DRC, LVS, extraction of twelve cells and the stage-1 bench at three corners) | 17.7 s |
+| signoff on `coupling` (the transformer and its coupling bench at three corners) | 9.0 s |
+| signoff on `lna` (no layout yet) | 0.4 s |
 | signoff on `bias` (no layout yet) | 0.5 s |
-| whole run | 43 s |
+| whole run | 94 s |
 
 The budget is 50 minutes on two cores. The LNA benches, its two-tone runs and its faults are not built yet and will take most of it, so this table must be rebuilt from timed runs whenever a block or bench is added.

@@ -16,7 +16,7 @@ The findings of *Design review of the first release* are fixed in the architectu
 | B1 | Lg is a third of the eq. 22 value, and C1 is drawn in series | closed for the sizing: Lg is 5.14 nH from eq. 22, C1 is placed across L1, and `plan_c1_in_series_fails` and `plan_lg_2nH_fails` in `tests/test_sizing.tcl` fail the plan's values; open for the noise bench at tt | the two sizing cases, and the noise bench at tt |
 | B2 | k and M are two to five times too large, and the risk was stated in the wrong sense | closed for the sizing: M is 0.1925 nH from eq. 31 with Cgs alone, and k is 0.0296 (`make sizing`, 2026-12-23); closed for the transformer generator, which places Lg and Ld 31.06 um apart for k = 0.02965 and M = 0.1925 nH; open for S11 at tt | the Neumann integral against Maxwell's and Grover's formulas at three spacings each in `tests/test_mutual.tcl`, the `transformer_for` cases of `tests/test_transformer.tcl`, and S11 at tt |
 | B4 | NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet | closed for the sizing's budget, which takes the coils at 1.59 times typical and reads 4.91 dB (`make sizing`, 2026-12-23); closed for the coil model, whose resistance at 85 C is 1.20 times typical from tc1 and 1.59 times with the high sheet; open for the noise bench | `hot_high_ratio`, `factor_85` and `heat_alone` in `tests/test_spiral.tcl`, the R cases at 85 C of `tests/test_inductor_model.tcl` in ngspice, and the noise bench at slow_hot |
-| B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the sizing, the primitives and the empty LNA and bias configurations (43 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
+| B5 | the CI time figure is not built up from runs | open until the LNA benches exist; `doc/ci_time.md` holds the table for the sizing, the primitives with the coil cells and their extraction, the coupling bench and the empty LNA and bias configurations (94 s on two cores) | `doc/ci_time.md` from timed runs under `taskset -c 0,1`, at most 50 minutes in all |
 
 ## Findings while building
 
