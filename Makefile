@@ -62,7 +62,6 @@ extract:
 	        -coils build/gds/$$cell.coils -out build/extracted/$$cell.spice $$coupling || exit 1; \
 	done'
 
-
 unit:
 	@$(STAGE) unit $(TCLSH) tests/run.tcl
 

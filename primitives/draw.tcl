@@ -118,7 +118,6 @@ mandrel::pin VDD [dict get $pring pin]
 mandrel::pin VSS [dict get $nring pin]
 finish_cell stage1_pair $out
 
-
 # Coil samples
 gds readonly true
 foreach cell $coil_samples {
