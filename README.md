@@ -8,7 +8,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 
 | Block | Configuration | State |
 |---|---|---|
-| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | signed off, SIGNOFF PASS |
+| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
 | Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |

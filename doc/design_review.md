@@ -47,8 +47,8 @@ The findings of *Design review of the first release* are fixed in the architectu
 | C1 | The kit's deck joins TopMetal1 and TopMetal2 into one inductor core, so the underpass joins every turn that it crosses. A coil opened between its turns, for example without a bridge, is still found; only an opening in a lead or in the underpass below its last crossing drops it | open, for the LNA's fault `secondary_opened`, which must open the secondary in a lead; the own extraction cannot see the other openings | `bridge_not_written` in `tests/test_extract.tcl`, a listed miss, and the cut underpass, which is seen |
 | C2 | The deck counts the turns of a coil by its pieces of TopMetal2 and derives the inner diameter from that count, so a spiral with an underpass reads as one turn with d = dout - 2w | closed: each turn is one piece of TopMetal2, bridged to the next on TopMetal1, and the deck reads w, s, d and nr_r as drawn on every sample coil | the sample cells' LVS in `signoff run signoff/primitives.toml` (2026-12-23), with the schematics in the deck's form, and the 1% match of the own extraction |
 | C3 | Inside an IND marker the deck takes TopMetal1 and TopMetal2 as inductor core, so a port label there names no net and signoff's LVS finds no label for the port | closed: the leads go on 4 um past the marker, where the ports are labelled | the coil cells' LVS |
-| C4 | signoff's `spice.include` reaches every run of a configuration, and a coupling card stops every bench whose DUT lacks the named inductors with "coupling to non-existent inductor" | closed for the samples: the transformer's bench has its own configuration, `signoff/coupling.toml`; the LNA's benches all drive the LNA, so its card fits its configuration | `signoff run signoff/coupling.toml` and `signoff run signoff/primitives.toml`, both SIGNOFF PASS (2026-12-23) |
-| C5 | signoff's `rebuilt` check reads every `.lib` file as Liberty and cannot compare the SPICE model libraries | closed: `make models` rebuilds both libraries and fails on a difference | the `models` stage of `make views`, and `rebuilt_inductor2.lib` and `rebuilt_inductor2_high.lib` in `tests/test_inductor_model.tcl` |
+| C4 | signoff's `spice.include` reaches every run of a configuration, and a coupling card stops every bench whose DUT lacks the named inductors with "coupling to non-existent inductor" | closed for the samples: the transformer's bench has its own configuration, `signoff/coupling.toml`; the LNA's benches all drive the LNA, so its card fits its configuration | `signoff run signoff/coupling.toml` (SIGNOFF PASS) and the stage-1 bench of `signoff run signoff/primitives.toml`, which passes without the card (2026-12-23) |
+| C5 | signoff's `rebuilt` check reads every `.lib` file as Liberty and cannot compare the SPICE model libraries | open as the `tool:` row `primitives:rebuilt:models/inductor2*.lib`, which leaves `primitives` at SIGNOFF OPEN; `make models` rebuilds both libraries and fails on a difference in its stead | the `models` stage of `make views`, and `rebuilt_inductor2.lib` and `rebuilt_inductor2_high.lib` in `tests/test_inductor_model.tcl` |
 | C6 | The sizing's first-cut coils, in half turns with the leads on opposite sides, have 4% less resistance than the drawn spirals: Lg 4.84 against 5.02 ohm and Ld 6.64 against 6.82 ohm at 5.4 GHz on the typical sheet. The sizing also keeps the high sheet at every corner | open, for the LNA schematic, which takes the drawn coils and the model libraries | `sizing/report.txt` and the coil table of `doc/primitives.md` |
 
 ## Cases of the second review

@@ -156,7 +156,7 @@ Every value is in the kit table with the title and section of the kit document i
 | `models/inductor2.lib` | from the temperature, as above; used by every configuration |
 | `models/inductor2_high.lib` | the high sheet at every temperature, for the crossings |
 
-An instance line reads `XL1 LA LB VSS inductor2 w=20u s=2u d=163.41u nr_r=4`, with d the inner diameter, as the deck extracts it. `make models` rebuilds both libraries and fails when they differ from the committed ones. signoff's `rebuilt` check cannot compare them, because it reads every `.lib` file as Liberty.
+An instance line reads `XL1 LA LB VSS inductor2 w=20u s=2u d=163.41u nr_r=4`, with d the inner diameter, as the deck extracts it. `make models` rebuilds both libraries and fails when they differ from the committed ones. signoff's `rebuilt` check cannot compare them, because it reads every `.lib` file as Liberty, so its two items stay open under the pending row `primitives:rebuilt:models/inductor2*.lib`, whose reason starts with `tool:`.
 
 ## Transformers
 
@@ -201,7 +201,7 @@ Note that the deck joins TopMetal1 and TopMetal2 into one core, so the underpass
 
 ## Sample cells
 
-The configuration `signoff/primitives.toml` signs off twelve cells drawn by `primitives/draw.tcl`. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl` and the generators, and signoff compares them with the committed copies.
+The configuration `signoff/primitives.toml` signs off twelve cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl` and the generators, and signoff compares them with the committed copies.
 
 | Cell | Contents | Area |
 |---|---|---|
