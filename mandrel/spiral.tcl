@@ -101,32 +101,34 @@ proc mandrel::coil::Octagon {r} {
     list $t -$r $r -$t $r $t $t $r -$t $r -$r $t -$r -$t -$t -$r
 }
 
-# Cuts along one side of a via array: count and the offset of the first
-proc mandrel::coil::Row {length} {
-    set cut [mandrel::kit::nm TV2.a]
-    set space [mandrel::kit::nm TV2.b]
-    set enclosure [expr {max([mandrel::kit::nm TV2.c], [mandrel::kit::nm TV2.d])}]
+# Cuts along one side of a via array of kind TV1 or TV2: count and the
+# offset of the first
+proc mandrel::coil::Row {kind length} {
+    set cut [mandrel::kit::nm $kind.a]
+    set space [mandrel::kit::nm $kind.b]
+    set enclosure [expr {max([mandrel::kit::nm $kind.c], [mandrel::kit::nm $kind.d])}]
     set count [expr {($length - 2 * $enclosure + $space) / ($cut + $space)}]
     if {$count < 1} {
-        error "mandrel::coil: [mandrel::geom::um $length] um holds no TopVia2"
+        error "mandrel::coil: [mandrel::geom::um $length] um holds no $kind cut"
     }
     set span [expr {$count * $cut + ($count - 1) * $space}]
     set grid [mandrel::kit::nm grid]
     list $count [expr {int(($length - $span) / 2 / $grid) * $grid}]
 }
 
-# Array of TopVia2 cuts centred in a rectangle
-proc mandrel::coil::Vias {x0 y0 x1 y1} {
-    set pitch [expr {[mandrel::kit::nm TV2.a] + [mandrel::kit::nm TV2.b]}]
-    set cut [mandrel::kit::nm TV2.a]
-    lassign [Row [expr {$x1 - $x0}]] columns xfirst
-    lassign [Row [expr {$y1 - $y0}]] rows yfirst
+# Array of TopVia2 cuts (or TopVia1 with kind TV1) centred in a rectangle
+proc mandrel::coil::Vias {x0 y0 x1 y1 {kind TV2}} {
+    set layer [dict get {TV1 topvia1 TV2 topvia2} $kind]
+    set cut [mandrel::kit::nm $kind.a]
+    set pitch [expr {$cut + [mandrel::kit::nm $kind.b]}]
+    lassign [Row $kind [expr {$x1 - $x0}]] columns xfirst
+    lassign [Row $kind [expr {$y1 - $y0}]] rows yfirst
     set cuts {}
     for {set i 0} {$i < $columns} {incr i} {
         for {set j 0} {$j < $rows} {incr j} {
             set vx [expr {$x0 + $xfirst + $i * $pitch}]
             set vy [expr {$y0 + $yfirst + $j * $pitch}]
-            lappend cuts [list topvia2 [Box $vx $vy [expr {$vx + $cut}] [expr {$vy + $cut}]]]
+            lappend cuts [list $layer [Box $vx $vy [expr {$vx + $cut}] [expr {$vy + $cut}]]]
         }
     }
     return $cuts

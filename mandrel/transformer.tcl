@@ -55,7 +55,7 @@ proc mandrel::coil::Drop {coil top reach} {
                 {*}[Vias $x0 $d0 $x1 $d1]
         }
         lappend polygons [list topmetal1 [Box $x0 [expr {$key eq "topmetal1" ? $y1 : $d0}] $x1 $d1]] \
-            {*}[Via1 $x0 $d0 $x1 $d1] \
+            {*}[Vias $x0 $d0 $x1 $d1 TV1] \
             [list metal5 [Box $x0 $d0 $x1 $reach]]
         set name [dict get $coil names $pin]
         lappend polygons [list metal5.pin [Box $x0 [expr {$reach - $w}] $x1 $reach]]
@@ -71,28 +71,6 @@ proc mandrel::coil::Drop {coil top reach} {
     }]
     dict replace $coil polygons [concat [dict get $coil polygons] $polygons] \
         texts [concat $kept $texts] ports $ports
-}
-
-# Array of TopVia1 cuts centred in a rectangle
-proc mandrel::coil::Via1 {x0 y0 x1 y1} {
-    set cut [mandrel::kit::nm TV1.a]
-    set space [mandrel::kit::nm TV1.b]
-    set enclosure [mandrel::kit::nm TV1.d]
-    set grid [mandrel::kit::nm grid]
-    set cuts {}
-    set pitch [expr {$cut + $space}]
-    set columns [expr {($x1 - $x0 - 2 * $enclosure + $space) / $pitch}]
-    set rows [expr {($y1 - $y0 - 2 * $enclosure + $space) / $pitch}]
-    set xfirst [expr {$x0 + int(($x1 - $x0 - $columns * $pitch + $space) / 2 / $grid) * $grid}]
-    set yfirst [expr {$y0 + int(($y1 - $y0 - $rows * $pitch + $space) / 2 / $grid) * $grid}]
-    for {set i 0} {$i < $columns} {incr i} {
-        for {set j 0} {$j < $rows} {incr j} {
-            set vx [expr {$xfirst + $i * $pitch}]
-            set vy [expr {$yfirst + $j * $pitch}]
-            lappend cuts [list topvia1 [Box $vx $vy [expr {$vx + $cut}] [expr {$vy + $cut}]]]
-        }
-    }
-    return $cuts
 }
 
 # Two spirals, each its own inductor2 for the kit's deck: side by side
