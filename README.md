@@ -64,7 +64,7 @@ puts [dict get $m1n rg]         ;# 2.008, the kit's RF card for the extracted ar
 puts [dict get $m1n rg_drawn]   ;# 0.609, the estimate from the drawn poly and contacts
 ```
 
-The instance line is written in the extracted form, one finger times m with `rfmode=1`, so that a schematic simulates the gate resistance of its layout. `doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.md` tracks the findings of the design reviews, and `doc/sizing.md` describes the sizing.
+The instance line is written in the extracted form, one finger times m with `rfmode=1`, so that a schematic simulates the gate resistance of its layout. `doc/primitives.md` describes the generators and their gate resistance. `doc/design_review.rst` tracks the findings of the design reviews, and `doc/sizing.md` describes the sizing.
 
 ## Tests
 
