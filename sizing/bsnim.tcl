@@ -1,18 +1,4 @@
-# BSNIM hand sizing of the LNA (build step 1)
-#
-# Reads the device table that sizing/characterise.tcl wrote from the
-# kit's models, picks the width of the stage-1 pair, sizes the ladder,
-# the transformer, Ld and Cc by the equations of "Low-Noise Amplifier
-# Design With Dual Reactive Feedback for Broadband Simultaneous Noise and
-# Impedance Matching" (sections II and III), writes the sizes file, then
-# runs sizing/design.sp at every corner for the currents, the headroom and
-# the slow_hot noise budget, and writes the report.
-#
-#   tclsh sizing/bsnim.tcl ?-kit NAME? ?-table PATH? ?-sizes PATH?
-#       ?-report PATH? ?-limits PATH?
-#
-# Exits 1 when a bound is missed: an LC product more than 5% off, a
-# device under 50 mV of headroom, or a total current of 8 mA or more.
+# BSNIM hand sizing of the LNA
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -1,9 +1,4 @@
-# Noise parameters, ladder and budget equations of the BSNIM sizing
-#
-# Equations from "Low-Noise Amplifier Design With Dual Reactive Feedback
-# for Broadband Simultaneous Noise and Impedance Matching" (sections II-A,
-# II-B, III-A and III-C). Units are SI throughout: ohm, siemens, farad,
-# henry, hertz, kelvin.
+# BSNIM noise and ladder equations
 
 namespace eval ::bsnim {
     variable boltzmann 1.380649e-23
@@ -52,12 +47,11 @@ proc ::bsnim::impedance {gamma z0} {
 
 # Small-signal values of one device from its operating point and its Y
 # parameters at frequency f. Cgd = -Im{Y12}/w; Cgs = Im{Y11 + Y12}/w, so
-# Cgs holds the gate-bulk part too. The induced gate noise sig1k is the
-# model's figure at 1 kHz.
+# Cgs holds the gate-bulk part too.
 proc ::bsnim::device {op y f} {
     variable pi
     set w [expr {2 * $pi * $f}]
-    foreach key {gm gds rg sid sig1k cigid} {
+    foreach key {gm gds gmb rg} {
         if {![dict exists $op $key]} {
             error "device: operating point has no $key"
         }
@@ -70,32 +64,94 @@ proc ::bsnim::device {op y f} {
     }
     set cgd [expr {-[dict get $y y12_im] / $w}]
     set cgs [expr {([dict get $y y11_im] + [dict get $y y12_im]) / $w}]
-    dict create \
-        gm [dict get $op gm] gds [dict get $op gds] rg [dict get $op rg] \
-        cgs $cgs cgd $cgd sid [dict get $op sid] \
-        sig1k [dict get $op sig1k] cigid [dict get $op cigid]
+    dict create gm [dict get $op gm] gds [dict get $op gds] gmb [dict get $op gmb] \
+        rg [dict get $op rg] cgs $cgs cgd $cgd
+}
+
+# Noise currents of one device at frequency f from its noise list, one
+# {f sid sig cigid} for each frequency where a .noise run measured them:
+# the drain noise, the induced gate noise and the imaginary part of their
+# correlation. Between two points sid, cigid and sig/f^2 are taken as
+# linear in f; outside the measured points nothing is returned.
+proc ::bsnim::noise_at {points f} {
+    set below ""
+    set above ""
+    foreach point $points {
+        if {[llength $point] != 4} {
+            error "noise_at: noise point '$point' is not {f sid sig cigid}"
+        }
+        foreach value $point {
+            number $value "noise_at: noise point"
+        }
+        lassign $point at sid sig cigid
+        if {abs($at - $f) < 1.0} {
+            return [dict create sid $sid sig $sig cigid $cigid]
+        }
+        if {$at < $f && ($below eq "" || $at > [lindex $below 0])} {
+            set below $point
+        }
+        if {$at > $f && ($above eq "" || $at < [lindex $above 0])} {
+            set above $point
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        error [format "noise_at: no noise figures on both sides of %.4g Hz" $f]
+    }
+    lassign $below f1 sid1 sig1 c1
+    lassign $above f2 sid2 sig2 c2
+    set x [expr {($f - $f1) / ($f2 - $f1)}]
+    set law [expr {$sig1 / $f1 ** 2 + $x * ($sig2 / $f2 ** 2 - $sig1 / $f1 ** 2)}]
+    dict create sid [expr {$sid1 + $x * ($sid2 - $sid1)}] sig [expr {$law * $f ** 2}] \
+        cigid [expr {$c1 + $x * ($c2 - $c1)}]
+}
+
+# One device with its noise currents at frequency f
+proc ::bsnim::at_frequency {dev f} {
+    if {![dict exists $dev noise]} {
+        error "at_frequency: device has no noise list"
+    }
+    dict merge [dict remove $dev noise] [noise_at [dict get $dev noise] $f]
 }
 
 # One equivalent device at frequency f for the inverter pair, whose gates
 # and drains are tied for the signal. Transconductances, capacitances and
 # noise currents add; the gate noise correlation is weighted by each
 # device's noise; the gate resistances are weighted by gm^2, the share of
-# each gate's noise voltage in the output. The induced gate noise is taken
-# to grow as f^2 from the model's 1 kHz figure, as it does below the
-# corner of the model's gate noise network.
+# each gate's noise voltage in the output.
 proc ::bsnim::combine {n p f} {
+    set n [at_frequency $n $f]
+    set p [at_frequency $p $f]
     set gm [expr {[dict get $n gm] + [dict get $p gm]}]
     set sid [expr {[dict get $n sid] + [dict get $p sid]}]
-    set sign [expr {[dict get $n sig1k] * ($f / 1e3) ** 2}]
-    set sigp [expr {[dict get $p sig1k] * ($f / 1e3) ** 2}]
-    set sig [expr {$sign + $sigp}]
-    set cross [expr {[dict get $n cigid] * sqrt($sign * [dict get $n sid]) \
-        + [dict get $p cigid] * sqrt($sigp * [dict get $p sid])}]
+    set sig [expr {[dict get $n sig] + [dict get $p sig]}]
+    set cross [expr {[dict get $n cigid] * sqrt([dict get $n sig] * [dict get $n sid]) \
+        + [dict get $p cigid] * sqrt([dict get $p sig] * [dict get $p sid])}]
     set rg [expr {([dict get $n rg] * [dict get $n gm] ** 2 + [dict get $p rg] * [dict get $p gm] ** 2) / $gm ** 2}]
     dict create gm $gm gds [expr {[dict get $n gds] + [dict get $p gds]}] rg $rg \
         cgs [expr {[dict get $n cgs] + [dict get $p cgs]}] \
         cgd [expr {[dict get $n cgd] + [dict get $p cgd]}] \
         sid $sid sig $sig cigid [expr {$sig > 0 && $sid > 0 ? $cross / sqrt($sig * $sid) : 0.0}]
+}
+
+# Thermal noise in the drain current of the RF card's bulk network at
+# frequency f: each finger has RBULKO from the channel to the inner bulk
+# node and RWELLO on to the bulk pin, both scaled by ng/w, and the nf
+# fingers stand in parallel. Both noise voltages reach the channel and
+# the drain through gmb; the well's also reaches the drain through the
+# drain junction capacitance cjd. wf is in um, t in kelvin.
+proc ::bsnim::bulk_noise {type wf nf gmb cjd f t} {
+    variable boltzmann
+    variable pi
+    foreach {name value} [list "finger width" $wf "finger count" $nf gmb $gmb \
+            "junction capacitance" $cjd frequency $f temperature $t] {
+        if {[number $value "bulk_noise $name"] <= 0} {
+            error "bulk_noise: $name must be positive"
+        }
+    }
+    set scale [expr {1.0 / ($wf * 1e-6) / $nf}]
+    set rbulk [expr {[mandrel::kit::card $type.rbulko] * $scale}]
+    set rwell [expr {[mandrel::kit::card $type.rwello] * $scale}]
+    expr {4 * $boltzmann * $t * (($rbulk + $rwell) * $gmb ** 2 + $rwell * (2 * $pi * $f * $cjd) ** 2)}
 }
 
 # Noise parameters of one device at frequency f and temperature t (eqs.

@@ -169,3 +169,35 @@ proc ::bsnim::choose_l1 {record lg cgs cgd t factor} {
     }
     return $best
 }
+
+# A device from its run of sizing/device.sp: gm, gds, gmb and rg of the
+# operating point, Cgs and Cgd at fc, and the noise list at each of the
+# frequencies. The correlation must be a positive imaginary number under
+# one, as in a channel whose gate noise leads the drain noise.
+proc ::bsnim::measured {run fc frequencies} {
+    set op [dict get $run op]
+    set y [::bsnim::spice::at [dict get $run y] $fc]
+    set dev [device $op [dict create y11_im [dict get $y y11_im] y12_im [dict get $y y12_im]] $fc]
+    foreach key {vdss vds sid1k sig1k cigid1k cjd} {
+        dict set dev $key [dict get $op $key]
+    }
+    set points {}
+    set bulk {}
+    foreach f $frequencies {
+        set row [::bsnim::spice::at [dict get $run noise] $f]
+        set sid [dict get $row sid]
+        set sig [dict get $row sig]
+        set c [dict get $row c_im]
+        if {$sid <= 0 || $sig <= 0} {
+            error [format "measured: noise currents at %.4g Hz are not positive (sid %g, sig %g)" $f $sid $sig]
+        }
+        if {$c <= 0 || $c >= 1} {
+            error [format "measured: correlation at %.4g Hz is %.4g j, not between 0 and 1" $f $c]
+        }
+        lappend points [list $f $sid $sig $c]
+        lappend bulk [list $f [dict get $row sib]]
+    }
+    dict set dev noise $points
+    dict set dev bulk $bulk
+    return $dev
+}

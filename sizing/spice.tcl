@@ -223,3 +223,27 @@ proc ::bsnim::spice::at {rows f} {
     }
     error "ngspice: no row at $f Hz"
 }
+
+# One device through sizing/device.sp: type nmos or pmos, nf fingers of wf
+# um, at drain current idrain (A) and VDS vds (V, a magnitude). Returns
+# its operating point and the rows of its Y parameters, its noise
+# currents and its .sp noise parameters. A current off idrain by more
+# than 0.5% fails.
+proc ::bsnim::spice::device {deck corner type wf nf idrain vds folder kit} {
+    if {$type ni {nmos pmos}} {
+        error "device: type must be nmos or pmos, got '$type'"
+    }
+    set text [corner_text $corner [dict create pmos [expr {$type eq "pmos"}] \
+        wf $wf nf $nf idrain $idrain vds $vds]]
+    set output [run $deck $folder $text $kit]
+    set op [dict create]
+    foreach key {id master_id v_g v_d gm gmb gds rg sid1k sig1k cigid1k vdss vds cjd} {
+        dict set op $key [scalar $output $key]
+    }
+    if {abs([dict get $op id] - $idrain) > 5e-3 * $idrain} {
+        error [format "device: %s carries %.4g A where %.4g A was set, see %s/run.out" \
+            $type [dict get $op id] $idrain $folder]
+    }
+    dict create op $op y [table [file join $folder yparams.txt]] \
+        noise [table [file join $folder noise.txt]] sp [table [file join $folder spnoise.txt]]
+}

@@ -3,11 +3,18 @@
 namespace eval ::bsnim::table {
     # Keys that every pair and stage-2 record must hold
     variable pair_keys {wn wp pair_id v_gn v_gp v_out
-        n_gm_um n_gds_um n_cgs_um n_cgd_um n_sid_um n_sig1k_um n_rg_um n_cigid n_vdss n_vds
-        p_gm_um p_gds_um p_cgs_um p_cgd_um p_sid_um p_sig1k_um p_rg_um p_cigid p_vdss p_vds
         sp_nfmin_db_lo sp_rn_lo sp_sopt_re_lo sp_sopt_im_lo
         sp_nfmin_db_mid sp_rn_mid sp_sopt_re_mid sp_sopt_im_mid
         sp_nfmin_db_hi sp_rn_hi sp_sopt_re_hi sp_sopt_im_hi}
+    foreach dev {n p} {
+        foreach key {gm_um gds_um gmb_um cgs_um cgd_um cjd_um rg_um sid1k_um sig1k_um cigid1k vdss vds} {
+            lappend pair_keys ${dev}_$key
+        }
+        foreach tag {lo mid hi} {
+            lappend pair_keys ${dev}_sid_${tag}_um ${dev}_sig_${tag}_um ${dev}_cig_$tag ${dev}_sib_${tag}_um
+        }
+    }
+    unset dev key tag
     variable stage2_keys {vcas_need i2 vg2 vx m2_vds m2_vdss m2_gm m2_gds
         m3_vgs m3_vds m3_vdss m3_gm m2_cgd m2_cgs}
 }
@@ -95,18 +102,28 @@ proc ::bsnim::table::record {values keys number path} {
     return $values
 }
 
-# The two devices of a pair record as totals, with width wn and wp
+# The two devices of a pair record as totals, with width wn and wp, and
+# each one's noise list at the frequencies of the sizing
 proc ::bsnim::table::devices {record} {
     set out {}
     foreach dev {n p} width [list [dict get $record wn] [dict get $record wp]] {
         set d [dict create width $width]
-        foreach key {gm gds cgs cgd sid sig1k} {
+        foreach key {gm gds gmb cgs cgd cjd sid1k sig1k} {
             dict set d $key [expr {[dict get $record ${dev}_${key}_um] * $width}]
         }
         dict set d rg [expr {[dict get $record ${dev}_rg_um] / $width}]
-        foreach key {cigid vdss vds} {
+        foreach key {cigid1k vdss vds} {
             dict set d $key [dict get $record ${dev}_$key]
         }
+        set points {}
+        set bulk {}
+        foreach f $::bsnim::setting::frequencies tag {lo mid hi} {
+            lappend points [list $f [expr {[dict get $record ${dev}_sid_${tag}_um] * $width}] \
+                [expr {[dict get $record ${dev}_sig_${tag}_um] * $width}] [dict get $record ${dev}_cig_$tag]]
+            lappend bulk [list $f [expr {[dict get $record ${dev}_sib_${tag}_um] * $width}]]
+        }
+        dict set d noise $points
+        dict set d bulk $bulk
         lappend out $d
     }
     return $out

@@ -128,6 +128,80 @@ expect_error table_cut_in_pair_fails "*unreadable line 7 *" \
 expect_error table_unknown_entry_fails "*unknown entry 'stage3'*" \
     [list ::bsnim::table::read [file join $cases unknown_entry.txt]]
 
+# The second noise-parameter table of a report, read back by its header
+# and held to the figures that each column names, from the device table:
+# a column off by more than its printed rounding is a difference. A
+# report with no such table fails.
+proc noise_table_differences {path table} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -regexp $lines {^corner\s+GHz\s}]
+    set picked [lsearch -inline -regexp $lines {<- picked}]
+    if {$start < 0 || $picked eq ""} {
+        error "noise table: no table or no pick in $path"
+    }
+    set pick [lindex $picked 0]
+    set header [lindex $lines $start]
+    set differences {}
+    set rows 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {[llength $line] != [llength $header]} {
+            error "noise table: row '$line' does not fit the header"
+        }
+        incr rows
+        set row [dict create]
+        foreach name $header value $line {
+            dict set row $name $value
+        }
+        set corner [dict get $row corner]
+        set f [expr {[dict get $row GHz] * 1e9}]
+        set tag ""
+        foreach at $::bsnim::setting::frequencies name {lo mid hi} {
+            if {abs($at - $f) < 1e6} {
+                set tag $name
+            }
+        }
+        if {$tag eq ""} {
+            error "noise table: no frequency of the sizing at [dict get $row GHz] GHz"
+        }
+        set t [expr {[dict get $table corners $corner temp] + 273.15}]
+        set pn [::bsnim::pair_noise [dict get $table pairs $corner $pick] $f $t $tag]
+        set expected [dict create \
+            Re_hand [lindex [dict get $pn hand zopt_conj] 0] Im_hand [lindex [dict get $pn hand zopt_conj] 1] \
+            Re_sim [lindex [dict get $pn sim zopt_conj] 0] Im_sim [lindex [dict get $pn sim zopt_conj] 1] \
+            NFmin_h [dict get $pn hand nfmin_db] NFmin_s [dict get $pn sim nfmin_db] \
+            Rn_h [dict get $pn hand rn] Rn_s [dict get $pn sim rn]]
+        dict for {name value} $expected {
+            if {![dict exists $row $name]} {
+                error "noise table: no column $name in $path"
+            }
+            set printed [dict get $row $name]
+            set step [expr {[string match NFmin* $name] ? 0.0005 : 0.05}]
+            if {abs($printed - $value) > $step * 1.01} {
+                lappend differences [format "%s %s GHz %s: printed %s, value %.4f" $corner [dict get $row GHz] $name $printed $value]
+            }
+        }
+    }
+    if {$rows == 0} {
+        error "noise table: the table in $path has no rows"
+    }
+    return $differences
+}
+set committed [::bsnim::table::read [file join $root sizing devices.tcl]]
+if {[expect_value noise_table_committed [list noise_table_differences [file join $root sizing report.txt] $committed] found]} {
+    report noise_table_committed [expr {[llength $found] == 0}] [join $found "; "]
+}
+if {[expect_value noise_table_mislabelled [list noise_table_differences [file join $cases report_mislabelled.txt] $committed] found]} {
+    report noise_table_mislabelled [expr {[llength $found] > 0}] "the header Re_hand Re_sim Im_hand Im_sim was read as right"
+}
+expect_error noise_table_missing_fails "*no table*" [list noise_table_differences [file join $cases good.txt] $committed]
+expect_error noise_table_short_row_fails "*does not fit*" \
+    [list noise_table_differences [file join $cases report_short_row.txt] $committed]
+
 # Command line with an unknown kit: it must stop before it writes
 # anything, with a message naming the kit
 set out [file join $root build tests sizing]

@@ -40,8 +40,8 @@ foreach {temp nf_db} {27 3.0856 85 3.4928} {
 
 # When the hand figures miss the .sp ones at the pick, the pick follows
 # .sp. Each candidate of the committed table is given the .sp figures of
-# the candidate two steps wider, so the hand pick n10 (hand 50.6 ohm) sees
-# the .sp Re{Zopt*} of n14 (36.5 ohm), 28% off; the .sp pick is then n6,
+# the candidate two steps wider, so the hand pick n10 (hand 49.9 ohm) sees
+# the .sp Re{Zopt*} of n14 (36.5 ohm), 27% off; the .sp pick is then n6,
 # which carries n10's 54.3 ohm
 set table [::bsnim::table::read [file join $root sizing devices.tcl]]
 set names [dict keys [dict get $table pairs typical]]

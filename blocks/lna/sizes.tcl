@@ -22,8 +22,8 @@ dict set sizes Ld 8.2e-09
 dict set sizes Cc 9.7e-13
 # Transformer Lg to Ld (eq. 31): M > 0 in the sense that makes Rs,TF = gm M / Cgs positive,
 # as a source inductor would; the transformer generator maps it to the winding directions
-dict set sizes M 1.925e-10
-dict set sizes k 0.02965
+dict set sizes M 1.901e-10
+dict set sizes k 0.02928
 # Stage-2 peaking and load: the plan's first cuts, not derived by this script
 dict set sizes L2 2e-09
 dict set sizes L3 6e-09

@@ -110,6 +110,13 @@ card pmos.wvarw  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf WVARW"
 card pmos.dlsil  0.0       "$mos_models, sg13g2_lv_pmos_psp_rf DLSIL"
 card pmos.xgw    0.1       "$psp_code, default of the instance parameter XGW, which the kit's subcircuits leave unset"
 
+# Bulk network of the RF model cards at rfmode=1: each of RBULKO and
+# RWELLO is the value below times ng/w, in ohm with w in m
+card nmos.rbulko 0.002     "$mos_models, sg13g2_lv_nmos_psp_rf RBULKO (rfmode * 0.002 * ng/w)"
+card nmos.rwello 0.002     "$mos_models, sg13g2_lv_nmos_psp_rf RWELLO (rfmode * 0.002 * ng/w)"
+card pmos.rbulko 0.002     "$mos_models, sg13g2_lv_pmos_psp_rf RBULKO (rfmode * 0.002 * ng/w)"
+card pmos.rwello 0.001     "$mos_models, sg13g2_lv_pmos_psp_rf RWELLO (rfmode * 0.001 * ng/w)"
+
 # Sheet and contact resistances. The process specification gives the
 # salicided gate poly only as the n+ Rsil bar; it is taken for both dopings.
 sheet rsil     7.0  "$process_spec, 2.7 Rsil (salicided n+ GatPoly bar, target)"
