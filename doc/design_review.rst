@@ -43,7 +43,7 @@ Findings
      - medium
      - M is a Neumann integral over the centre lines walked from LA to LB, and the card carries its sign.
      - ``mirror_flips``, ``reverse_first_flips`` and ``reverse_second_flips`` in ``tests/test_mutual.tcl``, ``side_ccw``, ``side_cw``, ``concentric_ccw`` and ``concentric_cw`` in ``tests/test_transformer.tcl``, the coupling bench, and Re{Zin} at 5.4 GHz rising with k.
-     - Closed for the generators. The coupling bench reads k = +0.029686 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-23). Open for Re{Zin} of the LNA.
+     - Closed for the generators. The coupling bench reads k = +0.029315 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-24). Open for Re{Zin} of the LNA.
    * - O5, L3
      - NF is read with the source away from 290 K and with the load's noise counted.
      - medium
@@ -61,7 +61,7 @@ Findings
      - high
      - The input is sized from simulated noise parameters, and a third input-width fault is added at ``spec:noise_match``.
      - The agreement line of ``sizing/report.txt``, and the three input-width faults in CI.
-     - Closed for the sizing, where the hand Re{Zopt*} is 6.8% under ``.sp`` at 3.6 GHz (``make sizing``, 2026-12-23). Open for the three input-width faults, which come with the LNA benches.
+     - Closed for the sizing, where the hand Re{Zopt*} is 8.1% under ``.sp`` at 3.6 GHz (``make sizing``, 2026-12-24). Open for the three input-width faults, which come with the LNA benches.
    * - B1
      - Lg is a third of the eq. 22 value, and C1 is drawn in series.
      - high
@@ -73,7 +73,7 @@ Findings
      - high
      - M is taken from eq. 31 with Cgs alone, and the transformer is drawn side by side at the spacing that the mutual-inductance calculation gives.
      - The Neumann integral against Maxwell's and Grover's formulas at three spacings each in ``tests/test_mutual.tcl``, the ``transformer_for`` cases of ``tests/test_transformer.tcl``, and S11 at tt.
-     - Closed for the sizing, with M of 0.1925 nH and k of 0.0296 (``make sizing``, 2026-12-23). Closed for the transformer generator, which places Lg and Ld 31.06 um apart for k = 0.02965 and M = 0.1925 nH. Open for S11 at tt.
+     - Closed for the sizing, with M of 0.1901 nH and k of 0.0293 (``make sizing``, 2026-12-24). Closed for the transformer generator, which places Lg and Ld 32.16 um apart for k = 0.02928 and M = 0.1901 nH. Open for S11 at tt.
    * - B4
      - NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet.
      - high
@@ -151,7 +151,7 @@ Findings
      - medium
      - The transformer's bench has its own configuration, ``signoff/coupling.toml``. The LNA's benches all drive the LNA, so its card fits its configuration.
      - ``signoff run signoff/coupling.toml``, and the stage-1 bench of ``signoff run signoff/primitives.toml``, which passes without the card.
-     - Closed for the samples, with SIGNOFF PASS on ``signoff/coupling.toml`` (2026-12-23).
+     - Closed for the samples, with SIGNOFF PASS on ``signoff/coupling.toml`` (2026-12-24).
    * - C5
      - Signoff's ``rebuilt`` check reads every ``.lib`` file as Liberty and cannot compare the SPICE model libraries.
      - medium
@@ -169,7 +169,7 @@ Findings
      - medium
      - Each terminal net that the deck reports for a coil is matched to the drawn LA or LB pin by location, and every coil instance is written in LA, LB order.
      - One coil in both placements (as drawn and mirrored) through extraction and simulation, where the coupling sign must follow the drawing.
-     - Built for the coil cells, where ``models/extract.tcl`` writes LA first whichever order the deck reports. The coupling bench reads +0.029686 against the generator's +0.029650 (2026-12-23). The LNA's extraction must keep the rule.
+     - Built for the coil cells, where ``models/extract.tcl`` writes LA first whichever order the deck reports. The coupling bench reads +0.029315 against the generator's +0.029280 (2026-12-24). The LNA's extraction must keep the rule.
    * - Case 2
      - Coupling between coils outside the transformer is not simulated.
      - high
@@ -192,20 +192,20 @@ Findings
      - The second noise-parameter table of ``sizing/report.txt`` is headed ``Re_hand Re_sim Im_hand Im_sim`` but holds the hand Re and Im, then the simulated Re and Im. Its ``Re_sim`` at typical and 2.4 GHz read -181.8.
      - low
      - The header follows the values.
-     - The ``noise_table_*`` cases in ``tests/test_sizing.tcl``, which read the committed report's table back by its header.
-     - Closed.
+     - The ``noise_table_*`` cases in ``tests/test_sizing.tcl``, which read the committed report's table back by its header and fail the old header.
+     - Closed. The header reads ``Re_hand Im_hand Re_sim Im_sim`` (``make sizing``, 2026-12-24).
    * - N2
      - The hand Rn leaves out the thermal noise of the card's bulk and well resistances (``rbulko``, ``rwello``), so it reads 2.4% low for single-finger devices and 13.5% low for one multi-finger instance.
      - medium
      - The drain noise is taken from a ``.noise`` run of each device at the frequency of use, which carries the bulk network. The card's closed form of the term is held against that run.
-     - The ``bulk_term_*`` cases in ``tests/test_noise_points.tcl``.
-     - Closed (figures to follow).
+     - The ``bulk_term_*`` cases in ``tests/test_noise_points.tcl``, which hold the card's closed form within 10% of the run's share.
+     - Closed. The share is 2.8% of M1N's drain noise and 0.8% of M1P's at typical and 3.6 GHz, and the closed form agrees within 2.5% on all 24 points of the fixed list. The hand Rn of the pair rose from 29.5 to 30.2 ohm at typical and 2.4 GHz, where ``.sp`` reads 30.2 ohm (``make sizing`` and ``tests/test_noise_points.tcl``, 2026-12-24).
    * - N3
      - The induced gate noise was scaled as f squared from the model's 1 kHz figure, so a 2 um-finger NMOS at low current density had Re{Zopt} 21% under ``.sp`` at 2.4 GHz.
      - medium
-     - The gate noise and its correlation are taken from the same ``.noise`` run at the frequency of use.
+     - The gate noise and its correlation are taken from the same ``.noise`` run at the frequency of use. The equations still take gm for the transadmittance, which fails where w Cgd nears gm.
      - The fixed list of device points in ``tests/cases/noise_points/``, held against ``.sp`` within 20% on Re{Zopt} and 0.3 dB on NFmin in ``tests/test_noise_points.tcl``. A point that misses is a listed miss.
-     - Closed (figures to follow).
+     - Closed for the pair's current density, where every point agrees within 1.5% and 0.03 dB. The NMOS agrees at every point (worst -3.8% and +0.056 dB). Six PMOS points at a tenth of the density miss at 5.4 GHz, by up to -24.9% and +0.671 dB, and are listed misses (``tests/test_noise_points.tcl``, 2026-12-24). The sizes file moved only in M (0.1925 to 0.1901 nH) and k (0.02965 to 0.02928).
    * - V1
      - At slow_hot the cascode needs vcas of 1.200 V (1.146 V at typical) on a 1.2 V supply, and a replica fed by a PMOS source tops out near 1.05 V. M2 then has -94 mV of VDS minus VDSsat, and S21 at 3.6 GHz falls from 13.0 to 10.2 dB.
      - high

@@ -42,6 +42,8 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA and the bias block exist, their layouts are empty and their rows stand in `signoff/pending`.
 
+Two of the kit's rules are often measured by a script of a project's own: the largest distance of 20 um from any N+ Activ in PWell to a substrate tie (LU.b), and the space beside wide lines (M1.e and M1.f on Metal1, M2.e to M5.e and M2.f to M5.f on Metal2 to Metal5, TM2.bR on TopMetal2). Both are rules of the kit's KLayout DRC deck, which the `drc` check of `signoff run` runs on every layout and judges, so the project writes no check of its own for them.
+
 ## Coils
 
 `make views` draws the coil cells, writes the inductor model libraries `models/inductor2.lib` and `models/inductor2_high.lib` with `models/write.tcl` and fails when they differ from the committed ones, and extracts each coil cell with `models/extract.tcl`. The extraction runs the kit's KLayout LVS deck, writes one model instance with its oxide and substrate network for each coil that the deck finds (`build/extracted/CELL.spice`), and writes the transformer's coupling card (`build/extracted/coupling.lib`) only when both of its coils were found. `doc/primitives.md` describes the generators, the model and the extraction.

@@ -172,7 +172,7 @@ The concentric form needs two measures, because the deck merges touching IND mar
 
 The mutual inductance `m` is a Neumann integral over both centre lines, each walked from LA to LB, with three filaments across each trace. `mandrel::mutual::neumann` sums a closed form for every pair of straight filaments. M is therefore signed: positive when currents entering both LA terminals aid each other. Two coils side by side and wound the same way couple negatively, because their facing sides carry opposite currents, and mirroring one of them flips the sign. `k` is m / sqrt(L1 L2).
 
-`mandrel::transformer_for -k K` chooses the secondary's winding for the sign of K and bisects the gap on the 0.01 um grid for its size, which falls as the gap grows. For the sizes file's k of 0.02965 with Lg and Ld at 20 um and 2 um, it places the coils 31.06 um apart with the secondary clockwise, and M is 0.1925 nH.
+`mandrel::transformer_for -k K` chooses the secondary's winding for the sign of K and bisects the gap on the 0.01 um grid for its size, which falls as the gap grows. For the sizes file's k of 0.02928 with Lg and Ld at 20 um and 2 um, it places the coils 32.16 um apart with the secondary clockwise, and M is 0.1901 nH.
 
 ## Own extraction of coils
 
@@ -191,8 +191,8 @@ CL1as L1_a VSS 9.2535e-13
 A coil that the deck does not find is left out, and its nets stay open. The coupling card of a transformer, `build/extracted/coupling.lib`, is written from the same list, only when both of its coils were found. It couples their inductors by the flattened names under the bench's DUT instance `xdut`, with the generator's signed k, and defines `k_L1_L2` for the bench:
 
 ```
-.param k_L1_L2 = 0.0296505
-KL1_L2 l.xdut.xl1.l1 l.xdut.xl2.l1 0.0296505
+.param k_L1_L2 = 0.0292804
+KL1_L2 l.xdut.xl1.l1 l.xdut.xl2.l1 0.0292804
 ```
 
 A card that names a missing inductor stops ngspice with "coupling to non-existent inductor", which catches no fault. `tests/test_extract.tcl` cuts the secondary's underpass of the sample transformer by 2 um inside its LB pin in a copy. The deck then finds only the primary, the netlist leaves the secondary out, the card couples nothing, and ngspice runs. The clean card on the cut netlist stops ngspice.
@@ -212,10 +212,10 @@ The configuration `signoff/primitives.toml` signs off twelve cells drawn by `pri
 | `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 299.5 um² |
 | `spiral_small` | spiral of 2 turns, 10 um wide at 2 um, 110 um across | 17036 um² |
 | `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126750 um² |
-| `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 368950 um² |
+| `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 369455 um² |
 | `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106560 um² |
 
-Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-23, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
+Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
 
 | Corner | Current through the pair |
 |---|---|
@@ -232,17 +232,17 @@ The coil model of each coil of the sample cells, at 27 C on the typical sheet, a
 | 20 um, 4 turns, 428.85 um (Ld) | 8.200 nH | 6.825 ohm | 10.838 ohm | 20.8 fF | 146.6 fF | 1273.3 fF | 16.5 ohm |
 | 20 um, 2 turns, 300 um (`concentric`) | 1.838 nH | 2.640 ohm | 4.193 ohm | 10.4 fF | 55.9 fF | 485.4 fF | 43.4 ohm |
 
-Cox, Csub and Rsub are each terminal's. The generator's k is 0.02965 for `transformer` and 0.1334 for `concentric`.
+Cox, Csub and Rsub are each terminal's. The generator's k is 0.02928 for `transformer` and 0.1334 for `concentric`.
 
 ### Coupling bench
 
-`spice.include` reaches every run of a configuration, and the coupling card names inductors that only the transformer has. Under `signoff/primitives.toml` it stops the stage-1 bench with "coupling to non-existent inductor", so the transformer's bench has a configuration of its own, `signoff/coupling.toml`, which also signs off the cell. The bench `primitives/bench/coupling.sp` drives each coil of the extracted transformer in turn with 1 A at 100 MHz, the other open, and takes k = M / sqrt(L1 L2) from the open-circuit voltages. A project row holds it within 1% of the generator's k, which the card also carries. From `signoff run signoff/coupling.toml` on 2026-12-23:
+`spice.include` reaches every run of a configuration, and the coupling card names inductors that only the transformer has. Under `signoff/primitives.toml` it stops the stage-1 bench with "coupling to non-existent inductor", so the transformer's bench has a configuration of its own, `signoff/coupling.toml`, which also signs off the cell. The bench `primitives/bench/coupling.sp` drives each coil of the extracted transformer in turn with 1 A at 100 MHz, the other open, and takes k = M / sqrt(L1 L2) from the open-circuit voltages. A project row holds it within 1% of the generator's k, which the card also carries. From `signoff run signoff/coupling.toml` on 2026-12-24:
 
 | Corner | Generator's k | k in ngspice | Difference | Lg | Ld |
 |---|---|---|---|---|---|
-| typical | 0.029650 | 0.029686 | +0.12% | 5.138 nH | 8.197 nH |
-| slow_hot | 0.029650 | 0.029721 | +0.24% | 5.133 nH | 8.185 nH |
-| fast_cold | 0.029650 | 0.029669 | +0.06% | 5.141 nH | 8.202 nH |
+| typical | 0.029280 | 0.029315 | +0.12% | 5.138 nH | 8.197 nH |
+| slow_hot | 0.029280 | 0.029350 | +0.24% | 5.133 nH | 8.185 nH |
+| fast_cold | 0.029280 | 0.029298 | +0.06% | 5.141 nH | 8.202 nH |
 
 The secondary is drawn clockwise and the deck lists its LB terminal first, so the positive k in ngspice shows that the card's sign follows the drawing through the extraction.
 
