@@ -187,9 +187,11 @@ foreach point [read_points [file join $cases points.txt] $corners] {
             [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] $::bsnim::setting::z0 $t]
         set a [::bsnim::agreement $hand $sim]
         set label "${name}_[format %.1f [expr {$f / 1e9}]]GHz"
-        report $label [dict get $a ok] [format "Re{Zopt*} hand %.1f, .sp %.1f ohm (%+.1f%%); NFmin hand %.3f, .sp %.3f dB (%+.3f dB)" \
+        set figures [format "Re{Zopt*} hand %.1f, .sp %.1f ohm (%+.1f%%); NFmin hand %.3f, .sp %.3f dB (%+.3f dB)" \
             [lindex [dict get $hand zopt_conj] 0] [lindex [dict get $sim zopt_conj] 0] [expr {100 * [dict get $a zopt_error]}] \
             [dict get $hand nfmin_db] [dict get $sim nfmin_db] [dict get $a nfmin_error_db]]
+        puts "  $label: $figures"
+        report $label [dict get $a ok] $figures
         dict lappend worst_re $type [list $label [dict get $a zopt_error]]
         dict lappend worst_nf $type [list $label [dict get $a nfmin_error_db]]
     }
