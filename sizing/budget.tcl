@@ -306,9 +306,9 @@ proc ::bsnim::write_report {path r checks table} {
     }
     lappend out ""
     lappend out "Pair at the pick, typical: gm [format %.2f [expr {[dict get $r gm] * 1e3}]] mS, Cgs [format %.1f [expr {[dict get $r cgs] * 1e15}]] fF, Cgd [format %.1f [expr {[dict get $r cgd] * 1e15}]] fF, gds [format %.2f [expr {[dict get $r gds] * 1e3}]] mS"
-    lappend out [format "Noise currents of the pick at typical and %.1f GHz (.noise of each device) against the model's 1 kHz figures:" \
+    lappend out [format "Noise currents of the pick at typical and %.1f GHz (.noise of each device) against the model's operating-point figures:" \
         [expr {$::bsnim::setting::fc / 1e9}]]
-    lappend out [format "  %-5s %9s %9s %9s %9s %9s %9s" device drain bulk_sim bulk_card gate_f2 c c_1kHz]
+    lappend out [format "  %-5s %9s %9s %9s %9s %9s %9s" device drain bulk_sim bulk_card gate_f2 c c_op]
     set t [expr {[dict get $table corners typical temp] + 273.15}]
     foreach dev [::bsnim::table::devices [dict get $r record]] type {nmos pmos} \
             wf [list [dict get $r wfn] [dict get $r wfp]] nf [list [dict get $r nfn] [dict get $r nfp]] {
@@ -316,12 +316,12 @@ proc ::bsnim::write_report {path r checks table} {
         set sib [lindex [lsearch -inline -real -index 0 [dict get $dev bulk] $::bsnim::setting::fc] 1]
         set card [::bsnim::bulk_noise $type $wf $nf [dict get $dev gmb] [dict get $dev cjd] $::bsnim::setting::fc $t]
         lappend out [format "  %-5s %+8.1f%% %+8.1f%% %+8.1f%% %9.2f %9.3f %9.3f" $type \
-            [expr {100 * ([dict get $at sid] / [dict get $dev sid1k] - 1)}] \
-            [expr {100 * $sib / [dict get $dev sid1k]}] [expr {100 * $card / [dict get $dev sid1k]}] \
+            [expr {100 * ([dict get $at sid] / [dict get $dev sid_op] - 1)}] \
+            [expr {100 * $sib / [dict get $dev sid_op]}] [expr {100 * $card / [dict get $dev sid_op]}] \
             [expr {[dict get $at sig] / ([dict get $dev sig1k] * ($::bsnim::setting::fc / 1e3) ** 2)}] \
-            [dict get $at cigid] [dict get $dev cigid1k]]
+            [dict get $at cigid] [dict get $dev cigid_op]]
     }
-    lappend out "  (drain and bulk against the 1 kHz drain noise; gate_f2: gate noise over the f^2 law from 1 kHz)"
+    lappend out "  (drain and bulk against the operating point's drain noise; gate_f2: gate noise over the f^2 law from its 1 kHz figure; c_op: its correlation)"
     lappend out [format "Re{Zopt*} used: %.1f ohm at 2.4 GHz, %.1f ohm at 3.6 GHz, %.1f ohm at 5.4 GHz" \
         [dict get $r ropt_lo] [dict get $r ropt_mid] [dict get $r ropt_hi]]
     set lad [dict get $r ladder]

@@ -86,11 +86,11 @@ try {
                     [dict get $record pair_id] $vds [::bsnim::spice::folder $base "$name-n$nfn-$dev"] $kit]
                 set d [::bsnim::measured $run $::bsnim::setting::fc $::bsnim::setting::frequencies]
                 set width [expr {$wf * $nf}]
-                foreach key {gm gds gmb cgs cgd cjd sid1k sig1k} {
+                foreach key {gm gds gmb cgs cgd cjd sid_op sig1k} {
                     dict set record ${dev}_${key}_um [expr {[dict get $d $key] / $width}]
                 }
                 dict set record ${dev}_rg_um [expr {[dict get $d rg] * $width}]
-                foreach key {cigid1k vdss vds} {
+                foreach key {cigid_op vdss vds} {
                     dict set record ${dev}_$key [dict get $d $key]
                 }
                 foreach point [dict get $d noise] bulk [dict get $d bulk] tag {lo mid hi} {

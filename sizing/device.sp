@@ -104,14 +104,14 @@ let gm = @n.xnz.{$model}[gm]
 let gmb = @n.xnz.{$model}[gmb]
 let gds = @n.xnz.{$model}[gds]
 let rg = @n.xnz.{$model}[rg]
-let sid1k = @n.xnz.{$model}[sid]
+let sid_op = @n.xnz.{$model}[sid]
 let sig1k = @n.xnz.{$model}[sig]
-let cigid1k = @n.xnz.{$model}[cigid]
+let cigid_op = @n.xnz.{$model}[cigid]
 let vdss = @n.xnz.{$model}[vdss]
 let vds = @n.xnz.{$model}[vds]
 let cjd = @n.xnz.{$model}[cjd]
 print id master_id v_g v_d
-print gm gmb gds rg sid1k sig1k cigid1k vdss vds cjd
+print gm gmb gds rg sid_op sig1k cigid_op vdss vds cjd
 
 * 2.4 to 5.4 GHz in 0.1 GHz steps, so that 3.6 GHz is a point
 ac lin 31 2.4e9 5.4e9

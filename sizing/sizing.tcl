@@ -178,7 +178,7 @@ proc ::bsnim::measured {run fc frequencies} {
     set op [dict get $run op]
     set y [::bsnim::spice::at [dict get $run y] $fc]
     set dev [device $op [dict create y11_im [dict get $y y11_im] y12_im [dict get $y y12_im]] $fc]
-    foreach key {vdss vds sid1k sig1k cigid1k cjd} {
+    foreach key {vdss vds sid_op sig1k cigid_op cjd} {
         dict set dev $key [dict get $op $key]
     }
     set points {}

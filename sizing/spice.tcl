@@ -237,7 +237,7 @@ proc ::bsnim::spice::device {deck corner type wf nf idrain vds folder kit} {
         wf $wf nf $nf idrain $idrain vds $vds]]
     set output [run $deck $folder $text $kit]
     set op [dict create]
-    foreach key {id master_id v_g v_d gm gmb gds rg sid1k sig1k cigid1k vdss vds cjd} {
+    foreach key {id master_id v_g v_d gm gmb gds rg sid_op sig1k cigid_op vdss vds cjd} {
         dict set op $key [scalar $output $key]
     }
     if {abs([dict get $op id] - $idrain) > 5e-3 * $idrain} {

@@ -7,7 +7,7 @@ namespace eval ::bsnim::table {
         sp_nfmin_db_mid sp_rn_mid sp_sopt_re_mid sp_sopt_im_mid
         sp_nfmin_db_hi sp_rn_hi sp_sopt_re_hi sp_sopt_im_hi}
     foreach dev {n p} {
-        foreach key {gm_um gds_um gmb_um cgs_um cgd_um cjd_um rg_um sid1k_um sig1k_um cigid1k vdss vds} {
+        foreach key {gm_um gds_um gmb_um cgs_um cgd_um cjd_um rg_um sid_op_um sig1k_um cigid_op vdss vds} {
             lappend pair_keys ${dev}_$key
         }
         foreach tag {lo mid hi} {
@@ -108,11 +108,11 @@ proc ::bsnim::table::devices {record} {
     set out {}
     foreach dev {n p} width [list [dict get $record wn] [dict get $record wp]] {
         set d [dict create width $width]
-        foreach key {gm gds gmb cgs cgd cjd sid1k sig1k} {
+        foreach key {gm gds gmb cgs cgd cjd sid_op sig1k} {
             dict set d $key [expr {[dict get $record ${dev}_${key}_um] * $width}]
         }
         dict set d rg [expr {[dict get $record ${dev}_rg_um] / $width}]
-        foreach key {cigid1k vdss vds} {
+        foreach key {cigid_op vdss vds} {
             dict set d $key [dict get $record ${dev}_$key]
         }
         set points {}

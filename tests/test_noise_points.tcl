@@ -125,7 +125,7 @@ expect_error noise_at_above_fails "*no noise figures*" [list ::bsnim::noise_at $
 expect_error noise_at_garbled_fails "*not a number*" [list ::bsnim::noise_at {{2.4e9 2.0 x 0.3} {5.4e9 4.0 27.0 0.5}} 3.9e9]
 
 # A run whose correlation has the wrong sign fails
-set fake [dict create op {gm 1e-2 gds 1e-3 gmb 1e-3 rg 5.0 vdss 0.2 vds 0.5 sid1k 1e-22 sig1k 1e-39 cigid1k 0.4 cjd 1e-14} \
+set fake [dict create op {gm 1e-2 gds 1e-3 gmb 1e-3 rg 5.0 vdss 0.2 vds 0.5 sid_op 1e-22 sig1k 1e-39 cigid_op 0.4 cjd 1e-14} \
     y {{frequency 3.6e9 y11_re 0 y11_im 1e-3 y12_re 0 y12_im -1e-4}} \
     noise {{frequency 3.6e9 sid 1e-22 sib 1e-24 sig 1e-25 c_re 0 c_im -0.3}}]
 expect_error measured_negative_correlation_fails "*correlation*-0.3 j*" [list ::bsnim::measured $fake 3.6e9 {3.6e9}]

@@ -74,7 +74,7 @@ Of the terms of eq. 13, the gate resistance term is furthest off (-11.5%), again
 
 Before this run the drain noise was the model's operating-point `sid` and the gate noise its 1 kHz `sig` scaled as f squared. The report compares both with the `.noise` figures of the picked devices at typical and 3.6 GHz:
 
-| Device | Drain noise over the 1 kHz figure | Bulk network's share, run / card | Gate noise over the f squared law | Correlation, run / 1 kHz |
+| Device | Drain noise over the operating-point figure | Bulk network's share, run / card | Gate noise over the f squared law from 1 kHz | Correlation, run / operating point |
 |---|---|---|---|---|
 | M1N | +3.5% | 2.8% / 2.8% | 1.04 times | 0.361 / 0.405 |
 | M1P | +1.8% | 0.8% / 0.8% | 1.02 times | 0.394 / 0.417 |
