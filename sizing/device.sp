@@ -49,18 +49,19 @@ XSP d2 g2 sb sb sg13_lv_pmos w={wf*1e-6} l=0.13u ng=1 m={nf} rfmode=1
 
 * Noise currents of the shorted copy as voltages: the drain current, the
 * gate current times kg, their sum, and the drain current plus the gate
-* current turned by -90 degrees in a capacitor of 1/(2 pi 3.6 GHz). kg
+* current turned by -90 degrees in a capacitor of 1 ohm at fturn. kg
 * brings the gate current near the drain current, so that the sums keep
 * their digits.
-.param kg = 100
+.param kg = 100 fturn = 3.6e9
 .csparam kg = {kg}
+.csparam fturn = {fturn}
 Hd od 0 Vzd 1
 Hg og 0 Vzg {kg}
 Bsum os 0 v = v(od) + v(og)
 Gturn 0 ot og 0 1
-Cturn ot 0 {1/(2*3.14159265358979*3.6e9)}
+Cturn ot 0 {1/(2*3.14159265358979*fturn)}
 Rturn ot 0 1e9 noisy=0
-Bturn orot 0 v = v(od) + v(ot)
+Bturn oturn 0 v = v(od) + v(ot)
 Vin in 0 dc 0 ac 1
 Rin in 0 1 noisy=0
 
@@ -139,14 +140,14 @@ noise v(os) Vin lin 31 2.4e9 5.4e9 1
 setplot previous
 set sum = $curplot
 let ssum = onoise_spectrum^2 - onoise_n.xnz.{$model}_rgate^2
-noise v(orot) Vin lin 31 2.4e9 5.4e9 1
+noise v(oturn) Vin lin 31 2.4e9 5.4e9 1
 setplot previous
 set turn = $curplot
 let sturn = onoise_spectrum^2 - onoise_n.xnz.{$model}_rgate^2
 
 * Spectral densities in A^2/Hz and the correlation c = <ig id*> /
 * sqrt(<ig^2> <id^2>): Re from the sum, Im from the turned sum
-let wc = frequency/3.6e9
+let wc = frequency/fturn
 let sid = {$drain}.sdrain
 let sib = {$drain}.sbulk
 let sij = {$drain}.sjunction
