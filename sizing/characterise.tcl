@@ -2,11 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here equations.tcl]
-source [file join $here spice.tcl]
-source [file join $here settings.tcl]
-source [file join $here table.tcl]
-source [file join $here sizing.tcl]
+source [file join $here library.tcl]
 lappend auto_path $root
 package require mandrel
 

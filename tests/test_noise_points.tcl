@@ -8,9 +8,7 @@ source [file join $here lib model_rg.tcl]
 lappend auto_path $root
 package require mandrel
 mandrel::kit::use ihp-sg13g2
-foreach name {equations.tcl settings.tcl spice.tcl table.tcl sizing.tcl budget.tcl} {
-    source [file join $root sizing $name]
-}
+source [file join $root sizing library.tcl]
 set cases [file join $here cases noise_points]
 set deck [file join $root sizing device.sp]
 set corners [::bsnim::spice::corners [file join $root signoff lna.limits.toml]]

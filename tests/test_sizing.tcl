@@ -7,9 +7,7 @@ source [file join $here lib check.tcl]
 lappend auto_path $root
 package require mandrel
 mandrel::kit::use ihp-sg13g2
-foreach name {equations.tcl settings.tcl spice.tcl table.tcl sizing.tcl budget.tcl} {
-    source [file join $root sizing $name]
-}
+source [file join $root sizing library.tcl]
 set cases [file join $here cases sizing]
 
 # Width pick. Targets and Re{Zopt*} in ohm, widths in um. With a target

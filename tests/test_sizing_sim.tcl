@@ -7,9 +7,7 @@ source [file join $here lib check.tcl]
 lappend auto_path $root
 package require mandrel
 mandrel::kit::use ihp-sg13g2
-foreach name {equations.tcl settings.tcl spice.tcl table.tcl sizing.tcl budget.tcl} {
-    source [file join $root sizing $name]
-}
+source [file join $root sizing library.tcl]
 
 # A 3 dB T pad matched to 50 ohm has Ga = 1/2, so its noise factor from a
 # 50 ohm source at 290 K is 1 + T/290: at 27 C 1 + 300.15/290 = 2.0350,

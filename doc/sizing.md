@@ -30,6 +30,7 @@ tclsh sizing/bsnim.tcl ?-kit NAME? ?-table PATH? ?-sizes PATH? ?-report PATH? ?-
 | `sizing/devices.tcl` | device table, per um of width, generated |
 | `sizing/bsnim.tcl` | the sizing itself; also runs `sizing/design.sp` and writes the sizes file and the report |
 | `sizing/equations.tcl`, `sizing/sizing.tcl`, `sizing/budget.tcl` | noise-parameter equations, ladder, coil first cut, bounds, report |
+| `sizing/library.tcl` | sources every Tcl file of the sizing, for both scripts and the tests |
 
 The device values come from runs of the kit's models with `rfmode=1`, `PDK=ihp-sg13g2`, the kit's `.spiceinit` and the sections `cornerMOSlv`, `cornerRES` and `cornerCAP` of each corner. `sizing/inverter.sp` sets the pair's bias, and `sizing/device.sp` then takes each device on its own at the pair's current and VDS. gm, gds, gmb and the gate resistance `rg` are the model's operating-point outputs. Cgs and Cgd come from each device's Y parameters at 3.6 GHz (Cgd = -Im{Y12}/w, Cgs = Im{Y11 + Y12}/w), because the operating-point capacitances of the RF card leave out the overlap and follow the non-quasi-static charge model.
 
