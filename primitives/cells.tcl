@@ -23,7 +23,7 @@ set centroid_samples {
         devices {A {drain DA gate GA source S} B {drain DB gate GB source S}}
     }
     mirror_n4 {
-        type nmos wf 6.0 l 3.0 nf 1 ring sub bulk VSS
+        type nmos wf 8.0 l 4.0 nf 1 ring sub bulk VSS
         rows {{D B B A B B D} {D B B A B B D}}
         devices {A {drain G gate G source VSS} B {drain DB gate G source VSS}}
     }
@@ -32,6 +32,13 @@ set centroid_samples {
         rows {{D A B C D} {D C B A D}}
         devices {A {drain G gate G source VDD} B {drain DB gate G source VDD} C {drain DC gate G source VDD}}
     }
+}
+
+# Draw one centroid sample through the generator
+proc centroid_sample {sample} {
+    mandrel::centroid -type [dict get $sample type] -w [dict get $sample wf] -l [dict get $sample l] \
+        -nf [dict get $sample nf] -rows [dict get $sample rows] -devices [dict get $sample devices] \
+        -bulk [dict get $sample bulk] -ring [dict get $sample ring]
 }
 
 # MIM arrays: unit plate size in um and units along x and y

@@ -118,6 +118,17 @@ mandrel::pin VDD [dict get $pring pin]
 mandrel::pin VSS [dict get $nring pin]
 finish_cell stage1_pair $out
 
+# Common-centroid pair and mirrors
+foreach {cell sample} $centroid_samples {
+    start_cell $cell
+    set array [centroid_sample $sample]
+    mandrel::paint [dict get $array shapes]
+    dict for {net shape} [dict get $array pins] {
+        mandrel::pin $net $shape
+    }
+    finish_cell $cell $out
+}
+
 # Coil samples
 gds readonly true
 foreach cell $coil_samples {

@@ -55,6 +55,7 @@ rule Mn.b    0.21  "$layout_rules, 5.17 Metal(n=2-5)"
 rule Mn.c    0.005 "$layout_rules, 5.17 Metal(n=2-5)"
 rule Mn.c1   0.05  "$layout_rules, 5.17 Metal(n=2-5)"
 rule Mn.e    0.24  "$layout_rules, 5.17 Metal(n=2-5)"
+rule Mn.d    0.144 "$layout_rules, 5.17 Metal(n=2-5) (minimum area, um2)"
 
 # Via1 and Via2
 rule V1.a    0.19  "$layout_rules, 5.19 Via1"
@@ -81,7 +82,7 @@ rule TM2.b   2.00  "$layout_rules, 5.25 TopMetal2"
 rule LU.b    20.0  "$layout_rules, 7.2.2 Additional Rules for Substrate and NWell Ties"
 
 # Magic's via tile is larger than the cut it writes by this border on every side
-rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 and VIA2 squares-grid"
+rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 to VIA3 squares-grid"
 
 # Gate resistance terms of the RF model cards at rfmode=1. Lengths are in
 # um and RINT in ohm um2; the cards give them in m and ohm m2.
@@ -184,8 +185,10 @@ layer pcont      pc "$magic_tech, types section"
 layer metal1     m1 "$magic_tech, types section"
 layer metal2     m2 "$magic_tech, types section"
 layer metal3     m3 "$magic_tech, types section"
+layer metal4     m4 "$magic_tech, types section"
 layer via1       via1 "$magic_tech, types section"
 layer via2       via2 "$magic_tech, types section"
+layer via3       via3 "$magic_tech, types section"
 layer metal5     metal5 "$magic_tech, types section"
 layer topmetal1  metal6 "$magic_tech, types section"
 layer topmetal2  metal7 "$magic_tech, types section"
