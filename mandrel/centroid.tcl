@@ -149,7 +149,7 @@ proc mandrel::centroid {args} {
 
     # Riser slots of source, drain and gate across the straps
     lassign [dict get $unit source] sx0 sy0 sx1 sy1
-    set xc [expr {($sx0 + $sx1) / 2}]
+    set xc [expr {$sx0 + [geom::floor_grid [expr {($sx1 - $sx0) / 2}]]}]
     if {$xc - $pitch - $tile / 2 < $sx0 + $tile_end || $xc + $pitch + $tile / 2 > $sx1 - $tile_end} {
         error "$me: a unit of [dict get $o -nf] finger(s) of [geom::um [dict get $unit l]] um is too narrow for its three risers; its straps need [geom::um [expr {2 * ($pitch + $tile / 2 + $tile_end)}]] um"
     }
@@ -212,7 +212,7 @@ proc mandrel::centroid {args} {
                 set net [dict get $terminals $terminal]
                 set x [expr {[dict get $slots $terminal] + $dx}]
                 lassign [dict get $straps $terminal] x0 y0 x1 y1
-                set yv [expr {($y0 + $y1) / 2 + $dy}]
+                set yv [expr {$y0 + [geom::floor_grid [expr {($y1 - $y0) / 2}]] + $dy}]
                 set via_box [list [expr {$x - $tile / 2}] [expr {$yv - $tile / 2}] [expr {$x + $tile / 2}] [expr {$yv + $tile / 2}]]
                 lappend shapes [list via2 {*}$via_box]
                 if {$terminal eq "source"} {
