@@ -7,6 +7,7 @@ set magic_tech "Magic technology file for ihp-sg13g2"
 set mos_models "SG13G2 ngspice model library, low-voltage MOS parameters (PSP 103.6 RF cards)"
 set mos_wrappers "SG13G2 ngspice model library, low-voltage MOS subcircuits"
 set psp_code "PSP 103.6 Verilog-A model shipped with the kit, instance parameters"
+set mos_mismatch "SG13G2 ngspice model library, low-voltage MOS mismatch parameters"
 set res_models "SG13G2 ngspice model library, resistors (parasitic R/C models)"
 set cap_models "SG13G2 ngspice model library, capacitors and their corner sections"
 
@@ -117,6 +118,18 @@ card nmos.rbulko 0.002     "$mos_models, sg13g2_lv_nmos_psp_rf RBULKO (rfmode * 
 card nmos.rwello 0.002     "$mos_models, sg13g2_lv_nmos_psp_rf RWELLO (rfmode * 0.002 * ng/w)"
 card pmos.rbulko 0.002     "$mos_models, sg13g2_lv_pmos_psp_rf RBULKO (rfmode * 0.002 * ng/w)"
 card pmos.rwello 0.001     "$mos_models, sg13g2_lv_pmos_psp_rf RWELLO (rfmode * 0.001 * ng/w)"
+
+# Mismatch of the low-voltage MOS: threshold (V um) and current factor
+# (um) over the square root of the gate area, and absolute width and
+# length (um), each one sigma of a Gaussian draw for every instance
+card nmos.avt    0.0039   "$mos_mismatch, sg13g2_lv_nmos_delvto_mm"
+card nmos.abeta  0.005    "$mos_mismatch, sg13g2_lv_nmos_factuo_mm"
+card nmos.sigw   0.004    "$mos_mismatch, sg13g2_lv_nmos_dw_mm"
+card nmos.sigl   0.002    "$mos_mismatch, sg13g2_lv_nmos_dl_mm"
+card pmos.avt    0.0022   "$mos_mismatch, sg13g2_lv_pmos_delvto_mm"
+card pmos.abeta  0.0033   "$mos_mismatch, sg13g2_lv_pmos_factuo_mm"
+card pmos.sigw   0.004    "$mos_mismatch, sg13g2_lv_pmos_dw_mm"
+card pmos.sigl   0.002    "$mos_mismatch, sg13g2_lv_pmos_dl_mm"
 
 # Sheet and contact resistances. The process specification gives the
 # salicided gate poly only as the n+ Rsil bar; it is taken for both dopings.
