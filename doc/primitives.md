@@ -94,6 +94,44 @@ The stage-1 bench of the primitives configuration is a DC operating point and is
 
 `mandrel::ring` draws a closed ring around a box given in nm. A `sub` ring is a p+ tap on the substrate, and a `well` ring is an n+ tap inside its own NWell. The tap is contacted along all four sides and covered by Metal1. The inner edge keeps at least `-gap` (default 0.5 um, at least the Activ space) from the box. The result holds the net, the shapes, the inner and outer edges, and a Metal1 pin box.
 
+## Common-centroid arrays
+
+`mandrel::centroid` draws a pair or a mirror of identical units in a stated order. Each unit is a `mandrel::mos` array with its gate contacted at the top, so every unit carries the same straps. The order is a list of rows from the top, each a list of unit letters from the left, and `D` marks a dummy. A dummy has its drain, gate and source on the bulk net, so it conducts no current and LVS drops it as a shorted device.
+
+```
+mandrel::centroid -type nmos -w 8 -l 4 -bulk VSS \
+    -rows {{D B B A B B D} {D B B A B B D}} \
+    -devices {A {drain G gate G source VSS} B {drain DB gate G source VSS}}
+```
+
+Every unit takes three risers on Metal3, from its source strap down and from its drain and gate straps up, to horizontal Metal4 tracks in the channels between the rows. One track for each net runs through every channel that needs it. The tracks of a net meet on a vertical Metal3 spine at the left, which carries the net's pin. The bulk spine is the outermost one and drops through Via2 and Via1 onto the guard ring, which `mandrel::ring` draws around the whole array. A pmos array in a `well` ring sits in the ring's own NWell.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-type` | required | `nmos` or `pmos` |
+| `-w`, `-l`, `-nf` | required, kit minimum, 1 | finger width and length in um and fingers of one unit |
+| `-rows` | required | unit order, rows from the top |
+| `-devices` | required | the drain, gate and source net of each device, named by one capital letter other than D |
+| `-bulk` | required | net of the ring, the bodies and the dummies |
+| `-ring` | `sub` for nmos, `well` for pmos | kind of guard ring |
+| `-name` | `M` | prefix of the instance names |
+| `-at` | `0 0` | offset in um |
+| `-gap` | 0.5 | space from the array to the ring in um |
+
+The generator refuses an order that a layout check would later reject. Every row must be as long as the first and start and end with a dummy, every letter must name a device, and every device must have a unit. The centre of each device's units must lie within half a unit pitch of the array's centre, both along and across the rows. The message of each refusal names the row or the device. A unit too narrow for its three risers (for example one finger at L = 0.13 um) or with straps too low for a Via2 is refused as well.
+
+| Key of the result | Contents |
+|---|---|
+| `order` | the rows as given |
+| `units` | the unit count of each device |
+| `dummies` | the number of dummy units |
+| `offsets` | each device's centre off the array's centre, in unit pitches along and across the rows |
+| `lines` | one SPICE line for each unit, dummies included, for example `XMA1 G G VSS VSS sg13_lv_nmos w=8u l=4u ng=1 m=1` |
+| `shapes`, `bbox` | boxes in nm and their bounding box |
+| `pins` | the Metal3 spine of each net and the ring's Metal1 pin for the bulk |
+
+The schematic writes one line for each unit, because the kit's mismatch model draws one threshold, current factor, width and length offset for each instance. A single line with m=8 would average the threshold but not the width and length offsets.
+
 ## Spiral inductors
 
 `mandrel::spiral` draws an octagonal spiral on TopMetal2 that the kit's KLayout LVS deck extracts as an `inductor2`. Both leads leave at the bottom: LA on TopMetal2 into the outer turn, and LB on a TopMetal1 underpass from the inner end. Seen from above, the winding runs counter-clockwise from LA (`-sense ccw`) or clockwise (`cw`, the mirror image).
