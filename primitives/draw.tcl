@@ -123,3 +123,13 @@ gds readonly true
 foreach cell $coil_samples {
     draw_coil_cell $cell [coil_sample $cell $sizes] $out
 }
+
+# MIM arrays, each plate labelled on a strip clear of the units
+foreach {cell size} $mim_samples {
+    start_cell $cell
+    set cap [mandrel::mim -w [dict get $size w] -l [dict get $size l] -nx [dict get $size nx] -ny [dict get $size ny]]
+    mandrel::paint [dict get $cap shapes]
+    mandrel::pin PLUS [list topmetal1 {*}[dict get $cap top_edge]]
+    mandrel::pin MINUS [list metal5 {*}[dict get $cap bottom_edge]]
+    finish_cell $cell $out
+}

@@ -77,11 +77,23 @@ rule TM1.b   1.64  "$layout_rules, 5.22 TopMetal1"
 rule TM2.a   2.00  "$layout_rules, 5.25 TopMetal2"
 rule TM2.b   2.00  "$layout_rules, 5.25 TopMetal2"
 
+# MIM capacitor. MIM.f and MIM.g are areas in um2.
+rule MIM.a   1.14  "$layout_rules, 6.11 MIM"
+rule MIM.b   0.60  "$layout_rules, 6.11 MIM"
+rule MIM.c   0.60  "$layout_rules, 6.11 MIM"
+rule MIM.d   0.36  "$layout_rules, 6.11 MIM"
+rule MIM.f   1.30  "$layout_rules, 6.11 MIM"
+rule MIM.g   5625  "$layout_rules, 6.11 MIM"
+
 # Latch-up
 rule LU.b    20.0  "$layout_rules, 7.2.2 Additional Rules for Substrate and NWell Ties"
 
 # Magic's via tile is larger than the cut it writes by this border on every side
 rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 and VIA2 squares-grid"
+
+# Magic cuts a Vmim tile into squares that keep this border inside it
+rule vmim.border 0.36 "$magic_tech, cifoutput section, MIMCC squares-grid"
+rule vmim.size   0.42 "$magic_tech, cifoutput section, MIMCC squares-grid"
 
 # Gate resistance terms of the RF model cards at rfmode=1. Lengths are in
 # um and RINT in ohm um2; the cards give them in m and ohm m2.
@@ -171,6 +183,7 @@ sheet topmetal1 0.018 "$process_spec, 2.13 Resistances (RSTM1, target)"
 # Devices
 device nmos sg13_lv_nmos "$mos_wrappers"
 device pmos sg13_lv_pmos "$mos_wrappers"
+device cmim cap_cmim "$cap_models, subcircuit cap_cmim"
 
 # Magic layers
 layer diff.nmos  ndiff "$magic_tech, types section"
@@ -189,6 +202,8 @@ layer via2       via2 "$magic_tech, types section"
 layer metal5     metal5 "$magic_tech, types section"
 layer topmetal1  metal6 "$magic_tech, types section"
 layer topmetal2  metal7 "$magic_tech, types section"
+layer mim        mimcap "$magic_tech, types section"
+layer vmim       mimcc "$magic_tech, types section"
 layer nwell      nwell "$magic_tech, types section"
 layer tap.sub    psd "$magic_tech, types section"
 layer tapcont.sub psc "$magic_tech, types section"
