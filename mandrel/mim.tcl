@@ -93,8 +93,9 @@ proc mandrel::mim {args} {
         }
     }
 
-    # Paint the plates first: MIM replaces Metal5 in Magic's plane, and
-    # the GDS writes Metal5 under it
+    # List the plates first. Metal5 painted over a MIM would replace it,
+    # since both lie in one Magic plane, and the GDS writes Metal5 under
+    # every MIM anyway.
     set shapes [list [list metal5 {*}$plate] [list topmetal1 {*}$plate]]
     foreach box $units {
         lappend shapes [list mim {*}$box]

@@ -94,6 +94,77 @@ The stage-1 bench of the primitives configuration is a DC operating point and is
 
 `mandrel::ring` draws a closed ring around a box given in nm. A `sub` ring is a p+ tap on the substrate, and a `well` ring is an n+ tap inside its own NWell. The tap is contacted along all four sides and covered by Metal1. The inner edge keeps at least `-gap` (default 0.5 um, at least the Activ space) from the box. The result holds the net, the shapes, the inner and outer edges, and a Metal1 pin box.
 
+## MIM arrays
+
+`mandrel::mim` draws an array of `cap_cmim` units, `-nx` across and `-ny` up, that share one bottom plate on Metal5 and one top plate on TopMetal1. Each unit is a MIM rectangle of its own, which the extraction takes as one device, and is covered by a Vmim tile of the same size. Magic cuts the tile into 0.42 um squares 0.84 um apart and keeps them 0.36 um inside its edge, which is MIM.d. The units are MIM.b (0.6 um) apart, and both plates reach MIM.c (0.6 um) beyond the outer units, which also keeps every cut more than TV1.d inside TopMetal1.
+
+```tcl
+set cap [mandrel::mim -w 7 -l 7 -nx 2 -ny 2]
+puts [dict get $cap instance]   ;# XC1 PLUS MINUS cap_cmim w=7u l=7u m=4
+puts [dict get $cap c]          ;# 2.9848e-13 F
+mandrel::paint [dict get $cap shapes]
+mandrel::pin PLUS [list topmetal1 {*}[dict get $cap top_edge]]
+mandrel::pin MINUS [list metal5 {*}[dict get $cap bottom_edge]]
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-w` | required | unit width along x in um, at least MIM.a (1.14 um) |
+| `-l` | required | unit length along y in um, at least MIM.a |
+| `-nx`, `-ny` | 1 | units along x and along y, whole numbers of at least 1 |
+| `-name` | `C1` | instance name in the SPICE line |
+| `-nets` | `PLUS MINUS` | top plate and bottom plate nets, in that order |
+| `-at` | `0 0` | offset in um |
+
+Every length must lie on the kit's 5 nm drawing grid, and the area of a unit must lie between MIM.f (1.3 um²) and MIM.g (5625 um², the largest device). A bad argument fails with a message that names it.
+
+| Key of the result | Contents |
+|---|---|
+| `instance` | SPICE line with the top plate first, for example `XC1 PLUS MINUS cap_cmim w=7u l=7u m=4` |
+| `c`, `c_unit` | capacitance of the array and of one unit in F |
+| `c_terms` | area and perimeter terms of one unit |
+| `shapes`, `bbox` | boxes in nm and their bounding box |
+| `units` | the MIM boxes |
+| `top`, `bottom` | the TopMetal1 and Metal5 plates, for routing |
+| `top_edge`, `bottom_edge` | a strip of each plate clear of the units, for labels |
+| `w`, `l`, `nx`, `ny` | the geometry, lengths in nm |
+
+Label each plate on its strip. Over a unit, Magic holds the MIM and Vmim types in the Metal5 and TopMetal1 planes, so the plate itself is plain metal only outside the units. Magic extracts each unit as `cap_cmim` with w along x and l along y, and signoff's LVS merges the parallel units into one device, so the schematic takes one instance with m, as the `instance` line is written.
+
+### Capacitance
+
+The kit's `cap_cmim` subcircuit is a 55 mohm resistor in series with a capacitor of the `cmim_core` card, to which it passes w and l in um. ngspice gives each unit
+
+C = CJ w l + 2 CJSW (w + l)
+
+with CJ = 1.5e-15 F/um² (the SG13G2 ngspice model library, capacitors and their corner sections, cap_carea of the typical section) and CJSW = 40e-18 F/um (the same library, model cmim_core CJSW). The kit table holds them as `cmim.carea` and `cmim.cperim`, and the generator multiplies the unit's value by the unit count. A 7 x 7 um unit holds 73.5 fF of area and 1.12 fF of perimeter capacitance, 74.62 fF in all. The worst-case and best-case corners scale CJ by 1.1 and 0.9 and leave CJSW alone, and the generator gives the typical value. The card's temperature coefficients move C by about 0.02% at 85 C and at -40 C and are left out.
+
+Signoff's extraction adds the TopMetal1 plate over plain Metal5 in the margins and in the gaps between the units, at Magic's 42.7 aF/um². In `signoff run signoff/primitives.toml` on 2026-12-24 this came to 0.78 fF between PLUS and MINUS for one 7 um unit, 2.29 fF for four and 7.56 fF for sixteen, 1.0% to 0.6% of the array.
+
+### Proof
+
+`tests/test_mim_sim.tcl` runs ngspice, one thread, on each committed schematic with the typical section of the kit's capacitor corners at 27 C. It drives PLUS with 1 V at 1 MHz, with MINUS grounded, and takes C = Im(I) / (2 pi f V) from the current into PLUS. The generator must lie within 5% of the simulation and within 1e-6 of the hand value written out in the test. A 1.2 x 1.2 um unit, whose perimeter term is 8.2% of its capacitance, is run beside the samples. From `tclsh tests/test_mim_sim.tcl` on 2026-12-24 (ngspice 45):
+
+| Cell | Generator | ngspice | Hand |
+|---|---|---|---|
+| `mim_1`, one 7 x 7 um unit | 74.620 fF | 74.620 fF | 74.62 fF |
+| `mim_4`, 2 x 2 units | 298.480 fF | 298.480 fF | 298.48 fF |
+| `mim_16`, 4 x 4 units | 1193.920 fF | 1193.920 fF | 1193.92 fF |
+| one 1.2 x 1.2 um unit | 2.352 fF | 2.352 fF | 2.352 fF |
+
+All agree within 2e-16, because the generator is the card's own formula. The test applies each planted fault of `tests/faults` to a copy of the project and must reject the generator's figure from the copy:
+
+| Fault | Generator's figure | From ngspice | Caught by |
+|---|---|---|---|
+| `mim_doubled`, on `mim_4` | 596.960 fF | +100% | the simulation and the hand value |
+| `mim_one_unit`, on `mim_4` | 74.620 fF | -75% | the simulation and the hand value |
+| `mim_area_only`, on `mim_4` | 294.000 fF | -1.50% | the hand value only |
+| `mim_area_only`, on the 1.2 um unit | 2.160 fF | -8.16% | the simulation and the hand value |
+
+The perimeter term is 1.5% of a 7 um unit and lies well inside the 5% of the simulation, so on the sample cells only the hand value tells the area term alone from the full formula. The small unit shows that the simulation catches it where the perimeter term matters.
+
+`tests/test_mim.tcl` checks the arguments just past and just inside each limit, the shapes (every MIM MIM.c inside the Metal5 plate, units MIM.b apart, the Vmim tiles, the grid and the offset), and the capacitance of a 7 x 7 um and a 7 x 5 um unit against hand values. It also draws three arrays in Magic and reads the GDS back with KLayout. There every cut is a 0.42 um square at least MIM.d inside its MIM and TV1.d inside TopMetal1, each 7 x 7 um unit holds 25 cuts, and the smallest unit (1.14 x 1.145 um) holds one.
+
 ## Spiral inductors
 
 `mandrel::spiral` draws an octagonal spiral on TopMetal2 that the kit's KLayout LVS deck extracts as an `inductor2`. Both leads leave at the bottom: LA on TopMetal2 into the outer turn, and LB on a TopMetal1 underpass from the inner end. Seen from above, the winding runs counter-clockwise from LA (`-sense ccw`) or clockwise (`cw`, the mirror image).
@@ -201,7 +272,7 @@ Note that the deck joins TopMetal1 and TopMetal2 into one core, so the underpass
 
 ## Sample cells
 
-The configuration `signoff/primitives.toml` signs off twelve cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl` and the generators, and signoff compares them with the committed copies.
+The configuration `signoff/primitives.toml` signs off fifteen cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl`, the sample list `primitives/cells.tcl` and the generators, and signoff compares them with the committed copies.
 
 | Cell | Contents | Area |
 |---|---|---|
@@ -214,6 +285,7 @@ The configuration `signoff/primitives.toml` signs off twelve cells drawn by `pri
 | `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126750 um² |
 | `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 369455 um² |
 | `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106560 um² |
+| `mim_1`, `mim_4`, `mim_16` | MIM arrays of one, 2 x 2 and 4 x 4 units of 7 x 7 um, from `mim_samples` in `primitives/cells.tcl` | 67.2 um², 249.6 um², 961.0 um² |
 
 Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
 
