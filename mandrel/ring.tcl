@@ -42,7 +42,18 @@ proc mandrel::ring {args} {
 
     set cont [kit::nm Cnt.a]
     set enclosure [kit::nm Cnt.c]
+    set space [kit::nm Cnt.b]
     set width [expr {$cont + 2 * $enclosure}]
+
+    # Widen the ring until its contacts fit at exactly the minimum pitch
+    set pitch [expr {$cont + $space}]
+    foreach {low high} {ix0 ix1 iy0 iy1} {
+        set span [expr {[set $high] - [set $low] + $cont + 2 * $enclosure}]
+        set extra [expr {($pitch - $span % $pitch) % $pitch}]
+        set half [geom::floor_grid [expr {$extra / 2}]]
+        set $low [expr {[set $low] - $half}]
+        set $high [expr {[set $high] + $extra - $half}]
+    }
     set ox0 [expr {$ix0 - $width}]
     set oy0 [expr {$iy0 - $width}]
     set ox1 [expr {$ix1 + $width}]
@@ -62,16 +73,24 @@ proc mandrel::ring {args} {
     foreach side $sides {
         lappend shapes [list tap.$kind {*}$side]
     }
+    # Paint every contact as a square of its own. Magic cuts a long contact
+    # strip on a grid of its own, which left up to 0.35 um without a contact
+    # beside the corners.
     set cx0 [expr {$ox0 + $enclosure}]
     set cy0 [expr {$oy0 + $enclosure}]
     set cx1 [expr {$ox1 - $enclosure}]
     set cy1 [expr {$oy1 - $enclosure}]
-    foreach side [list \
-        [list $cx0 $cy0 $cx1 [expr {$cy0 + $cont}]] \
-        [list $cx0 [expr {$cy1 - $cont}] $cx1 $cy1] \
-        [list $cx0 [expr {$cy0 + $cont}] [expr {$cx0 + $cont}] [expr {$cy1 - $cont}]] \
-        [list [expr {$cx1 - $cont}] [expr {$cy0 + $cont}] $cx1 [expr {$cy1 - $cont}]]] {
-        lappend shapes [list tapcont.$kind {*}$side]
+    foreach x [Spread $cx0 [expr {$cx1 - $cont}] $cont $space] {
+        lappend shapes [list tapcont.$kind $x $cy0 [expr {$x + $cont}] [expr {$cy0 + $cont}]]
+        lappend shapes [list tapcont.$kind $x [expr {$cy1 - $cont}] [expr {$x + $cont}] $cy1]
+    }
+    set first [expr {$cy0 + $cont + $space}]
+    set last [expr {$cy1 - 2 * $cont - $space}]
+    if {$last >= $first} {
+        foreach y [Spread $first $last $cont $space] {
+            lappend shapes [list tapcont.$kind $cx0 $y [expr {$cx0 + $cont}] [expr {$y + $cont}]]
+            lappend shapes [list tapcont.$kind [expr {$cx1 - $cont}] $y $cx1 [expr {$y + $cont}]]
+        }
     }
     foreach side $sides {
         lappend shapes [list metal1 {*}$side]
@@ -80,4 +99,18 @@ proc mandrel::ring {args} {
     return [dict create net $net kind $kind shapes $shapes bbox [geom::bbox $shapes] \
         inner [list $ix0 $iy0 $ix1 $iy1] outer [list $ox0 $oy0 $ox1 $oy1] \
         pin [list metal1 {*}[lindex $sides 0]]]
+}
+
+# Lower edges of contacts from first to last, as many as fit at the
+# minimum space, evenly apart on the drawing grid
+proc mandrel::Spread {first last size space} {
+    set count [expr {($last - $first) / ($size + $space) + 1}]
+    if {$count == 1} {
+        return [list [expr {$first + [geom::floor_grid [expr {($last - $first) / 2}]]}]]
+    }
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges [expr {$first + [geom::floor_grid [expr {double($last - $first) * $i / ($count - 1)}]]}]
+    }
+    return $edges
 }

@@ -59,8 +59,35 @@ foreach kind {sub well} {
     if {$layer eq "metal1"} {
         report ${kind}_gap_seen [expr {[covered [lrange $boxes 1 end]] < $frame}] "a ring without its first side still covers the frame"
     }
-    set contacts [lsearch -all -inline -index 0 [dict get $r shapes] tapcont.$kind]
-    report ${kind}_contacted [expr {[llength $contacts] == 4}] "[llength $contacts] contact sides"
+    # Contacts are single squares at exactly the minimum pitch along every
+    # side, corners included
+    set contacts [lmap s [lsearch -all -inline -index 0 [dict get $r shapes] tapcont.$kind] {lrange $s 1 end}]
+    set cont [mandrel::kit::nm Cnt.a]
+    set pitch [expr {$cont + [mandrel::kit::nm Cnt.b]}]
+    set enclosure [mandrel::kit::nm Cnt.c]
+    set squares 1
+    foreach c $contacts {
+        lassign $c x0 y0 x1 y1
+        if {$x1 - $x0 != $cont || $y1 - $y0 != $cont} {
+            set squares 0
+        }
+    }
+    report ${kind}_contact_squares [expr {$squares && [llength $contacts] > 4}] "[llength $contacts] contacts"
+    set cx0 [expr {$ox0 + $enclosure}]
+    set cy0 [expr {$oy0 + $enclosure}]
+    set cx1 [expr {$ox1 - $enclosure}]
+    set cy1 [expr {$oy1 - $enclosure}]
+    foreach {side index value along} [list bottom 1 $cy0 0 top 3 $cy1 0 left 0 $cx0 1 right 2 $cx1 1] {
+        set edges [lsort -integer [lmap c $contacts {
+            if {[lindex $c $index] != $value} continue
+            lindex $c $along
+        }]]
+        set low [expr {$along == 0 ? $cx0 : $cy0}]
+        set high [expr {$along == 0 ? $cx1 : $cy1}]
+        set steps [lsort -unique [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] {expr {$b - $a}}]]
+        report ${kind}_contacts_$side [expr {[lindex $edges 0] == $low && [lindex $edges end] + $cont == $high
+            && $steps eq $pitch}] "edges from [lindex $edges 0] to [lindex $edges end] in $low to $high, steps $steps"
+    }
     set wells [lsearch -all -inline -index 0 [dict get $r shapes] nwell]
     report ${kind}_well [expr {[llength $wells] == ($kind eq "well" ? 1 : 0)}] "[llength $wells] wells"
 }
