@@ -9,9 +9,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := primitives coupling lna bias
 COILS := spiral_small spiral_lg transformer concentric
 STAGE := bash .ci/stage
+PYTHON_EXE ?= $(shell bash .ci/python)
 
 .NOTPARALLEL:
-.PHONY: all test setup sizing sizes views layouts netlists models extract unit signoff clean
+.PHONY: all test setup sizing sizes views layouts checks netlists models extract unit signoff clean
 
 all: setup sizing views signoff
 
@@ -30,13 +31,23 @@ sizing:
 sizes:
 	@bash sizing/rebuild.sh build/sizing update
 
-views: layouts netlists models extract
+views: layouts checks netlists models extract
 
 # Layouts of the primitives, drawn by Magic through the mandrel package;
 # the coils are written as GDS and placed in their ring cells
 layouts:
 	@rm -rf build/gds && mkdir -p build
 	@$(STAGE) layouts $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null
+
+# Own guard-ring and centroid checks of the drawn cells against the
+# statements in primitives/cells.tcl; both run, and either one fails it
+checks:
+	@$(STAGE) checks bash -c 'python="$(PYTHON_EXE)"; \
+	    [ -n "$$python" ] || { echo "checks: no Python with klayout and tkinter; run bash .ci/setup"; exit 1; }; \
+	    status=0; \
+	    $$python checks/guard_ring.py --gds build/gds --source primitives/cells.tcl --variable guard_rings || status=1; \
+	    $$python checks/centroid.py --gds build/gds --source primitives/cells.tcl --variable centroid_samples || status=1; \
+	    exit $$status'
 
 # Netlists written from the sizes file, compared by signoff with the
 # committed copies

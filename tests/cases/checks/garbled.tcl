@@ -1,0 +1,5 @@
+# Statement cut short inside a brace
+
+set rings {
+    ring_clean sub
+    stretch_at {sub

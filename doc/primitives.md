@@ -199,6 +199,74 @@ A card that names a missing inductor stops ngspice with "coupling to non-existen
 
 Note that the deck joins TopMetal1 and TopMetal2 into one core, so the underpass joins every turn that it crosses. A coil opened between its turns, for example without one of its bridges, is still found, and only an opening in a lead or in the underpass below its last crossing is seen. The case `bridge_not_written` of `tests/test_extract.tcl` shows this and is a listed miss. Plant an opened coil in a lead.
 
+## Own layout checks
+
+The kit's decks do not see a gap in a guard ring, a missing dummy or a broken common-centroid order, so two KLayout Python scripts under `checks/` look for them. Each reads only the GDS of a cell (`FOLDER/CELL.gds`, one flat top cell named CELL) and the intent stated in a Tcl file, which it sources. It never reads what the generator returns. For the sample cells the statements are `guard_rings` and `centroid_samples` in `primitives/cells.tcl`, and `make checks` runs both scripts on `build/gds` right after the layouts:
+
+```
+$PYTHON_EXE checks/guard_ring.py --gds build/gds --source primitives/cells.tcl --variable guard_rings [CELL ...]
+$PYTHON_EXE checks/centroid.py --gds build/gds --source primitives/cells.tcl --variable centroid_samples [CELL ...]
+```
+
+Point `--source` and `--variable` at another file to check other cells, for example a block's own sizes file. Without cell names every stated cell is checked. Each script prints one PASS or FAIL line a cell with its figures, then a count line such as `guard_ring: 11 cells checked, 2 failed`, and exits with status 1 if any cell failed. A missing or unreadable GDS, a file that holds another cell, a cell that is not stated, a statement that does not source or is not a well-formed list, a missing kit rule file and any exception all fail. The Python must import `klayout` and `tkinter`. `.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` if none does.
+
+### Guard ring
+
+The taps are derived as the kit's LVS deck derives them: a `sub` tap is Activ with pSD outside NWell, a `well` tap is Activ in NWell without pSD. A ring is a tap island with a hole, or an island whose bounding box holds a gate, which is then an open ring. The rings of each kind are counted against the statement. Each ring must pass three tests:
+
+| Test | Fails when |
+|---|---|
+| tap closed | the tap does not loop around the gates inside it, and the opening is reported as the least growth that closes it ("tap open by 0.340 um") |
+| Metal1 closed | Metal1 over the tap does not loop in the same way |
+| contacted | the longest stretch of the tap's centre line without a contact is longer than one contact pitch |
+
+A contact counts when it lies inside both the tap and its Metal1. The stretch is measured edge to edge along the centre line of the frame, through the corners. The limit is Cont width plus Cont space, Cnt.a + Cnt.b = 0.16 + 0.18 = 0.34 um, read from the kit's DRC rule values. A stretch of exactly 0.34 um passes. Note that a ring must be a rectangular frame with one hole, and any other shape fails as "not a rectangular frame". A contact at an outer corner that reaches neither side's span of the centre line is not counted, which can fail a ring but never hides a gap. The NWell enclosure and the ring's net are not checked here.
+
+### Common centroid
+
+The check connects Activ without GatPoly, GatPoly, Cont and Metal1 to Metal4 with their vias, and names the nets from the texts on each metal. Every Activ island that holds a gate is a unit. A unit takes the name of the device whose gate net its fingers carry and whose drain and source nets its diffusions carry, source and drain taken as a pair. A unit with every terminal on the `bulk` net is a dummy D. The units are sorted into rows from the top, a unit joining a row whose span in y it overlaps, and each row from left to right. The check fails when:
+
+- a device or the dummies have another number of units than the rows state (`D has 3 units, stated 4`),
+- the number of rows or the length of a row differs, with the missing or extra position named (`row 1 position 6: D missing`),
+- a position holds another unit, and two exchanged neighbours are named as such (`row 1 positions 2 and 3 exchanged (B A, stated A B)`),
+- a unit matches no device, or two devices alike.
+
+The unit size, the finger count and the device type are not compared. The generator itself refuses an order that is not common-centroid.
+
+### Results
+
+`make checks` on 2026-12-24, after `make layouts` of the merged centroid generator:
+
+| Cell | Rings | Longest uncontacted stretch | Verdict |
+|---|---|---|---|
+| `nmos_1f` | 1 sub | 0.295 um | PASS |
+| `nmos_8f` | 1 sub | 0.300 um | PASS |
+| `nmos_dc` | 1 sub | 0.240 um | PASS |
+| `pmos_1f` | 1 well | 0.190 um | PASS |
+| `pmos_8f` | 1 well | 0.350 um | FAIL |
+| `pmos_dc` | 1 well | 0.225 um | PASS |
+| `ring` | 1 sub, 1 well | 0.210 um | PASS |
+| `stage1_pair` | 1 sub, 1 well | 0.345 um | FAIL |
+| `pair_n` | 1 sub | 0.290 um | PASS |
+| `mirror_n4` | 1 sub | 0.320 um | PASS |
+| `mirror_p3` | 1 well | 0.270 um | PASS |
+
+Magic lays the contacts of each painted strip on its own squares grid, so the longest stretches lie next to the corner contacts. The well rings of `pmos_8f` and `stage1_pair` leave 0.350 um and 0.345 um uncontacted between the last contact of a side strip and the corner contact, which breaks the limit. The limit stays, and both cells fail until `mandrel::ring` lays its contacts closer to the corners. The centroid check reads `pair_n` as D A B B A D / D B A A B D, `mirror_n4` as D B B A B B D in both rows and `mirror_p3` as D A B C D / D C B A D, and passes all three.
+
+### Proof
+
+`tests/test_checks.tcl` runs both scripts on synthetic cells that `tests/cases/checks/make_cases.py` writes at test time, with the statements in `tests/cases/checks/cells.tcl`. The rings have stretches of 0.345, 0.340 and 0.335 um, stretches of 0.520 and 0.400 um in both orders, a tap with its contacts and Metal1 cut by 0.34 um, Metal1 alone cut, and two rings of which the second or the first is bad. The centroid cells hold a clean pair and mirror, exchanged neighbours in the first and the second row, a dummy left out at either end, a unit too many of either device, units of two fingers, and units on foreign nets. Missing, broken and misnamed GDS files and each kind of garbled statement must fail, and the sample cells in `build/gds` must pass.
+
+The test also draws the sample cells with Magic in copies of the project, each with one planted patch from `tests/faults/`, and requires the check to fail every cell for the planted reason. A clean copy must give the same lines as the build.
+
+| Patch | Planted fault | Line of the check, for example |
+|---|---|---|
+| `ring_gap.patch` | `mandrel::ring` leaves the right side open by 0.34 um, tap, contacts and Metal1 alike | `FAIL pair_n: sub ring (-4.220 -0.515 13.280 19.045): tap open by 0.340 um, Metal1 open by 0.340 um, uncontacted stretch of 0.540 um ...` |
+| `dummy_removed.patch` | `mandrel::centroid` leaves out the dummy at the right end of the first row | `FAIL pair_n: D has 3 units, stated 4; row 1 has 5 units, stated 6 (D A B B A, stated D A B B A D); row 1 position 6: D missing ...` |
+| `units_exchanged.patch` | `mandrel::centroid` exchanges the first neighbours of different devices in the first row | `FAIL pair_n: row 1 positions 2 and 3 exchanged (B A, stated A B) ...` |
+
+All eleven ring cells fail on the ring gap, and all three centroid cells on each centroid patch (`tclsh tests/test_checks.tcl`, 2026-12-24).
+
 ## Sample cells
 
 The configuration `signoff/primitives.toml` signs off twelve cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl` and the generators, and signoff compares them with the committed copies.
