@@ -95,6 +95,9 @@ expect_cell stretch_under guard_ring rings stretch_under PASS {"longest uncontac
 expect_cell worst_first guard_ring rings worst_first FAIL {"uncontacted stretch of 0.520 um"} {"0.400"}
 expect_cell worst_second guard_ring rings worst_second FAIL {"uncontacted stretch of 0.520 um"} {"0.400"}
 
+# Guard ring: a stretch around a corner without its contact
+expect_cell corner_missing guard_ring rings corner_missing FAIL {"uncontacted stretch of 0.520 um at (-1.020 -1.020)"}
+
 # Guard ring: openings
 expect_cell ring_open guard_ring rings ring_open FAIL {"tap open by 0.340 um" "Metal1 open by 0.340 um"}
 expect_cell metal_open guard_ring rings metal_open FAIL {"Metal1 open by 0.340 um"} {"tap open"}

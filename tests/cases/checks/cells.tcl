@@ -3,7 +3,7 @@
 set rings {
     ring_clean sub
     stretch_over sub stretch_at sub stretch_under sub
-    worst_first sub worst_second sub
+    worst_first sub worst_second sub corner_missing sub
     ring_open sub metal_open sub ring_notched sub
     second_bad {sub well} first_bad {sub well}
     no_ring sub

@@ -74,7 +74,7 @@ def locate(s, width, height):
 
 # Draw a tap ring around an origin at (x, y) with its centre line width by
 # height; open cuts a side, metal_open cuts only the Metal1
-def ring(writer, kind, x, y, width, height, gaps=None, open_side=None, metal_open_side=None):
+def ring(writer, kind, x, y, width, height, gaps=None, open_side=None, metal_open_side=None, corner=True):
     outer = db.Box(x - RING_WIDTH // 2, y - RING_WIDTH // 2, x + width + RING_WIDTH // 2, y + height + RING_WIDTH // 2)
     inner = db.Box(x + RING_WIDTH // 2, y + RING_WIDTH // 2, x + width - RING_WIDTH // 2, y + height - RING_WIDTH // 2)
     frame = db.Region(outer) - db.Region(inner)
@@ -105,6 +105,8 @@ def ring(writer, kind, x, y, width, height, gaps=None, open_side=None, metal_ope
     # Keep only contacts inside the tap and its Metal1
     keep = frame & metal
     for s in ring_contacts(width, height, gaps or {}):
+        if s == 0 and not corner:
+            continue
         cx, cy = locate(s, width, height)
         square = db.Region(db.Box(x + cx - CONT_SIZE // 2, y + cy - CONT_SIZE // 2, x + cx + CONT_SIZE // 2, y + cy + CONT_SIZE // 2))
         if (square - keep).is_empty():
@@ -187,6 +189,12 @@ def rings(folder):
         device(w, "nmos", 0, 0)
         ring(w, "sub", -1020, -1020, 3400, 4760, gaps={0: gaps})
         w.write(folder)
+
+    # Contact left out at the lower left corner
+    w = Writer("corner_missing")
+    device(w, "nmos", 0, 0)
+    ring(w, "sub", -1020, -1020, 3400, 4760, corner=False)
+    w.write(folder)
 
     # Tap, contacts and Metal1 open by one contact pitch, and Metal1 alone
     w = Writer("ring_open")

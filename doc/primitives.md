@@ -255,7 +255,7 @@ Magic lays the contacts of each painted strip on its own squares grid, so the lo
 
 ### Proof
 
-`tests/test_checks.tcl` runs both scripts on synthetic cells that `tests/cases/checks/make_cases.py` writes at test time, with the statements in `tests/cases/checks/cells.tcl`. The rings have stretches of 0.345, 0.340 and 0.335 um, stretches of 0.520 and 0.400 um in both orders, a tap with its contacts and Metal1 cut by 0.34 um, Metal1 alone cut, and two rings of which the second or the first is bad. The centroid cells hold a clean pair and mirror, exchanged neighbours in the first and the second row, a dummy left out at either end, a unit too many of either device, units of two fingers, and units on foreign nets. Missing, broken and misnamed GDS files and each kind of garbled statement must fail, and the sample cells in `build/gds` must pass.
+`tests/test_checks.tcl` runs both scripts on synthetic cells that `tests/cases/checks/make_cases.py` writes at test time, with the statements in `tests/cases/checks/cells.tcl`. The rings have stretches of 0.345, 0.340 and 0.335 um, stretches of 0.520 and 0.400 um in both orders, a corner without its contact, a tap with its contacts and Metal1 cut by 0.34 um, Metal1 alone cut, and two rings of which the second or the first is bad. The centroid cells hold a clean pair and mirror, exchanged neighbours in the first and the second row, a dummy left out at either end, a unit too many of either device, units of two fingers, and units on foreign nets. Missing, broken and misnamed GDS files and each kind of garbled statement must fail, and the sample cells in `build/gds` must pass.
 
 The test also draws the sample cells with Magic in copies of the project, each with one planted patch from `tests/faults/`, and requires the check to fail every cell for the planted reason. A clean copy must give the same lines as the build.
 
