@@ -2,13 +2,13 @@
 
 mandrel is a Tcl library of layout primitives for the IHP SG13G2 process, run inside Magic, and the RF blocks built from it. Its first blocks are a broadband low-noise amplifier for 2.4 to 5.4 GHz, designed by the dual reactive feedback method (feedback through Cgd and a transformer, LC-ladder input, current-reuse inverter and cascode), and the bias block that feeds it. You can place both next to a receiver.
 
-The library draws multi-finger MOS arrays that report their gate resistance, guard rings, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Common-centroid pairs and mirrors with dummies and MIM arrays follow in later releases. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
+The library draws multi-finger MOS arrays that report their gate resistance, guard rings, common-centroid pairs and mirrors with dummies, MIM capacitor arrays, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
 
 ## Blocks
 
 | Block | Configuration | State |
 |---|---|---|
-| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
+| Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
 | Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |
@@ -30,6 +30,7 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 | Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
 | ngspice 45 | the sizing decks, the gate-resistance checks against the kit model and the inductor model tests |
 | KLayout | the kit's DRC and LVS decks, run by signoff, and the kit's LVS deck in the own extraction of the coils |
+| Python with the `klayout` module and `tkinter` | the own guard-ring and centroid checks (`.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` where none is found) |
 | ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
 
 `.ci/run` is what CI runs. It calls `make test`, prints the rows of `signoff/pending` with their count, and prints the time of each stage.
@@ -43,6 +44,10 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA and the bias block exist, their layouts are empty and their rows stand in `signoff/pending`.
 
 Two of the kit's rules are often measured by a script of a project's own: the largest distance of 20 um from any N+ Activ in PWell to a substrate tie (LU.b), and the space beside wide lines (M1.e and M1.f on Metal1, M2.e to M5.e and M2.f to M5.f on Metal2 to Metal5, TM2.bR on TopMetal2). Both are rules of the kit's KLayout DRC deck, which the `drc` check of `signoff run` runs on every layout and judges, so the project writes no check of its own for them.
+
+## Own layout checks
+
+The kit's decks do not see a gap in a guard ring, a missing dummy or a broken common-centroid order. `make checks`, part of `make views`, runs two KLayout Python scripts under `checks/` on the sample layouts. They read only the GDS and the statements in `primitives/cells.tcl` (the guard rings of each cell, and the unit order and nets of each centroid cell), and fail on a ring that is open or has a stretch without contacts longer than one contact pitch, and on a unit order that differs from the statement. `doc/primitives.md` describes both.
 
 ## Coils
 
@@ -80,7 +85,8 @@ The instance line is written in the extracted form, one finger times m with `rfm
 | `models/` | the inductor model libraries and their generator, and the own extraction of coil cells |
 | `sizing/` | the hand-sizing script, its decks and the device table |
 | `blocks/lna/`, `blocks/bias/` | sizes, schematics, layout scripts and benches of the blocks |
-| `primitives/` | the sample cells, their schematics and bench |
+| `primitives/` | the sample cells, their schematics and benches |
+| `checks/` | the own guard-ring and centroid checks |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `tests/` | test scripts, `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `lib/` |
+| `tests/` | test scripts, `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `faults/` (planted faults as patches that a test applies to a copy of the project), `lib/` |
 | `doc/` | user guide and the design review table |

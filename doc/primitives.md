@@ -92,7 +92,7 @@ The stage-1 bench of the primitives configuration is a DC operating point and is
 
 ## Guard ring
 
-`mandrel::ring` draws a closed ring around a box given in nm. A `sub` ring is a p+ tap on the substrate, and a `well` ring is an n+ tap inside its own NWell. The tap is contacted along all four sides and covered by Metal1. The inner edge keeps at least `-gap` (default 0.5 um, at least the Activ space) from the box. The result holds the net, the shapes, the inner and outer edges, and a Metal1 pin box.
+`mandrel::ring` draws a closed ring around a box given in nm. A `sub` ring is a p+ tap on the substrate, and a `well` ring is an n+ tap inside its own NWell. The tap is covered by Metal1 and contacted along all four sides by single contact squares at exactly the minimum pitch (Cnt.a + Cnt.b, 0.34 um), with one in each corner. The inner edge keeps at least `-gap` (default 0.5 um, at least the Activ space) from the box, and the ring is widened by less than one pitch so that its contacts fit from corner to corner. The result holds the net, the shapes, the inner and outer edges, and a Metal1 pin box.
 
 ## Common-centroid arrays
 
@@ -316,7 +316,7 @@ $PYTHON_EXE checks/guard_ring.py --gds build/gds --source primitives/cells.tcl -
 $PYTHON_EXE checks/centroid.py --gds build/gds --source primitives/cells.tcl --variable centroid_samples [CELL ...]
 ```
 
-Point `--source` and `--variable` at another file to check other cells, for example a block's own sizes file. Without cell names every stated cell is checked. Each script prints one PASS or FAIL line a cell with its figures, then a count line such as `guard_ring: 11 cells checked, 2 failed`, and exits with status 1 if any cell failed. A missing or unreadable GDS, a file that holds another cell, a cell that is not stated, a statement that does not source or is not a well-formed list, a missing kit rule file and any exception all fail. The Python must import `klayout` and `tkinter`. `.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` if none does.
+Point `--source` and `--variable` at another file to check other cells, for example a block's own sizes file. Without cell names every stated cell is checked. Each script prints one PASS or FAIL line a cell with its figures, then a count line such as `guard_ring: 11 cells checked, 0 failed`, and exits with status 1 if any cell failed. A missing or unreadable GDS, a file that holds another cell, a cell that is not stated, a statement that does not source or is not a well-formed list, a missing kit rule file and any exception all fail. The Python must import `klayout` and `tkinter`. `.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` if none does.
 
 ### Guard ring
 
@@ -343,23 +343,9 @@ The unit size, the finger count and the device type are not compared. The genera
 
 ### Results
 
-`make checks` on 2026-12-24, after `make layouts` of the merged centroid generator:
+`make checks` on 2026-12-24, after `make layouts` of the sample cells, passes all eleven ring cells with the longest uncontacted stretch at 0.180 um, which is one Cont space, on every ring. The centroid check reads `pair_n` as D A B B A D / D B A A B D, `mirror_n4` as D B B A B B D in both rows and `mirror_p3` as D A B C D / D C B A D, and passes all three.
 
-| Cell | Rings | Longest uncontacted stretch | Verdict |
-|---|---|---|---|
-| `nmos_1f` | 1 sub | 0.295 um | PASS |
-| `nmos_8f` | 1 sub | 0.300 um | PASS |
-| `nmos_dc` | 1 sub | 0.240 um | PASS |
-| `pmos_1f` | 1 well | 0.190 um | PASS |
-| `pmos_8f` | 1 well | 0.350 um | FAIL |
-| `pmos_dc` | 1 well | 0.225 um | PASS |
-| `ring` | 1 sub, 1 well | 0.210 um | PASS |
-| `stage1_pair` | 1 sub, 1 well | 0.345 um | FAIL |
-| `pair_n` | 1 sub | 0.290 um | PASS |
-| `mirror_n4` | 1 sub | 0.320 um | PASS |
-| `mirror_p3` | 1 well | 0.270 um | PASS |
-
-Magic lays the contacts of each painted strip on its own squares grid, so the longest stretches lie next to the corner contacts. The well rings of `pmos_8f` and `stage1_pair` leave 0.350 um and 0.345 um uncontacted between the last contact of a side strip and the corner contact, which breaks the limit. The limit stays, and both cells fail until `mandrel::ring` lays its contacts closer to the corners. The centroid check reads `pair_n` as D A B B A D / D B A A B D, `mirror_n4` as D B B A B B D in both rows and `mirror_p3` as D A B C D / D C B A D, and passes all three.
+The first run of the check, on rings whose sides were painted as contact strips, failed the well rings of `pmos_8f` and `stage1_pair` with 0.350 um and 0.345 um uncontacted next to a corner. Magic lays the cuts of each painted strip on a squares grid of its own, so a strip's last cut could stop short of the corner. `mandrel::ring` now paints every contact as a square of its own, at exactly the minimum pitch, and widens the ring by less than one pitch so that the contacts fit from corner to corner.
 
 ### Proof
 
@@ -369,7 +355,7 @@ The test also draws the sample cells with Magic in copies of the project, each w
 
 | Patch | Planted fault | Line of the check, for example |
 |---|---|---|
-| `ring_gap.patch` | `mandrel::ring` leaves the right side open by 0.34 um, tap, contacts and Metal1 alike | `FAIL pair_n: sub ring (-4.220 -0.515 13.280 19.045): tap open by 0.340 um, Metal1 open by 0.340 um, uncontacted stretch of 0.540 um ...` |
+| `ring_gap.patch` | `mandrel::ring` leaves the right side open by 0.34 um, tap, contacts and Metal1 alike | `FAIL pair_n: sub ring (-4.290 -0.575 13.350 19.105): tap open by 0.340 um, Metal1 open by 0.340 um, uncontacted stretch of 0.860 um ...` |
 | `dummy_removed.patch` | `mandrel::centroid` leaves out the dummy at the right end of the first row | `FAIL pair_n: D has 3 units, stated 4; row 1 has 5 units, stated 6 (D A B B A, stated D A B B A D); row 1 position 6: D missing ...` |
 | `units_exchanged.patch` | `mandrel::centroid` exchanges the first neighbours of different devices in the first row | `FAIL pair_n: row 1 positions 2 and 3 exchanged (B A, stated A B) ...` |
 
@@ -377,20 +363,23 @@ All eleven ring cells fail on the ring gap, and all three centroid cells on each
 
 ## Sample cells
 
-The configuration `signoff/primitives.toml` signs off fifteen cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl`, the sample list `primitives/cells.tcl` and the generators, and signoff compares them with the committed copies.
+The configuration `signoff/primitives.toml` signs off eighteen cells drawn by `primitives/draw.tcl`, and ends SIGNOFF OPEN only on the `tool:` row of the model libraries. The schematics of the MOS arrays and the ring are the SPICE files beside them, written apart from the layout. `primitives/netlist.tcl` writes the others from `blocks/lna/sizes.tcl`, the sample list `primitives/cells.tcl` and the generators, and signoff compares them with the committed copies.
 
 | Cell | Contents | Area |
 |---|---|---|
-| `nmos_1f`, `pmos_1f` | one finger of 1 um, one gate end, in a body ring | 9.8 um², 15.9 um² |
-| `nmos_8f`, `pmos_8f` | 8 fingers of 2 um, one gate end | 30.1 um², 39.2 um² |
-| `nmos_dc`, `pmos_dc` | 4 fingers of 5 um, both gate ends | 46.9 um², 55.9 um² |
-| `ring` | a pmos in its well ring, inside a substrate ring | 32.0 um² |
-| `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 299.5 um² |
-| `spiral_small` | spiral of 2 turns, 10 um wide at 2 um, 110 um across | 17036 um² |
-| `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126750 um² |
-| `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 369455 um² |
-| `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106560 um² |
+| `nmos_1f`, `pmos_1f` | one finger of 1 um, one gate end, in a body ring | 11.2 um², 18.7 um² |
+| `nmos_8f`, `pmos_8f` | 8 fingers of 2 um, one gate end | 31.4 um², 40.1 um² |
+| `nmos_dc`, `pmos_dc` | 4 fingers of 5 um, both gate ends | 50.2 um², 59.8 um² |
+| `ring` | a pmos in its well ring, inside a substrate ring | 39.6 um² |
+| `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 304.1 um² |
+| `spiral_small` | spiral of 2 turns, 10 um wide at 2 um, 110 um across | 17060 um² |
+| `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126820 um² |
+| `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 369630 um² |
+| `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106630 um² |
 | `mim_1`, `mim_4`, `mim_16` | MIM arrays of one, 2 x 2 and 4 x 4 units of 7 x 7 um, from `mim_samples` in `primitives/cells.tcl` | 67.2 um², 249.6 um², 961.0 um² |
+| `pair_n` | nmos pair of four 4 x 1 um units each, A B B A over B A A B, with dummies, sources joined | 349.6 um² |
+| `mirror_n4` | 1:4 nmos mirror, diode A of two 8 x 4 um units and output B of eight, B B A B B in both rows | 967.2 um² |
+| `mirror_p3` | 1:1:1 pmos mirror of two 6 x 3 um units each, A B C over C B A, in its well ring | 553.2 um² |
 
 Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
 
@@ -399,6 +388,10 @@ Each coil cell sits in a substrate ring 5 um outside it, labelled VSS, which is 
 | typical | 3.432 mA |
 | slow_hot | 3.316 mA |
 | fast_cold | 3.526 mA |
+
+The bench `primitives/bench/mirror.sp` feeds 100 uA into the diode of the extracted `mirror_n4` and holds its output at half the supply, where the bias block's load will hold it. It prints the ratio error, the output current's deviation from four times the reference in percent. A row of the project's own holds its spread over the 40 fixed-seed mismatch samples of signoff at the typical corner to at most 1.5%, half the bias block's limit, because the bias block adds the spread of its reference and its other mirrors. signoff judges the worse end of the mean plus or minus three sigma. In the same run the row read 1.110%, from a mean of +0.374% and a sigma of 0.245%. The mean comes from the output's drain voltage (0.6 V) above the diode's (0.570 V).
+
+`tests/test_mirror_sim.tcl` runs the same bench on the schematic over seeds 1 to 40 and holds its sigma against Pelgrom's law within a factor of 1.5. The hand value takes gm/Id of a diode unit from a nominal run (5.224 /V at 50 uA) and the kit's mismatch coefficients from the kit table, which the test compares with the model library: 3.9 mV um for the threshold and 0.5% um for the current factor over the square root of the unit area, and 4 nm of width and 2 nm of length for each instance. One 8 x 4 um unit then spreads by 0.377%, and the ratio of two units to eight by 0.377% times the square root of 1/2 + 1/8, 0.298%. The bench gave 0.287% (`tclsh tests/test_mirror_sim.tcl`, 2026-12-24), 0.962 of the hand value. Three planted mistakes in the hand value fall outside the factor: three sigma taken for sigma, the area of four units for one, and the output group alone.
 
 The coil model of each coil of the sample cells, at 27 C on the typical sheet, agrees with the hand calculation written out in `tests/test_spiral.tcl` (run of 2026-12-23):
 
