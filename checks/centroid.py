@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layout import LAYERS, TEXTS, Cell, CheckError, box_um, pairs, read_statement, split
+from layout import LAYERS, TEXTS, Cell, CheckError, box_um, check_cells, pairs, read_statement, split
 
 DUMMY = "D"
 TERMINALS = ("drain", "gate", "source")
@@ -268,31 +268,12 @@ def main():
     # Check every stated cell, or the ones named
     entries = {cell: (text, tcl) for cell, text, tcl in stated}
     names = options.cells or [cell for cell, _, _ in stated]
-    checked = 0
-    failed = 0
-    for name in names:
-        checked += 1
-        try:
-            if name not in entries:
-                raise CheckError("cell is not stated in %s of %s" % (options.variable, options.source))
-            text, tcl = entries[name]
-            faults, figures = check_cell(options.gds, sample(tcl, name, text, options.variable))
-        except CheckError as error:
-            faults, figures = [str(error)], None
-        except Exception as error:
-            faults, figures = ["check stopped: %s: %s" % (type(error).__name__, error)], None
-        if faults:
-            failed += 1
-            print("FAIL %s: %s" % (name, "; ".join(faults) + ("" if figures is None else "; found " + figures)))
-        else:
-            print("PASS %s: %s" % (name, figures))
-        sys.stdout.flush()
-    if checked == 0:
-        print("FAIL statement: %s in %s names no cell" % (options.variable, options.source))
-        failed += 1
-    print("centroid: %d cells checked, %d failed" % (checked, failed))
-    return 1 if failed else 0
 
+    def judge(name, entry):
+        text, tcl = entry
+        return check_cell(options.gds, sample(tcl, name, text, options.variable))
+
+    return check_cells("centroid", names, entries, judge, options.variable, options.source, found="found ")
 
 if __name__ == "__main__":
     sys.exit(main())

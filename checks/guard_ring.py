@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layout import Cell, CheckError, box_um, contact_pitch, pairs, read_statement, split, um
+from layout import Cell, CheckError, box_um, check_cells, contact_pitch, pairs, read_statement, split, um
 
 KINDS = ("sub", "well")
 
@@ -242,8 +242,6 @@ def main():
     parser.add_argument("cells", nargs="*", help="cells to check, default every stated cell")
     options = parser.parse_args()
 
-    checked = 0
-    failed = 0
     try:
         width, space = contact_pitch(options.pdk_root)
     except CheckError as error:
@@ -258,30 +256,12 @@ def main():
         return 1
 
     # Check every stated cell, or the ones named
-    kinds = dict(stated)
     names = options.cells or [cell for cell, _ in stated]
-    for name in names:
-        checked += 1
-        try:
-            if name not in kinds:
-                raise CheckError("cell is not stated in %s of %s" % (options.variable, options.source))
-            faults, figures = check_cell(options.gds, name, kinds[name], width + space)
-        except CheckError as error:
-            faults, figures = [str(error)], None
-        except Exception as error:
-            faults, figures = ["check stopped: %s: %s" % (type(error).__name__, error)], None
-        if faults:
-            failed += 1
-            print("FAIL %s: %s" % (name, "; ".join(faults) + ("" if figures is None else "; " + figures)))
-        else:
-            print("PASS %s: %s" % (name, figures))
-        sys.stdout.flush()
-    if checked == 0:
-        print("FAIL statement: %s in %s names no cell" % (options.variable, options.source))
-        failed += 1
-    print("guard_ring: %d cells checked, %d failed" % (checked, failed))
-    return 1 if failed else 0
 
+    def judge(name, kinds):
+        return check_cell(options.gds, name, kinds, width + space)
+
+    return check_cells("guard_ring", names, dict(stated), judge, options.variable, options.source)
 
 if __name__ == "__main__":
     sys.exit(main())

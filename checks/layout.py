@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import sys
 import tkinter
 
 import klayout.db as db
@@ -133,3 +134,30 @@ class Cell:
         if index is None:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+
+def check_cells(check, names, stated, judge, variable, source, found=""):
+    """Judge each named cell, print its line and the count, return the exit status"""
+    checked = 0
+    failed = 0
+    for name in names:
+        checked += 1
+        try:
+            if name not in stated:
+                raise CheckError("cell is not stated in %s of %s" % (variable, source))
+            faults, figures = judge(name, stated[name])
+        except CheckError as error:
+            faults, figures = [str(error)], None
+        except Exception as error:
+            faults, figures = ["check stopped: %s: %s" % (type(error).__name__, error)], None
+        if faults:
+            failed += 1
+            print("FAIL %s: %s" % (name, "; ".join(faults) + ("" if figures is None else "; " + found + figures)))
+        else:
+            print("PASS %s: %s" % (name, figures))
+        sys.stdout.flush()
+    if checked == 0:
+        print("FAIL statement: %s in %s names no cell" % (variable, source))
+        failed += 1
+    print("%s: %d cells checked, %d failed" % (check, checked, failed))
+    return 1 if failed else 0

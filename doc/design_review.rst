@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, and the rows N and V in the review after the third landing. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, and the rows K while the own layout checks were built. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 Most of the parts that carry the fixes are not built yet, so most rows are open. Each open row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements. A row is closed when its test or run passes on the part that carries the fix, and its status then names that run. A row that is closed for one part and open for another says both.
 
@@ -236,6 +236,12 @@ Findings
      - None in the circuit. These are the expected misses of the crossing run, listed with their figures.
      - The crossing run outside CI.
      - Open, for the bias block.
+   * - K1
+     - The guard rings of ``pmos_8f`` and ``stage1_pair`` left 0.350 um and 0.345 um without a contact next to a corner, over one contact pitch (0.34 um). Magic cut each painted contact strip on a squares grid of its own, so the last cut of a side could stop short of the corner.
+     - medium
+     - ``mandrel::ring`` paints every contact as a square of its own at exactly the minimum pitch, and widens the ring by less than one pitch so that the contacts fit from corner to corner.
+     - The own guard-ring check on every sample cell with a ring, and the contact cases of ``tests/test_ring.tcl``.
+     - Closed. Every ring of the eleven cells reads 0.180 um at most (``make checks``, 2026-12-24).
 
 Cases of the second review
 --------------------------
