@@ -32,12 +32,7 @@ proc mandrel::centroid {args} {
     if {![PlainName $name]} {
         error "$me: -name must be a plain name, got '$name'"
     }
-    set at [dict get $o -at]
-    if {[llength $at] != 2} {
-        error "$me: -at must be an x y pair in um, got '$at'"
-    }
-    set ox [geom::grid_nm [lindex $at 0] "$me: -at x"]
-    set oy [geom::grid_nm [lindex $at 1] "$me: -at y"]
+    lassign [geom::offset $me [dict get $o -at]] ox oy
 
     # Devices and their nets
     set devices [dict get $o -devices]

@@ -25,6 +25,14 @@ proc mandrel::geom::grid_nm {value what} {
     return $length
 }
 
+# Offset -at of a generator as x and y in nm on the drawing grid
+proc mandrel::geom::offset {command at} {
+    if {[llength $at] != 2} {
+        error "$command: -at must be an x y pair in um, got '$at'"
+    }
+    list [grid_nm [lindex $at 0] "$command: -at x"] [grid_nm [lindex $at 1] "$command: -at y"]
+}
+
 # Round down or up to the drawing grid
 proc mandrel::geom::floor_grid {length} {
     set grid [mandrel::kit::nm grid]

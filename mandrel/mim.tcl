@@ -33,12 +33,7 @@ proc mandrel::mim {args} {
     if {[lindex $nets 0] eq [lindex $nets 1]} {
         error "$command: -nets names the same net '[lindex $nets 0]' for both plates"
     }
-    set at [dict get $o -at]
-    if {[llength $at] != 2} {
-        error "$command: -at must be an x y pair in um, got '$at'"
-    }
-    set ox [geom::grid_nm [lindex $at 0] "$command: -at x"]
-    set oy [geom::grid_nm [lindex $at 1] "$command: -at y"]
+    lassign [geom::offset $command [dict get $o -at]] ox oy
 
     # Rules in nm, areas in nm2
     set space [kit::nm MIM.b]

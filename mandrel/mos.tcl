@@ -29,12 +29,7 @@ proc mandrel::mos {args} {
     if {[llength $nets] != 4} {
         error "mandrel::mos: -nets must name drain, gate, source and bulk, got '$nets'"
     }
-    set at [dict get $o -at]
-    if {[llength $at] != 2} {
-        error "mandrel::mos: -at must be an x y pair in um, got '$at'"
-    }
-    set ox [geom::grid_nm [lindex $at 0] "mandrel::mos: -at x"]
-    set oy [geom::grid_nm [lindex $at 1] "mandrel::mos: -at y"]
+    lassign [geom::offset mandrel::mos [dict get $o -at]] ox oy
 
     set w [geom::grid_nm [dict get $o -w] "mandrel::mos: -w"]
     set lmin [kit::nm [expr {$type eq "nmos" ? "Gat.a1" : "Gat.a2"}]]
