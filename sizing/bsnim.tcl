@@ -22,7 +22,7 @@ try {
     set table [::bsnim::table::read [dict get $options -table]]
     set corners [::bsnim::spice::corners [dict get $options -limits]]
     set result [::bsnim::size $table]
-    ::bsnim::write_sizes [dict get $options -sizes] $result
+    ::bsnim::write_sizes [dict get $options -sizes] $result $table
     set checks [::bsnim::budget $result $table $corners [dict get $options -kit] \
         [file join $root build sizing design] $here]
     ::bsnim::write_report [dict get $options -report] $result $checks $table

@@ -1,6 +1,77 @@
 # Sizing from the device table, the sizes file, the corner runs of the
 # sized amplifier and the report
 
+# Stage-2 finger count: the smallest candidate whose vcas_need plus the
+# source's VSDsat stays vcas_margin under VDD at every corner, with the
+# preference of the settings. Returns the pick, its figures at each
+# corner and the worst slack of every candidate; fails with the nearest
+# candidate's worst corner when none meets the bound.
+proc ::bsnim::pick_stage2 {stage2 corners candidates} {
+    set s ::bsnim::setting
+    if {[llength $candidates] == 0} {
+        error "stage 2: no candidates"
+    }
+    foreach nf $candidates {
+        if {![string is entier -strict $nf] || $nf < 1} {
+            error "stage 2: candidate finger count must be a positive whole number, got '$nf'"
+        }
+    }
+    if {[dict size $corners] == 0} {
+        error "stage 2: no corners"
+    }
+    set worst [dict create]
+    set rows [dict create]
+    foreach nf [lsort -integer -unique $candidates] {
+        set least Inf
+        dict for {corner values} $corners {
+            if {![dict exists $stage2 $corner n$nf]} {
+                error "stage 2: the device table has no n$nf at $corner"
+            }
+            set record [dict get $stage2 $corner n$nf]
+            set vdd [number [dict get $values vdd] "stage 2: vdd of $corner"]
+            set row [dict create vdd $vdd]
+            foreach key {vcas_need m3_vgs m2_vdss source_vdss} {
+                if {![dict exists $record $key]} {
+                    error "stage 2: n$nf at $corner has no $key"
+                }
+                dict set row $key [number [dict get $record $key] "stage 2: $key of n$nf at $corner"]
+            }
+            set sum [expr {[dict get $row vcas_need] + [dict get $row source_vdss]}]
+            dict set row sum $sum
+            dict set row margin [expr {$vdd - $sum}]
+            dict set row slack [expr {$vdd - [set ${s}::vcas_margin] - $sum}]
+            dict set rows n$nf $corner $row
+            if {[dict get $row slack] < $least} {
+                set least [dict get $row slack]
+                dict set worst n$nf [dict create corner $corner slack $least]
+            }
+        }
+    }
+    set meeting [lmap nf [lsort -integer -unique $candidates] {
+        expr {[dict get $worst n$nf slack] >= 0 ? $nf : [continue]}
+    }]
+    if {[llength $meeting] == 0} {
+        set best ""
+        dict for {name w} $worst {
+            if {$best eq "" || [dict get $w slack] > [dict get $worst $best slack]} {
+                set best $name
+            }
+        }
+        set corner [dict get $worst $best corner]
+        set row [dict get $rows $best $corner]
+        error [format "stage 2: no candidate of {%s} keeps vcas_need + VSDsat %.0f mV under VDD; nearest %s at %s: vcas_need %.4f V + VSDsat %.4f V = %.4f V, %.1f mV over %.4f V" \
+            $candidates [expr {[set ${s}::vcas_margin] * 1e3}] $best $corner \
+            [dict get $row vcas_need] [dict get $row source_vdss] [dict get $row sum] \
+            [expr {-1e3 * [dict get $row slack]}] [expr {[dict get $row vdd] - [set ${s}::vcas_margin]}]]
+    }
+    set nf [lindex $meeting 0]
+    lassign [set ${s}::prefer] small large
+    if {$nf == $small && $large in $meeting && [dict get $worst n$small slack] < [set ${s}::prefer_slack]} {
+        set nf $large
+    }
+    dict create name n$nf nf $nf rows $rows worst $worst
+}
+
 # All sizes from the device table. The typical corner sets the values;
 # M2's gate capacitance is taken at its largest over the corners for Cc.
 proc ::bsnim::size {table} {
@@ -45,14 +116,25 @@ proc ::bsnim::size {table} {
     set ropt_mid [chosen_ropt $table $corner $name $source mid $fc]
     set mutual [expr {$ropt_hi * $cgs / $gm}]
 
-    # Load of Ld: M2's gate capacitance (drain held by the cascode) in
-    # series with Cc, plus Cc's bottom plate
+    # Stage 2 by the vcas bound
+    set stage2 [pick_stage2 [dict get $table stage2] [dict get $table corners] \
+        $::bsnim::setting::stage2_candidates]
+    set name2 [dict get $stage2 name]
+
+    # Load of Ld: M2's gate capacitance in the circuit at 5.4 GHz in
+    # series with Cc, plus Cc's bottom plate. L2 makes M2's drain load
+    # inductive, so the gate shows more than Cgs + Cgd with the drain
+    # held (both are reported).
     set cin2 0.0
-    dict for {c s2} [dict get $table stage2] {
-        set cin2 [expr {max($cin2, [dict get $s2 m2_cgs] + [dict get $s2 m2_cgd])}]
+    set held 0.0
+    dict for {c records} [dict get $table stage2] {
+        set s2 [dict get $records $name2]
+        set cin2 [expr {max($cin2, [dict get $s2 m2_cin])}]
+        set held [expr {max($held, [dict get $s2 m2_cgs] + [dict get $s2 m2_cgd])}]
     }
-    set s2 [dict get $table stage2 $corner]
-    set cin2_typ [expr {[dict get $s2 m2_cgs] + [dict get $s2 m2_cgd]}]
+    set s2 [dict get $table stage2 $corner $name2]
+    set cin2_typ [dict get $s2 m2_cin]
+    set held_typ [expr {[dict get $s2 m2_cgs] + [dict get $s2 m2_cgd]}]
     set cc [round_up [expr {$::bsnim::setting::cc_factor * $cin2}] 10e-15]
     set plate [mim_plate $cc]
     set cl [expr {$cin2_typ * $cc / ($cin2_typ + $cc) + [dict get $plate bottom]}]
@@ -73,7 +155,8 @@ proc ::bsnim::size {table} {
     # vcas: Vgs3 + Vdsat2 + 50 mV at the worst corner, up to 5 mV
     set vcas 0.0
     set vcas_corner ""
-    dict for {c s} [dict get $table stage2] {
+    dict for {c records} [dict get $table stage2] {
+        set s [dict get $records $name2]
         if {[dict get $s vcas_need] > $vcas} {
             set vcas [dict get $s vcas_need]
             set vcas_corner $c
@@ -87,31 +170,53 @@ proc ::bsnim::size {table} {
         wfn [dict get $table settings wfn] wfp [dict get $table settings wfp] \
         cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad lc $lc l1_choice $l1_choice \
         ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual k $k \
-        cin2 $cin2 cin2_typ $cin2_typ cc $cc plate $plate cl $cl f0if $f0if ld $ld \
+        cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl f0if $f0if ld $ld \
         rs_cf $rs_cf f0cf $f0cf fpeak $fpeak vcas $vcas vcas_corner $vcas_corner \
-        wdiode1 [expr {double([dict get $record wn]) / $::bsnim::setting::ratio}] \
+        stage2 $stage2 nf2 [dict get $stage2 nf] \
+        ibias2 [expr {$::bsnim::setting::units2 * $::bsnim::setting::stage2_current / [dict get $stage2 nf]}] \
         corner_order [dict keys [dict get $table corners]]
 }
 
 # The sizes file that the schematic and the layout read
-proc ::bsnim::write_sizes {path r} {
+proc ::bsnim::write_sizes {path r table} {
     set s ::bsnim::setting
     set lad [dict get $r ladder]
+    set l [set ${s}::length]
+    set typical [dict get $table resistors typical]
+    set rows [dict get $r stage2 rows [dict get $r stage2 name]]
+    set need {}
+    set above {}
+    set source {}
+    foreach corner [dict get $r corner_order] {
+        set row [dict get $rows $corner]
+        lappend need $corner [format %.4f [dict get $row vcas_need]]
+        lappend above $corner [format %.4f [expr {[dict get $row vcas_need] - [dict get $row m3_vgs]}]]
+        lappend source $corner [format %.4f [dict get $row source_vdss]]
+    }
     set lines [list \
         "# Generated by sizing/bsnim.tcl from sizing/devices.tcl; do not edit. Rebuild with make sizes." \
-        "# Devices: finger width and length in um, finger count; values below in H, F, ohm and V." \
+        "# Devices: finger width and length in um, finger count; values below in H, F, ohm, A and V." \
         "" \
         "# Stage-1 current-reuse inverter, picked for Re{Zopt*} near [format %g [set ${s}::target]] ohm at 3.6 GHz" \
-        [format "dict set sizes M1N {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] [set ${s}::length] [dict get $r nfn]] \
-        [format "dict set sizes M1P {type pmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfp] [set ${s}::length] [dict get $r nfp]] \
-        "# Mirror diode of stage 1, 1:[set ${s}::ratio] to M1N" \
-        [format "dict set sizes MD1 {type nmos wf %.3f l %.2f nf 1 gate both}" [dict get $r wdiode1] [set ${s}::length]] \
+        [format "dict set sizes M1N {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] $l [dict get $r nfn]] \
+        [format "dict set sizes M1P {type pmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfp] $l [dict get $r nfp]] \
+        "# Stage-1 bias: MD1 carries [set ${s}::mpr_units] times ibias1 with its drain held at the inverter's output" \
+        "# by MPR; MPC, MND and MNS return MPR's current to vb1, which Cb1 holds" \
+        [format "dict set sizes MD1 {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] $l [set ${s}::md1_units]] \
+        [format "dict set sizes MPR {type pmos wf %.2f l %.2f nf %d}" [set ${s}::replica_w] [set ${s}::replica_l] [set ${s}::mpr_units]] \
+        [format "dict set sizes MPC {type pmos wf %.2f l %.2f nf 1}" [set ${s}::replica_w] [set ${s}::replica_l]] \
+        [format "dict set sizes MND {type nmos wf %.2f l %.2f nf 1}" [set ${s}::return_w] [set ${s}::return_l]] \
+        [format "dict set sizes MNS {type nmos wf %.2f l %.2f nf 1}" [set ${s}::return_w] [set ${s}::return_l]] \
+        [format "dict set sizes Cb1 %.4g" [set ${s}::cbias1]] \
+        [format "dict set sizes ibias1 %.4g" [set ${s}::ibias1]] \
         "" \
-        "# Stage-2 cascode and its mirror diode (1:[set ${s}::ratio]) under a replica cascode" \
-        [format "dict set sizes M2 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf2] [set ${s}::length] [set ${s}::nf2]] \
-        [format "dict set sizes M3 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf3] [set ${s}::length] [set ${s}::nf3]] \
-        [format "dict set sizes MD2 {type nmos wf %.2f l %.2f nf 1 gate both}" [set ${s}::wf2] [set ${s}::length]] \
-        [format "dict set sizes M3R {type nmos wf %.2f l %.2f nf 1 gate both}" [set ${s}::wf3] [set ${s}::length]] \
+        "# Stage-2 cascode, picked for the vcas bound, and its diode of [set ${s}::units2] of M2's fingers under" \
+        "# a replica cascode of [set ${s}::units2] of M3's" \
+        [format "dict set sizes M2 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf2] $l [dict get $r nf2]] \
+        [format "dict set sizes M3 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf3] $l [dict get $r nf2]] \
+        [format "dict set sizes MD2 {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf2] $l [set ${s}::units2]] \
+        [format "dict set sizes M3R {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf3] $l [set ${s}::units2]] \
+        [format "dict set sizes ibias2 %.4g" [dict get $r ibias2]] \
         "" \
         "# Ladder (eq. 22): C1 across L1 at the input, Lg in series with the gates" \
         [format "dict set sizes L1 %.4g" [dict get $lad l1]] \
@@ -128,23 +233,55 @@ proc ::bsnim::write_sizes {path r} {
         [format "dict set sizes L2 %.4g" [set ${s}::l2]] \
         [format "dict set sizes L3 %.4g" [set ${s}::l3]] \
         [format "dict set sizes R3 %.4g" [set ${s}::r3]] \
-        "# Self-bias of the inverter (the paper's section IV) and the gate feeds" \
-        [format "dict set sizes Rf %.4g" [set ${s}::rf]] \
-        [format "dict set sizes Rfeed %.4g" [set ${s}::rfeed]] \
-        "# Cascode gate: Vgs3 + Vdsat2 + 50 mV at the worst corner ([dict get $r vcas_corner])" \
-        [format "dict set sizes vcas %.3f" [dict get $r vcas]] \
-        [format "dict set sizes iref %.4g" [set ${s}::iref]]]
+        "# Self-bias of the inverter (the paper's section IV) in rppd, and the gate feed of each stage" \
+        "# in rhigh; r at typical, w and l in um" \
+        [format "dict set sizes Rf {type rppd r %.4g w %.2f l %.2f}" [dict get $typical rf_r] [set ${s}::rf_w] [set ${s}::rf_l]] \
+        [format "dict set sizes Rfeed {type rhigh r %.4g w %.2f l %.2f}" [dict get $typical feed_r] [set ${s}::feed_w] [set ${s}::feed_l]] \
+        "# Cascode gate at each corner: vcas_need is Vgs3 + Vdsat2 + 50 mV plus the drop in L2, and" \
+        "# vcas_over_vgs3 what the replica adds under its M3 finger diode; source_vsdsat is the" \
+        "# VSDsat of the replica's PMOS source at [format %.0f [expr {[set ${s}::source_current] * 1e6}]] uA with its drain at vcas_need." \
+        "# vcas is the fixed value of the sizing's deck, the worst corner's ([dict get $r vcas_corner])." \
+        "dict set sizes vcas_need {$need}" \
+        "dict set sizes vcas_over_vgs3 {$above}" \
+        "dict set sizes source_vsdsat {$source}" \
+        [format "dict set sizes vcas %.3f" [dict get $r vcas]]]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
 }
 
+# The gate feed must be at least feed_min at typical. Returns one line
+# when it is not; a missing figure fails.
+proc ::bsnim::check_feed {resistors} {
+    set s ::bsnim::setting
+    if {![dict exists $resistors typical feed_r]} {
+        error "feed: the device table has no feed resistance at typical"
+    }
+    set r [number [dict get $resistors typical feed_r] "feed: resistance at typical"]
+    if {$r < [set ${s}::feed_min]} {
+        return [list [format "typical: gate feed of %.1f kohm, under %.0f kohm" \
+            [expr {$r / 1e3}] [expr {[set ${s}::feed_min] / 1e3}]]]
+    }
+    return {}
+}
+
+# Hand figure of a gate feed's noise: a conductance 1/r at temperature t
+# across the input, seen from a source zs, adds (t/290) |zs|^2 / (r Re{zs})
+# to the noise factor
+proc ::bsnim::feed_noise {r t zs} {
+    lassign $zs re im
+    if {$re <= 0} {
+        error "feed noise: source resistance must be positive, got $re"
+    }
+    expr {$t / 290.0 * ($re * $re + $im * $im) / ($r * $re)}
+}
+
 # Corner runs of the sized amplifier and the slow_hot noise budget.
 # Returns the figures and a list of failures.
 proc ::bsnim::budget {r table corners kit base decks} {
     set s ::bsnim::setting
-    set failures {}
+    set failures [check_feed [dict get $table resistors]]
     file delete -force $base
     set f_hi [lindex [set ${s}::frequencies] 2]
     set lad [dict get $r ladder]
@@ -156,56 +293,67 @@ proc ::bsnim::budget {r table corners kit base decks} {
         dict set coils $key [first_cut_coil $l $f_hi]
     }
 
+    # Variants: the full amplifier; at slow_hot also stage 1 alone, with
+    # noiseless feeds and with an ideal Rf, for the noise budget
     set runs [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         set factor [coil_factor [dict get $corner temp]]
+        if {![dict exists $table resistors $name feed_r]} {
+            error "budget: the device table has no feed resistance at $name"
+        }
         set params [dict create \
-            iref [set ${s}::iref] rfeed [set ${s}::rfeed] rf [set ${s}::rf] \
-            wdiode1 [format %.4g [dict get $r wdiode1]] \
+            ibias1 [set ${s}::ibias1] cbias1 [set ${s}::cbias1] md1_units [set ${s}::md1_units] \
+            mpr_units [set ${s}::mpr_units] replica_w [set ${s}::replica_w] replica_l [set ${s}::replica_l] \
+            return_w [set ${s}::return_w] return_l [set ${s}::return_l] \
+            feed_w [set ${s}::feed_w] feed_l [set ${s}::feed_l] \
+            feed_r [format %.6g [dict get $table resistors $name feed_r]] \
+            feed_c [format %.6g [dict get $table resistors $name feed_c]] \
+            rf [set ${s}::rf] rf_w [set ${s}::rf_w] rf_l [set ${s}::rf_l] \
             wfn [dict get $r wfn] nfn [dict get $r nfn] wfp [dict get $r wfp] nfp [dict get $r nfp] \
-            wf2 [set ${s}::wf2] nf2 [set ${s}::nf2] wf3 [set ${s}::wf3] nf3 [set ${s}::nf3] \
-            vcas [dict get $r vcas] ld [dict get $r ld] cc [dict get $r cc] \
+            ibias2 [format %.6g [dict get $r ibias2]] units2 [set ${s}::units2] \
+            wf2 [set ${s}::wf2] nf2 [dict get $r nf2] wf3 [set ${s}::wf3] nf3 [dict get $r nf2] \
+            vcas [dict get $r vcas] ld [format %.4g [dict get $r ld]] cc [format %.4g [dict get $r cc]] \
             cbp [format %.4g [dict get $r plate bottom]] \
             l2 [set ${s}::l2] l3 [set ${s}::l3] r3 [set ${s}::r3] \
             rld [format %.4g [expr {[dict get $coils Ld r] * $factor}]] \
             rl2 [format %.4g [expr {[dict get $coils L2 r] * $factor}]] \
             rl3 [format %.4g [expr {[dict get $coils L3 r] * $factor}]]]
-        set variants [list 1]
+        set variants {full {stage2 1 feeds 1 rfmodel 1}}
         if {$name eq "slow_hot"} {
-            lappend variants 0
+            lappend variants stage1 {stage2 0 feeds 1 rfmodel 1} quiet_feeds {stage2 0 feeds 0 rfmodel 1} \
+                ideal_rf {stage2 0 feeds 1 rfmodel 0}
         }
-        foreach stage2 $variants {
-            dict set params stage2 $stage2
-            set folder [::bsnim::spice::folder $base "$name-stage2-$stage2"]
+        foreach {variant switches} $variants {
+            set folder [::bsnim::spice::folder $base "$name-$variant"]
             set output [::bsnim::spice::run [file join $decks design.sp] $folder \
-                [::bsnim::spice::corner_text $corner $params] $kit]
+                [::bsnim::spice::corner_text $corner [dict merge $params $switches]] $kit]
             set run [dict create factor $factor temp [dict get $corner temp]]
-            foreach key {i_stage1 i_stage2 i_bias m1n_margin m1p_margin v_out v_gn} {
+            foreach key {i_stage1 i_stage2 i_bias i_md1 m1n_margin m1p_margin v_out v_gn v_r1} {
                 dict set run $key [::bsnim::spice::scalar $output $key]
             }
-            if {$stage2} {
+            if {[dict get $switches stage2]} {
                 foreach key {m2_margin m3_margin m2_vgs} {
                     dict set run $key [::bsnim::spice::scalar $output $key]
                 }
             }
             dict set run noise [::bsnim::spice::table [file join $folder noise.txt]]
-            dict set runs $name $stage2 $run
+            dict set runs $name $variant $run
         }
 
         # Bounds: 50 mV on every device, 8 mA in all with the bias block's
         # budget in place of the ideal references of the deck
-        set run [dict get $runs $name 1]
+        set run [dict get $runs $name full]
         set total [expr {[dict get $run i_stage1] + [dict get $run i_stage2] + [set ${s}::bias_current]}]
-        dict set runs $name 1 total $total
-        lappend failures {*}[check_bounds $name [dict get $runs $name 1]]
+        dict set runs $name full total $total
+        lappend failures {*}[check_bounds $name [dict get $runs $name full]]
     }
     if {![dict exists $runs slow_hot]} {
         error "budget: the specification has no slow_hot corner"
     }
 
     # Noise budget at slow_hot, 5.4 GHz, in cascade
-    set hot [dict get $runs slow_hot 0]
+    set hot [dict get $runs slow_hot stage1]
     set t [expr {[dict get $hot temp] + 273.15}]
     set factor [dict get $hot factor]
     set r1 [expr {[dict get $coils L1 r] * $factor}]
@@ -216,21 +364,29 @@ proc ::bsnim::budget {r table corners kit base decks} {
     set zs [dict get $av zout]
     set f_ladder [passive_noise_factor $ga $t]
     set figures [dict create]
-    foreach variant {0 1} {
+    foreach variant {stage1 full quiet_feeds ideal_rf} {
         set row [::bsnim::spice::at [dict get $runs slow_hot $variant noise] $f_hi]
         set np [from_sp [dict get $row sp_nfmin_re] [dict get $row sp_rn_re] \
             [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] [set ${s}::z0] $t]
         dict set figures $variant [noise_factor $np $zs]
-        dict set figures np$variant $np
+        dict set figures np_$variant $np
     }
-    set f_dev [dict get $figures 0]
-    set f_full [dict get $figures 1]
+    set f_dev [dict get $figures stage1]
+    set f_full [dict get $figures full]
+    set f_quiet [dict get $figures quiet_feeds]
+    set f_ideal [dict get $figures ideal_rf]
     set total [expr {$f_ladder + ($f_dev - 1) / $ga + ($f_full - $f_dev) / $ga}]
+    set after [expr {$f_ladder + ($f_dev - 1) / $ga}]
+    set feed_r [dict get $table resistors slow_hot feed_r]
     set noise [dict create ga $ga zs $zs r1 $r1 rlg $rlg t $t \
         nf_ladder [expr {10 * log10($f_ladder)}] \
-        nf_after_ladder [expr {10 * log10($f_ladder + ($f_dev - 1) / $ga)}] \
+        nf_after_ladder [expr {10 * log10($after)}] \
         nf_total [expr {10 * log10($total)}] f_dev $f_dev f_full $f_full \
-        np_dev [dict get $figures np0] np_full [dict get $figures np1]]
+        feed_r $feed_r \
+        feed_df [expr {$f_dev - $f_quiet}] feed_df_hand [feed_noise $feed_r $t $zs] \
+        feed_db [expr {10 * log10($after) - 10 * log10($f_ladder + ($f_quiet - 1) / $ga)}] \
+        rf_db [expr {10 * log10($after) - 10 * log10($f_ladder + ($f_ideal - 1) / $ga)}] \
+        np_dev [dict get $figures np_stage1] np_full [dict get $figures np_full]]
     dict create runs $runs coils $coils noise $noise failures $failures
 }
 
@@ -331,13 +487,64 @@ proc ::bsnim::write_report {path r checks table} {
         [expr {100 * [dict get $lc error_l1c1]}] [expr {100 * [dict get $lc error_lgc]}] [dict get $lc target]]
     lappend out [format "Transformer: M %.4f nH for Rs,TF %.1f ohm (eq. 31), k %.4f with Ld %.3f nH" \
         [expr {[dict get $r mutual] * 1e9}] [dict get $r ropt_hi] [dict get $r k] [expr {[dict get $r ld] * 1e9}]]
-    lappend out [format "Load: M2 gate %.1f fF (typical), %.1f fF (largest); Cc %.0f fF, plate %.1f um, bottom plate %.2f fF; CL %.1f fF" \
-        [expr {[dict get $r cin2_typ] * 1e15}] [expr {[dict get $r cin2] * 1e15}] [expr {[dict get $r cc] * 1e15}] \
-        [dict get $r plate side] [expr {[dict get $r plate bottom] * 1e15}] [expr {[dict get $r cl] * 1e15}]]
+    lappend out [format "Load: M2 gate in the circuit at 5.4 GHz %.1f fF (typical), %.1f fF (largest), %.2f mS of conductance (typical); with the drain held %.1f fF (typical), %.1f fF (largest) at 3.6 GHz" \
+        [expr {[dict get $r cin2_typ] * 1e15}] [expr {[dict get $r cin2] * 1e15}] [expr {[dict get $r gin2_typ] * 1e3}] \
+        [expr {[dict get $r held_typ] * 1e15}] [expr {[dict get $r held] * 1e15}]]
+    lappend out [format "Cc %.0f fF, plate %.1f um, bottom plate %.2f fF; CL %.1f fF" \
+        [expr {[dict get $r cc] * 1e15}] [dict get $r plate side] [expr {[dict get $r plate bottom] * 1e15}] [expr {[dict get $r cl] * 1e15}]]
     lappend out [format "Frequencies: f0,IF %.2f GHz (eq. 27), f0,CF %.2f GHz (eq. 26), f0,Peak %.2f GHz (eq. 29); Rs,CF %.1f ohm (eq. 24) against Re{Zopt*} %.1f ohm at 2.4 GHz" \
         [expr {[dict get $r f0if] / 1e9}] [expr {[dict get $r f0cf] / 1e9}] [expr {[dict get $r fpeak] / 1e9}] \
         [dict get $r rs_cf] [dict get $r ropt_lo]]
-    lappend out [format "vcas %.3f V (worst corner %s)" [dict get $r vcas] [dict get $r vcas_corner]]
+    lappend out ""
+    set st [dict get $r stage2]
+    set bound [set ${s}::vcas_margin]
+    lappend out [format "Stage 2: M2 and M3 of %s fingers of %.2f um, picked for vcas_need + VSDsat at least %.0f mV under VDD at every corner" \
+        [join [set ${s}::stage2_candidates] ", "] [set ${s}::wf2] [expr {$bound * 1e3}]]
+    lappend out [format "(VSDsat: the bias block's PMOS source, w=%gu l=%gu m=%d, at %.0f uA with its drain at vcas_need; figures in V, margin VDD - vcas_need - VSDsat)" \
+        [set ${s}::source_w] [set ${s}::source_l] [set ${s}::source_m] [expr {[set ${s}::source_current] * 1e6}]]
+    lappend out [format "%-9s %-10s %9s %9s %9s %9s %9s %10s" candidate corner vcas_need Vgs3 Vdsat2 VSDsat sum margin_mV]
+    foreach nf [lsort -integer [set ${s}::stage2_candidates]] {
+        set worst [dict get $st worst n$nf]
+        foreach corner [dict get $r corner_order] {
+            set row [dict get $st rows n$nf $corner]
+            set mark ""
+            if {$corner eq [dict get $worst corner]} {
+                set mark [expr {[dict get $worst slack] >= 0 ? "  worst, meets" : "  worst, misses"}]
+            }
+            if {"n$nf" eq [dict get $st name] && $corner eq [lindex [dict get $r corner_order] end]} {
+                append mark "  <- picked"
+            }
+            lappend out [format "%-9s %-10s %9.4f %9.4f %9.4f %9.4f %9.4f %10.1f%s" n$nf $corner \
+                [dict get $row vcas_need] [dict get $row m3_vgs] [dict get $row m2_vdss] [dict get $row source_vdss] \
+                [dict get $row sum] [expr {[dict get $row margin] * 1e3}] $mark]
+        }
+    }
+    lappend out [format "At the pick, %s (ibias2 %.1f uA into %d units):" [dict get $st name] \
+        [expr {[dict get $r ibias2] * 1e6}] [set ${s}::units2]]
+    lappend out [format "%-10s %14s %16s %16s %16s" corner vcas_over_Vgs3 margin_mV margin_low_mV vcas_need_low]
+    foreach corner [dict get $r corner_order] {
+        set row [dict get $st rows [dict get $st name] $corner]
+        set record [dict get $table stage2 $corner [dict get $st name]]
+        set low [expr {$::bsnim::setting::vdd_low - [dict get $record vcas_need_low] - [dict get $record source_vdss_low]}]
+        lappend out [format "%-10s %14.4f %16.1f %16.1f %16.4f" $corner \
+            [expr {[dict get $row vcas_need] - [dict get $row m3_vgs]}] [expr {[dict get $row margin] * 1e3}] \
+            [expr {$low * 1e3}] [dict get $record vcas_need_low]]
+    }
+    lappend out [format "(margin at VDD %.2f V and at the bias block's lowest supply, %.2f V; the bound of %.0f mV applies at %.2f V only)" \
+        [dict get [lindex [dict values [dict get $table corners]] 0] vdd] $::bsnim::setting::vdd_low [expr {$bound * 1e3}] \
+        [dict get [lindex [dict values [dict get $table corners]] 0] vdd]]
+    lappend out [format "vcas of the deck %.3f V (worst corner %s)" [dict get $r vcas] [dict get $r vcas_corner]]
+    lappend out ""
+    lappend out "Resistors in the kit's models (r in kohm; c from each end to the body, cc between the ends, in fF, at 5.4 GHz):"
+    lappend out [format "%-10s %9s %9s %9s %9s %9s %9s" corner feed_r feed_c feed_cc rf_r rf_c rf_cc]
+    foreach corner [dict get $r corner_order] {
+        set row [dict get $table resistors $corner]
+        lappend out [format "%-10s %9.1f %9.3f %9.3f %9.3f %9.3f %9.3f" $corner \
+            [expr {[dict get $row feed_r] / 1e3}] [expr {[dict get $row feed_c] * 1e15}] [expr {[dict get $row feed_cc] * 1e15}] \
+            [expr {[dict get $row rf_r] / 1e3}] [expr {[dict get $row rf_c] * 1e15}] [expr {[dict get $row rf_cc] * 1e15}]]
+    }
+    lappend out [format "(feed rhigh w %.2f um l %.2f um, at least %.0f kohm at typical; Rf rppd w %.2f um l %.2f um)" \
+        [set ${s}::feed_w] [set ${s}::feed_l] [expr {[set ${s}::feed_min] / 1e3}] [set ${s}::rf_w] [set ${s}::rf_l]]
     lappend out ""
     lappend out "Coils (first cut on TopMetal2, [format %.0f [expr {[set ${s}::coil_width] * 1e6}]] um wide, typical sheet, 5.4 GHz):"
     dict for {key c} [dict get $checks coils] {
@@ -346,25 +553,31 @@ proc ::bsnim::write_report {path r checks table} {
     }
     lappend out ""
     lappend out "Operating points on the design's own bias, vcas fixed:"
-    lappend out [format "%-10s %9s %9s %9s %9s %8s %8s %8s %8s" corner I1_mA I2_mA bias_mA total_mA M1N_mV M1P_mV M2_mV M3_mV]
+    lappend out [format "%-10s %9s %9s %9s %9s %9s %9s %8s %8s %8s %8s" corner I1_mA I2_mA MD1_mA deck_bias_mA \
+        bias_mA total_mA M1N_mV M1P_mV M2_mV M3_mV]
     dict for {name variants} [dict get $checks runs] {
-        set run [dict get $variants 1]
-        lappend out [format "%-10s %9.3f %9.3f %9.3f %9.3f %8.1f %8.1f %8.1f %8.1f" $name \
+        set run [dict get $variants full]
+        lappend out [format "%-10s %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %8.1f %8.1f %8.1f %8.1f" $name \
             [expr {[dict get $run i_stage1] * 1e3}] [expr {[dict get $run i_stage2] * 1e3}] \
+            [expr {[dict get $run i_md1] * 1e3}] [expr {[dict get $run i_bias] * 1e3}] \
             [expr {[set ${s}::bias_current] * 1e3}] [expr {[dict get $run total] * 1e3}] \
             [expr {[dict get $run m1n_margin] * 1e3}] [expr {[dict get $run m1p_margin] * 1e3}] \
             [expr {[dict get $run m2_margin] * 1e3}] [expr {[dict get $run m3_margin] * 1e3}]]
     }
-    lappend out "(bias: the plan's budget for the bias block, which is not built yet)"
+    lappend out "(deck_bias: the deck's ibias1, ibias2 and stage-1 bias loop; bias: the bias block's budget, which the total counts in their place)"
     lappend out ""
     set n [dict get $checks noise]
-    lappend out [format "Noise budget, slow_hot, 5.4 GHz, coils at %.2f times typical:" [dict get [dict get $checks runs] slow_hot 0 factor]]
+    lappend out [format "Noise budget, slow_hot, 5.4 GHz, coils at %.2f times typical:" [dict get [dict get $checks runs] slow_hot stage1 factor]]
     lappend out [format "  ladder and Lg: R(L1) %.2f ohm, R(Lg) %.2f ohm, available gain %.3f dB, NF %.2f dB" \
         [dict get $n r1] [dict get $n rlg] [expr {10 * log10([dict get $n ga])}] [dict get $n nf_ladder]]
     lappend out [format "  source seen by the gates: %.1f %+.1fj ohm" {*}[dict get $n zs]]
     lappend out [format "  input devices with their bias feeds (.sp): NFmin %.2f dB; NF after the ladder %.2f dB" \
         [dict get $n np_dev nfmin_db] [dict get $n nf_after_ladder]]
-    lappend out [format "  stage 2 (.sp with Ld, Cc and the cascode): total NF %.2f dB against the plan's 3.3 dB and the limit 4.5 dB" \
+    lappend out [format "    of which the stage-1 feed (rhigh, %.1f kohm at 85 C): %.3f dB; its noise factor %.4f, by hand %.4f" \
+        [expr {[dict get $n feed_r] / 1e3}] [dict get $n feed_db] [dict get $n feed_df] [dict get $n feed_df_hand]]
+    lappend out [format "    of which Rf in rppd against an ideal %.0f kohm (its capacitance): %+.3f dB" \
+        [expr {[set ${s}::rf] / 1e3}] [dict get $n rf_db]]
+    lappend out [format "  stage 2 (.sp with Ld, Cc, the cascode and its feed): total NF %.2f dB against the plan's 3.3 dB and the limit 4.5 dB" \
         [dict get $n nf_total]]
     if {[llength [dict get $checks failures]] > 0} {
         lappend out ""
@@ -374,7 +587,7 @@ proc ::bsnim::write_report {path r checks table} {
         }
     } else {
         lappend out ""
-        lappend out "Bounds: every device keeps at least 50 mV and the total stays under 8 mA at every corner."
+        lappend out "Bounds: every device keeps at least 50 mV, the total stays under 8 mA at every corner, and the gate feed is at least [format %.0f [expr {[set ${s}::feed_min] / 1e3}]] kohm at typical."
     }
     set channel [open $path w]
     puts $channel [join $out \n]

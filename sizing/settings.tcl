@@ -20,25 +20,63 @@ namespace eval ::bsnim::setting {
     # Source impedance and the Re{Zopt*} that the width pick aims at, ohm
     variable z0 50.0
     variable target 50.0
-    # Stage 2: M2 and M3 of 30 fingers of 1.35 um (40.5 um, the plan's
-    # first cut), a mirror of 1:30 from one finger at iref, gate feed rfeed
+    # Stage 2: M2 and M3 of equal finger counts, picked from these
+    # candidates by the vcas bound below; fingers of 1.35 um
     variable wf2 1.35
-    variable nf2 30
     variable wf3 1.35
-    variable nf3 30
-    variable iref 100e-6
-    variable rfeed 20e3
-    variable ratio 30
-    # Self-bias resistor of the inverter, ohm (the paper's section IV)
+    variable stage2_candidates {60 80 100 120}
+    variable stage2_current 3e-3
+    # Stage-2 mirror: a diode of units2 of M2's fingers under a replica
+    # cascode of as many of M3's fingers, so ibias2 is units2/nf2 of the
+    # stage current
+    variable units2 4
+    # PMOS source of the bias block's vcas replica: three units of
+    # sg13_lv_pmos w=8u l=4u m=2, simulated as one instance of m=6
+    variable source_w 8.0
+    variable source_l 4.0
+    variable source_m 6
+    variable source_current 30e-6
+    # vcas bound: vcas_need plus the source's VSDsat at least this far
+    # under VDD at every corner. Of the pair in prefer, the larger is
+    # taken when both meet the bound and the smaller clears it by less
+    # than prefer_slack.
+    variable vcas_margin 0.050
+    variable prefer {80 100}
+    variable prefer_slack 0.020
+    # Lowest supply of the bias block, V; its margin is printed, not bound
+    variable vdd_low 1.08
+    # Stage-1 bias: ibias1 into vb1; MD1 of md1_units of M1N's fingers,
+    # its drain held at the inverter's output by MPR (mpr_units fingers of
+    # the replica PMOS); MPC (one finger) feeds MND, whose copy MNS
+    # returns the current to vb1, so MD1 carries mpr_units times ibias1
+    variable ibias1 50e-6
+    variable md1_units 2
+    variable mpr_units 13
+    variable replica_w 7.5
+    variable replica_l 0.5
+    variable return_w 4.0
+    variable return_l 1.0
+    variable cbias1 2e-12
+    # Gate feeds of both stages: rhigh, w and l in um, at least feed_min
+    # ohm at typical (1360 ohm/sq on 0.42 um of effective width, plus
+    # 160 ohm of heads)
+    variable feed_w 0.5
+    variable feed_l 61.7
+    variable feed_min 200e3
+    # Self-bias resistor of the inverter (the paper's section IV) in
+    # rppd, w and l in um: 260 ohm/sq on 0.512 um, plus 140 ohm of heads
     variable rf 10e3
+    variable rf_w 0.5
+    variable rf_l 19.42
     # Cc at least this many times M2's gate capacitance
     variable cc_factor 10.0
     # Headroom and current limits: VDS - VDSsat at least 50 mV; total
     # supply current under 8 mA at every corner
     variable headroom 0.050
     variable current_limit 8e-3
-    # Bias block current: the plan's budget, until the block is built
-    variable bias_current 0.4e-3
+    # Bias block current, counted at its budget (multi-unit diodes of
+    # both stages included) in place of the deck's ideal references
+    variable bias_current 1.0e-3
     # Agreement asked of the hand noise parameters at 3.6 GHz
     variable zopt_agreement 0.20
     variable nfmin_agreement_db 0.3

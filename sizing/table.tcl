@@ -16,11 +16,14 @@ namespace eval ::bsnim::table {
     }
     unset dev key tag
     variable stage2_keys {vcas_need i2 vg2 vx m2_vds m2_vdss m2_gm m2_gds
-        m3_vgs m3_vds m3_vdss m3_gm m2_cgd m2_cgs}
+        m3_vgs m3_vds m3_vdss m3_gm m2_cgd m2_cgs m2_cin m2_gin source_vsd source_vdss
+        vcas_need_low m2_vdss_low m3_vgs_low source_vdss_low}
+    variable resistor_keys {feed_r feed_c feed_cc rf_r rf_c rf_cc}
 }
 
 # Read the table into a dict: settings, corners (name -> temp, vdd),
-# pairs (corner -> candidate -> record), stage2 (corner -> record). A
+# pairs (corner -> candidate -> record), stage2 (corner -> candidate ->
+# record), resistors (corner -> record). A
 # missing file, an unknown line, a missing key or a value that is not a
 # number fails.
 proc ::bsnim::table::read {path} {
@@ -30,7 +33,7 @@ proc ::bsnim::table::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    set result [dict create settings {} corners {} pairs {} stage2 {} settings_text ""]
+    set result [dict create settings {} corners {} pairs {} stage2 {} resistors {} settings_text ""]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -63,9 +66,14 @@ proc ::bsnim::table::read {path} {
                 dict set result pairs [lindex $words 1] [lindex $words 2] $record
             }
             stage2 {
+                expect_count $words 4 $number $path
+                set record [record [lindex $words 3] $::bsnim::table::stage2_keys $number $path]
+                dict set result stage2 [lindex $words 1] [lindex $words 2] $record
+            }
+            resistors {
                 expect_count $words 3 $number $path
-                set record [record [lindex $words 2] $::bsnim::table::stage2_keys $number $path]
-                dict set result stage2 [lindex $words 1] $record
+                set record [record [lindex $words 2] $::bsnim::table::resistor_keys $number $path]
+                dict set result resistors [lindex $words 1] $record
             }
             default {
                 error "device table: unknown entry '[lindex $words 0]' on line $number of $path"
@@ -76,8 +84,10 @@ proc ::bsnim::table::read {path} {
         error "device table: no corners in $path"
     }
     dict for {corner values} [dict get $result corners] {
-        if {![dict exists $result pairs $corner] || ![dict exists $result stage2 $corner]} {
-            error "device table: corner $corner has no pair or no stage-2 record in $path"
+        foreach kind {pairs stage2 resistors} {
+            if {![dict exists $result $kind $corner]} {
+                error "device table: corner $corner has no $kind record in $path"
+            }
         }
     }
     return $result
