@@ -21,10 +21,12 @@ namespace eval ::bsnim::setting {
     variable z0 50.0
     variable target 50.0
     # Stage 2: M2 and M3 of equal finger counts, picked from these
-    # candidates by the vcas bound below; fingers of 1.35 um
+    # candidates by the vcas bound below; fingers of 1.35 um. 140 is on
+    # the list because 60 to 120 miss the bound at slow_hot, where the
+    # source's VSDsat is 0.26 V.
     variable wf2 1.35
     variable wf3 1.35
-    variable stage2_candidates {60 80 100 120}
+    variable stage2_candidates {60 80 100 120 140}
     variable stage2_current 3e-3
     # Stage-2 mirror: a diode of units2 of M2's fingers under a replica
     # cascode of as many of M3's fingers, so ibias2 is units2/nf2 of the

@@ -121,10 +121,110 @@ expect_error table_missing_file_fails "*no file*absent.txt*" \
     [list ::bsnim::table::read [file join $cases absent.txt]]
 expect_error table_garbled_number_fails "*n_gm_um is not a number: '3.0q'*" \
     [list ::bsnim::table::read [file join $cases garbled_number.txt]]
-expect_error table_cut_in_pair_fails "*unreadable line 7 *" \
+expect_error table_cut_in_pair_fails "*unreadable line 8 *" \
     [list ::bsnim::table::read [file join $cases cut_in_pair.txt]]
 expect_error table_unknown_entry_fails "*unknown entry 'stage3'*" \
     [list ::bsnim::table::read [file join $cases unknown_entry.txt]]
+expect_error table_stage2_without_candidate_fails "*line 9 *has 3 fields, not 4*" \
+    [list ::bsnim::table::read [file join $cases stage2_old_format.txt]]
+expect_error table_no_resistors_fails "*typical has no resistors record*" \
+    [list ::bsnim::table::read [file join $cases no_resistors.txt]]
+
+# Stage-2 pick by the vcas bound: vcas_need + VSDsat at most VDD - 50 mV,
+# 1.150 V at 1.2 V, at every corner. Every record below sums to 1.000 V
+# (150 mV clear) unless a case sets it; the candidate under test is moved
+# with VSDsat alone, so that vcas_need stays 0.75 V.
+proc stage2_table {sums} {
+    set table [dict create]
+    foreach corner {typical slow_hot} {
+        foreach nf {60 80 100 120} {
+            set sum 1.000
+            if {[dict exists $sums $corner n$nf]} {
+                set sum [dict get $sums $corner n$nf]
+            }
+            dict set table $corner n$nf [dict create vcas_need 0.75 m3_vgs 0.55 m2_vdss 0.15 \
+                source_vdss [expr {$sum - 0.75}]]
+        }
+    }
+    return $table
+}
+set two_corners {typical {temp 27 vdd 1.2} slow_hot {temp 85 vdd 1.2}}
+proc pick_name {sums {candidates {60 80 100 120}} {corners ""}} {
+    if {$corners eq ""} {
+        set corners $::two_corners
+    }
+    dict get [::bsnim::pick_stage2 [stage2_table $sums] $corners $candidates] name
+}
+foreach {label sum expected} {1.1501V_misses 1.1501 n80 1.1500V_meets 1.1500 n60 1.1499V_meets 1.1499 n60} {
+    set forward [pick_name [dict create slow_hot [dict create n60 $sum]]]
+    set backward [pick_name [dict create slow_hot [dict create n60 $sum]] {120 100 80 60}]
+    report stage2_n60_${label} [expr {$forward eq $expected && $backward eq $expected}] \
+        "picked $forward and $backward (list reversed); expected $expected"
+}
+# The worst corner is named in the failure, whichever corner it is and
+# in either order of the corners
+foreach {worst other} {typical slow_hot slow_hot typical} {
+    foreach order [list [list $worst $other] [list $other $worst]] {
+        set corners [dict create [lindex $order 0] {temp 27 vdd 1.2} [lindex $order 1] {temp 27 vdd 1.2}]
+        set sums [dict create $worst {n60 1.1700 n80 1.1700 n100 1.1700 n120 1.1520} \
+            $other {n60 1.1600 n80 1.1600 n100 1.1600 n120 1.1510}]
+        expect_error stage2_none_meets_names_${worst}_[join $order _] \
+            "*nearest n120 at $worst: vcas_need 0.7500 V + VSDsat 0.4020 V = 1.1520 V, 2.0 mV over 1.1500 V*" \
+            [list ::bsnim::pick_stage2 [stage2_table $sums] $corners {60 80 100 120}]
+    }
+}
+# The nearest candidate is the one with the least worst excess, in either
+# order of the list
+set sums [dict create slow_hot {n60 1.1600 n80 1.1503 n100 1.1508 n120 1.1505}]
+foreach candidates {{60 80 100 120} {120 100 80 60}} {
+    expect_error "stage2_nearest_is_n80_[join $candidates _]" "*nearest n80 at slow_hot*0.3 mV over*" \
+        [list ::bsnim::pick_stage2 [stage2_table $sums] $two_corners $candidates]
+}
+# Between 80 and 100: 100 when 80 clears the bound by less than 20 mV
+foreach {label sum expected} {19.9mV 1.1301 n100 20.0mV 1.1300 n80 20.1mV 1.1299 n80} {
+    set got [pick_name [dict create typical [dict create n60 1.2 n80 $sum]]]
+    report stage2_n80_slack_${label} [expr {$got eq $expected}] "picked $got; expected $expected"
+}
+set got [pick_name [dict create typical {n60 1.2 n80 1.1400 n100 1.1501}]]
+report stage2_n80_kept_when_n100_misses [expr {$got eq "n80"}] "picked $got; expected n80"
+set got [pick_name [dict create typical {n60 1.2 n80 1.2 n100 1.1200 n120 1.0}]]
+report stage2_n100_when_n80_misses [expr {$got eq "n100"}] "picked $got; expected n100"
+expect_error stage2_empty_list_fails "*no candidates*" {::bsnim::pick_stage2 [stage2_table {}] $two_corners {}}
+expect_error stage2_garbled_candidate_fails "*whole number*'8o'*" \
+    {::bsnim::pick_stage2 [stage2_table {}] $two_corners {60 8o}}
+expect_error stage2_missing_candidate_fails "*no n140 at typical*" \
+    {::bsnim::pick_stage2 [stage2_table {}] $two_corners {60 140}}
+set garbled [stage2_table {}]
+dict set garbled slow_hot n60 source_vdss 0.2x5
+expect_error stage2_garbled_figure_fails "*source_vdss of n60 at slow_hot is not a number: '0.2x5'*" \
+    [list ::bsnim::pick_stage2 $garbled $two_corners {60 80}]
+set missing [stage2_table {}]
+dict unset missing typical n80 m3_vgs
+expect_error stage2_missing_figure_fails "*n80 at typical has no m3_vgs*" \
+    [list ::bsnim::pick_stage2 $missing $two_corners {60 80}]
+
+# Gate feed bound: at least 200 kohm at typical
+foreach {label r count} {199.9k 199.9e3 1 200.0k 200.0e3 0 200.1k 200.1e3 0} {
+    set lines [::bsnim::check_feed [dict create typical [dict create feed_r $r]]]
+    report feed_${label}_[expr {$count ? "flagged" : "passes"}] \
+        [expr {[llength $lines] == $count && ($count == 0 || [string match "*gate feed of 199.9 kohm*" [lindex $lines 0]])}] \
+        "failure lines: '[join $lines {; }]'"
+}
+expect_error feed_missing_fails "*no feed resistance at typical*" \
+    {::bsnim::check_feed [dict create slow_hot {feed_r 218e3}]}
+expect_error feed_garbled_fails "*not a number: '2e5k'*" \
+    {::bsnim::check_feed [dict create typical {feed_r 2e5k}]}
+
+# Hand noise of a gate feed.
+#   r = 200 kohm at 290 K from 50 ohm: dF = 50 / 200e3 = 2.5e-4
+#   r = 218467 ohm at 358.15 K from 52.2 + j159.7 ohm:
+#     |zs|^2 = 2724.84 + 25504.09 = 28228.93 ohm^2; r Re{zs} = 1.140398e7
+#     dF = 358.15/290 * 28228.93 / 1.140398e7 = 1.235 * 2.475354e-3 = 3.05706e-3
+report feed_noise_50ohm [near [::bsnim::feed_noise 200e3 290.0 {50.0 0.0}] 2.5e-4 1e-6] \
+    "dF [::bsnim::feed_noise 200e3 290.0 {50.0 0.0}], hand value 2.5e-4"
+report feed_noise_gates_hot [near [::bsnim::feed_noise 218467 358.15 {52.2 159.7}] 3.05706e-3 1e-4] \
+    "dF [::bsnim::feed_noise 218467 358.15 {52.2 159.7}], hand value 3.05706e-3"
+expect_error feed_noise_no_resistance_fails "*must be positive*" {::bsnim::feed_noise 200e3 290.0 {0.0 50.0}}
 
 # The second noise-parameter table of a report, read back by its header
 # and held to the figures that each column names, from the device table:
@@ -199,6 +299,63 @@ if {[expect_value noise_table_mislabelled [list noise_table_differences [file jo
 expect_error noise_table_missing_fails "*no table*" [list noise_table_differences [file join $cases good.txt] $committed]
 expect_error noise_table_short_row_fails "*does not fit*" \
     [list noise_table_differences [file join $cases report_short_row.txt] $committed]
+
+# The committed report against the committed table and sizes file: the
+# stage-2 pick is the one pick_stage2 makes on the table, every printed
+# margin is VDD - vcas_need - VSDsat of the table, and the feed's noise
+# from the runs of the deck is within a factor of 1.5 of the hand figure.
+# The rhigh model's heads in series with its end capacitance add about a
+# third at 5.4 GHz, so a factor of 2 falls outside.
+proc report_stage2 {path table sizes_path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -regexp $lines {^candidate\s+corner\s+vcas_need}]
+    if {$start < 0} {
+        error "report: no stage-2 table in $path"
+    }
+    set picked ""
+    set differences {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {![regexp {^(n\d+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s+\S+\s+(\S+)} $line -> name corner need vdss margin]} {
+            break
+        }
+        if {[string match "*<- picked*" $line]} {
+            set picked $name
+        }
+        set record [dict get $table stage2 $corner $name]
+        set expected [expr {1e3 * ([dict get $table corners $corner vdd] - [dict get $record vcas_need] - [dict get $record source_vdss])}]
+        if {abs($margin - $expected) > 0.051} {
+            lappend differences "$name $corner margin $margin mV, table $expected mV"
+        }
+    }
+    set feed ""
+    foreach line $lines {
+        if {[regexp {its noise factor (\S+), by hand (\S+)} $line -> run hand]} {
+            set feed [list $run $hand]
+        }
+    }
+    if {$picked eq "" || $feed eq ""} {
+        error "report: no stage-2 pick or no feed line in $path"
+    }
+    set sizes [dict create]
+    namespace eval ::report_sizes [list set sizes {}]
+    namespace eval ::report_sizes [list source $sizes_path]
+    dict create picked $picked differences $differences feed $feed nf2 [dict get $::report_sizes::sizes M2 nf]
+}
+if {[expect_value report_stage2_committed [list report_stage2 [file join $root sizing report.txt] $committed \
+        [file join $root blocks lna sizes.tcl]] found]} {
+    set pick [dict get [::bsnim::pick_stage2 [dict get $committed stage2] [dict get $committed corners] \
+        $::bsnim::setting::stage2_candidates] name]
+    report report_stage2_pick [expr {[dict get $found picked] eq $pick && "n[dict get $found nf2]" eq $pick}] \
+        "report picks [dict get $found picked], sizes file n[dict get $found nf2], the table gives $pick"
+    report report_stage2_margins [expr {[llength [dict get $found differences]] == 0}] [join [dict get $found differences] "; "]
+    lassign [dict get $found feed] run hand
+    report report_feed_noise_against_hand [expr {$run / $hand <= 1.5 && $hand / $run <= 1.5}] \
+        "feed noise factor $run from the runs, $hand by hand"
+}
+expect_error report_stage2_missing_fails "*no stage-2 table*" \
+    [list report_stage2 [file join $cases report_mislabelled.txt] $committed [file join $root blocks lna sizes.tcl]]
 
 # Command line with an unknown kit: it must stop before it writes
 # anything, with a message naming the kit

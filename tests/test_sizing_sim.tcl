@@ -65,17 +65,19 @@ report pick_follows_hand_when_agreeing [expr {[dict get $choice source] eq "hand
     "source [dict get $choice source], pick [dict get $choice name]"
 
 # The stage-1 bench of the primitives feeds M1N from the mirror diode MD1
-# of the sizes file; a width that no longer matches would move the
-# bench's current away from 1:30
+# of the sizes file; a diode that no longer matches would move the
+# bench's current away from five times MD1's
 source [file join $root blocks lna sizes.tcl]
 set channel [open [file join $root primitives bench stage1_dc.sp] r]
 set bench [read $channel]
 close $channel
-if {[regexp -line {^XMD \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u } $bench -> width]} {
-    report bench_diode_matches_sizes [expr {abs($width - [dict get $sizes MD1 wf]) < 1e-9}] \
-        "bench diode $width um, sizes file MD1 [dict get $sizes MD1 wf] um"
+if {[regexp -line {^XMD1 \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=(\d+)$} $bench -> width length count]} {
+    set md1 [dict get $sizes MD1]
+    report bench_diode_matches_sizes [expr {abs($width - [dict get $md1 wf]) < 1e-9 \
+        && abs($length - [dict get $md1 l]) < 1e-9 && $count == [dict get $md1 nf]}] \
+        "bench diode $count x $width/$length um, sizes file MD1 [dict get $md1 nf] x [dict get $md1 wf]/[dict get $md1 l] um"
 } else {
-    report bench_diode_matches_sizes 0 "no XMD line in primitives/bench/stage1_dc.sp"
+    report bench_diode_matches_sizes 0 "no XMD1 line in primitives/bench/stage1_dc.sp"
 }
 
 finish

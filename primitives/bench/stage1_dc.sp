@@ -1,9 +1,14 @@
-* Stage-1 pair operating point with its 1:30 mirror diode (MD1 of the sizes file: one finger of a thirtieth of M1N's width)
+* Stage-1 pair operating point on its bias loop (MD1 of the sizes file: two of M1N's 6 um fingers at 13 times ibias1, drain held at the output by MPR)
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_pair 0
-Iref vdd bias 100u
-XMD bias bias 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-Rgate bias gn 20k
+Ibias1 vdd vb1 50u
+Cb1 vb1 0 2p
+XMD1 r1 vb1 0 0 sg13_lv_nmos w=6u l=0.13u ng=1 m=2
+XMPR r1 r1 vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 m=13
+XMPC md r1 vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 m=1
+XMND md md 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMNS vb1 md 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+Rgate vb1 gn 200k
 Rf out gp 10k
 Xdut gn gp out vdd_pair 0 stage1_pair
 
