@@ -381,7 +381,7 @@ The configuration `signoff/primitives.toml` signs off eighteen cells drawn by `p
 | `mirror_n4` | 1:4 nmos mirror, diode A of two 8 x 4 um units and output B of eight, B B A B B in both rows | 967.2 um² |
 | `mirror_p3` | 1:1:1 pmos mirror of two 6 x 3 um units each, A B C over C B A, in its well ring | 553.2 um² |
 
-Each coil cell sits in a substrate ring at least 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair with M1N's gate on a 1:30 mirror diode at 100 uA (one finger of 2 um, MD1 of the sizes file) and M1P's gate fed from the output through 10 kohm.
+Each coil cell sits in a substrate ring at least 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The current table was made with the earlier bench, which held M1N's gate on a 1:30 mirror diode at 100 uA. The bench `primitives/bench/stage1_dc.sp` now biases the extracted pair on the stage-1 bias loop of the sizes file (MD1 of two of M1N's 6 um fingers at 13 times 50 uA, its drain held at the output by MPR) and feeds M1P's gate from the output through 10 kohm. With the schematic pair in place of the extracted one, it gives 3.099, 3.141 and 3.023 mA at typical, slow_hot and fast_cold (ngspice-45 on the bench, 2026-12-24). signoff was not run again on it.
 
 | Corner | Current through the pair |
 |---|---|
