@@ -21,9 +21,7 @@ namespace eval ::bsnim::setting {
     variable z0 50.0
     variable target 50.0
     # Stage 2: M2 and M3 of equal finger counts, picked from these
-    # candidates by the vcas bound below; fingers of 1.35 um. 140 is on
-    # the list because 60 to 120 miss the bound at slow_hot, where the
-    # source's VSDsat is 0.26 V.
+    # candidates by the vcas bound below; fingers of 1.35 um
     variable wf2 1.35
     variable wf3 1.35
     variable stage2_candidates {60 80 100 120 140}
@@ -32,12 +30,14 @@ namespace eval ::bsnim::setting {
     # cascode of as many of M3's fingers, so ibias2 is units2/nf2 of the
     # stage current
     variable units2 4
-    # PMOS source of the bias block's vcas replica: three units of
-    # sg13_lv_pmos w=8u l=4u m=2, simulated as one instance of m=6
-    variable source_w 8.0
-    variable source_l 4.0
-    variable source_m 6
-    variable source_current 30e-6
+    # PMOS source of the bias block's vcas replica: four mirror units of
+    # sg13_lv_pmos w=32u l=2u, simulated as one instance of m=4. Units of
+    # W/L 4 had a VSDsat of 0.26 V at slow_hot, which no candidate up to
+    # 120 fingers fits under the supply.
+    variable source_w 32.0
+    variable source_l 2.0
+    variable source_m 4
+    variable source_current 40e-6
     # vcas bound: vcas_need plus the source's VSDsat at least this far
     # under VDD at every corner. Of the pair in prefer, the larger is
     # taken when both meet the bound and the smaller clears it by less

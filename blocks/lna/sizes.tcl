@@ -16,23 +16,23 @@ dict set sizes ibias1 5e-05
 
 # Stage-2 cascode, picked for the vcas bound, and its diode of 4 of M2's fingers under
 # a replica cascode of 4 of M3's
-dict set sizes M2 {type nmos wf 1.35 l 0.13 nf 140 gate both}
-dict set sizes M3 {type nmos wf 1.35 l 0.13 nf 140 gate both}
+dict set sizes M2 {type nmos wf 1.35 l 0.13 nf 100 gate both}
+dict set sizes M3 {type nmos wf 1.35 l 0.13 nf 100 gate both}
 dict set sizes MD2 {type nmos wf 1.35 l 0.13 nf 4 gate both}
 dict set sizes M3R {type nmos wf 1.35 l 0.13 nf 4 gate both}
-dict set sizes ibias2 8.571e-05
+dict set sizes ibias2 0.00012
 
 # Ladder (eq. 22): C1 across L1 at the input, Lg in series with the gates
 dict set sizes L1 5.5e-09
 dict set sizes C1 3.55e-13
 dict set sizes Lg 5.14e-09
 # Drain inductor (eqs. 27 and 28) and the coupling MIM to M2's gate
-dict set sizes Ld 1.1e-09
-dict set sizes Cc 7.82e-12
+dict set sizes Ld 1.63e-09
+dict set sizes Cc 5.19e-12
 # Transformer Lg to Ld (eq. 31): M > 0 in the sense that makes Rs,TF = gm M / Cgs positive,
 # as a source inductor would; the transformer generator maps it to the winding directions
 dict set sizes M 1.901e-10
-dict set sizes k 0.07993
+dict set sizes k 0.06566
 # Stage-2 peaking and load: the plan's first cuts, not derived by this script
 dict set sizes L2 2e-09
 dict set sizes L3 6e-09
@@ -43,9 +43,9 @@ dict set sizes Rf {type rppd r 1e+04 w 0.50 l 19.42}
 dict set sizes Rfeed {type rhigh r 2.001e+05 w 0.50 l 61.70}
 # Cascode gate at each corner: vcas_need is Vgs3 + Vdsat2 + 50 mV plus the drop in L2, and
 # vcas_over_vgs3 what the replica adds under its M3 finger diode; source_vsdsat is the
-# VSDsat of the replica's PMOS source at 30 uA with its drain at vcas_need.
+# VSDsat of the replica's PMOS source at 40 uA with its drain at vcas_need.
 # vcas is the fixed value of the sizing's deck, the worst corner's (slow_hot).
-dict set sizes vcas_need {typical 0.8415 slow_hot 0.8805 fast_cold 0.8048}
-dict set sizes vcas_over_vgs3 {typical 0.2489 slow_hot 0.2589 fast_cold 0.2346}
-dict set sizes source_vsdsat {typical 0.2286 slow_hot 0.2588 fast_cold 0.1940}
-dict set sizes vcas 0.885
+dict set sizes vcas_need {typical 0.8932 slow_hot 0.9342 fast_cold 0.8549}
+dict set sizes vcas_over_vgs3 {typical 0.2648 slow_hot 0.2748 fast_cold 0.2513}
+dict set sizes source_vsdsat {typical 0.1542 slow_hot 0.1767 fast_cold 0.1283}
+dict set sizes vcas 0.935
