@@ -12,7 +12,7 @@ STAGE := bash .ci/stage
 PYTHON_EXE ?= $(shell bash .ci/python)
 
 .NOTPARALLEL:
-.PHONY: all test setup sizing sizes views layouts checks netlists models extract unit signoff clean
+.PHONY: all test setup sizing sizes views layouts checks netlists bias-netlist models extract unit signoff clean
 
 all: setup sizing views signoff
 
@@ -49,10 +49,15 @@ checks:
 	    $$python checks/centroid.py --gds build/gds --source primitives/cells.tcl --variable centroid_samples || status=1; \
 	    exit $$status'
 
-# Netlists written from the sizes file, compared by signoff with the
-# committed copies
+# Netlists written from the sizes file and, for the bias block, by xschem
+# from its schematic; signoff compares them with the committed copies
 netlists:
-	@$(STAGE) netlists $(TCLSH) primitives/netlist.tcl build/netlists
+	@$(STAGE) netlists bash -c '$(TCLSH) primitives/netlist.tcl build/netlists && \
+	    bash blocks/bias/netlist.sh build/netlists'
+
+# Write the bias block's netlist over the committed one
+bias-netlist:
+	@bash blocks/bias/netlist.sh blocks/bias
 
 # Inductor models from the coil model and the kit table, compared here
 # with the committed copies: signoff's rebuilt check reads every .lib

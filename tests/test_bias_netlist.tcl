@@ -1,0 +1,297 @@
+# Bias block netlist against the target circuit
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib check.tcl]
+set work [file join $root build tests bias_netlist [pid]]
+file delete -force $work
+file mkdir $work
+
+set netlist_path [file join $root blocks bias bias.spice]
+set ports {vdd vss ibias1 ibias2 vcas rref}
+set kit_devices {sg13_lv_nmos sg13_lv_pmos rppd}
+
+# List the mirror units by role, drain net and count
+set unit_params {w 16u l 4u ng 1 m 1}
+set roles {A r 2 B s 2 C ibias1 5 E ibias2 12 F vcas 3 D vdd 4}
+
+# List the other devices as in the target
+set others {
+    XMS  {s s vss vss}  sg13_lv_nmos {w 4u l 2u ng 1 m 1}
+    XR1  {r rref vss}   rppd         {w 1u l 89u m 1 b 0}
+    XMT  {t s vss vss}  sg13_lv_nmos {w 1u l 2u ng 1 m 1}
+    XMI1 {m r t vss}    sg13_lv_nmos {w 20u l 1u ng 1 m 1}
+    XMI2 {vp s t vss}   sg13_lv_nmos {w 20u l 1u ng 1 m 1}
+    XML1 {m m vdd vdd}  sg13_lv_pmos {w 4u l 2u ng 1 m 1}
+    XML2 {vp m vdd vdd} sg13_lv_pmos {w 4u l 2u ng 1 m 1}
+    XMS3 {st vss vdd vdd} sg13_lv_pmos {w 0.5u l 10u ng 1 m 1}
+    XMS2 {st s vss vss} sg13_lv_nmos {w 2u l 1u ng 1 m 1}
+    XMS1 {vp st vss vss} sg13_lv_nmos {w 1u l 1u ng 1 m 1}
+    XMV  {vcas vcas y vss} sg13_lv_nmos {w 1.35u l 0.13u ng 1 m 1}
+    XR2  {y vss vss}    rppd         {w 1u l 30u m 1 b 0}
+}
+
+# Read a netlist into its subcircuits; every line that is not a comment,
+# a subcircuit line or an instance is an error
+proc read_netlist {path} {
+    if {![file isfile $path]} {
+        error "no netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match +* $line]} {
+            if {[llength $lines] == 0} {
+                error "$path:$number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+
+    set cells [dict create]
+    set cell ""
+    foreach entry $lines {
+        lassign $entry number line
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$cell ne ""} {
+                error "$path:$number: .subckt inside .subckt $cell"
+            }
+            set cell [lindex $words 1]
+            if {$cell eq "" || [dict exists $cells $cell]} {
+                error "$path:$number: unnamed or repeated subcircuit '$cell'"
+            }
+            dict set cells $cell ports [lrange $words 2 end]
+            dict set cells $cell instances [dict create]
+        } elseif {$keyword eq ".ends"} {
+            if {$cell eq ""} {
+                error "$path:$number: .ends outside a subcircuit"
+            }
+            set cell ""
+        } elseif {$keyword eq ".end" && $cell eq ""} {
+            continue
+        } elseif {[string match x* $keyword] && $cell ne ""} {
+            set name [lindex $words 0]
+            set nodes {}
+            set params [dict create]
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                } elseif {[dict size $params] > 0 || [string first = $word] >= 0} {
+                    error "$path:$number: unreadable instance word '$word'"
+                } else {
+                    lappend nodes $word
+                }
+            }
+            if {[llength $nodes] < 2} {
+                error "$path:$number: instance $name has no nets or no model"
+            }
+            if {[dict exists $cells $cell instances $name]} {
+                error "$path:$number: instance $name repeated"
+            }
+            dict set cells $cell instances $name \
+                [dict create nets [lrange $nodes 0 end-1] model [lindex $nodes end] params $params]
+        } else {
+            error "$path:$number: unreadable line '$line'"
+        }
+    }
+    if {$cell ne ""} {
+        error "$path: .subckt $cell has no .ends"
+    }
+    return $cells
+}
+
+# Collect the problems of a read netlist against the target, by topic
+proc problems {cells} {
+    global ports kit_devices unit_params roles others
+    set found [dict create subckt {} devices {} counts {} sizes {} resistors {} others {}]
+    if {![dict exists $cells bias]} {
+        dict lappend found subckt "no .subckt bias"
+        return $found
+    }
+    if {[dict get $cells bias ports] ne $ports} {
+        dict lappend found subckt "ports '[dict get $cells bias ports]', expected '$ports'"
+    }
+
+    # Check for kit devices with m=1 and ng=1 and no m= on an own subcircuit
+    dict for {cell body} $cells {
+        dict for {name instance} [dict get $body instances] {
+            set model [dict get $instance model]
+            set params [dict get $instance params]
+            if {[dict exists $cells $model]} {
+                if {[dict exists $params m]} {
+                    dict lappend found devices "$cell/$name: m=[dict get $params m] on the own subcircuit $model"
+                }
+            } elseif {$model ni $kit_devices} {
+                dict lappend found devices "$cell/$name: $model is no kit device"
+            } else {
+                set m [expr {[dict exists $params m] ? [dict get $params m] : "none"}]
+                if {$m ne "1"} {
+                    dict lappend found devices "$cell/$name: m=$m"
+                }
+                if {[string match sg13_lv_* $model]} {
+                    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : "none"}]
+                    if {$ng ne "1"} {
+                        dict lappend found devices "$cell/$name: ng=$ng"
+                    }
+                }
+            }
+        }
+    }
+
+    # Count the units on each mirror output, by net and by name
+    set instances [dict get $cells bias instances]
+    foreach {role drain count} $roles {
+        set gate [expr {$role eq "D" ? "vdd" : "vp"}]
+        set by_net 0
+        dict for {name instance} $instances {
+            if {[dict get $instance model] eq "sg13_lv_pmos"
+                && [lrange [dict get $instance nets] 1 end] eq [list $gate vdd vdd]
+                && [lindex [dict get $instance nets] 0] eq $drain} {
+                incr by_net
+            }
+        }
+        set named [lsort -dictionary [dict keys $instances XM${role}*]]
+        set expected {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend expected XM$role$index
+        }
+        if {$by_net != $count} {
+            dict lappend found counts "$role: $by_net units on $drain, $count expected"
+        }
+        if {$named ne $expected} {
+            dict lappend found counts "$role: units [join $named { }], expected [join $expected { }]"
+        }
+        foreach name $named {
+            set instance [dict get $instances $name]
+            set nets [dict get $instance nets]
+            if {$nets ne [list $drain $gate vdd vdd] || [dict get $instance model] ne "sg13_lv_pmos"} {
+                dict lappend found counts "$name: [join $nets { }] [dict get $instance model], expected $drain $gate vdd vdd sg13_lv_pmos"
+            }
+            set params [dict get $instance params]
+            if {[dict size $params] != [dict size $unit_params]
+                || [lsort -stride 2 $params] ne [lsort -stride 2 $unit_params]} {
+                dict lappend found sizes "$name: $params, expected $unit_params"
+            }
+        }
+    }
+
+    # Compare the other devices, the two resistors on their own topic
+    dict for {name instance} $instances {
+        if {![regexp {^XM[ABCEFD]\d+$} $name] && ![dict exists $others $name]} {
+            dict lappend found others "$name is not in the target"
+        }
+    }
+    foreach {name nets model params} $others {
+        set topic [expr {$model eq "rppd" ? "resistors" : "others"}]
+        if {![dict exists $instances $name]} {
+            dict lappend found $topic "$name missing"
+            continue
+        }
+        set instance [dict get $instances $name]
+        set have [list [dict get $instance nets] [dict get $instance model] [lsort -stride 2 [dict get $instance params]]]
+        set want [list $nets $model [lsort -stride 2 $params]]
+        if {$have ne $want} {
+            dict lappend found $topic "$name: [join $have { / }], expected [join $want { / }]"
+        }
+    }
+    return $found
+}
+
+# Read the committed netlist
+puts "reading $netlist_path"
+set good [expr {![catch {read_netlist $netlist_path} cells]}]
+report netlist_read $good $cells
+if {!$good} {
+    finish
+}
+set instances [dict get $cells bias instances]
+puts "  [dict size $instances] instances in .subckt bias [dict get $cells bias ports]"
+set found [problems $cells]
+foreach {topic case} {subckt subckt_ports devices kit_devices counts unit_counts sizes unit_sizes resistors resistors others other_devices} {
+    report $case [expr {[llength [dict get $found $topic]] == 0}] [join [dict get $found $topic] "; "]
+}
+foreach {role drain count} $roles {
+    puts "  $role: [llength [dict keys $instances XM${role}*]] units on $drain"
+}
+
+# Write a changed copy of the netlist; a substitution that changes nothing fails
+proc variant {name pattern replacement} {
+    global netlist_path work
+    set channel [open $netlist_path r]
+    set text [read $channel]
+    close $channel
+    set changed [regsub -line -- $pattern $text $replacement copy]
+    if {$changed == 0 || $copy eq $text} {
+        error "variant $name: '$pattern' is not in the netlist"
+    }
+    set path [file join $work $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $copy
+    close $channel
+    return $path
+}
+
+# Expect a changed netlist to be found out on one topic, with a message
+proc expect_problem {case topic pattern pattern_text replacement} {
+    if {[catch {variant $case $pattern_text $replacement} path]} {
+        report $case 0 $path
+        return
+    }
+    if {[catch {read_netlist $path} cells]} {
+        report $case 0 "not read: $cells"
+        return
+    }
+    set messages [dict get [problems $cells] $topic]
+    report $case [expr {[llength [lsearch -all -glob $messages $pattern]] > 0}] "$topic: '[join $messages {; }]'"
+}
+
+# Change unit counts just past the target both ways, and a drain
+puts "checking changed copies"
+expect_problem e_unit_removed counts "E: 11 units on ibias2, 12 expected" {^XME7 .*\n} ""
+expect_problem e_unit_added counts "E: 13 units on ibias2, 12 expected" {^(XME12 )(.*)$} "\\1\\2\nXME13 \\2"
+expect_problem c_drain_on_ibias2 counts "C: 4 units on ibias1, 5 expected" {^XMC3 ibias1 } "XMC3 ibias2 "
+expect_problem c_drain_on_ibias2_named counts "XMC3: ibias2 vp vdd vdd*" {^XMC3 ibias1 } "XMC3 ibias2 "
+expect_problem dummy_gate_on_vp counts "D: 3 units on vdd, 4 expected" {^XMD2 vdd vdd } "XMD2 vdd vp "
+expect_problem f_unit_renamed counts "F: units XMF1 XMF3 XMF9, expected XMF1 XMF2 XMF3" {^XMF2 } "XMF9 "
+
+# Change multipliers, fingers, sizes and devices
+expect_problem unit_m2 devices "bias/XMB1: m=2" {^(XMB1 .*) m=1$} "\\1 m=2"
+expect_problem unit_no_m devices "bias/XMA2: m=none" {^(XMA2 .*) m=1$} "\\1"
+expect_problem unit_ng2 devices "bias/XME3: ng=2" {^(XME3 .*) ng=1 } "\\1 ng=2 "
+expect_problem unit_length sizes "XMF1: w 16u l 4.5u *" {^(XMF1 .*) l=4u } "\\1 l=4.5u "
+expect_problem not_kit_device devices "bias/XMT: nmos_ideal is no kit device" {^(XMT .*) sg13_lv_nmos } "\\1 nmos_ideal "
+expect_problem own_subckt_m devices "bias/XU1: m=2 on the own subcircuit unit" {^\.ends$} \
+    "XU1 ibias2 vp vdd unit m=2\n.ends\n.subckt unit d g s\nXM1 d g s s sg13_lv_pmos w=16u l=4u ng=1 m=1\n.ends"
+
+# Change ports and resistors
+expect_problem ports_swapped subckt "ports 'vdd vss ibias2 ibias1 vcas rref'*" {^\.subckt bias .*$} \
+    ".subckt bias vdd vss ibias2 ibias1 vcas rref"
+expect_problem r1_on_vss resistors "XR1: r vss vss / rppd*" {^XR1 r rref } "XR1 r vss "
+expect_problem r2_length resistors "XR2: y vss vss / rppd / b 0 l 31u m 1 w 1u*" {^(XR2 .*) l=30u } "\\1 l=31u "
+expect_problem r2_removed resistors "XR2 missing" {^XR2 .*\n} ""
+expect_problem extra_device others "XC1 is not in the target" {^\.ends$} "XC1 vcas vss cap_cmim w=7u l=7u m=1\n.ends"
+
+# Read unreadable input
+expect_error missing_file "no netlist at *" [list read_netlist [file join $work none.spice]]
+set garbled [variant garbled {^XMS2 .*$} "XMS2 st s vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 =3"]
+expect_error garbled_word "*unreadable instance word '=3'*" [list read_netlist $garbled]
+set stray [variant stray_line {^(XMV .*)$} "\\1\nR9 y vss 1k"]
+expect_error stray_line "*unreadable line 'R9 y vss 1k'*" [list read_netlist $stray]
+set unended [variant no_ends {^\.ends$} ""]
+expect_error no_ends "*.subckt bias has no .ends*" [list read_netlist $unended]
+
+finish

@@ -11,7 +11,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
-| Bias block (`blocks/bias/`) | `signoff/bias.toml` | not built, SIGNOFF OPEN |
+| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic drawn in xschem, no layout or benches yet, SIGNOFF OPEN |
 
 ## Setting up and building
 
@@ -29,6 +29,7 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
 | Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
 | ngspice 45 | the sizing decks, the gate-resistance checks against the kit model and the inductor model tests |
+| xschem 3.4 | writing the bias block's netlist from its schematic (`blocks/bias/netlist.sh`, with the kit's xschemrc) |
 | KLayout | the kit's DRC and LVS decks, run by signoff, and the kit's LVS deck in the own extraction of the coils |
 | Python with the `klayout` module and `tkinter` | the own guard-ring and centroid checks (`.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` where none is found) |
 | ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
@@ -38,6 +39,12 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 ## Sizing
 
 `sizing/bsnim.tcl` sizes the LNA by the dual reactive feedback method from device values that ngspice takes from the kit's models at each corner, and writes `blocks/lna/sizes.tcl`, which the schematics and layouts read. `make sizing` rebuilds the device table, the sizes file and `sizing/report.txt` and fails when they differ from the committed ones or when a bound of headroom, current or the ladder is missed. `make sizes` writes the rebuilt files over the committed ones. `doc/sizing.md` gives the chosen values, the hand and simulated noise parameters side by side, and the noise budget.
+
+## Bias block schematic
+
+The bias block is drawn in xschem (`blocks/bias/bias.sch`) with the kit's `sg13g2_pr` symbols. `make netlists` runs `blocks/bias/netlist.sh`, which has xschem write the netlist in batch mode with the kit's xschemrc, drops the line that names the clone's path and puts the title line first. It fails when xschem is missing or writes no netlist, or when a symbol is not found. signoff compares `build/netlists/bias.spice` with the committed `blocks/bias/bias.spice`. After you edit the schematic, run `make bias-netlist` to write the committed copy. `tests/test_bias_netlist.tcl` holds the committed netlist against the target circuit: the port order, kit devices with m=1 and ng=1, the units on each mirror output and the other devices with their nets and sizes.
+
+Every mirror unit is its own instance, so a unit is added by copying one unit's symbol, wires and labels in the schematic and giving it the next name (ME13) and a free place in its row. The count of its role in `tests/test_bias_netlist.tcl` changes with it.
 
 ## Sign-off
 
