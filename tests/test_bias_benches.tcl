@@ -1,0 +1,195 @@
+# Bias block benches on stub cells
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib check.tcl]
+source [file join $root sizing library.tcl]
+
+set kit ihp-sg13g2
+set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $pdk_root $kit libs.tech ngspice models]
+set cases [file join $here cases bias_benches]
+set work [file join $root build tests bias_benches]
+file delete -force $work
+file mkdir $work
+
+# Names a bench prints, from its echo lines
+proc printed_names {bench} {
+    set channel [open [file join $::root blocks bias bench $bench.sp] r]
+    set text [read $channel]
+    close $channel
+    set names [regexp -all -inline -line {^\s*echo\s+"(\w+)\s*=} $text]
+    lmap {line name} $names {set name}
+}
+
+# Write a deck as signoff runs it: typical corner sections, the
+# parameters, the stub and the bench after its title line. cut keeps the
+# bench only up to its first line that matches.
+proc write_deck {folder bench stub parameters {cut ""}} {
+    global models cases
+    file mkdir $folder
+    set channel [open [file join $::root blocks bias bench $bench.sp] r]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    if {$cut ne ""} {
+        set index [lsearch -regexp $lines $cut]
+        if {$index < 0} {
+            error "write_deck: no line '$cut' in $bench.sp"
+        }
+        set lines [lrange $lines 0 $index]
+    }
+    set deck [list "* $bench bench on [expr {$stub eq {} ? {no cell} : $stub}]" \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".temp 27" \
+        ".param [join [lmap {key value} $parameters {string cat $key = $value}]]"]
+    if {$stub ne ""} {
+        lappend deck ".include [file join $cases $stub.spice]"
+    }
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [concat $deck $lines] \n]
+    close $channel
+}
+
+# Run a deck; returns the run's error (empty when it ran clean) and every
+# figure it printed
+proc run_bench {tag bench stub parameters {cut ""}} {
+    global pdk_root kit work
+    set folder [file join $work $tag]
+    write_deck $folder $bench $stub $parameters $cut
+    set problem ""
+    if {[catch {::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit $tag} message]} {
+        set problem $message
+    }
+    set output ""
+    foreach name {run.out run.err} {
+        set path [file join $folder $name]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append output [read $channel]
+            close $channel
+        }
+    }
+    set figures [dict create]
+    foreach name [printed_names $bench] {
+        if {![catch {::bsnim::spice::scalar $output $name} value]} {
+            dict set figures $name $value
+        }
+    }
+    if {$problem eq ""} {
+        set missing [lmap name [printed_names $bench] {
+            expr {[dict exists $figures $name] ? [continue] : $name}
+        }]
+        if {[llength $missing] > 0} {
+            set problem "$tag: no value for [join $missing {, }]"
+        }
+    }
+    puts [format "%-26s %s" $tag [expr {$problem eq "" ? $figures : "failed: $problem"}]]
+    flush stdout
+    dict create problem $problem figures $figures
+}
+
+# Compare the figures of a clean run with the expected ones
+proc expect_figures {name run expected} {
+    if {[dict get $run problem] ne ""} {
+        report $name 0 [dict get $run problem]
+        return
+    }
+    set wrong {}
+    dict for {figure value} $expected {
+        set got [dict get $run figures $figure]
+        if {abs($got - $value) > 1e-6 * max(abs($value), 1e-3)} {
+            lappend wrong "$figure $got, $value expected"
+        }
+    }
+    report $name [expr {[llength $wrong] == 0}] [join $wrong {; }]
+}
+
+# Check a figure against its limit, on the side expected
+proc expect_side {name run figure limit past} {
+    if {![dict exists $run figures $figure]} {
+        report $name 0 "no $figure printed: [dict get $run problem]"
+        return
+    }
+    set value [dict get $run figures $figure]
+    set over [expr {$value > $limit}]
+    report $name [expr {$over == $past}] \
+        "$figure $value is [expr {$over ? {over} : {within}}] $limit"
+}
+
+# Expect a run that fails and prints no figure at all
+proc expect_failure {name run} {
+    set problem [dict get $run problem]
+    report $name [expr {$problem ne "" && [dict size [dict get $run figures]] == 0}] \
+        "problem '$problem', figures [dict get $run figures]"
+}
+
+set typical {vdd 1.2}
+
+# Check the mirror ratio errors, the worst picked in both orders
+set run [run_bench mirror_out1_worse mirror mirror_out1_worse $typical]
+expect_figures mirror_output1_worse $run {ratio_error_pct 3.5 ratio1_error_pct 3.5 ratio2_error_pct -2.0 iref_ua 20}
+set run [run_bench mirror_out2_worse mirror mirror_out2_worse $typical]
+expect_figures mirror_output2_worse_sign_kept $run {ratio_error_pct -3.5 ratio1_error_pct 2.0 ratio2_error_pct -3.5 iref_ua 20}
+set run [run_bench mirror_scaled mirror mirror_scaled $typical]
+expect_figures mirror_against_reference $run {ratio_error_pct 0 ratio1_error_pct 0 ratio2_error_pct 0 iref_ua 25}
+
+# Check the mirror figure just past and just inside 3%
+set run [run_bench mirror_past mirror mirror_past $typical]
+expect_figures mirror_past_value $run {ratio_error_pct 3.05 ratio2_error_pct 3.05}
+expect_side mirror_past_3pct $run ratio_error_pct 3 1
+set run [run_bench mirror_inside mirror mirror_inside $typical]
+expect_figures mirror_inside_value $run {ratio_error_pct 2.95 ratio1_error_pct 2.95}
+expect_side mirror_inside_3pct $run ratio_error_pct 3 0
+
+# Check the output currents, the worst picked in both orders
+set run [run_bench iout_out1_worse iout iout_out1_worse $typical]
+expect_figures iout_output1_worse $run {error_pct 11 signed_error_pct 11 ibias1_ua 55.5 ibias2_ua 114 iref_ua 20 vcas_v 0.5}
+set run [run_bench iout_out2_worse iout iout_out2_worse $typical]
+expect_figures iout_output2_worse_magnitude $run {error_pct 11 signed_error_pct -11 ibias1_ua 52.5 ibias2_ua 106.8}
+
+# Check the output current figure just past and just inside 10%
+set run [run_bench iout_past iout iout_past $typical]
+expect_figures iout_past_value $run {error_pct 10.1 signed_error_pct -10.1}
+expect_side iout_past_10pct $run error_pct 10 1
+set run [run_bench iout_inside iout iout_inside $typical]
+expect_figures iout_inside_value $run {error_pct 9.9 signed_error_pct 9.9}
+expect_side iout_inside_10pct $run error_pct 10 0
+
+# Read back a known supply current off the nominal supply
+set run [run_bench dc_known dc dc_known {vdd 1.08}]
+expect_figures dc_supply_current $run {idd_ma 0.65}
+
+# Check start-up on a reference that never settles and on steps just
+# past and inside 1%
+set ramp {vdd 1.2 ramp 1u}
+set run [run_bench startup_slow startup startup_slow $ramp]
+expect_side startup_never_settles $run settle_error_pct 1 1
+report startup_never_settles_void [expr {[dict get $run problem] ne ""}] "the run was clean"
+set run [run_bench startup_past startup startup_past $ramp]
+expect_side startup_past_1pct $run settle_error_pct 1 1
+report startup_past_value [expr {[dict exists $run figures settle_error_pct] && [near [dict get $run figures settle_error_pct] 1.05 1e-4]}] \
+    "figures [dict get $run figures]"
+
+# Give no settling time for a reference that ends outside 1%. The step
+# overshoots through the band, and the last crossing is on its way out.
+report startup_past_no_settle_time [expr {[dict get $run problem] ne "" || ![dict exists $run figures settle_us]}] \
+    "settle_us [expr {[dict exists $run figures settle_us] ? [dict get $run figures settle_us] : {missing}}] printed for a reference 1.05% off at the end"
+set run [run_bench startup_inside startup startup_inside $ramp]
+expect_side startup_inside_1pct $run settle_error_pct 1 0
+report startup_inside_clean [expr {[dict get $run problem] eq ""}] [dict get $run problem]
+report startup_inside_value [expr {[dict exists $run figures settle_error_pct] && [near [dict get $run figures settle_error_pct] 0.95 1e-4]}] \
+    "figures [dict get $run figures]"
+
+# Fail every bench without its cell and with its control section cut
+foreach {bench parameters cut} [list \
+    mirror $typical {^op$} \
+    iout $typical {^op$} \
+    dc $typical {^op$} \
+    startup $ramp {^tran }] {
+    expect_failure ${bench}_missing_cell [run_bench ${bench}_missing_cell $bench "" $parameters]
+    expect_failure ${bench}_cut_control [run_bench ${bench}_cut_control $bench mirror_inside $parameters $cut]
+}
+
+finish

@@ -1,0 +1,461 @@
+# Bias block: mirror spread and reference current against hand figures
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib check.tcl]
+source [file join $root sizing library.tcl]
+lappend auto_path $root
+package require mandrel
+mandrel::kit::use ihp-sg13g2
+
+set kit ihp-sg13g2
+set seeds 40
+set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $pdk_root $kit libs.tech ngspice models]
+set netlist [file join $root blocks bias bias.spice]
+set bench [file join $root blocks bias bench mirror.sp]
+set work [file join $root build tests bias_proof]
+file delete -force $work
+file mkdir $work
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Value of a SPICE number with its scale suffix
+proc spice_value {text} {
+    set text [string tolower [string trim $text {'"{} }]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "not a SPICE number: '$text'"
+    }
+    set scale 1.0
+    if {[string match meg* $suffix]} {
+        set scale 1e6
+    } elseif {$suffix ne ""} {
+        set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+        set letter [string index $suffix 0]
+        if {[dict exists $scales $letter]} {
+            set scale [dict get $scales $letter]
+        }
+    }
+    expr {$mantissa * $scale}
+}
+
+# Ports and instances of one subcircuit: each instance a dict of name,
+# nodes, model and params, all in lower case
+proc read_cell {path cell} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            lappend lines [string tolower $line]
+        }
+    }
+    set ports {}
+    set instances {}
+    set inside 0
+    foreach line $lines {
+        regsub {\s[;$].*$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lmap word [lrange $words 2 end] {expr {[string match *=* $word] ? [break] : $word}}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            return [dict create ports $ports instances $instances]
+        }
+        if {![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set positional {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend positional $word
+            }
+        }
+        lappend instances [dict create name [lindex $words 0] nodes [lrange $positional 0 end-1] \
+            model [lindex $positional end] params $params]
+    }
+    error "read_cell: no subcircuit $cell in $path"
+}
+
+# Find the reference resistor, the mirror units by their drain nets and
+# the sense diode
+proc read_bias {path} {
+    set cell [read_cell $path bias]
+    set ports [dict get $cell ports]
+    if {[llength $ports] != 6} {
+        error "read_bias: bias has ports '$ports', six expected"
+    }
+    lassign $ports vdd vss ibias1 ibias2 vcas rref
+    set instances [dict get $cell instances]
+
+    # Take the rppd on the rref port
+    set resistor {}
+    foreach instance $instances {
+        if {[dict get $instance model] eq "rppd" && $rref in [lrange [dict get $instance nodes] 0 1]} {
+            lappend resistor $instance
+        }
+    }
+    if {[llength $resistor] != 1} {
+        error "read_bias: [llength $resistor] rppd resistors on the rref port"
+    }
+    set resistor [lindex $resistor 0]
+    set resistor_net [lindex [lsearch -inline -all -not -exact [lrange [dict get $resistor nodes] 0 1] $rref] 0]
+
+    # Take the mirror gate from the units on the resistor
+    set gates [lsort -unique [lmap instance $instances {
+        expr {[dict get $instance model] eq "sg13_lv_pmos" && [lindex [dict get $instance nodes] 0] eq $resistor_net
+            ? [lindex [dict get $instance nodes] 1] : [continue]}
+    }]]
+    if {[llength $gates] != 1} {
+        error "read_bias: the units on $resistor_net have gates '$gates'"
+    }
+    set gate [lindex $gates 0]
+
+    # Group the units on that gate by drain
+    set groups [dict create]
+    set sizes {}
+    foreach instance $instances {
+        lassign [dict get $instance nodes] drain unit_gate source
+        if {[dict get $instance model] ne "sg13_lv_pmos" || $unit_gate ne $gate || $source ne $vdd} {
+            continue
+        }
+        dict lappend groups $drain [dict get $instance name]
+        set params [dict get $instance params]
+        lappend sizes [lmap key {w l ng m} {
+            expr {[dict exists $params $key] ? [spice_value [dict get $params $key]] : "unset"}
+        }]
+    }
+    set sizes [lsort -unique $sizes]
+    if {[llength $sizes] != 1} {
+        error "read_bias: mirror units of unequal sizes '$sizes'"
+    }
+    lassign [lindex $sizes 0] w l ng m
+
+    # Take the diode-connected nmos fed by the mirror
+    set sense {}
+    foreach instance $instances {
+        lassign [dict get $instance nodes] drain node_gate source
+        if {[dict get $instance model] eq "sg13_lv_nmos" && $drain eq $node_gate && $source eq $vss
+                && [dict exists $groups $drain]} {
+            lappend sense $drain
+        }
+    }
+    if {[llength $sense] != 1} {
+        error "read_bias: [llength $sense] sense diodes fed by the mirror"
+    }
+    foreach net [list $resistor_net $ibias1 $ibias2] {
+        if {![dict exists $groups $net]} {
+            error "read_bias: no mirror unit drives $net"
+        }
+    }
+    dict create resistor $resistor resistor_net $resistor_net sense_net [lindex $sense 0] \
+        reference [dict get $groups $resistor_net] output1 [dict get $groups $ibias1] \
+        output2 [dict get $groups $ibias2] w $w l $l ng $ng m $m
+}
+
+# Read the block's netlist
+if {[catch {read_bias $netlist} bias]} {
+    report netlist_read 0 $bias
+    finish
+}
+report netlist_read 1 ""
+set reference [llength [dict get $bias reference]]
+set output1 [llength [dict get $bias output1]]
+set output2 [llength [dict get $bias output2]]
+set w_um [expr {[dict get $bias w] * 1e6}]
+set l_um [expr {[dict get $bias l] * 1e6}]
+puts [format "bias: %d reference, %d ibias1 and %d ibias2 units of %g um by %g um; sense net %s, resistor net %s" \
+    $reference $output1 $output2 $w_um $l_um [dict get $bias sense_net] [dict get $bias resistor_net]]
+
+# Hold the bench's nominal ratios, 2.5 and 6, to the unit counts
+report bench_ratios_match_netlist [expr {$output1 * 2 == 5 * $reference && $output2 == 6 * $reference}] \
+    "ibias1 $output1 and ibias2 $output2 units over $reference"
+report unit_single [expr {[dict get $bias ng] == 1 && [dict get $bias m] == 1}] \
+    "units have ng [dict get $bias ng] and m [dict get $bias m]"
+
+# Hold the kit table's PMOS mismatch coefficients to the model library
+set mismatch_path [file join $models sg13g2_moslv_mismatch.lib]
+set text [expr {[file isfile $mismatch_path] ? [read_text $mismatch_path] : ""}]
+foreach {key parameter scale} {avt delvto_mm 1 abeta factuo_mm 1 sigw dw_mm 1e6 sigl dl_mm 1e6} {
+    set found [regexp -line "^\\.param\\s+sg13g2_lv_pmos_$parameter\\s*=\\s*(\\S+)" $text -> value]
+    set table [mandrel::kit::card pmos.$key]
+    report kit_pmos_$key [expr {$found && [near [expr {$value * $scale}] $table]}] \
+        "library [expr {$found ? $value : {missing}}], table $table"
+}
+
+# Use the kit's resistor mismatch section where cornerRES has one
+set corner_res [read_text [file join $models cornerRES.lib]]
+set res_mismatch [expr {[regexp -line {^\.lib\s+res_typ_mismatch\s*$} [string tolower $corner_res]] ? "res_typ_mismatch" : "res_typ"}]
+puts "mismatch sections: mos_tt_mismatch and $res_mismatch"
+
+# Write the bench deck at typical with extra echo lines before .endc
+proc write_deck {folder bench_path mos res extra probes} {
+    global models netlist
+    file mkdir $folder
+    set lines [lrange [split [read_text $bench_path] \n] 1 end]
+    set deck [list "* bias mirror bench, $mos and $res" \
+        ".lib [file join $models cornerMOSlv.lib] $mos" \
+        ".lib [file join $models cornerRES.lib] $res" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".temp 27" {*}$extra ".param vdd=1.2" ".include $netlist"]
+    foreach line $lines {
+        if {[string trim $line] eq ".endc"} {
+            lappend deck {*}$probes
+        }
+        lappend deck $line
+    }
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+}
+
+# Probe one unit of each group, the sense net and the resistor net
+set probes {}
+foreach group {reference output1 output2} {
+    set device "@n.xdut.[lindex [dict get $bias $group] 0].nsg13_lv_pmos"
+    lappend probes [format {echo "%s_gm = $&%s[gm]"} $group $device] \
+        [format {echo "%s_ids = $&%s[ids]"} $group $device]
+}
+foreach {name net} [list sense_v [dict get $bias sense_net] resistor_v [dict get $bias resistor_net]] {
+    lappend probes "let $name = v(xdut.$net)" [format {echo "%s = $&%s"} $name $name]
+}
+
+# Run the nominal deck for the units' gm/Id and the reference
+set folder [file join $work nominal]
+write_deck $folder $bench mos_tt res_typ {} $probes
+if {[catch {::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit bias_nominal} log]} {
+    report nominal_run 0 $log
+    finish
+}
+set op [dict create]
+foreach name {reference_gm reference_ids output1_gm output1_ids output2_gm output2_ids
+              sense_v resistor_v iref_ua ratio1_error_pct ratio2_error_pct} {
+    dict set op $name [::bsnim::spice::scalar $log $name]
+}
+foreach group {reference output1 output2} {
+    dict set op ${group}_gm_id [expr {abs([dict get $op ${group}_gm] / [dict get $op ${group}_ids])}]
+    puts [format "nominal: %s unit at %.3f uA, gm/Id %.3f /V" $group \
+        [expr {abs([dict get $op ${group}_ids]) * 1e6}] [dict get $op ${group}_gm_id]]
+}
+set gm_id [dict get $op reference_gm_id]
+
+# Run one deck a seed with the kit's mismatch sections
+proc run_seeds {tag bench_path} {
+    global work seeds pdk_root kit res_mismatch
+    set errors [dict create 1 {} 2 {}]
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set folder [file join $work $tag seed_$seed]
+        write_deck $folder $bench_path mos_tt_mismatch $res_mismatch [list ".option seed=$seed"] {}
+        set log [::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit ${tag}_seed_$seed]
+        foreach output {1 2} {
+            dict lappend errors $output [::bsnim::spice::scalar $log ratio${output}_error_pct]
+        }
+    }
+    return $errors
+}
+
+# Mean and sample sigma of a list
+proc spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($sum / ($count - 1))}]
+}
+
+puts "running seeds 1 to $seeds"
+flush stdout
+if {[catch {run_seeds bench $bench} errors]} {
+    report seeds_run 0 $errors
+    finish
+}
+
+# Pelgrom's law for one unit of w by l um, relative
+proc unit_sigma {gm_id w l} {
+    set area [expr {$w * $l}]
+    set threshold [expr {$gm_id * [mandrel::kit::card pmos.avt] / sqrt($area)}]
+    set factor [expr {[mandrel::kit::card pmos.abeta] / sqrt($area)}]
+    set width [expr {[mandrel::kit::card pmos.sigw] / $w}]
+    set length [expr {[mandrel::kit::card pmos.sigl] / $l}]
+    expr {sqrt($threshold ** 2 + $factor ** 2 + $width ** 2 + $length ** 2)}
+}
+set unit [unit_sigma $gm_id $w_um $l_um]
+puts [format "hand: unit sigma %.4f%% at gm/Id %.3f /V" [expr {100 * $unit}] $gm_id]
+
+# Compare each output's ratio spread with the hand sigma
+set bench_sigma [dict create]
+set hand_sigma [dict create]
+foreach output {1 2} {
+    set count [set output$output]
+    lassign [spread [dict get $errors $output]] mean sigma
+    set hand [expr {100 * $unit * sqrt(1.0 / $count + 1.0 / $reference)}]
+    set nominal [dict get $op ratio${output}_error_pct]
+    dict set bench_sigma $output $sigma
+    dict set hand_sigma $output $hand
+    set ratio [expr {$sigma / $hand}]
+    puts [format "ibias%d, %d units over %d: bench mean %+.3f%%, sigma %.3f%%, 3-sigma %.3f%%" \
+        $output $count $reference $mean $sigma [expr {3 * $sigma}]]
+    puts [format "ibias%d hand: mean 0 from mismatch (nominal run %+.3f%%), sigma %.3f%%, 3-sigma %.3f%%; bench over hand %.3f" \
+        $output $nominal $hand [expr {3 * $hand}] $ratio]
+    report pelgrom_ratio$output [expr {$ratio > 1 / 1.5 && $ratio < 1.5}] \
+        [format "bench sigma %.3f%%, hand %.3f%%" $sigma $hand]
+
+    # Centre the seeds on the nominal run within three standard errors
+    set standard_error [expr {$sigma / sqrt($seeds)}]
+    report mean_ratio$output [expr {abs($mean - $nominal) <= 3 * $standard_error}] \
+        [format "mean %+.3f%%, nominal run %+.3f%%" $mean $nominal]
+}
+
+# Planted mistakes in reading the spread must fall outside the factor
+proc outside {ratio} {
+    expr {$ratio <= 1 / 1.5 || $ratio >= 1.5}
+}
+foreach output {1 2} {
+    set count [set output$output]
+    set sigma [dict get $bench_sigma $output]
+    set hand [dict get $hand_sigma $output]
+    set planted [dict create \
+        sigma_as_three_sigma [expr {3 * $sigma / $hand}] \
+        output_group_only [expr {$sigma / (100 * $unit * sqrt(1.0 / $count))}]]
+    dict for {name ratio} $planted {
+        puts [format "planted %s, ibias%d: bench over hand %.3f" $name $output $ratio]
+        report planted_${name}_ratio$output [outside $ratio] [format "bench over hand %.3f, inside the factor" $ratio]
+    }
+}
+
+# Run the seeds again on a copy of the bench with the ratio in the wrong
+# sense
+set copy [file join $work copy_mirror_wrong_sense]
+file mkdir [file join $copy blocks bias bench]
+file copy $bench [file join $copy blocks bias bench]
+if {[catch {exec patch -p1 -s -d $copy -i [file join $here faults mirror_wrong_sense.patch] 2>@1} message]} {
+    report planted_wrong_sense 0 "mirror_wrong_sense.patch does not apply: $message"
+} elseif {[catch {run_seeds wrong_sense [file join $copy blocks bias bench mirror.sp]} wrong]} {
+    report planted_wrong_sense 0 $wrong
+} else {
+    foreach output {1 2} {
+        lassign [spread [dict get $wrong $output]] mean sigma
+        set ratio [expr {$sigma / [dict get $hand_sigma $output]}]
+        puts [format "planted wrong_sense, ibias%d: mean %+.3f%%, sigma %.4f%%, bench over hand %.3f" $output $mean $sigma $ratio]
+        report planted_wrong_sense_ratio$output [outside $ratio] [format "bench over hand %.3f, inside the factor" $ratio]
+    }
+}
+
+# Lines of a file from the one that matches start to the one that
+# matches stop, both case-insensitive
+proc block {text start stop} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase $start $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase $stop $line]} {
+            return [join $body \n]
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    error "no block from '$start' to '$stop'"
+}
+
+# Read a parameter of one section of a corner library
+proc section_param {text section name} {
+    set body [block $text "^\\.lib\\s+$section\\s*\$" {^\.endl}]
+    if {![regexp -line "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)" $body -> value]} {
+        error "no $name in section $section"
+    }
+    ::bsnim::number $value $name
+}
+
+# Read the rppd geometry terms from the kit's resistor models
+proc rppd_terms {path} {
+    set body [block [read_text $path] {^\.subckt\s+rppd\s} {^\.ends\s+rppd}]
+    set terms [dict create]
+    foreach {key pattern} {
+        width_offset {\mweff=w\+(\S+)}
+        rzspec {\mrzspec=(\S+)}
+        kappa {\mkappa=(\S+)}
+        ps {\mps=(\S+)}
+    } {
+        if {![regexp $pattern $body -> value]} {
+            error "no $key in rppd of $path"
+        }
+        dict set terms $key [::bsnim::number $value "rppd $key"]
+    }
+    foreach form {{rz=rzspec/w} {leff=(b+1)*l+(2/kappa*weff+ps)*b}} {
+        if {[string first $form $body] < 0} {
+            error "rppd of $path has no '$form'"
+        }
+    }
+    return $terms
+}
+
+# The resistor from its drawn size: body over the effective width and
+# a head at each end. The model card's own xw widens the body by a
+# further 6 nm, so the kit simulates about 0.6% less at w=1u than this.
+proc rppd_ohms {terms sheet w l b} {
+    set weff [expr {$w + [dict get $terms width_offset]}]
+    set leff [expr {($b + 1) * $l + (2 / [dict get $terms kappa] * $weff + [dict get $terms ps]) * $b}]
+    set head [expr {[dict get $terms rzspec] / $w}]
+    expr {$sheet * $leff / $weff + 2 * $head}
+}
+
+# Compare I = VGS / R of the sense diode with the bench's reference
+# current. V_R is taken on the sense net, so the amplifier's offset
+# (the resistor net against it) stays in the difference.
+if {[catch {
+    set terms [rppd_terms [file join $models resistors_mod.lib]]
+    set rppd_sheet [section_param $corner_res res_typ rsh_rppd]
+    set rhigh_sheet [section_param $corner_res res_typ rsh_rhigh]
+} message]} {
+    report reference_hand 0 $message
+    finish
+}
+set params [dict get $bias resistor params]
+set w [spice_value [dict get $params w]]
+set l [spice_value [dict get $params l]]
+set b [expr {[dict exists $params b] ? [spice_value [dict get $params b]] : 0}]
+set multiplier [expr {[dict exists $params m] ? [spice_value [dict get $params m]] : 1}]
+report reference_resistor_single [expr {$multiplier == 1}] "rppd has m=$multiplier"
+set ohms [rppd_ohms $terms $rppd_sheet $w $l $b]
+set sense [dict get $op sense_v]
+set hand_ua [expr {1e6 * $sense / $ohms}]
+set bench_ua [dict get $op iref_ua]
+set difference [expr {$bench_ua / $hand_ua - 1}]
+puts [format "reference: rppd w %g um l %g um b %g, %.1f ohm/sq, R %.1f ohm" \
+    [expr {$w * 1e6}] [expr {$l * 1e6}] $b $rppd_sheet $ohms]
+puts [format "reference: V_R = v(xdut.%s) %.4f V (v(xdut.%s) %.4f V), hand %.3f uA, bench i(rref) %.3f uA, %+.2f%%" \
+    [dict get $bias sense_net] $sense [dict get $bias resistor_net] [dict get $op resistor_v] \
+    $hand_ua $bench_ua [expr {100 * $difference}]]
+report reference_current [expr {abs($difference) <= 0.1}] [format "hand %.3f uA, bench %.3f uA" $hand_ua $bench_ua]
+
+# Planted mistakes in the resistor must fall outside 10%
+set planted [dict create \
+    width_length_swapped [rppd_ohms $terms $rppd_sheet $l $w $b] \
+    rhigh_sheet [rppd_ohms $terms $rhigh_sheet $w $l $b]]
+dict for {name planted_ohms} $planted {
+    set planted_ua [expr {1e6 * $sense / $planted_ohms}]
+    set planted_difference [expr {$bench_ua / $planted_ua - 1}]
+    puts [format "planted %s: R %.1f ohm, hand %.3f uA, bench %+.1f%%" $name $planted_ohms $planted_ua \
+        [expr {100 * $planted_difference}]]
+    report planted_$name [expr {abs($planted_difference) > 0.1}] \
+        [format "hand %.3f uA within 10%% of the bench" $planted_ua]
+}
+
+finish
