@@ -50,14 +50,16 @@ checks:
 	    exit $$status'
 
 # Netlists written from the sizes file and, for the bias block, by xschem
-# from its schematic; signoff compares them with the committed copies
+# from its schematic, with the bias block's stage bench from the sizes
+# file; signoff compares them with the committed copies
 netlists:
 	@$(STAGE) netlists bash -c '$(TCLSH) primitives/netlist.tcl build/netlists && \
-	    bash blocks/bias/netlist.sh build/netlists'
+	    bash blocks/bias/netlist.sh build/netlists && \
+	    $(TCLSH) blocks/bias/bench/stages.tcl build/netlists/stages.sp'
 
-# Write the bias block's netlist over the committed one
+# Write the bias block's netlist and stage bench over the committed ones
 bias-netlist:
-	@bash blocks/bias/netlist.sh blocks/bias
+	@bash blocks/bias/netlist.sh blocks/bias && $(TCLSH) blocks/bias/bench/stages.tcl
 
 # Inductor models from the coil model and the kit table, compared here
 # with the committed copies: signoff's rebuilt check reads every .lib

@@ -1,11 +1,16 @@
 # Coil sample cells
 
-# Spirals at two geometries, the transformer of the LNA's gate and drain
-# coils at the sizes file's coupling, at the sizing's coil width and
-# space, and a concentric pair
+# Spirals at two geometries, a transformer side by side, at the sizing's
+# coil width and space, and a concentric pair
 set coil_width 20.0
 set coil_space 2.0
 set coil_ring_gap 5.0
+
+# The side-by-side sample keeps the coils and coupling of the first
+# sizing. The LNA's Ld of 1.63 nH at k 0.0657, after stage 2 was widened
+# for vcas, is beyond what coils side by side reach (0.041 at the least
+# gap), and stays open for the LNA.
+set transformer_sample {Lg 5.14e-09 Ld 8.2e-09 k 0.02928}
 
 # Build the coil or transformer of one sample cell from the sizes file
 proc coil_sample {cell sizes} {
@@ -18,9 +23,9 @@ proc coil_sample {cell sizes} {
             dict create kind spiral coils [list [mandrel::spiral_for -l [dict get $sizes Lg] {*}$common -name L1]]
         }
         transformer {
-            set lg [mandrel::spiral_for -l [dict get $sizes Lg] {*}$common]
-            set ld [mandrel::spiral_for -l [dict get $sizes Ld] {*}$common]
-            set pair [mandrel::transformer_for -k [dict get $sizes k] \
+            set lg [mandrel::spiral_for -l [dict get $::transformer_sample Lg] {*}$common]
+            set ld [mandrel::spiral_for -l [dict get $::transformer_sample Ld] {*}$common]
+            set pair [mandrel::transformer_for -k [dict get $::transformer_sample k] \
                 -primary [concat $common [list -dout [mandrel::geom::um [dict get $lg dout]] -turns [dict get $lg turns]]] \
                 -secondary [concat $common [list -dout [mandrel::geom::um [dict get $ld dout]] -turns [dict get $ld turns]]]]
             dict create kind transformer pair $pair \

@@ -30,14 +30,14 @@ namespace eval ::bsnim::setting {
     # cascode of as many of M3's fingers, so ibias2 is units2/nf2 of the
     # stage current
     variable units2 4
-    # PMOS source of the bias block's vcas replica: four mirror units of
-    # sg13_lv_pmos w=32u l=2u, simulated as one instance of m=4. Units of
+    # PMOS source of the bias block's vcas replica: five mirror units of
+    # sg13_lv_pmos w=32u l=2u, simulated as one instance of m=5. Units of
     # W/L 4 had a VSDsat of 0.26 V at slow_hot, which no candidate up to
     # 120 fingers fits under the supply.
     variable source_w 32.0
     variable source_l 2.0
-    variable source_m 4
-    variable source_current 40e-6
+    variable source_m 5
+    variable source_current 50e-6
     # vcas bound: vcas_need plus the source's VSDsat at least this far
     # under VDD at every corner. Of the pair in prefer, the larger is
     # taken when both meet the bound and the smaller clears it by less
@@ -56,8 +56,8 @@ namespace eval ::bsnim::setting {
     variable mpr_units 13
     variable replica_w 7.5
     variable replica_l 0.5
-    variable return_w 4.0
-    variable return_l 1.0
+    variable return_w 8.0
+    variable return_l 2.0
     variable cbias1 2e-12
     # Gate feeds of both stages: rhigh, w and l in um, at least feed_min
     # ohm at typical (1360 ohm/sq on 0.42 um of effective width, plus

@@ -11,14 +11,27 @@ set netlist_path [file join $root blocks bias bias.spice]
 set ports {vdd vss ibias1 ibias2 vcas rref}
 set kit_devices {sg13_lv_nmos sg13_lv_pmos rppd}
 
-# List the mirror units by role, drain net and count
-set unit_params {w 16u l 4u ng 1 m 1}
-set roles {A r 2 B s 2 C ibias1 5 E ibias2 12 F vcas 3 D vdd 4}
+# List the mirror units by role, drain net and count, from the rows
+# that the layout draws
+source [file join $root blocks bias array.tcl]
+set unit [dict get $array unit]
+set unit_params [list w [dict get $unit w]u l [dict get $unit l]u ng 1 m [dict get $unit nf]]
+set counts [dict create]
+foreach row [dict get $array rows] {
+    foreach role $row {
+        dict incr counts $role
+    }
+}
+set roles {}
+dict for {role drain} [dict get $array drains] {
+    lappend roles $role $drain [dict get $counts $role]
+}
+puts "mirror array: $roles"
 
 # List the other devices as in the target
 set others {
     XMS  {s s vss vss}  sg13_lv_nmos {w 4u l 2u ng 1 m 1}
-    XR1  {r rref vss}   rppd         {w 1u l 89u m 1 b 0}
+    XR1  {r rref vss}   rppd         {w 1u l 88.5u m 1 b 0}
     XMT  {t s vss vss}  sg13_lv_nmos {w 1u l 2u ng 1 m 1}
     XMI1 {m r t vss}    sg13_lv_nmos {w 20u l 1u ng 1 m 1}
     XMI2 {vp s t vss}   sg13_lv_nmos {w 20u l 1u ng 1 m 1}
@@ -28,7 +41,7 @@ set others {
     XMS2 {st s vss vss} sg13_lv_nmos {w 2u l 1u ng 1 m 1}
     XMS1 {vp st vss vss} sg13_lv_nmos {w 1u l 1u ng 1 m 1}
     XMV  {vcas vcas y vss} sg13_lv_nmos {w 1.35u l 0.13u ng 1 m 1}
-    XR2  {y vss vss}    rppd         {w 1u l 30u m 1 b 0}
+    XR2  {y vss vss}    rppd         {w 1u l 21u m 1 b 0}
 }
 
 # Read a netlist into its subcircuits; every line that is not a comment,
@@ -266,22 +279,22 @@ expect_problem e_unit_added counts "E: 13 units on ibias2, 12 expected" {^(XME12
 expect_problem c_drain_on_ibias2 counts "C: 4 units on ibias1, 5 expected" {^XMC3 ibias1 } "XMC3 ibias2 "
 expect_problem c_drain_on_ibias2_named counts "XMC3: ibias2 vp vdd vdd*" {^XMC3 ibias1 } "XMC3 ibias2 "
 expect_problem dummy_gate_on_vp counts "D: 3 units on vdd, 4 expected" {^XMD2 vdd vdd } "XMD2 vdd vp "
-expect_problem f_unit_renamed counts "F: units XMF1 XMF3 XMF9, expected XMF1 XMF2 XMF3" {^XMF2 } "XMF9 "
+expect_problem f_unit_renamed counts "F: units XMF1 XMF3 XMF4 XMF5 XMF9, expected XMF1 XMF2 XMF3 XMF4 XMF5" {^XMF2 } "XMF9 "
 
 # Change multipliers, fingers, sizes and devices
 expect_problem unit_m2 devices "bias/XMB1: m=2" {^(XMB1 .*) m=1$} "\\1 m=2"
 expect_problem unit_no_m devices "bias/XMA2: m=none" {^(XMA2 .*) m=1$} "\\1"
 expect_problem unit_ng2 devices "bias/XME3: ng=2" {^(XME3 .*) ng=1 } "\\1 ng=2 "
-expect_problem unit_length sizes "XMF1: w 16u l 4.5u *" {^(XMF1 .*) l=4u } "\\1 l=4.5u "
+expect_problem unit_length sizes "XMF1: w 32u l 2.5u *" {^(XMF1 .*) l=2u } "\\1 l=2.5u "
 expect_problem not_kit_device devices "bias/XMT: nmos_ideal is no kit device" {^(XMT .*) sg13_lv_nmos } "\\1 nmos_ideal "
 expect_problem own_subckt_m devices "bias/XU1: m=2 on the own subcircuit unit" {^\.ends$} \
-    "XU1 ibias2 vp vdd unit m=2\n.ends\n.subckt unit d g s\nXM1 d g s s sg13_lv_pmos w=16u l=4u ng=1 m=1\n.ends"
+    "XU1 ibias2 vp vdd unit m=2\n.ends\n.subckt unit d g s\nXM1 d g s s sg13_lv_pmos w=32u l=2u ng=1 m=1\n.ends"
 
 # Change ports and resistors
 expect_problem ports_swapped subckt "ports 'vdd vss ibias2 ibias1 vcas rref'*" {^\.subckt bias .*$} \
     ".subckt bias vdd vss ibias2 ibias1 vcas rref"
 expect_problem r1_on_vss resistors "XR1: r vss vss / rppd*" {^XR1 r rref } "XR1 r vss "
-expect_problem r2_length resistors "XR2: y vss vss / rppd / b 0 l 31u m 1 w 1u*" {^(XR2 .*) l=30u } "\\1 l=31u "
+expect_problem r2_length resistors "XR2: y vss vss / rppd / b 0 l 22u m 1 w 1u*" {^(XR2 .*) l=21u } "\\1 l=22u "
 expect_problem r2_removed resistors "XR2 missing" {^XR2 .*\n} ""
 expect_problem extra_device others "XC1 is not in the target" {^\.ends$} "XC1 vcas vss cap_cmim w=7u l=7u m=1\n.ends"
 

@@ -12,208 +12,223 @@ C {opin.sym} -480 -400 0 0 {name=p3 lab=ibias1}
 C {opin.sym} -480 -360 0 0 {name=p4 lab=ibias2}
 C {opin.sym} -480 -320 0 0 {name=p5 lab=vcas}
 C {iopin.sym} -480 -280 0 0 {name=p6 lab=rref}
-T {mirror array: sg13_lv_pmos units, w=16u l=4u, gates on vp
-A on r, B on s, C on ibias1, E on ibias2, F on vcas, D dummies} -40 -560 0 0 0.4 0.4 {}
+T {mirror array: sg13_lv_pmos units, w=32u l=2u, gates on vp
+A on r, B on s, C on ibias1, E on ibias2, F on vcas, D dummies
+rows as drawn: blocks/bias/array.tcl} -40 -560 0 0 0.4 0.4 {}
 T {A, B} -240 -410 0 0 0.3 0.3 {}
 T {C} -240 -250 0 0 0.3 0.3 {}
 T {E} -240 -90 0 0 0.3 0.3 {}
 T {F, D} -240 70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MA1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MA1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -450 20 -430 {lab=vdd}
 N 20 -370 20 -350 {lab=r}
 C {lab_pin.sym} -20 -400 0 0 {name=MA1_g lab=vp}
 C {lab_pin.sym} 20 -400 0 1 {name=MA1_b lab=vdd}
 C {lab_pin.sym} 20 -450 0 1 {name=MA1_s lab=vdd}
 C {lab_pin.sym} 20 -350 0 1 {name=MA1_d lab=r}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MA2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MA2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -450 180 -430 {lab=vdd}
 N 180 -370 180 -350 {lab=r}
 C {lab_pin.sym} 140 -400 0 0 {name=MA2_g lab=vp}
 C {lab_pin.sym} 180 -400 0 1 {name=MA2_b lab=vdd}
 C {lab_pin.sym} 180 -450 0 1 {name=MA2_s lab=vdd}
 C {lab_pin.sym} 180 -350 0 1 {name=MA2_d lab=r}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MB1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MB1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -450 420 -430 {lab=vdd}
 N 420 -370 420 -350 {lab=s}
 C {lab_pin.sym} 380 -400 0 0 {name=MB1_g lab=vp}
 C {lab_pin.sym} 420 -400 0 1 {name=MB1_b lab=vdd}
 C {lab_pin.sym} 420 -450 0 1 {name=MB1_s lab=vdd}
 C {lab_pin.sym} 420 -350 0 1 {name=MB1_d lab=s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -400 0 0 {name=MB2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -400 0 0 {name=MB2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 580 -450 580 -430 {lab=vdd}
 N 580 -370 580 -350 {lab=s}
 C {lab_pin.sym} 540 -400 0 0 {name=MB2_g lab=vp}
 C {lab_pin.sym} 580 -400 0 1 {name=MB2_b lab=vdd}
 C {lab_pin.sym} 580 -450 0 1 {name=MB2_s lab=vdd}
 C {lab_pin.sym} 580 -350 0 1 {name=MB2_d lab=s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MC1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MC1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -290 20 -270 {lab=vdd}
 N 20 -210 20 -190 {lab=ibias1}
 C {lab_pin.sym} -20 -240 0 0 {name=MC1_g lab=vp}
 C {lab_pin.sym} 20 -240 0 1 {name=MC1_b lab=vdd}
 C {lab_pin.sym} 20 -290 0 1 {name=MC1_s lab=vdd}
 C {lab_pin.sym} 20 -190 0 1 {name=MC1_d lab=ibias1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=MC2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=MC2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -290 180 -270 {lab=vdd}
 N 180 -210 180 -190 {lab=ibias1}
 C {lab_pin.sym} 140 -240 0 0 {name=MC2_g lab=vp}
 C {lab_pin.sym} 180 -240 0 1 {name=MC2_b lab=vdd}
 C {lab_pin.sym} 180 -290 0 1 {name=MC2_s lab=vdd}
 C {lab_pin.sym} 180 -190 0 1 {name=MC2_d lab=ibias1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MC3 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MC3 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 340 -290 340 -270 {lab=vdd}
 N 340 -210 340 -190 {lab=ibias1}
 C {lab_pin.sym} 300 -240 0 0 {name=MC3_g lab=vp}
 C {lab_pin.sym} 340 -240 0 1 {name=MC3_b lab=vdd}
 C {lab_pin.sym} 340 -290 0 1 {name=MC3_s lab=vdd}
 C {lab_pin.sym} 340 -190 0 1 {name=MC3_d lab=ibias1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -240 0 0 {name=MC4 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -240 0 0 {name=MC4 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 500 -290 500 -270 {lab=vdd}
 N 500 -210 500 -190 {lab=ibias1}
 C {lab_pin.sym} 460 -240 0 0 {name=MC4_g lab=vp}
 C {lab_pin.sym} 500 -240 0 1 {name=MC4_b lab=vdd}
 C {lab_pin.sym} 500 -290 0 1 {name=MC4_s lab=vdd}
 C {lab_pin.sym} 500 -190 0 1 {name=MC4_d lab=ibias1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MC5 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MC5 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 660 -290 660 -270 {lab=vdd}
 N 660 -210 660 -190 {lab=ibias1}
 C {lab_pin.sym} 620 -240 0 0 {name=MC5_g lab=vp}
 C {lab_pin.sym} 660 -240 0 1 {name=MC5_b lab=vdd}
 C {lab_pin.sym} 660 -290 0 1 {name=MC5_s lab=vdd}
 C {lab_pin.sym} 660 -190 0 1 {name=MC5_d lab=ibias1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=ME1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=ME1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -130 20 -110 {lab=vdd}
 N 20 -50 20 -30 {lab=ibias2}
 C {lab_pin.sym} -20 -80 0 0 {name=ME1_g lab=vp}
 C {lab_pin.sym} 20 -80 0 1 {name=ME1_b lab=vdd}
 C {lab_pin.sym} 20 -130 0 1 {name=ME1_s lab=vdd}
 C {lab_pin.sym} 20 -30 0 1 {name=ME1_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -80 0 0 {name=ME2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -80 0 0 {name=ME2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -130 180 -110 {lab=vdd}
 N 180 -50 180 -30 {lab=ibias2}
 C {lab_pin.sym} 140 -80 0 0 {name=ME2_g lab=vp}
 C {lab_pin.sym} 180 -80 0 1 {name=ME2_b lab=vdd}
 C {lab_pin.sym} 180 -130 0 1 {name=ME2_s lab=vdd}
 C {lab_pin.sym} 180 -30 0 1 {name=ME2_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=ME3 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=ME3 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 340 -130 340 -110 {lab=vdd}
 N 340 -50 340 -30 {lab=ibias2}
 C {lab_pin.sym} 300 -80 0 0 {name=ME3_g lab=vp}
 C {lab_pin.sym} 340 -80 0 1 {name=ME3_b lab=vdd}
 C {lab_pin.sym} 340 -130 0 1 {name=ME3_s lab=vdd}
 C {lab_pin.sym} 340 -30 0 1 {name=ME3_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=ME4 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=ME4 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 500 -130 500 -110 {lab=vdd}
 N 500 -50 500 -30 {lab=ibias2}
 C {lab_pin.sym} 460 -80 0 0 {name=ME4_g lab=vp}
 C {lab_pin.sym} 500 -80 0 1 {name=ME4_b lab=vdd}
 C {lab_pin.sym} 500 -130 0 1 {name=ME4_s lab=vdd}
 C {lab_pin.sym} 500 -30 0 1 {name=ME4_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -80 0 0 {name=ME5 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -80 0 0 {name=ME5 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 660 -130 660 -110 {lab=vdd}
 N 660 -50 660 -30 {lab=ibias2}
 C {lab_pin.sym} 620 -80 0 0 {name=ME5_g lab=vp}
 C {lab_pin.sym} 660 -80 0 1 {name=ME5_b lab=vdd}
 C {lab_pin.sym} 660 -130 0 1 {name=ME5_s lab=vdd}
 C {lab_pin.sym} 660 -30 0 1 {name=ME5_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=ME6 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=ME6 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -130 820 -110 {lab=vdd}
 N 820 -50 820 -30 {lab=ibias2}
 C {lab_pin.sym} 780 -80 0 0 {name=ME6_g lab=vp}
 C {lab_pin.sym} 820 -80 0 1 {name=ME6_b lab=vdd}
 C {lab_pin.sym} 820 -130 0 1 {name=ME6_s lab=vdd}
 C {lab_pin.sym} 820 -30 0 1 {name=ME6_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -80 0 0 {name=ME7 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -80 0 0 {name=ME7 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 -130 980 -110 {lab=vdd}
 N 980 -50 980 -30 {lab=ibias2}
 C {lab_pin.sym} 940 -80 0 0 {name=ME7_g lab=vp}
 C {lab_pin.sym} 980 -80 0 1 {name=ME7_b lab=vdd}
 C {lab_pin.sym} 980 -130 0 1 {name=ME7_s lab=vdd}
 C {lab_pin.sym} 980 -30 0 1 {name=ME7_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -80 0 0 {name=ME8 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -80 0 0 {name=ME8 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1140 -130 1140 -110 {lab=vdd}
 N 1140 -50 1140 -30 {lab=ibias2}
 C {lab_pin.sym} 1100 -80 0 0 {name=ME8_g lab=vp}
 C {lab_pin.sym} 1140 -80 0 1 {name=ME8_b lab=vdd}
 C {lab_pin.sym} 1140 -130 0 1 {name=ME8_s lab=vdd}
 C {lab_pin.sym} 1140 -30 0 1 {name=ME8_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -80 0 0 {name=ME9 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -80 0 0 {name=ME9 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1300 -130 1300 -110 {lab=vdd}
 N 1300 -50 1300 -30 {lab=ibias2}
 C {lab_pin.sym} 1260 -80 0 0 {name=ME9_g lab=vp}
 C {lab_pin.sym} 1300 -80 0 1 {name=ME9_b lab=vdd}
 C {lab_pin.sym} 1300 -130 0 1 {name=ME9_s lab=vdd}
 C {lab_pin.sym} 1300 -30 0 1 {name=ME9_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=ME10 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=ME10 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 -130 1460 -110 {lab=vdd}
 N 1460 -50 1460 -30 {lab=ibias2}
 C {lab_pin.sym} 1420 -80 0 0 {name=ME10_g lab=vp}
 C {lab_pin.sym} 1460 -80 0 1 {name=ME10_b lab=vdd}
 C {lab_pin.sym} 1460 -130 0 1 {name=ME10_s lab=vdd}
 C {lab_pin.sym} 1460 -30 0 1 {name=ME10_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=ME11 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=ME11 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 -130 1620 -110 {lab=vdd}
 N 1620 -50 1620 -30 {lab=ibias2}
 C {lab_pin.sym} 1580 -80 0 0 {name=ME11_g lab=vp}
 C {lab_pin.sym} 1620 -80 0 1 {name=ME11_b lab=vdd}
 C {lab_pin.sym} 1620 -130 0 1 {name=ME11_s lab=vdd}
 C {lab_pin.sym} 1620 -30 0 1 {name=ME11_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -80 0 0 {name=ME12 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -80 0 0 {name=ME12 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1780 -130 1780 -110 {lab=vdd}
 N 1780 -50 1780 -30 {lab=ibias2}
 C {lab_pin.sym} 1740 -80 0 0 {name=ME12_g lab=vp}
 C {lab_pin.sym} 1780 -80 0 1 {name=ME12_b lab=vdd}
 C {lab_pin.sym} 1780 -130 0 1 {name=ME12_s lab=vdd}
 C {lab_pin.sym} 1780 -30 0 1 {name=ME12_d lab=ibias2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MF1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MF1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 30 20 50 {lab=vdd}
 N 20 110 20 130 {lab=vcas}
 C {lab_pin.sym} -20 80 0 0 {name=MF1_g lab=vp}
 C {lab_pin.sym} 20 80 0 1 {name=MF1_b lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=MF1_s lab=vdd}
 C {lab_pin.sym} 20 130 0 1 {name=MF1_d lab=vcas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 80 0 0 {name=MF2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 80 0 0 {name=MF2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 30 180 50 {lab=vdd}
 N 180 110 180 130 {lab=vcas}
 C {lab_pin.sym} 140 80 0 0 {name=MF2_g lab=vp}
 C {lab_pin.sym} 180 80 0 1 {name=MF2_b lab=vdd}
 C {lab_pin.sym} 180 30 0 1 {name=MF2_s lab=vdd}
 C {lab_pin.sym} 180 130 0 1 {name=MF2_d lab=vcas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 80 0 0 {name=MF3 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 80 0 0 {name=MF3 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 340 30 340 50 {lab=vdd}
 N 340 110 340 130 {lab=vcas}
 C {lab_pin.sym} 300 80 0 0 {name=MF3_g lab=vp}
 C {lab_pin.sym} 340 80 0 1 {name=MF3_b lab=vdd}
 C {lab_pin.sym} 340 30 0 1 {name=MF3_s lab=vdd}
 C {lab_pin.sym} 340 130 0 1 {name=MF3_d lab=vcas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 0 {name=MD1 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 80 0 0 {name=MF4 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 500 30 500 50 {lab=vdd}
+N 500 110 500 130 {lab=vcas}
+C {lab_pin.sym} 460 80 0 0 {name=MF4_g lab=vp}
+C {lab_pin.sym} 500 80 0 1 {name=MF4_b lab=vdd}
+C {lab_pin.sym} 500 30 0 1 {name=MF4_s lab=vdd}
+C {lab_pin.sym} 500 130 0 1 {name=MF4_d lab=vcas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 0 {name=MF5 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 660 30 660 50 {lab=vdd}
-N 660 110 660 130 {lab=vdd}
-C {lab_pin.sym} 620 80 0 0 {name=MD1_g lab=vdd}
-C {lab_pin.sym} 660 80 0 1 {name=MD1_b lab=vdd}
-C {lab_pin.sym} 660 30 0 1 {name=MD1_s lab=vdd}
-C {lab_pin.sym} 660 130 0 1 {name=MD1_d lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MD2 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 660 110 660 130 {lab=vcas}
+C {lab_pin.sym} 620 80 0 0 {name=MF5_g lab=vp}
+C {lab_pin.sym} 660 80 0 1 {name=MF5_b lab=vdd}
+C {lab_pin.sym} 660 30 0 1 {name=MF5_s lab=vdd}
+C {lab_pin.sym} 660 130 0 1 {name=MF5_d lab=vcas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MD1 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 30 820 50 {lab=vdd}
 N 820 110 820 130 {lab=vdd}
-C {lab_pin.sym} 780 80 0 0 {name=MD2_g lab=vdd}
-C {lab_pin.sym} 820 80 0 1 {name=MD2_b lab=vdd}
-C {lab_pin.sym} 820 30 0 1 {name=MD2_s lab=vdd}
-C {lab_pin.sym} 820 130 0 1 {name=MD2_d lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 80 0 0 {name=MD3 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 80 0 0 {name=MD1_g lab=vdd}
+C {lab_pin.sym} 820 80 0 1 {name=MD1_b lab=vdd}
+C {lab_pin.sym} 820 30 0 1 {name=MD1_s lab=vdd}
+C {lab_pin.sym} 820 130 0 1 {name=MD1_d lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 80 0 0 {name=MD2 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 30 980 50 {lab=vdd}
 N 980 110 980 130 {lab=vdd}
-C {lab_pin.sym} 940 80 0 0 {name=MD3_g lab=vdd}
-C {lab_pin.sym} 980 80 0 1 {name=MD3_b lab=vdd}
-C {lab_pin.sym} 980 30 0 1 {name=MD3_s lab=vdd}
-C {lab_pin.sym} 980 130 0 1 {name=MD3_d lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 80 0 0 {name=MD4 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 80 0 0 {name=MD2_g lab=vdd}
+C {lab_pin.sym} 980 80 0 1 {name=MD2_b lab=vdd}
+C {lab_pin.sym} 980 30 0 1 {name=MD2_s lab=vdd}
+C {lab_pin.sym} 980 130 0 1 {name=MD2_d lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 80 0 0 {name=MD3 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1140 30 1140 50 {lab=vdd}
 N 1140 110 1140 130 {lab=vdd}
-C {lab_pin.sym} 1100 80 0 0 {name=MD4_g lab=vdd}
-C {lab_pin.sym} 1140 80 0 1 {name=MD4_b lab=vdd}
-C {lab_pin.sym} 1140 30 0 1 {name=MD4_s lab=vdd}
-C {lab_pin.sym} 1140 130 0 1 {name=MD4_d lab=vdd}
+C {lab_pin.sym} 1100 80 0 0 {name=MD3_g lab=vdd}
+C {lab_pin.sym} 1140 80 0 1 {name=MD3_b lab=vdd}
+C {lab_pin.sym} 1140 30 0 1 {name=MD3_s lab=vdd}
+C {lab_pin.sym} 1140 130 0 1 {name=MD3_d lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 80 0 0 {name=MD4 w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1300 30 1300 50 {lab=vdd}
+N 1300 110 1300 130 {lab=vdd}
+C {lab_pin.sym} 1260 80 0 0 {name=MD4_g lab=vdd}
+C {lab_pin.sym} 1300 80 0 1 {name=MD4_b lab=vdd}
+C {lab_pin.sym} 1300 30 0 1 {name=MD4_s lab=vdd}
+C {lab_pin.sym} 1300 130 0 1 {name=MD4_d lab=vdd}
 T {reference} -40 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MS w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 420 180 360 {lab=s}
@@ -224,7 +239,7 @@ N 220 450 220 470 {lab=vss}
 C {lab_pin.sym} 220 340 0 1 {name=MS_d lab=s}
 C {lab_pin.sym} 220 420 0 1 {name=MS_b lab=vss}
 C {lab_pin.sym} 220 470 0 1 {name=MS_s lab=vss}
-C {sg13g2_pr/rppd.sym} 40 420 0 0 {name=R1 w=1u l=89u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 420 0 0 {name=R1 w=1u l=88.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 40 370 40 390 {lab=r}
 N 40 450 40 470 {lab=rref}
 C {lab_pin.sym} 40 370 0 1 {name=R1_p lab=r}
@@ -301,6 +316,6 @@ N 1400 460 1460 460 {lab=y}
 C {lab_pin.sym} 1460 320 0 1 {name=MV_d lab=vcas}
 C {lab_pin.sym} 1460 400 0 1 {name=MV_b lab=vss}
 C {lab_pin.sym} 1400 460 0 0 {name=MV_s lab=y}
-C {sg13g2_pr/rppd.sym} 1460 520 0 0 {name=R2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 520 0 0 {name=R2 w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1460 550 1460 570 {lab=vss}
 C {lab_pin.sym} 1460 570 0 1 {name=R2_m lab=vss}

@@ -9,8 +9,8 @@ dict set sizes M1P {type pmos wf 10.00 l 0.13 nf 15 gate both}
 dict set sizes MD1 {type nmos wf 6.00 l 0.13 nf 2 gate both}
 dict set sizes MPR {type pmos wf 7.50 l 0.50 nf 13}
 dict set sizes MPC {type pmos wf 7.50 l 0.50 nf 1}
-dict set sizes MND {type nmos wf 4.00 l 1.00 nf 1}
-dict set sizes MNS {type nmos wf 4.00 l 1.00 nf 1}
+dict set sizes MND {type nmos wf 8.00 l 2.00 nf 1}
+dict set sizes MNS {type nmos wf 8.00 l 2.00 nf 1}
 dict set sizes Cb1 2e-12
 dict set sizes ibias1 5e-05
 
@@ -43,7 +43,7 @@ dict set sizes Rf {type rppd r 1e+04 w 0.50 l 19.42}
 dict set sizes Rfeed {type rhigh r 2.001e+05 w 0.50 l 61.70}
 # Cascode gate at each corner: vcas_need is Vgs3 + Vdsat2 + 50 mV plus the drop in L2, and
 # vcas_over_vgs3 what the replica adds under its M3 finger diode; source_vsdsat is the
-# VSDsat of the replica's PMOS source at 40 uA with its drain at vcas_need.
+# VSDsat of the replica's PMOS source at 50 uA with its drain at vcas_need.
 # vcas is the fixed value of the sizing's deck, the worst corner's (slow_hot).
 dict set sizes vcas_need {typical 0.8932 slow_hot 0.9342 fast_cold 0.8549}
 dict set sizes vcas_over_vgs3 {typical 0.2648 slow_hot 0.2748 fast_cold 0.2513}

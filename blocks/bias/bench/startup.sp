@@ -31,6 +31,10 @@ let settle_error_pct = 100 * abs(end_current / $final_value - 1)
 meas tran settle_s when deviation=0.01 cross=last
 let settle_us = 1e6 * settle_s
 echo "settle_error_pct = $&settle_error_pct"
-echo "settle_us = $&settle_us"
+
+* the last crossing is a settling time only when the end is inside 1%
+if settle_error_pct <= 1
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end
