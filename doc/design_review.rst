@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, and the rows K while the own layout checks were built. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, and the rows P while the bias block was built. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 Most of the parts that carry the fixes are not built yet, so most rows are open. Each open row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements. A row is closed when its test or run passes on the part that carries the fix, and its status then names that run. A row that is closed for one part and open for another says both.
 
@@ -25,7 +25,7 @@ Findings
      - high
      - vcas comes from a replica stack at Vgs3 + Vdsat2 + 50 mV at the worst corner.
      - The sizing report's headroom table at three corners, and the dc bench's VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing.
-     - Closed in the sizing, where vcas is 1.205 V and M2 keeps 53 mV at slow_hot, its worst corner (``make sizing``, 2026-12-23). Open for the dc bench of the LNA schematic and the crossings.
+     - Closed in the sizing (M2 keeps 50.7 mV at slow_hot with stage 2 at 100 fingers, ``make sizes``, 2026-12-24) and on the bias schematic, whose stage bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at the nine points and three supplies, 84 mV at least (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Open for the LNA schematic and the crossings.
    * - O2
      - Ld carries the inverter output voltage to the gate of M2.
      - high
@@ -55,7 +55,7 @@ Findings
      - high
      - A reference that is flat in temperature and follows the process corner (case 3).
      - The ``iout`` bench at three corners and three supplies, with the crossings recorded.
-     - Open, built in the issue that builds the bias block.
+     - Closed on the schematic. A VGS/R reference with its sense device near the zero-temperature-coefficient point, held by an amplifier, keeps both outputs within 3.03% at the three corners and three supplies, and at all nine points of case 3 (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Three attempts are recorded in ``doc/bias.md``. Open for the layout and the crossings.
    * - L5
      - The hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF.
      - high
@@ -115,7 +115,7 @@ Findings
      - medium
      - The bias block's mirrors are unit-matched.
      - The stage-1 current of the sizing report and of the primitives' stage-1 bench.
-     - Open, for the bias block.
+     - Closed on the schematic. Stage 1's mirror device is two of M1N's 6 um fingers in a loop that holds its drain at the inverter's output, and stage 1 runs at 3.00 to 3.19 mA at the nine points and three supplies (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Open for the layout.
    * - R1
      - A random draw of twelve geometries (seed 72031) had ten outside 25% of the card's gate resistance, all above it, because the generator mixed the card's sheet values with the drawn length and its own contact terms.
      - medium
@@ -211,31 +211,31 @@ Findings
      - high
      - Stage 2 is sized so that the vcas it needs plus the source's VSDsat stays 50 mV under VDD (M2 and M3 of 60 to 90 fingers at slow_hot), and Cc and Ld are derived again.
      - The dc bench's VDS minus VDSsat of M2 at every corner and crossing, and S21 at slow_hot.
-     - Open, for the bias block and the LNA schematic.
+     - Closed in the sizing and on the bias schematic. Stage 2 is 100 fingers, the least candidate whose vcas need plus the VSDsat of the replica's source stays 50 mV under 1.2 V at every corner (89 mV of margin at slow_hot, ``make sizes``, 2026-12-24). The bias block's replica gives vcas of 0.86 to 1.06 V, and M2 keeps at least 84 mV of VDS minus VDSsat at the nine points and three supplies (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). At 1.08 V the source has less than its VSDsat (the sizing prints -39 mV of margin at slow_hot). Open for the LNA schematic and S21 at slow_hot.
    * - V2
      - Gate feeds of 20 and 10 kohm cost about 0.35 dB of NF at slow_hot and 5.4 GHz. NF at the gates is 4.19 dB with them against 3.89 dB with 10 Mohm.
      - medium
      - Both feeds are rhigh of at least 200 kohm.
      - The noise bench at slow_hot.
-     - Open, for the bias block and the LNA schematic.
+     - Closed in the sizing. Both feeds are rhigh of 200.1 kohm at typical, and the sizing's budget counts their noise (0.008 dB at slow_hot and 5.4 GHz) and Rf's capacitance in the kit's rppd model (``make sizes``, 2026-12-24). Open for the noise bench of the LNA schematic.
    * - V3
      - At ss, -40 C and 1.08 V, a 1:10 unit diode sits at VDS = VGS while M1N sits at the inverter's output, so drain-induced barrier lowering sets the ratio between 8.6 and 10.7 over corners and supplies. Stage 1 then runs at 2.78 mA at slow_hot and loses 1.1 dB of S21 at 5.4 GHz.
      - medium
      - The diode's drain is held at the inverter's output by a replica half-inverter, or ibias1 is set from the simulated ratio.
      - The stage-1 current, printed at every point.
-     - Open, for the bias block.
+     - Closed on the schematic by the stage-1 loop of ``doc/bias.md``: MD1's drain sits within 45 mV of the inverter's output, and stage 1 runs at 3.00 to 3.19 mA at the nine points and three supplies (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Open for the layout.
    * - V4
      - Over 40 seeds at typical, single-finger diodes spread the stage currents to a 3-sigma of 10.4% in stage 1 and 18.3% in stage 2. The mirror row reads the bias outputs at their loads and does not see it.
      - high
      - The diodes are made of several units.
      - The stage currents' 3-sigma, printed beside the mirror row.
-     - Open, for the bias block.
+     - Partly closed. The diodes are two fingers for stage 1 and four for stage 2, which the current budget allows, and the stage currents' 3-sigma over 40 samples at typical is printed beside the mirror row: 11.9% for stage 1 and 11.3% for stage 2 about means of +2.9% and +2.8% (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Halving them would take diodes beyond the budget of 1.0 mA.
    * - V5
      - A reference that follows the process corner holds the nine specification and case-3 points within 3% in ideal form, but reads about +30% at ss with bcs and -25% at ff with wcs. The LNA then draws about 8.2 mA at ss with bcs.
      - medium
      - None in the circuit. These are the expected misses of the crossing run, listed with their figures.
      - The crossing run outside CI.
-     - Open, for the bias block.
+     - Open, for the crossing run with the bias layout.
    * - K1
      - The guard rings of ``pmos_8f`` and ``stage1_pair`` left 0.350 um and 0.345 um without a contact next to a corner, over one contact pitch (0.34 um). Magic cut each painted contact strip on a squares grid of its own, so the last cut of a side could stop short of the corner.
      - medium
@@ -331,3 +331,21 @@ The coil resistance factor 1.32 x (1 + tc1 x (T - 27)) was computed with tc1 = 3
      - 0.821
 
 Note that the same section of the process specification lists a TopMetal2 temperature coefficient of 3800 ppm/K, while 3.53e-3 per kelvin is the TC1 of the kit's parasitic metal resistor model (``Rparasitic``). With 3800 ppm/K the high-sheet factor is 0.984 at -40 C and 1.611 at 85 C. The coil model takes 3.53e-3 per kelvin, the kit models' value, so that the coils and the kit's parasitic resistors move alike.
+   * - P1
+     - Mirror units of W/L 4 (w 8 um, l 4 um, two fingers) at 10 uA have a VSDsat of 0.26 V at slow_hot, so no stage 2 of up to 120 fingers keeps the vcas it needs plus that VSDsat 50 mV under 1.2 V.
+     - medium
+     - The units are w 32 um, l 2 um (W/L 16), with a VSDsat of 0.177 V at slow_hot, and stage 2 is 100 fingers.
+     - The sizing's vcas bound and its candidate table.
+     - Closed (``make sizes``, 2026-12-24).
+   * - P2
+     - With stage 2 widened to 100 fingers the sizing asks for Ld of 1.63 nH and k of 0.0657, and coils side by side reach 0.041 at the least gap, so ``mandrel::transformer_for`` cannot draw the LNA's transformer.
+     - high
+     - None yet. The library's side-by-side sample keeps the first sizing's coils (Lg 5.14 nH, Ld 8.2 nH, k 0.0293). The LNA's design must choose the offset form, other coils or another stage 2.
+     - The LNA schematic's S11 and noise benches, and the transformer drawn for the LNA.
+     - Open, for the LNA schematic and its closure.
+   * - P3
+     - With L2 between M2 and M3 the gate of the widened M2 shows 478 fF at 5.4 GHz in the circuit against 284 fF with its drain held, and -2.77 mS of conductance at typical.
+     - high
+     - Cc and Ld are derived from the in-circuit admittance. The negative conductance is a stability risk that the LNA must check.
+     - The sizing report's load line, and the stability bench of the LNA.
+     - Open, for the LNA schematic.

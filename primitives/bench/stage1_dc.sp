@@ -6,8 +6,8 @@ Cb1 vb1 0 2p
 XMD1 r1 vb1 0 0 sg13_lv_nmos w=6u l=0.13u ng=1 m=2
 XMPR r1 r1 vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 m=13
 XMPC md r1 vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1 m=1
-XMND md md 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMNS vb1 md 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMND md md 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+XMNS vb1 md 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
 Rgate vb1 gn 200k
 Rf out gp 10k
 Xdut gn gp out vdd_pair 0 stage1_pair

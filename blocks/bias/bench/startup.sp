@@ -1,8 +1,8 @@
 * Bias block start-up: supply ramped from zero with no initial condition
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Vref rref 0 0
-Vload1 ibias1 0 0.65
-Vload2 ibias2 0 0.75
+Vload1 ibias1 0 0.68
+Vload2 ibias2 0 0.63
 Xdut vdd 0 ibias1 ibias2 vcas rref bias
 
 * ramp time as a node voltage, for the control section

@@ -11,7 +11,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
-| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic drawn in xschem, no layout or benches yet, SIGNOFF OPEN |
+| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic drawn in xschem and its benches, meeting every row on the schematic (`doc/bias.md`); no layout yet, SIGNOFF OPEN |
 
 ## Setting up and building
 
@@ -44,7 +44,7 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 
 The bias block is drawn in xschem (`blocks/bias/bias.sch`) with the kit's `sg13g2_pr` symbols. `make netlists` runs `blocks/bias/netlist.sh`, which has xschem write the netlist in batch mode with the kit's xschemrc, drops the line that names the clone's path and puts the title line first. It fails when xschem is missing or writes no netlist, or when a symbol is not found. signoff compares `build/netlists/bias.spice` with the committed `blocks/bias/bias.spice`. After you edit the schematic, run `make bias-netlist` to write the committed copy. `tests/test_bias_netlist.tcl` holds the committed netlist against the target circuit: the port order, kit devices with m=1 and ng=1, the units on each mirror output and the other devices with their nets and sizes.
 
-Every mirror unit is its own instance, so a unit is added by copying one unit's symbol, wires and labels in the schematic and giving it the next name (ME13) and a free place in its row. The count of its role in `tests/test_bias_netlist.tcl` changes with it.
+Every mirror unit is its own instance, so a unit is added by copying one unit's symbol, wires and labels in the schematic and giving it the next name (ME13) and a free place in its row. `blocks/bias/array.tcl` states the rows that the layout draws, and `tests/test_bias_netlist.tcl` takes each role's count from it, so a unit is added there too. The circuit, its benches and figures are in `doc/bias.md`.
 
 ## Sign-off
 

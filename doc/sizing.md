@@ -47,13 +47,13 @@ The inverter pair is picked at 3 mA from candidates of NMOS fingers 4 to 24 (PMO
 | M1P | 15 fingers of 10 um (150 um), both gate ends | width pick |
 | L1 with C1 across it | 5.50 nH, 355 fF | eq. 22; L1 from the list 0.5 to 6 nH with the least worst noise figure over the band |
 | Lg | 5.14 nH | eq. 22 with Cgs + Cgd = 380.3 fF |
-| Ld | 1.10 nH | eq. 28 with CL = 697.6 fF, resonant at f0,IF = 5.74 GHz (eq. 27) |
+| Ld | 1.63 nH | eq. 28 with CL = 470.8 fF, resonant at f0,IF = 5.74 GHz (eq. 27) |
 | M | 0.1901 nH | eq. 31 with Cgs alone (257.8 fF) and gm 45.28 mS, Rs,TF = Re{Zopt*} at 5.4 GHz = 33.4 ohm |
-| k | 0.0799 | M / sqrt(Lg Ld) |
-| Cc | 7.82 pF | ten times M2's largest gate capacitance in the circuit at 5.4 GHz (781.2 fF), a plate of 72.2 um with 46.2 fF of bottom plate |
-| M2, M3 | 140 fingers of 1.35 um (189 um) | the smallest candidate that meets the vcas bound |
-| MD2, M3R | 4 fingers each of M2's and M3's finger, at ibias2 = 85.7 uA | 4 x 3 mA / 140 |
-| vcas | 0.8415, 0.8805 and 0.8048 V | Vgs3 + Vdsat2 + 50 mV plus the drop in L2, at typical, slow_hot and fast_cold |
+| k | 0.0657 | M / sqrt(Lg Ld) |
+| Cc | 5.19 pF | ten times M2's largest gate capacitance in the circuit at 5.4 GHz (518.3 fF), a plate of 58.8 um with 32.9 fF of bottom plate |
+| M2, M3 | 100 fingers of 1.35 um (135 um) | the smallest candidate that meets the vcas bound |
+| MD2, M3R | 4 fingers each of M2's and M3's finger, at ibias2 = 120 uA | 4 x 3 mA / 100 |
+| vcas | 0.8932, 0.9342 and 0.8549 V | Vgs3 + Vdsat2 + 50 mV plus the drop in L2, at typical, slow_hot and fast_cold |
 | MD1 | 2 fingers of 6 um at 13 x ibias1 (ibias1 = 50 uA) | the bias block's decision |
 | Gate feeds | rhigh, 0.5 um by 61.7 um, 200.1 kohm at typical | at least 200 kohm |
 | L2, L3, R3 | 2 nH, 6 nH, 150 ohm | the plan's first cuts, not derived here |
@@ -101,39 +101,39 @@ Note that ngspice's `.sp` refers NF, NFmin and Rn to the circuit's temperature, 
 
 ## Stage 2 and the vcas bound
 
-The bias block makes vcas with a replica fed by a PMOS source of three units of `sg13_lv_pmos` w=8u l=4u m=2. That source needs its VSDsat between vcas and VDD, so stage 2 is sized for vcas_need + VSDsat at least 50 mV under VDD at every corner at 1.2 V. vcas_need is Vgs3 + Vdsat2 + 50 mV plus the drop in L2's series resistance. VSDsat is the source's `vdss` at 30 uA with its drain at vcas_need. M2 and M3 take equal finger counts from the candidates 60, 80, 100, 120 and 140, and the smallest that meets the bound is taken. When 80 and 100 both meet and 80 clears the bound by less than 20 mV, 100 is taken. When no candidate meets it, `bsnim.tcl` exits 1 with the nearest candidate's worst corner and figures.
+The bias block makes vcas with a replica fed by a PMOS source of five of its mirror units, each `sg13_lv_pmos` w=32u l=2u. That source needs its VSDsat between vcas and VDD, so stage 2 is sized for vcas_need + VSDsat at least 50 mV under VDD at every corner at 1.2 V. vcas_need is Vgs3 + Vdsat2 + 50 mV plus the drop in L2's series resistance. VSDsat is the source's `vdss` at 50 uA with its drain at vcas_need. M2 and M3 take equal finger counts from the candidates 60, 80, 100, 120 and 140, and the smallest that meets the bound is taken. When 80 and 100 both meet and 80 clears the bound by less than 20 mV, 100 is taken. When no candidate meets it, `bsnim.tcl` exits 1 with the nearest candidate's worst corner and figures.
 
-The candidates 60 to 120 all miss at slow_hot, where the source's VSDsat is 0.259 V. 140 was added to the list for that reason and is the pick:
+The candidates 60 and 80 miss at slow_hot, where the source's VSDsat is 0.177 V, and 100 is the pick. With the bias block's first mirror units (w 8 um, l 4 um, two fingers, W/L 4) the VSDsat was 0.26 V at slow_hot, every candidate up to 120 missed, and 140 fingers would have put Ld near 1.1 nH. The units were widened to W/L 16 for that reason (`doc/bias.md`).
 
 | Candidate | Worst corner | vcas_need + VSDsat | Margin under 1.2 V |
 |---|---|---|---|
-| 60 | slow_hot | 1.0309 + 0.2736 V | -104.5 mV |
-| 80 | slow_hot | 0.9740 + 0.2623 V | -36.3 mV |
-| 100 | slow_hot | 0.9342 + 0.2599 V | 5.9 mV |
-| 120 | slow_hot | 0.9042 + 0.2591 V | 36.6 mV |
-| 140 | slow_hot | 0.8805 + 0.2588 V | 60.7 mV |
+| 60 | slow_hot | 1.0309 + 0.1779 V | -8.8 mV |
+| 80 | slow_hot | 0.9740 + 0.1769 V | 49.1 mV |
+| 100 | slow_hot | 0.9342 + 0.1767 V | 89.1 mV |
+| 120 | slow_hot | 0.9042 + 0.1765 V | 119.2 mV |
+| 140 | slow_hot | 0.8805 + 0.1764 V | 143.0 mV |
 
-At 140 fingers the figures at each corner are the following. vcas_need - Vgs3 is what the bias block's replica must add under its M3 finger diode. The margin at the bias block's lowest supply of 1.08 V is printed but does not gate the sizing.
+The margin column is what remains under 1.2 V, and the bound asks for 50 mV of it. At 100 fingers the figures at each corner are the following. vcas_need - Vgs3 is what the bias block's replica must add under its M3 finger diode. The margin at the bias block's lowest supply of 1.08 V is printed but does not gate the sizing.
 
 | Corner | vcas_need | Vgs3 | Vdsat2 | VSDsat | vcas_need - Vgs3 | Margin at 1.2 V | Margin at 1.08 V |
 |---|---|---|---|---|---|---|---|
-| typical | 0.8415 V | 0.5926 V | 0.1885 V | 0.2286 V | 0.2489 V | 129.9 mV | 2.8 mV |
-| slow_hot | 0.8805 V | 0.6217 V | 0.1964 V | 0.2588 V | 0.2589 V | 60.7 mV | -72.9 mV |
-| fast_cold | 0.8048 V | 0.5702 V | 0.1767 V | 0.1940 V | 0.2346 V | 201.2 mV | 76.0 mV |
+| typical | 0.8932 V | 0.6283 V | 0.2045 V | 0.1542 V | 0.2648 V | 152.7 mV | 26.7 mV |
+| slow_hot | 0.9342 V | 0.6594 V | 0.2124 V | 0.1767 V | 0.2748 V | 89.1 mV | -38.9 mV |
+| fast_cold | 0.8549 V | 0.6037 V | 0.1934 V | 0.1283 V | 0.2513 V | 216.8 mV | 91.7 mV |
 
-At 1.08 V the source has no VSDsat to spare at slow_hot, so the bias block must be checked there.
+At 1.08 V the source has less than its VSDsat at slow_hot. The bias block's stage bench runs there, and M2 keeps at least 92 mV at 1.08 V (`doc/bias.md`).
 
-Cc and Ld are derived from M2's gate capacitance as the circuit shows it. L2 lies between M2's drain and M3's source, so M2's drain load is inductive in the band and the Miller effect grows with frequency. `sizing/stage2.sp` therefore measures the gate admittance of a copy of the cascode with L2, M3 and the load in place. At 5.4 GHz and typical the gate shows 710.6 fF and -3.32 mS, against 388.5 fF of Cgs + Cgd with the drain held (3.6 GHz). Cc is ten times the largest in-circuit figure over the corners, and CL takes the typical one. The negative conductance at M2's gate is a stability concern for the LNA schematic, which must check it with the full load.
+Cc and Ld are derived from M2's gate capacitance as the circuit shows it. L2 lies between M2's drain and M3's source, so M2's drain load is inductive in the band and the Miller effect grows with frequency. `sizing/stage2.sp` therefore measures the gate admittance of a copy of the cascode with L2, M3 and the load in place. At 5.4 GHz and typical the gate shows 478.2 fF and -2.77 mS, against 284.4 fF of Cgs + Cgd with the drain held (3.6 GHz). Cc is ten times the largest in-circuit figure over the corners, and CL takes the typical one. The negative conductance at M2's gate is a stability concern for the LNA schematic, which must check it with the full load.
 
 ## Bias, headroom and current
 
-`sizing/design.sp` runs the sized amplifier on its own bias at each corner. ibias1 (50 uA) is sourced into vb1, which a 2 pF capacitor holds. MD1, two of M1N's 6 um fingers, has its drain held at the inverter's output by MPR, 13 PMOS fingers of 7.5 um by 0.5 um. MPC, one such finger, feeds the diode MND (4 um by 1 um), whose copy MNS returns the current to vb1, so MD1 carries 13 times ibias1 and M1N five times that. The PMOS gate is fed from the output through Rf in rppd. M2 mirrors ibias2 from MD2 under the replica cascode M3R, with Cc and Ld in place, and vcas is fixed at 0.885 V, the worst corner's vcas_need rounded up to 5 mV. Both gate feeds are the kit's rhigh. ibias1, ibias2, vcas and the 2 pF capacitor are ideal, and each coil carries the series resistance of its first cut at that corner. The total counts the bias block at its budget of 1.0 mA, which includes the diodes, in place of the deck's bias currents.
+`sizing/design.sp` runs the sized amplifier on its own bias at each corner. ibias1 (50 uA) is sourced into vb1, which a 2 pF capacitor holds. MD1, two of M1N's 6 um fingers, has its drain held at the inverter's output by MPR, 13 PMOS fingers of 7.5 um by 0.5 um. MPC, one such finger, feeds the diode MND (8 um by 2 um), whose copy MNS returns the current to vb1, so MD1 carries 13 times ibias1 and M1N five times that. The PMOS gate is fed from the output through Rf in rppd. M2 mirrors ibias2 from MD2 under the replica cascode M3R, with Cc and Ld in place, and vcas is fixed at 0.935 V, the worst corner's vcas_need rounded up to 5 mV. Both gate feeds are the kit's rhigh. ibias1, ibias2, vcas and the 2 pF capacitor are ideal, and each coil carries the series resistance of its first cut at that corner. The total counts the bias block at its budget of 1.0 mA, which includes the diodes, in place of the deck's bias currents.
 
 | Corner | Stage 1 | MD1 | Stage 2 | Deck's bias | Total with 1.0 mA of bias | M1N | M1P | M2 | M3 |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 3.099 mA | 0.622 mA | 3.056 mA | 0.806 mA | 7.156 mA | 308 mV | 408 mV | 90 mV | 723 mV |
-| slow_hot | 3.141 mA | 0.633 mA | 3.051 mA | 0.817 mA | 7.192 mA | 247 mV | 437 mV | 54 mV | 736 mV |
-| fast_cold | 3.023 mA | 0.608 mA | 3.052 mA | 0.791 mA | 7.075 mA | 367 mV | 391 mV | 123 mV | 721 mV |
+| typical | 3.084 mA | 0.619 mA | 3.045 mA | 0.837 mA | 7.129 mA | 309 mV | 408 mV | 88 mV | 693 mV |
+| slow_hot | 3.123 mA | 0.629 mA | 3.040 mA | 0.848 mA | 7.163 mA | 248 mV | 436 mV | 51 mV | 707 mV |
+| fast_cold | 3.009 mA | 0.605 mA | 3.043 mA | 0.822 mA | 7.052 mA | 368 mV | 390 mV | 123 mV | 687 mV |
 
 The device columns give VDS minus VDSsat. Every device keeps at least 50 mV, and the total stays under 8 mA at every corner. M2 is the tightest device at slow_hot. MD1 carries 4% to 6% under 13 times ibias1, because MPC's drain sits at MND's gate voltage while MPR's sits at the inverter's output. `sizing/stage2.sp` takes M3's drain through L3's series resistance with R3 across it, as the amplifier has it. Without that, M2 read 49.5 mV at slow_hot in the amplifier.
 
@@ -154,15 +154,15 @@ The budget is taken at 5.4 GHz and 85 C, in cascade. The ladder and Lg carry the
 | Part | Figure | The plan's budget |
 |---|---|---|
 | Ladder and Lg (R of L1 8.03 ohm, of Lg 7.68 ohm, available gain -0.74 dB) | 0.90 dB | 1.2 dB |
-| Input devices after the ladder (NFmin 1.62 dB, source 52.2 + j159.7 ohm) | 4.17 dB in all | 1.8 dB more |
+| Input devices after the ladder (NFmin 1.62 dB, source 52.2 + j159.7 ohm) | 4.18 dB in all | 1.8 dB more |
 | of which the stage-1 feed (218.5 kohm at 85 C) | 0.008 dB | |
 | of which Rf in rppd against an ideal 10 kohm | -0.004 dB | |
-| Stage 2 | 0.92 dB more | 0.4 dB |
-| Total | 5.09 dB | 3.3 dB |
+| Stage 2 | 0.80 dB more | 0.4 dB |
+| Total | 4.98 dB | 3.3 dB |
 
 The feed adds 0.0041 to the device's noise factor, where a resistor of 218.5 kohm at 358 K gives 0.0031 by hand from (T/290 K) |Zs|^2 / (R Re{Zs}). The rhigh model's head resistance lies in series with its end capacitance, which adds about a third at 5.4 GHz. `tests/test_sizing.tcl` holds the two within a factor of 1.5. The model lumps the capacitance at the ends. A drawn resistor of 61.7 um spreads it along its length, so that at 5.4 GHz its noise would be nearer that of a few tens of kohm, and an extracted feed must be checked.
 
-The total is over the specification's 4.5 dB, and stage 2 now costs 0.92 dB, against 0.73 dB with 30 fingers in `make sizing` of 2026-12-24 before stage 2 was sized again. Most of the rest is noise mismatch at the band edge. Zopt of the pair has a Q of 2.2 to 2.4 (Re and Im both fall as 1/f), while Lg resonates with Cgs + Cgd at 3.6 GHz by eq. 22. At 5.4 GHz the gates see 52 + j160 ohm where Zopt is 36 + j80 ohm. A shunt L1 with C1 across it cannot correct that, and the L1 that least hurts the worst-case noise is near the top of its list. The LNA schematic's issue must bring the total under 4.5 dB. Its levers are wider coils (the 20 um first cut gives 0.90 dB for the ladder, and a study run with 10 um coils gave 1.36 dB), a lower Q of Zopt, and more stage-1 gain ahead of stage 2.
+The total is over the specification's 4.5 dB, and stage 2 now costs 0.80 dB, against 0.73 dB with 30 fingers in `make sizing` of 2026-12-24 before stage 2 was sized again. Most of the rest is noise mismatch at the band edge. Zopt of the pair has a Q of 2.2 to 2.4 (Re and Im both fall as 1/f), while Lg resonates with Cgs + Cgd at 3.6 GHz by eq. 22. At 5.4 GHz the gates see 52 + j160 ohm where Zopt is 36 + j80 ohm. A shunt L1 with C1 across it cannot correct that, and the L1 that least hurts the worst-case noise is near the top of its list. The LNA schematic's issue must bring the total under 4.5 dB. Its levers are wider coils (the 20 um first cut gives 0.90 dB for the ladder, and a study run with 10 um coils gave 1.36 dB), a lower Q of Zopt, and more stage-1 gain ahead of stage 2.
 
 ## Finger study
 
@@ -181,11 +181,11 @@ Longer fingers raise the gate resistance per um of width, so Re{Zopt*} reaches 5
 | M1N and M1P about 120 and 300 um | 60 and 150 um at 6 um fingers, 42 and 105 um at the plan's 3 um fingers | with each finger written as its own instance, the gate resistance is 6.9 and 7.4 ohm, not tens of ohm, so Re{Zopt*} is lower at a given width |
 | Lg 6.3 nH for 0.31 pF, about 3 nH for wider devices | 5.14 nH for 380 fF | Cgs + Cgd is 1.7 fF per um of NMOS and 1.9 fF per um of PMOS once the overlap is counted |
 | L1 about 2 nH | 5.50 nH | the shunt resonator harms the noise at the band edges less when L1 is large |
-| Ld about 5 nH, resonant near 5 GHz | 1.10 nH at 5.74 GHz | eq. 27 puts f0,IF at 5.74 GHz, and CL is 697.6 fF because M2 has 140 fingers and its gate shows 1.8 times Cgs + Cgd in the circuit |
-| k 0.035 to 0.06 | 0.0799 | Ld is small, and Rs,TF is taken at 5.4 GHz (33.4 ohm), not at 50 ohm |
-| vcas about 1.1 V | 0.8805 V at slow_hot | 140 fingers of M2 and M3, picked so that the bias block's PMOS source keeps its VSDsat |
-| stage 2 adds 0.4 dB | 0.92 dB | measured with Ld, Cc, the cascode and its feed |
-| NF 3.3 dB at slow_hot | 5.09 dB | the noise mismatch at 5.4 GHz, which the plan did not budget, and the wider stage 2 |
+| Ld about 5 nH, resonant near 5 GHz | 1.63 nH at 5.74 GHz | eq. 27 puts f0,IF at 5.74 GHz, and CL is 470.8 fF because M2 has 100 fingers and its gate shows 1.7 times Cgs + Cgd in the circuit |
+| k 0.035 to 0.06 | 0.0657 | Ld is small, and Rs,TF is taken at 5.4 GHz (33.4 ohm), not at 50 ohm |
+| vcas about 1.1 V | 0.9342 V at slow_hot | 100 fingers of M2 and M3, picked so that the bias block's PMOS source keeps its VSDsat |
+| stage 2 adds 0.4 dB | 0.80 dB | measured with Ld, Cc, the cascode and its feed |
+| NF 3.3 dB at slow_hot | 4.98 dB | the noise mismatch at 5.4 GHz, which the plan did not budget, and the wider stage 2 |
 
 ## Limits of the script
 
@@ -194,5 +194,5 @@ Longer fingers raise the gate resistance per um of width, so Re{Zopt*} reaches 5
 - Cgs and Cgd are taken at 3.6 GHz and used at every frequency. The noise currents are measured at 2.4, 3.6 and 5.4 GHz and interpolated between them.
 - The equations take gm for the transadmittance, which holds while w Cgd stays well under gm. The PMOS at a tenth of the pair's density misses by up to 25% at 5.4 GHz.
 - The transformer's feedback is noiseless and does not enter the noise parameters. The ports of the decks reach the gates through ideal 1 nF capacitors, and the separate coupling capacitors of the two gates are not sized.
-- The bias block's current is its budget of 1.0 mA, not a simulation. ibias1, ibias2 and vcas are ideal in the decks.
-- k of 0.0799 is more than the side-by-side transformer generator reaches with these coils (0.0369 at the least gap), so `primitives/netlist.tcl` stops on the transformer sample cell until the coils or the form of the transformer change.
+- The bias block's current is its budget of 1.0 mA, not a simulation. ibias1, ibias2 and vcas are ideal in the decks. The bias block's stage bench runs the same devices on the block itself (`doc/bias.md`).
+- k of 0.0657 is more than the side-by-side transformer generator reaches with these coils (0.041 at the least gap), so the LNA's transformer cannot be drawn side by side until the coils or the form change (design review P2). The library's side-by-side sample cell keeps the first sizing's coils.

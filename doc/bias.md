@@ -1,0 +1,179 @@
+# Bias block
+
+The bias block feeds both stages of the LNA. A reference current is set by the gate-source voltage of an NMOS sense device across an rppd resistor, and a PMOS mirror array of identical units copies it into two output currents and into a replica that gives the cascode gate voltage vcas. The schematic is `blocks/bias/bias.sch`, drawn in xschem with the kit's symbols, and `make netlists` writes `blocks/bias/bias.spice` from it. The layout is not drawn yet, so every figure below is from the schematic.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V |
+| `vss` | ground | |
+| `ibias1` | output | 50 uA sourced into stage 1's bias loop at vb1, which sits at about 0.68 V |
+| `ibias2` | output | 120 uA sourced into stage 2's mirror diode, which sits at about 0.63 V |
+| `vcas` | output | gate of the cascode M3, 0.86 to 1.06 V over the corners |
+| `rref` | ground | low end of the reference resistor. Tie it to `vss`. A testbench reads the reference current through it |
+
+The start-up node is internal and has no port.
+
+## Circuit
+
+The sense device (nmos, w 4 um, l 2 um) runs as a diode at 20 uA, close to its zero-temperature-coefficient point, where its VGS is about 0.46 V at typical and nearly flat over temperature. An amplifier (nmos input pair with a PMOS mirror load, tail biased from the sense diode) drives the gates of the PMOS array (node vp) so that the top of the resistor (rppd, w 1 um, l 88.5 um, 22.9 kohm at typical) sits at that VGS. The reference current is therefore VGS / R. VGS rises by about 9.5% at ss and falls by about 9% at ff, while the rppd sheet moves by +10% at wcs and -10% at bcs, so the two track at the specification's corners, where transistors and resistors move together.
+
+A start-up branch pulls vp down while the sense diode carries no current. A long PMOS (w 0.5 um, l 10 um) holds the start-up node high, an NMOS on the sense diode's gate pulls it low once the reference runs, and a third NMOS from the start-up node to vp does the pull-down.
+
+Every PMOS of the mirror is one unit (sg13_lv_pmos, w 32 um, l 2 um, one finger) at 10 uA, drawn in two rows of 13 units with a dummy at each end. The rows are stated in `blocks/bias/array.tcl`, which the layout will read.
+
+| Role | Units | Drain | Current at typical |
+|---|---|---|---|
+| A, reference | 2 | resistor | 20 uA |
+| B, sense | 2 | sense diode | 20 uA |
+| C, `ibias1` | 5 | output | 50 uA |
+| E, `ibias2` | 12 | output | 120 uA |
+| F, vcas replica | 5 | replica | 50 uA |
+| D, dummy | 4 | `vdd` | none |
+
+The vcas replica is one finger of M3 (1.35 um, 0.13 um) as a diode over an rppd resistor (w 1 um, l 21 um). The resistor adds the headroom that M2 needs to the VGS of an M3 finger, so vcas follows Vgs3 over the corners. The units have a W/L of 16 because units of W/L 4 (w 8 um, l 4 um, two fingers) had a VSDsat of 0.26 V at slow_hot, and with them no stage 2 of up to 120 fingers kept vcas plus VSDsat 50 mV under the supply (`make sizes`, 2026-12-24, before the change).
+
+## Loads in the LNA
+
+The diodes that the outputs feed belong to the LNA and are sized in `blocks/lna/sizes.tcl` by the sizing (`doc/sizing.md`).
+
+Stage 1 uses a loop, so that its mirror device sees the inverter's output voltage. MD1 (two of M1N's 6 um fingers) has its gate on vb1 and its drain on r1, and a PMOS replica of M1P's density (MPR, 13 fingers of 7.5 um by 0.5 um, as a diode) holds r1 at the inverter's output voltage. MPC, one finger of MPR, copies MPR's current into an NMOS mirror (MND, MNS), and MNS returns that copy to vb1, where `ibias1` enters. The loop settles where MD1 carries 13 times `ibias1`, and M1N, gated from vb1 through a 200 kohm rhigh feed, carries five times MD1's current at the same VDS. A plain diode would sit at VDS = VGS while M1N sits at the inverter's output, which follows the supply, and the design review found such a ratio between 8.6 and 10.7 for a nominal 10. MPR and MPC are 0.5 um long because MPC's drain sits at MND's VGS and not at the inverter's output, and the longer devices lower the error from the drain-induced barrier lowering between the two.
+
+Stage 2 has a diode of four of M2's fingers under a replica cascode of four of M3's fingers, with its gate on vcas, so that the diode's VDS follows M2's. `ibias2` is 4/100 of the stage-2 current.
+
+## Benches
+
+The benches are in `blocks/bias/bench/`. Each is a plain ngspice deck that takes `{vdd}`, and `signoff/bias.toml` runs them. The outputs are held at the voltages of their loads at typical (0.68 V and 0.63 V), taken from the stage bench.
+
+| Bench | Figures | Row |
+|---|---|---|
+| `mirror` | `ratio_error_pct`, the signed error of the worse output against its nominal ratio to the reference current (2.5 and 6) | `mirror_ratio`, 3-sigma at most 3% over 40 samples |
+| `iout` | `error_pct`, the largest deviation of either output from 50 or 120 uA | `output_current`, at most 10% at three corners and 1.08, 1.2 and 1.32 V; `output_current_nine`, the same at -40, 27 and 85 C at each corner |
+| `dc` | `idd_ma`, the block's supply current | `supply_current`, at most 1.0 mA |
+| `startup` | `settle_error_pct`, the reference current 20 us after a supply ramp from zero with no initial condition, against its operating point; `settle_us` | `startup`, at most 1%, for ramps of 1 us and 100 us at 1.08 and 1.32 V |
+| `stages` | stage currents against 3 mA, VDS minus VDSsat of M1N, M1P, M2 and M3, vcas | `stage_current` (10%), `headroom` (at least 50 mV), both at nine points and three supplies; `stage1_spread`, `stage2_spread` (3-sigma over 40 samples, printed) |
+
+`blocks/bias/bench/stages.sp` is written from the sizes file by `blocks/bias/bench/stages.tcl` (`make bias-netlist`), and signoff compares it with the one that `make netlists` builds. It holds the LNA's devices of both stages at DC, with the feeds and Rf in the kit's rhigh and rppd, in place of the ideal current sources and the fixed vcas of `sizing/design.sp`.
+
+The rows `output_current_nine`, `supply_current`, `startup`, `stage_current` and `headroom` are the project's own. Until the layout is drawn they are stretch rows, because the locked pending list holds no row for their layout items, and a `[[goal]]` on each row's schematic figure fails the run when the schematic misses the bound.
+
+## Figures
+
+All figures are from runs of 2026-12-24 on the schematic: `signoff run signoff/bias.toml` (SIGNOFF OPEN, open only for the missing layout), `signoff sim signoff/bias.toml BENCH --schematic` with `--at temp=-40,27,85 --at vdd=1.08,1.2,1.32` for the tables, and `tclsh tests/test_bias_proof.tcl`. The corner names stand for ss with wcs (slow_hot), tt with typical resistors and capacitors (typical) and ff with bcs (fast_cold), each at the temperature in the table.
+
+| Row | Worst | Where |
+|---|---|---|
+| `mirror_ratio` | -1.88% (mean -1.00%, 3-sigma 0.88%), limit 3% | typical, 40 samples |
+| `output_current` | 3.03%, limit 10% | fast_cold at 1.32 V |
+| `output_current_nine` | 3.03%, limit 10% | ff at -40 C, 1.32 V |
+| `supply_current` | 0.273 mA, limit 1.0 mA | fast_cold |
+| `startup` | 0.0009%, limit 1% | typical, 1 us ramp, 1.32 V |
+| `stage_current` | 6.30%, limit 10% | ff at 85 C, 1.08 V |
+| `headroom` | 84 mV (M2), limit 50 mV | ff at 85 C, 1.08 V |
+| `stage1_spread` | 14.8% (mean +2.9%, 3-sigma 11.9%) | typical, 40 samples |
+| `stage2_spread` | 14.1% (mean +2.8%, 3-sigma 11.3%) | typical, 40 samples |
+
+signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma. The mirror row's printed figure is the upper end, -0.12%. The table gives the end of larger magnitude. The mean of -1.0% comes from the reference branch, whose drain sits at about 0.46 V while the outputs sit at 0.63 and 0.68 V.
+
+### Output currents
+
+| Corner | Temp (C) | VDD (V) | ibias1 (uA) | ibias2 (uA) | Reference (uA) | Worst error (%) |
+|---|---|---|---|---|---|---|
+| typical | -40 | 1.08 | 50.22 | 121.05 | 20.40 | +0.87 |
+| typical | -40 | 1.2 | 50.43 | 121.42 | 20.42 | +1.18 |
+| typical | -40 | 1.32 | 50.57 | 121.68 | 20.43 | +1.40 |
+| typical | 27 | 1.08 | 49.84 | 120.04 | 20.19 | -0.32 |
+| typical | 27 | 1.2 | 50.03 | 120.39 | 20.21 | +0.32 |
+| typical | 27 | 1.32 | 50.16 | 120.63 | 20.23 | +0.52 |
+| typical | 85 | 1.08 | 49.42 | 118.97 | 19.99 | -1.16 |
+| typical | 85 | 1.2 | 49.59 | 119.30 | 20.01 | -0.82 |
+| typical | 85 | 1.32 | 49.71 | 119.53 | 20.03 | -0.57 |
+| slow_hot | -40 | 1.08 | 49.86 | 120.17 | 20.20 | -0.28 |
+| slow_hot | -40 | 1.2 | 50.05 | 120.50 | 20.22 | +0.41 |
+| slow_hot | -40 | 1.32 | 50.18 | 120.73 | 20.24 | +0.61 |
+| slow_hot | 27 | 1.08 | 49.49 | 119.19 | 20.01 | -1.02 |
+| slow_hot | 27 | 1.2 | 49.66 | 119.50 | 20.03 | -0.68 |
+| slow_hot | 27 | 1.32 | 49.78 | 119.72 | 20.05 | -0.44 |
+| slow_hot | 85 | 1.08 | 49.08 | 118.16 | 19.82 | -1.84 |
+| slow_hot | 85 | 1.2 | 49.24 | 118.44 | 19.84 | -1.53 |
+| slow_hot | 85 | 1.32 | 49.35 | 118.66 | 19.86 | -1.30 |
+| fast_cold | -40 | 1.08 | 51.01 | 122.94 | 20.76 | +2.45 |
+| fast_cold | -40 | 1.2 | 51.23 | 123.35 | 20.78 | +2.79 |
+| fast_cold | -40 | 1.32 | 51.38 | 123.64 | 20.79 | +3.03 |
+| fast_cold | 27 | 1.08 | 50.66 | 122.01 | 20.56 | +1.67 |
+| fast_cold | 27 | 1.2 | 50.86 | 122.38 | 20.58 | +1.98 |
+| fast_cold | 27 | 1.32 | 50.99 | 122.65 | 20.59 | +2.20 |
+| fast_cold | 85 | 1.08 | 50.27 | 121.03 | 20.37 | +0.86 |
+| fast_cold | 85 | 1.2 | 50.46 | 121.39 | 20.39 | +1.16 |
+| fast_cold | 85 | 1.32 | 50.59 | 121.65 | 20.40 | +1.38 |
+
+### Stage currents and headroom
+
+VDS minus VDSsat of each device in mV.
+
+| Corner | Temp (C) | VDD (V) | Stage 1 (mA) | Stage 2 (mA) | M1N | M1P | M2 | M3 | vcas (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | -40 | 1.08 | 3.051 | 3.060 | 178 | 454 | 104 | 609 | 0.968 |
+| typical | -40 | 1.2 | 3.041 | 3.081 | 303 | 454 | 125 | 710 | 0.987 |
+| typical | -40 | 1.32 | 3.027 | 3.098 | 427 | 454 | 134 | 823 | 0.992 |
+| typical | 27 | 1.08 | 3.102 | 3.059 | 184 | 408 | 102 | 587 | 0.944 |
+| typical | 27 | 1.2 | 3.086 | 3.079 | 309 | 407 | 121 | 691 | 0.960 |
+| typical | 27 | 1.32 | 3.071 | 3.097 | 433 | 407 | 129 | 805 | 0.964 |
+| typical | 85 | 1.08 | 3.126 | 3.053 | 191 | 361 | 96 | 564 | 0.924 |
+| typical | 85 | 1.2 | 3.105 | 3.072 | 317 | 361 | 113 | 669 | 0.937 |
+| typical | 85 | 1.32 | 3.090 | 3.092 | 442 | 360 | 121 | 783 | 0.941 |
+| slow_hot | -40 | 1.08 | 3.012 | 3.014 | 120 | 523 | 95 | 631 | 1.001 |
+| slow_hot | -40 | 1.2 | 3.010 | 3.036 | 244 | 523 | 146 | 703 | 1.053 |
+| slow_hot | -40 | 1.32 | 3.000 | 3.053 | 368 | 523 | 159 | 812 | 1.063 |
+| slow_hot | 27 | 1.08 | 3.056 | 3.012 | 122 | 480 | 96 | 608 | 0.984 |
+| slow_hot | 27 | 1.2 | 3.049 | 3.032 | 247 | 479 | 143 | 683 | 1.032 |
+| slow_hot | 27 | 1.32 | 3.038 | 3.049 | 371 | 479 | 155 | 793 | 1.040 |
+| slow_hot | 85 | 1.08 | 3.079 | 3.005 | 127 | 435 | 92 | 583 | 0.969 |
+| slow_hot | 85 | 1.2 | 3.067 | 3.024 | 252 | 435 | 136 | 662 | 1.012 |
+| slow_hot | 85 | 1.32 | 3.054 | 3.042 | 376 | 435 | 148 | 772 | 1.020 |
+| fast_cold | -40 | 1.08 | 3.110 | 3.131 | 238 | 392 | 97 | 612 | 0.906 |
+| fast_cold | -40 | 1.2 | 3.094 | 3.151 | 362 | 392 | 107 | 724 | 0.913 |
+| fast_cold | -40 | 1.32 | 3.078 | 3.167 | 486 | 391 | 113 | 840 | 0.916 |
+| fast_cold | 27 | 1.08 | 3.165 | 3.132 | 246 | 343 | 92 | 592 | 0.879 |
+| fast_cold | 27 | 1.2 | 3.145 | 3.152 | 371 | 342 | 101 | 705 | 0.884 |
+| fast_cold | 27 | 1.32 | 3.127 | 3.169 | 496 | 342 | 108 | 821 | 0.887 |
+| fast_cold | 85 | 1.08 | 3.189 | 3.128 | 256 | 294 | 84 | 571 | 0.857 |
+| fast_cold | 85 | 1.2 | 3.169 | 3.151 | 381 | 294 | 93 | 684 | 0.861 |
+| fast_cold | 85 | 1.32 | 3.151 | 3.169 | 506 | 293 | 100 | 799 | 0.864 |
+
+Over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.95% and the stage-2 current 3.75%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
+
+At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 1.00 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 92 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
+
+### Start-up
+
+At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the reference current 20 us after the ramp lies within 0.001% of its operating point. It first stays within 1% of that value 1.0 to 1.7 us after the start of a 1 us ramp, and 59 to 87 us after the start of a 100 us ramp. In the slow ramp the current follows the supply, so it enters the 1% band only near the end of the ramp.
+
+### Proof
+
+`tests/test_bias_proof.tcl` runs the mirror bench over seeds 1 to 40 at typical with the kit's mismatch sections and compares the spread of each output with a hand estimate from the kit's Pelgrom coefficients for the unit area (A_VT 2.2 mV um, A_beta 0.33% um, and the width and length offsets). A unit sits at gm/Id 12.7 /V, which gives a unit sigma of 0.365%, and the ratio of N output units to the two reference units has sigma 0.365% sqrt(1/N + 1/2). The test also computes the reference current by hand, as V_R / R with the sense diode's VGS and R from the kit's rppd sheet of 260 ohm/sq, its width offset and head resistance, and compares it with the bench within 10%.
+
+| Figure | Bench | Hand | Bench over hand |
+|---|---|---|---|
+| sigma of `ibias1` against the reference | 0.325% | 0.306% | 1.063 |
+| sigma of `ibias2` against the reference | 0.216% | 0.279% | 0.776 |
+| reference current | 20.211 uA | 20.171 uA | 1.002 |
+
+Sigma read as 3-sigma, the output group alone without the reference's units, and the ratio read in the wrong sense all fall outside the allowed factor of 1.5. For the resistor, w and l swapped and the rhigh sheet in place of rppd's fall outside 10%. `tests/test_bias_benches.tcl` runs each bench on stub cells of ideal sources, to hold the benches' arithmetic: the worse output picked in both orders, values just past and just inside each limit, and a missing cell or a cut control section, which must void the run.
+
+## Reference study
+
+Three circuits were compared at the nine process and temperature points and three supplies by `tclsh blocks/bias/study/study.tcl` (run of 2026-12-24, `blocks/bias/study/report.txt`). Each attempt is measured against its own value at typical, 27 C and 1.2 V, because its resistor can be trimmed to any nominal.
+
+| Attempt | Circuit | Worst at the three corners | Worst at the nine points |
+|---|---|---|---|
+| 1 | VGS/R, self-biased: the sense device (w 2 um, l 2 um) near its zero-temperature-coefficient point, a follower and a PMOS mirror | -25.4% (ss, 85 C, 1.08 V) | -25.4% |
+| 2 | VGS/R held by an amplifier: this block | +2.7% (ff, -40 C, 1.32 V) | +2.7% |
+| 3 | PTAT plus CTAT over rppd: a beta multiplier (K = 8) and a weak-inversion VGS across rppd, summed | -9.0% (ss, 85 C, 1.08 V) | -9.0% |
+
+Attempt 1 tracks the process as well as attempt 2 at 1.32 V, within 4%, but it stacks the sense device's VGS, the follower's VGS with body effect and the mirror's VSDsat, which does not fit under 1.08 V. At 1.2 V it still reads -8.5% at ss. Attempt 3 holds temperature, but its PTAT part follows 1/R and not the process, and its beta multiplier has no cascode, so it moves by up to 7% over the supply. Attempt 2 was kept, with the most margin at the three corners and at all nine points.
+
+## Not yet covered
+
+The layout and the post-layout sign-off, the three layout faults and the crossings (ss with bcs, ff with wcs, ss at -40 C and ff at 85 C at 1.08 V) come with the bias layout. The design review expects the crossings to miss by about +30% and -25%, because the reference follows the process corner on purpose.
