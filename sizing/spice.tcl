@@ -146,6 +146,18 @@ proc ::bsnim::spice::execute {folder deck program pdk_root kit who} {
             }
         }
     }
+    set output [printed $folder]
+    if {$status ne "0"} {
+        error "$who: ngspice failed, status $status, see $folder/run.out"
+    }
+    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $output line]} {
+        error "$who: ngspice reported '[string trim $line]', see $folder/run.out"
+    }
+    return $output
+}
+
+# What a run in folder printed, its output and then its errors
+proc ::bsnim::spice::printed {folder} {
     set output ""
     foreach name {run.out run.err} {
         set path [file join $folder $name]
@@ -154,12 +166,6 @@ proc ::bsnim::spice::execute {folder deck program pdk_root kit who} {
             append output [read $channel]
             close $channel
         }
-    }
-    if {$status ne "0"} {
-        error "$who: ngspice failed, status $status, see $folder/run.out"
-    }
-    if {[regexp -line -nocase {^.*\m(error|fatal)\M.*$} $output line]} {
-        error "$who: ngspice reported '[string trim $line]', see $folder/run.out"
     }
     return $output
 }

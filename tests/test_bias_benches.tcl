@@ -62,15 +62,7 @@ proc run_bench {tag bench stub parameters {cut ""}} {
     if {[catch {::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit $tag} message]} {
         set problem $message
     }
-    set output ""
-    foreach name {run.out run.err} {
-        set path [file join $folder $name]
-        if {[file isfile $path]} {
-            set channel [open $path r]
-            append output [read $channel]
-            close $channel
-        }
-    }
+    set output [::bsnim::spice::printed $folder]
     set figures [dict create]
     foreach name [printed_names $bench] {
         if {![catch {::bsnim::spice::scalar $output $name} value]} {
