@@ -381,13 +381,13 @@ The configuration `signoff/primitives.toml` signs off eighteen cells drawn by `p
 | `mirror_n4` | 1:4 nmos mirror, diode A of two 8 x 4 um units and output B of eight, B B A B B in both rows | 967.2 um² |
 | `mirror_p3` | 1:1:1 pmos mirror of two 6 x 3 um units each, A B C over C B A, in its well ring | 553.2 um² |
 
-Each coil cell sits in a substrate ring at least 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The current table was made with the earlier bench, which held M1N's gate on a 1:30 mirror diode at 100 uA. The bench `primitives/bench/stage1_dc.sp` now biases the extracted pair on the stage-1 bias loop of the sizes file (MD1 of two of M1N's 6 um fingers at 13 times 50 uA, its drain held at the output by MPR) and feeds M1P's gate from the output through 10 kohm. With the schematic pair in place of the extracted one, it gives 3.099, 3.141 and 3.023 mA at typical, slow_hot and fast_cold (ngspice-45 on the bench, 2026-12-24). signoff was not run again on it.
+Each coil cell sits in a substrate ring at least 5 um outside it, labelled VSS, which is also the substrate terminal of its inductors. The areas and the current below are from `signoff run signoff/primitives.toml` on 2026-12-24, which passed DRC, LVS and extraction on every cell. The bench `primitives/bench/stage1_dc.sp` biases the extracted pair on the stage-1 bias loop of the sizes file (MD1 of two of M1N's 6 um fingers at 13 times 50 uA, its drain held at the output by MPR) and feeds M1P's gate from the output through 10 kohm.
 
 | Corner | Current through the pair |
 |---|---|
-| typical | 3.432 mA |
-| slow_hot | 3.316 mA |
-| fast_cold | 3.526 mA |
+| typical | 3.084 mA |
+| slow_hot | 3.123 mA |
+| fast_cold | 3.009 mA |
 
 The bench `primitives/bench/mirror.sp` feeds 100 uA into the diode of the extracted `mirror_n4` and holds its output at half the supply, where the bias block's load will hold it. It prints the ratio error, the output current's deviation from four times the reference in percent. A row of the project's own holds its spread over the 40 fixed-seed mismatch samples of signoff at the typical corner to at most 1.5%, half the bias block's limit, because the bias block adds the spread of its reference and its other mirrors. signoff judges the worse end of the mean plus or minus three sigma. In the same run the row read 1.110%, from a mean of +0.374% and a sigma of 0.245%. The mean comes from the output's drain voltage (0.6 V) above the diode's (0.570 V).
 
