@@ -3,8 +3,8 @@
 .include bias.spice
 Vdd vdd 0 {vdd}
 Vref rref 0 0
-Vload1 ibias1 0 0.65
-Vload2 ibias2 0 0.75
+Vload1 ibias1 0 0.68
+Vload2 ibias2 0 0.63
 Xdut vdd 0 ibias1 ibias2 vcas rref bias
 
 .control
