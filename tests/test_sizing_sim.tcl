@@ -80,4 +80,25 @@ if {[regexp -line {^XMD1 \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=(
     report bench_diode_matches_sizes 0 "no XMD1 line in primitives/bench/stage1_dc.sp"
 }
 
+
+# The source's VSDsat in the sizes file is the model's vdss. A second
+# simulation sweeps the source's drain with its gate held for its current
+# at slow_hot and finds the VSD where the current has fallen 5% from its
+# value at 0.5 V. The two must agree within a factor of 1.5.
+source [file join $root blocks lna sizes.tcl]
+set corner [dict create name slow_hot process ss vdd 1.2 temp 85 res wcs cap wcs]
+set folder [::bsnim::spice::folder $base source_knee]
+set call [list ::bsnim::spice::run [file join $here cases sizing source_knee.sp] $folder \
+    [::bsnim::spice::corner_text $corner [dict create source_w $::bsnim::setting::source_w \
+        source_l $::bsnim::setting::source_l source_m $::bsnim::setting::source_m \
+        isource $::bsnim::setting::source_current]] ihp-sg13g2]
+if {[expect_value source_knee_run $call output]} {
+    set knee [::bsnim::spice::scalar $output knee_v]
+    set vdss [dict get $sizes source_vsdsat slow_hot]
+    set ratio [expr {$vdss / $knee}]
+    puts "source at slow_hot: vdss [format %.4f $vdss] V, knee at 5% [format %.4f $knee] V, ratio [format %.3f $ratio]"
+    report source_vsdsat_second_simulation [expr {$ratio > 1 / 1.5 && $ratio < 1.5}] \
+        "vdss $vdss V against a knee of $knee V"
+}
+
 finish
