@@ -13,14 +13,32 @@ set processes {tt typ ss wcs ff bcs}
 set temperatures {-40 27 85}
 set supplies {1.08 1.2 1.32}
 set corners {{ss 85} {tt 27} {ff -40}}
-set out [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here report.txt]}]
-set base [file join $root build bias study]
+set options [dict create -out [file join $here report.txt] -decks $here -attempts $attempts \
+    -work [file join $root build bias study]]
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "study: unknown option $key"
+        exit 2
+    }
+    dict set options $key $value
+}
+set out [dict get $options -out]
+set decks [dict get $options -decks]
+set attempts [dict get $options -attempts]
+set base [dict get $options -work]
 file delete -force $base
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set program [auto_execok ngspice]
 if {$program eq ""} {
     puts stderr "study: ngspice not found"
     exit 1
+}
+
+foreach {name title} $attempts {
+    if {![file isfile [file join $decks $name.sp]]} {
+        puts stderr "study: no deck $name.sp in $decks"
+        exit 1
+    }
 }
 
 # Run every attempt at every point
@@ -32,18 +50,22 @@ foreach {name title} $attempts {
             foreach vdd $supplies {
                 set folder [file join $base "$name-$process-$temp-$vdd"]
                 file mkdir $folder
-                file copy [file join $here $name.sp] [file join $folder deck.sp]
+                file copy [file join $decks $name.sp] [file join $folder deck.sp]
                 file copy [file join $root blocks bias bias.spice] $folder
                 set channel [open [file join $folder corner.spice] w]
                 puts $channel ".lib cornerMOSlv.lib mos_$process\n.lib cornerRES.lib res_$res"
                 puts $channel ".lib cornerCAP.lib cap_$res\n.temp $temp\n.param vdd=$vdd"
                 close $channel
-                set output [::bsnim::spice::execute $folder deck.sp $program $pdk_root ihp-sg13g2 "study: $name"]
-                if {![regexp -line {^deck complete$} $output]} {
-                    puts stderr "study: $name stopped early at $process $temp C $vdd V"
+                if {[catch {
+                    set output [::bsnim::spice::execute $folder deck.sp $program $pdk_root ihp-sg13g2 "study: $name"]
+                    if {![regexp -line {^deck complete$} $output]} {
+                        error "$name stopped early at $process $temp C $vdd V"
+                    }
+                    dict set values $name "$process $temp $vdd" [::bsnim::spice::scalar $output iout_ua]
+                } message]} {
+                    puts stderr "study: $message"
                     exit 1
                 }
-                dict set values $name "$process $temp $vdd" [::bsnim::spice::scalar $output iout_ua]
             }
         }
     }
