@@ -184,4 +184,37 @@ foreach {bench parameters cut} [list \
     expect_failure ${bench}_cut_control [run_bench ${bench}_cut_control $bench mirror_inside $parameters $cut]
 }
 
+
+# Check the stage bench on the LNA's devices: the worse stage picked in
+# both orders, and the least headroom on M2 and on M1N
+proc stage_pick {name run} {
+    if {[dict get $run problem] ne ""} {
+        report $name 0 [dict get $run problem]
+        return ""
+    }
+    set f [dict get $run figures]
+    set stage1 [dict get $f stage1_error_pct]
+    set stage2 [dict get $f stage2_error_pct]
+    set worse [expr {abs($stage1) > abs($stage2) ? "stage1" : "stage2"}]
+    set least m1n
+    foreach device {m1p m2 m3} {
+        if {[dict get $f ${device}_v] < [dict get $f ${least}_v]} {
+            set least $device
+        }
+    }
+    report ${name}_worst [near [dict get $f error_pct] [expr {max(abs($stage1), abs($stage2))}] 1e-4] \
+        "error_pct [dict get $f error_pct], stages $stage1 and $stage2"
+    report ${name}_least [near [dict get $f headroom_v] [dict get $f ${least}_v] 1e-4] \
+        "headroom_v [dict get $f headroom_v], $least [dict get $f ${least}_v]"
+    list $worse $least
+}
+set pick [stage_pick stages_stage1 [run_bench stages_stage1_worse stages stages_stage1_worse $typical]]
+report stages_stage1_is_worse [expr {[lindex $pick 0] eq "stage1"}] "picked $pick"
+set pick [stage_pick stages_stage2 [run_bench stages_stage2_worse stages stages_stage2_worse $typical]]
+report stages_stage2_is_worse [expr {[lindex $pick 0] eq "stage2"}] "picked $pick"
+set pick [stage_pick stages_m2 [run_bench stages_m2_least stages stages_m2_least $typical]]
+report stages_m2_is_least [expr {[lindex $pick 1] eq "m2"}] "picked $pick"
+set pick [stage_pick stages_m1n [run_bench stages_m1n_least stages stages_m1n_least [dict replace $typical vdd 1.08]]]
+report stages_m1n_is_least [expr {[lindex $pick 1] eq "m1n"}] "picked $pick"
+
 finish
