@@ -17,7 +17,7 @@ The start-up node is internal and has no port.
 
 ## Circuit
 
-The sense device (nmos, w 4 um, l 2 um) runs as a diode at 20 uA, close to its zero-temperature-coefficient point, where its VGS is about 0.46 V at typical and nearly flat over temperature. An amplifier (nmos input pair with a PMOS mirror load, tail biased from the sense diode) drives the gates of the PMOS array (node vp) so that the top of the resistor (rppd, w 1 um, l 88.5 um, 22.9 kohm at typical) sits at that VGS. The reference current is therefore VGS / R. VGS rises by about 9.5% at ss and falls by about 9% at ff, while the rppd sheet moves by +10% at wcs and -10% at bcs, so the two track at the specification's corners, where transistors and resistors move together.
+The sense device (nmos, w 4 um, l 2 um) runs as a diode at 20 uA, close to its zero-temperature-coefficient point, where its VGS is about 0.46 V at typical and nearly flat over temperature. An amplifier (nmos input pair with a PMOS mirror load, tail biased from the sense diode) drives the gates of the PMOS array (node vp) so that the top of the resistor (rppd, w 1 um, l 88.5 um, 22.9 kohm at typical) sits at that VGS. The reference current is therefore VGS / R. VGS follows the threshold voltage, so it rises at ss and falls at ff by nearly as much as the rppd sheet moves (+10% at wcs and -10% at bcs), and the two track at the specification's corners, where transistors and resistors move together. The VGS of 0.46 V and the 22.9 kohm are from `tests/test_bias_proof.tcl` (2026-12-24).
 
 A start-up branch pulls vp down while the sense diode carries no current. A long PMOS (w 0.5 um, l 10 um) holds the start-up node high, an NMOS on the sense diode's gate pulls it low once the reference runs, and a third NMOS from the start-up node to vp does the pull-down.
 
