@@ -37,7 +37,7 @@ set others {
     XMI2 {vp s t vss}   sg13_lv_nmos {w 20u l 1u ng 1 m 1}
     XML1 {m m vdd vdd}  sg13_lv_pmos {w 4u l 2u ng 1 m 1}
     XML2 {vp m vdd vdd} sg13_lv_pmos {w 4u l 2u ng 1 m 1}
-    XMS3 {st vss vdd vdd} sg13_lv_pmos {w 0.5u l 10u ng 1 m 1}
+    XMS3 {st vss vdd vdd} sg13_lv_pmos {w 1u l 20u ng 1 m 1}
     XMS2 {st s vss vss} sg13_lv_nmos {w 2u l 1u ng 1 m 1}
     XMS1 {vp st vss vss} sg13_lv_nmos {w 1u l 1u ng 1 m 1}
     XMV  {vcas vcas y vss} sg13_lv_nmos {w 1.35u l 0.13u ng 1 m 1}

@@ -282,7 +282,7 @@ N 740 440 800 440 {lab=vp}
 C {lab_pin.sym} 740 360 0 1 {name=ML2_b lab=vdd}
 C {lab_pin.sym} 800 440 0 1 {name=ML2_d lab=vp}
 T {start-up} 940 250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 360 0 0 {name=MS3 w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 360 0 0 {name=MS3 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 310 1020 330 {lab=vdd}
 N 1020 390 1020 440 {lab=st}
 C {lab_pin.sym} 980 360 0 0 {name=MS3_g lab=vss}

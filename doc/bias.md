@@ -19,7 +19,7 @@ The start-up node is internal and has no port.
 
 The sense device (nmos, w 4 um, l 2 um) runs as a diode at 20 uA, close to its zero-temperature-coefficient point, where its VGS is about 0.46 V at typical and nearly flat over temperature. An amplifier (nmos input pair with a PMOS mirror load, tail biased from the sense diode) drives the gates of the PMOS array (node vp) so that the top of the resistor (rppd, w 1 um, l 88.5 um, 22.9 kohm at typical) sits at that VGS. The reference current is therefore VGS / R. VGS follows the threshold voltage, so it rises at ss and falls at ff by nearly as much as the rppd sheet moves (+10% at wcs and -10% at bcs), and the two track at the specification's corners, where transistors and resistors move together. The VGS of 0.46 V and the 22.9 kohm are from `tests/test_bias_proof.tcl` (2026-12-24).
 
-A start-up branch pulls vp down while the sense diode carries no current. A long PMOS (w 0.5 um, l 10 um) holds the start-up node high, an NMOS on the sense diode's gate pulls it low once the reference runs, and a third NMOS from the start-up node to vp does the pull-down.
+A start-up branch pulls vp down while the sense diode carries no current. A long PMOS (w 1 um, l 20 um) holds the start-up node high, an NMOS on the sense diode's gate pulls it low once the reference runs, and a third NMOS from the start-up node to vp does the pull-down.
 
 Every PMOS of the mirror is one unit (sg13_lv_pmos, w 32 um, l 2 um, one finger) at 10 uA, drawn in two rows of 13 units with a dummy at each end. The rows are stated in `blocks/bias/array.tcl`, which the layout will read.
 
@@ -68,8 +68,8 @@ All figures are from runs of 2026-12-24 on the schematic: `signoff run signoff/b
 | `output_current` | 3.03%, limit 10% | fast_cold at 1.32 V |
 | `output_current_nine` | 3.03%, limit 10% | ff at -40 C, 1.32 V |
 | `supply_current` | 0.273 mA, limit 1.0 mA | fast_cold |
-| `startup` | 0.0009%, limit 1% | typical, 1 us ramp, 1.32 V |
-| `stage_current` | 6.30%, limit 10% | ff at 85 C, 1.08 V |
+| `startup` | 0.0015%, limit 1% | typical, 1 us ramp, 1.08 V |
+| `stage_current` | 6.37%, limit 10% | ff at 85 C, 1.08 V |
 | `headroom` | 84 mV (M2), limit 50 mV | ff at 85 C, 1.08 V |
 | `stage1_spread` | 14.8% (mean +2.9%, 3-sigma 11.9%) | typical, 40 samples |
 | `stage2_spread` | 14.1% (mean +2.8%, 3-sigma 11.3%) | typical, 40 samples |
@@ -85,8 +85,8 @@ signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma.
 | typical | -40 | 1.32 | 50.57 | 121.68 | 20.43 | +1.40 |
 | typical | 27 | 1.08 | 49.84 | 120.04 | 20.19 | -0.32 |
 | typical | 27 | 1.2 | 50.03 | 120.39 | 20.21 | +0.32 |
-| typical | 27 | 1.32 | 50.16 | 120.63 | 20.23 | +0.52 |
-| typical | 85 | 1.08 | 49.42 | 118.97 | 19.99 | -1.16 |
+| typical | 27 | 1.32 | 50.16 | 120.63 | 20.23 | +0.53 |
+| typical | 85 | 1.08 | 49.42 | 118.97 | 19.99 | -1.17 |
 | typical | 85 | 1.2 | 49.59 | 119.30 | 20.01 | -0.82 |
 | typical | 85 | 1.32 | 49.71 | 119.53 | 20.03 | -0.57 |
 | slow_hot | -40 | 1.08 | 49.86 | 120.17 | 20.20 | -0.28 |
@@ -94,19 +94,19 @@ signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma.
 | slow_hot | -40 | 1.32 | 50.18 | 120.73 | 20.24 | +0.61 |
 | slow_hot | 27 | 1.08 | 49.49 | 119.19 | 20.01 | -1.02 |
 | slow_hot | 27 | 1.2 | 49.66 | 119.50 | 20.03 | -0.68 |
-| slow_hot | 27 | 1.32 | 49.78 | 119.72 | 20.05 | -0.44 |
+| slow_hot | 27 | 1.32 | 49.76 | 119.67 | 20.04 | -0.48 |
 | slow_hot | 85 | 1.08 | 49.08 | 118.16 | 19.82 | -1.84 |
-| slow_hot | 85 | 1.2 | 49.24 | 118.44 | 19.84 | -1.53 |
+| slow_hot | 85 | 1.2 | 49.23 | 118.42 | 19.83 | -1.55 |
 | slow_hot | 85 | 1.32 | 49.35 | 118.66 | 19.86 | -1.30 |
 | fast_cold | -40 | 1.08 | 51.01 | 122.94 | 20.76 | +2.45 |
 | fast_cold | -40 | 1.2 | 51.23 | 123.35 | 20.78 | +2.79 |
 | fast_cold | -40 | 1.32 | 51.38 | 123.64 | 20.79 | +3.03 |
 | fast_cold | 27 | 1.08 | 50.66 | 122.01 | 20.56 | +1.67 |
 | fast_cold | 27 | 1.2 | 50.86 | 122.38 | 20.58 | +1.98 |
-| fast_cold | 27 | 1.32 | 50.99 | 122.65 | 20.59 | +2.20 |
-| fast_cold | 85 | 1.08 | 50.27 | 121.03 | 20.37 | +0.86 |
+| fast_cold | 27 | 1.32 | 50.99 | 122.64 | 20.59 | +2.20 |
+| fast_cold | 85 | 1.08 | 50.27 | 121.03 | 20.36 | +0.86 |
 | fast_cold | 85 | 1.2 | 50.46 | 121.39 | 20.39 | +1.16 |
-| fast_cold | 85 | 1.32 | 50.59 | 121.65 | 20.40 | +1.38 |
+| fast_cold | 85 | 1.32 | 50.59 | 121.65 | 20.40 | +1.37 |
 
 ### Stage currents and headroom
 
@@ -127,28 +127,28 @@ VDS minus VDSsat of each device in mV.
 | slow_hot | -40 | 1.2 | 3.010 | 3.036 | 244 | 523 | 146 | 703 | 1.053 |
 | slow_hot | -40 | 1.32 | 3.000 | 3.053 | 368 | 523 | 159 | 812 | 1.063 |
 | slow_hot | 27 | 1.08 | 3.056 | 3.012 | 122 | 480 | 96 | 608 | 0.984 |
-| slow_hot | 27 | 1.2 | 3.049 | 3.032 | 247 | 479 | 143 | 683 | 1.032 |
+| slow_hot | 27 | 1.2 | 3.049 | 3.032 | 247 | 479 | 143 | 684 | 1.031 |
 | slow_hot | 27 | 1.32 | 3.038 | 3.049 | 371 | 479 | 155 | 793 | 1.040 |
 | slow_hot | 85 | 1.08 | 3.079 | 3.005 | 127 | 435 | 92 | 583 | 0.969 |
 | slow_hot | 85 | 1.2 | 3.067 | 3.024 | 252 | 435 | 136 | 662 | 1.012 |
-| slow_hot | 85 | 1.32 | 3.054 | 3.042 | 376 | 435 | 148 | 772 | 1.020 |
+| slow_hot | 85 | 1.32 | 3.053 | 3.041 | 376 | 435 | 148 | 772 | 1.020 |
 | fast_cold | -40 | 1.08 | 3.110 | 3.131 | 238 | 392 | 97 | 612 | 0.906 |
 | fast_cold | -40 | 1.2 | 3.094 | 3.151 | 362 | 392 | 107 | 724 | 0.913 |
 | fast_cold | -40 | 1.32 | 3.078 | 3.167 | 486 | 391 | 113 | 840 | 0.916 |
-| fast_cold | 27 | 1.08 | 3.165 | 3.132 | 246 | 343 | 92 | 592 | 0.879 |
+| fast_cold | 27 | 1.08 | 3.164 | 3.132 | 246 | 343 | 92 | 592 | 0.879 |
 | fast_cold | 27 | 1.2 | 3.145 | 3.152 | 371 | 342 | 101 | 705 | 0.884 |
 | fast_cold | 27 | 1.32 | 3.127 | 3.169 | 496 | 342 | 108 | 821 | 0.887 |
-| fast_cold | 85 | 1.08 | 3.189 | 3.128 | 256 | 294 | 84 | 571 | 0.857 |
+| fast_cold | 85 | 1.08 | 3.191 | 3.130 | 256 | 294 | 84 | 570 | 0.857 |
 | fast_cold | 85 | 1.2 | 3.169 | 3.151 | 381 | 294 | 93 | 684 | 0.861 |
 | fast_cold | 85 | 1.32 | 3.151 | 3.169 | 506 | 293 | 100 | 799 | 0.864 |
 
 Over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.95% and the stage-2 current 3.75%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
 
-At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 1.00 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 92 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
+At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 1.00 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 84 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
 
 ### Start-up
 
-At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the reference current 20 us after the ramp lies within 0.001% of its operating point. It first stays within 1% of that value 1.0 to 1.7 us after the start of a 1 us ramp, and 59 to 87 us after the start of a 100 us ramp. In the slow ramp the current follows the supply, so it enters the 1% band only near the end of the ramp.
+At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the reference current 20 us after the ramp lies within 0.002% of its operating point. It first stays within 1% of that value 1.0 to 1.6 us after the start of a 1 us ramp, and 59 to 87 us after the start of a 100 us ramp. In the slow ramp the current follows the supply, so it enters the 1% band only near the end of the ramp.
 
 ### Proof
 
