@@ -144,12 +144,13 @@ try {
                 foreach key {i2 vg2 vx m2_vds m2_gm m2_gds m3_vds m3_vdss m3_gm source_vsd} {
                     dict set record $key [::bsnim::spice::scalar $output $key]
                 }
-                set y [::bsnim::spice::at [::bsnim::spice::table [file join $folder yparams.txt]] $::bsnim::setting::fc]
+                set rows [::bsnim::spice::table [file join $folder yparams.txt]]
+                set y [::bsnim::spice::at $rows $::bsnim::setting::fc]
                 set w [expr {2 * $::bsnim::pi * $::bsnim::setting::fc}]
                 dict set record m2_cgd [expr {-[dict get $y m2_y12_im] / $w}]
                 dict set record m2_cgs [expr {([dict get $y m2_y11_im] + [dict get $y m2_y12_im]) / $w}]
                 set f_hi [lindex $::bsnim::setting::frequencies 2]
-                set y [::bsnim::spice::at [::bsnim::spice::table [file join $folder yparams.txt]] $f_hi]
+                set y [::bsnim::spice::at $rows $f_hi]
                 dict set record m2_cin [expr {[dict get $y m2_yin_im] / (2 * $::bsnim::pi * $f_hi)}]
                 dict set record m2_gin [dict get $y m2_yin_re]
             }

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib bench_deck.tcl]
 source [file join $root sizing library.tcl]
 
 set kit ihp-sg13g2
@@ -23,33 +24,19 @@ proc printed_names {bench} {
 }
 
 # Write a deck as signoff runs it: typical corner sections, the
-# parameters, the stub and the bench after its title line. cut keeps the
-# bench only up to its first line that matches.
+# parameters, the stub and the bench after its title line
 proc write_deck {folder bench stub parameters {cut ""}} {
     global models cases
-    file mkdir $folder
-    set channel [open [file join $::root blocks bias bench $bench.sp] r]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    if {$cut ne ""} {
-        set index [lsearch -regexp $lines $cut]
-        if {$index < 0} {
-            error "write_deck: no line '$cut' in $bench.sp"
-        }
-        set lines [lrange $lines 0 $index]
-    }
-    set deck [list "* $bench bench on [expr {$stub eq {} ? {no cell} : $stub}]" \
+    set header [list "* $bench bench on [expr {$stub eq {} ? {no cell} : $stub}]" \
         ".lib [file join $models cornerMOSlv.lib] mos_tt" \
         ".lib [file join $models cornerRES.lib] res_typ" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
         ".temp 27" \
         ".param [join [lmap {key value} $parameters {string cat $key = $value}]]"]
     if {$stub ne ""} {
-        lappend deck ".include [file join $cases $stub.spice]"
+        lappend header ".include [file join $cases $stub.spice]"
     }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [concat $deck $lines] \n]
-    close $channel
+    bench_deck $folder [file join $::root blocks bias bench $bench.sp] $header {} $cut
 }
 
 # Run a deck; returns the run's error (empty when it ran clean) and every

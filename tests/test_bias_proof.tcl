@@ -3,6 +3,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib spice_netlist.tcl]
+source [file join $here lib bench_deck.tcl]
 source [file join $root sizing library.tcl]
 lappend auto_path $root
 package require mandrel
@@ -25,82 +27,23 @@ proc read_text {path} {
     return $text
 }
 
-# Value of a SPICE number with its scale suffix
-proc spice_value {text} {
-    set text [string tolower [string trim $text {'"{} }]]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
-        error "not a SPICE number: '$text'"
-    }
-    set scale 1.0
-    if {[string match meg* $suffix]} {
-        set scale 1e6
-    } elseif {$suffix ne ""} {
-        set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
-        set letter [string index $suffix 0]
-        if {[dict exists $scales $letter]} {
-            set scale [dict get $scales $letter]
-        }
-    }
-    expr {$mantissa * $scale}
-}
-
-# Ports and instances of one subcircuit: each instance a dict of name,
-# nodes, model and params, all in lower case
-proc read_cell {path cell} {
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && ![string match {\**} $line]} {
-            lappend lines [string tolower $line]
-        }
-    }
-    set ports {}
-    set instances {}
-    set inside 0
-    foreach line $lines {
-        regsub {\s[;$].*$} $line {} line
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lmap word [lrange $words 2 end] {expr {[string match *=* $word] ? [break] : $word}}]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            return [dict create ports $ports instances $instances]
-        }
-        if {![string match x* [lindex $words 0]]} {
-            continue
-        }
-        set positional {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                dict set params $key $value
-            } else {
-                lappend positional $word
-            }
-        }
-        lappend instances [dict create name [lindex $words 0] nodes [lrange $positional 0 end-1] \
-            model [lindex $positional end] params $params]
-    }
-    error "read_cell: no subcircuit $cell in $path"
-}
-
 # Find the reference resistor, the mirror units by their drain nets and
 # the sense diode
 proc read_bias {path} {
-    set cell [read_cell $path bias]
-    set ports [dict get $cell ports]
+    set cells [read_netlist $path]
+    if {![dict exists $cells bias]} {
+        error "read_bias: no subcircuit bias in $path"
+    }
+    set ports [dict get $cells bias ports]
     if {[llength $ports] != 6} {
         error "read_bias: bias has ports '$ports', six expected"
     }
     lassign $ports vdd vss ibias1 ibias2 vcas rref
-    set instances [dict get $cell instances]
+    set instances {}
+    dict for {name instance} [dict get $cells bias instances] {
+        lappend instances [dict create name [string tolower $name] nodes [dict get $instance nets] \
+            model [string tolower [dict get $instance model]] params [dict get $instance params]]
+    }
 
     # Take the rppd on the rref port
     set resistor {}
@@ -205,22 +148,11 @@ puts "mismatch sections: mos_tt_mismatch and $res_mismatch"
 # Write the bench deck at typical with extra echo lines before .endc
 proc write_deck {folder bench_path mos res extra probes} {
     global models netlist
-    file mkdir $folder
-    set lines [lrange [split [read_text $bench_path] \n] 1 end]
-    set deck [list "* bias mirror bench, $mos and $res" \
+    bench_deck $folder $bench_path [list "* bias mirror bench, $mos and $res" \
         ".lib [file join $models cornerMOSlv.lib] $mos" \
         ".lib [file join $models cornerRES.lib] $res" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" {*}$extra ".param vdd=1.2" ".include $netlist"]
-    foreach line $lines {
-        if {[string trim $line] eq ".endc"} {
-            lappend deck {*}$probes
-        }
-        lappend deck $line
-    }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
+        ".temp 27" {*}$extra ".param vdd=1.2" ".include $netlist"] $probes
 }
 
 # Probe one unit of each group, the sense net and the resistor net

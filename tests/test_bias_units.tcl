@@ -3,35 +3,33 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib spice_netlist.tcl]
 set work [file join $root build tests bias_units]
 file delete -force $work
 file mkdir $work
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set rc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# Collect each geometry of the netlist's kit MOS instances
+# Collect each geometry of the bias cell's kit MOS instances, in um
 proc geometries {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set cells [read_netlist $path]
+    if {![dict exists $cells bias]} {
+        error "no subcircuit bias in $path"
+    }
     set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_(nmos|pmos)\s+(.*)$} $line -> type rest]} {
+    dict for {name instance} [dict get $cells bias instances] {
+        if {![regexp {^sg13_lv_(nmos|pmos)$} [dict get $instance model] -> type]} {
             continue
         }
-        set values [dict create]
-        foreach word $rest {
-            if {![regexp {^(\w+)=([\d.]+)(u?)$} $word -> key number unit]} {
-                error "unreadable word '$word' in '$line'"
-            }
-            dict set values $key $number
-        }
-        foreach key {w l ng m} {
-            if {![dict exists $values $key]} {
-                error "no $key in '$line'"
+        set params [dict get $instance params]
+        foreach key {w l m} {
+            if {![dict exists $params $key]} {
+                error "$name has no $key"
             }
         }
-        dict set found [list $type [dict get $values w] [dict get $values l] [dict get $values m]] 1
+        set w [expr {[spice_value [dict get $params w]] * 1e6}]
+        set l [expr {[spice_value [dict get $params l]] * 1e6}]
+        dict set found [list $type [format %g $w] [format %g $l] [expr {round([spice_value [dict get $params m]])}]] 1
     }
     return [dict keys $found]
 }
@@ -89,11 +87,11 @@ report narrow_refused [expr {[dict exists $verdicts {pmos 0.5 10 1}] && [lindex 
     "verdict [expr {[dict exists $verdicts {pmos 0.5 10 1}] ? [dict get $verdicts {pmos 0.5 10 1}] : {none}}]"
 
 # A missing or garbled netlist fails
-expect_error netlist_missing "*no such file*" [list geometries [file join $work none.spice]]
+expect_error netlist_missing "no netlist at *" [list geometries [file join $work none.spice]]
 set garbled [file join $work garbled.spice]
 set channel [open $garbled w]
-puts $channel "XM1 d g s b sg13_lv_nmos w=1u l=x ng=1 m=1"
+puts $channel ".subckt bias d g s b\nXM1 d g s b sg13_lv_nmos w=1u l=x ng=1 m=1\n.ends"
 close $channel
-expect_error netlist_garbled "*unreadable word*" [list geometries $garbled]
+expect_error netlist_garbled "not a SPICE number*" [list geometries $garbled]
 
 finish

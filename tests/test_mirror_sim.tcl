@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib bench_deck.tcl]
 source [file join $root sizing library.tcl]
 lappend auto_path $root
 package require mandrel
@@ -49,22 +50,10 @@ foreach {key parameter scale} {avt delvto_mm 1 abeta factuo_mm 1 sigw dw_mm 1e6 
 # Write the bench deck on the committed schematic with one library section
 proc write_deck {folder section lines} {
     global models root
-    file mkdir $folder
-    set channel [open [file join $root primitives bench mirror.sp] r]
-    set bench [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set deck [list "* mirror_n4 bench, $section" \
+    set probes [lmap probe {gm ids} {format {echo "%s = $&@n.xdut.xma1.nsg13_lv_nmos[%s]"} $probe $probe}]
+    bench_deck $folder [file join $root primitives bench mirror.sp] [list "* mirror_n4 bench, $section" \
         ".lib [file join $models cornerMOSlv.lib] $section" {*}$lines ".temp 27" ".param vdd=1.2" \
-        ".include [file join $root primitives mirror_n4.spice]"]
-    foreach line $bench {
-        if {[string trim $line] eq ".endc"} {
-            lappend deck {*}[lmap probe {gm ids} {format {echo "%s = $&@n.xdut.xma1.nsg13_lv_nmos[%s]"} $probe $probe}]
-        }
-        lappend deck $line
-    }
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
+        ".include [file join $root primitives mirror_n4.spice]"] $probes
 }
 
 # Run the nominal deck for the diode unit's gm and current

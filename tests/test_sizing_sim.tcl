@@ -64,22 +64,24 @@ set choice [::bsnim::pick_width $table typical]
 report pick_follows_hand_when_agreeing [expr {[dict get $choice source] eq "hand" && [dict get $choice name] eq "n10"}] \
     "source [dict get $choice source], pick [dict get $choice name]"
 
-# The stage-1 bench of the primitives feeds M1N from the mirror diode MD1
-# of the sizes file; a diode that no longer matches would move the
-# bench's current away from five times MD1's
+# The stage-1 bench of the primitives feeds M1N from the bias loop of
+# the sizes file (MD1, MPR, MPC, MND and MNS); a device that no longer
+# matches would move the bench's current away from the sized one
 source [file join $root blocks lna sizes.tcl]
 set channel [open [file join $root primitives bench stage1_dc.sp] r]
 set bench [read $channel]
 close $channel
-if {[regexp -line {^XMD1 \S+ \S+ \S+ \S+ sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=(\d+)$} $bench -> width length count]} {
-    set md1 [dict get $sizes MD1]
-    report bench_diode_matches_sizes [expr {abs($width - [dict get $md1 wf]) < 1e-9 \
-        && abs($length - [dict get $md1 l]) < 1e-9 && $count == [dict get $md1 nf]}] \
-        "bench diode $count x $width/$length um, sizes file MD1 [dict get $md1 nf] x [dict get $md1 wf]/[dict get $md1 l] um"
-} else {
-    report bench_diode_matches_sizes 0 "no XMD1 line in primitives/bench/stage1_dc.sp"
+foreach name {MD1 MPR MPC MND MNS} {
+    set case bench_[string tolower $name]_matches_sizes
+    if {![regexp -line "^X$name \\S+ \\S+ \\S+ \\S+ sg13_lv_(\\w+) w=(\\S+)u l=(\\S+)u ng=1 m=(\\d+)\$" $bench -> type width length count]} {
+        report $case 0 "no X$name line in primitives/bench/stage1_dc.sp"
+        continue
+    }
+    set device [dict get $sizes $name]
+    report $case [expr {$type eq [dict get $device type] && abs($width - [dict get $device wf]) < 1e-9 \
+        && abs($length - [dict get $device l]) < 1e-9 && $count == [dict get $device nf]}] \
+        "bench $type $count x $width/$length um, sizes file [dict get $device type] [dict get $device nf] x [dict get $device wf]/[dict get $device l] um"
 }
-
 
 # The source's VSDsat in the sizes file is the model's vdss. A second
 # simulation sweeps the source's drain with its gate held for its current
