@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
-source [file join $here lib spice_netlist.tcl]
+source [file join $root mandrel netlist.tcl]
 set work [file join $root build tests bias_netlist [pid]]
 file delete -force $work
 file mkdir $work
@@ -144,7 +144,7 @@ proc problems {cells} {
 
 # Read the committed netlist
 puts "reading $netlist_path"
-set good [expr {![catch {read_netlist $netlist_path} cells]}]
+set good [expr {![catch {mandrel::netlist::read $netlist_path} cells]}]
 report netlist_read $good $cells
 if {!$good} {
     finish
@@ -182,7 +182,7 @@ proc expect_problem {case topic pattern pattern_text replacement} {
         report $case 0 $path
         return
     }
-    if {[catch {read_netlist $path} cells]} {
+    if {[catch {mandrel::netlist::read $path} cells]} {
         report $case 0 "not read: $cells"
         return
     }
@@ -217,12 +217,12 @@ expect_problem r2_removed resistors "XR2 missing" {^XR2 .*\n} ""
 expect_problem extra_device others "XC1 is not in the target" {^\.ends$} "XC1 vcas vss cap_cmim w=7u l=7u m=1\n.ends"
 
 # Read unreadable input
-expect_error missing_file "no netlist at *" [list read_netlist [file join $work none.spice]]
+expect_error missing_file "no netlist at *" [list mandrel::netlist::read [file join $work none.spice]]
 set garbled [variant garbled {^XMS2 .*$} "XMS2 st s vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 =3"]
-expect_error garbled_word "*unreadable instance word '=3'*" [list read_netlist $garbled]
+expect_error garbled_word "*unreadable instance word '=3'*" [list mandrel::netlist::read $garbled]
 set stray [variant stray_line {^(XMV .*)$} "\\1\nR9 y vss 1k"]
-expect_error stray_line "*unreadable line 'R9 y vss 1k'*" [list read_netlist $stray]
+expect_error stray_line "*unreadable line 'R9 y vss 1k'*" [list mandrel::netlist::read $stray]
 set unended [variant no_ends {^\.ends$} ""]
-expect_error no_ends "*.subckt bias has no .ends*" [list read_netlist $unended]
+expect_error no_ends "*.subckt bias has no .ends*" [list mandrel::netlist::read $unended]
 
 finish

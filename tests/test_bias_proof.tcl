@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
-source [file join $here lib spice_netlist.tcl]
+source [file join $root mandrel netlist.tcl]
 source [file join $here lib bench_deck.tcl]
 source [file join $root sizing library.tcl]
 lappend auto_path $root
@@ -30,7 +30,7 @@ proc read_text {path} {
 # Find the reference resistor, the mirror units by their drain nets and
 # the sense diode
 proc read_bias {path} {
-    set cells [read_netlist $path]
+    set cells [mandrel::netlist::read $path]
     if {![dict exists $cells bias]} {
         error "read_bias: no subcircuit bias in $path"
     }
@@ -79,7 +79,7 @@ proc read_bias {path} {
         dict lappend groups $drain [dict get $instance name]
         set params [dict get $instance params]
         lappend sizes [lmap key {w l ng m} {
-            expr {[dict exists $params $key] ? [spice_value [dict get $params $key]] : "unset"}
+            expr {[dict exists $params $key] ? [mandrel::netlist::value [dict get $params $key]] : "unset"}
         }]
     }
     set sizes [lsort -unique $sizes]
@@ -360,10 +360,10 @@ if {[catch {
     finish
 }
 set params [dict get $bias resistor params]
-set w [spice_value [dict get $params w]]
-set l [spice_value [dict get $params l]]
-set b [expr {[dict exists $params b] ? [spice_value [dict get $params b]] : 0}]
-set multiplier [expr {[dict exists $params m] ? [spice_value [dict get $params m]] : 1}]
+set w [mandrel::netlist::value [dict get $params w]]
+set l [mandrel::netlist::value [dict get $params l]]
+set b [expr {[dict exists $params b] ? [mandrel::netlist::value [dict get $params b]] : 0}]
+set multiplier [expr {[dict exists $params m] ? [mandrel::netlist::value [dict get $params m]] : 1}]
 report reference_resistor_single [expr {$multiplier == 1}] "rppd has m=$multiplier"
 set ohms [rppd_ohms $terms $rppd_sheet $w $l $b]
 set sense [dict get $op sense_v]

@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
-source [file join $here lib spice_netlist.tcl]
+source [file join $root mandrel netlist.tcl]
 set work [file join $root build tests bias_units]
 file delete -force $work
 file mkdir $work
@@ -12,7 +12,7 @@ set rc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 # Collect each geometry of the bias cell's kit MOS instances, in um
 proc geometries {path} {
-    set cells [read_netlist $path]
+    set cells [mandrel::netlist::read $path]
     if {![dict exists $cells bias]} {
         error "no subcircuit bias in $path"
     }
@@ -27,9 +27,9 @@ proc geometries {path} {
                 error "$name has no $key"
             }
         }
-        set w [expr {[spice_value [dict get $params w]] * 1e6}]
-        set l [expr {[spice_value [dict get $params l]] * 1e6}]
-        dict set found [list $type [format %g $w] [format %g $l] [expr {round([spice_value [dict get $params m]])}]] 1
+        set w [expr {[mandrel::netlist::value [dict get $params w]] * 1e6}]
+        set l [expr {[mandrel::netlist::value [dict get $params l]] * 1e6}]
+        dict set found [list $type [format %g $w] [format %g $l] [expr {round([mandrel::netlist::value [dict get $params m]])}]] 1
     }
     return [dict keys $found]
 }

@@ -1,13 +1,15 @@
-# SPICE netlists read by the tests
+# SPICE netlist reader
+
+namespace eval mandrel::netlist {}
 
 # Read a netlist into its subcircuits; every line that is not a comment,
 # a subcircuit line or an instance is an error
-proc read_netlist {path} {
+proc mandrel::netlist::read {path} {
     if {![file isfile $path]} {
         error "no netlist at $path"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set text [::read $channel]
     close $channel
 
     # Join continuation lines
@@ -84,7 +86,7 @@ proc read_netlist {path} {
 }
 
 # Value of a SPICE number with its scale suffix
-proc spice_value {text} {
+proc mandrel::netlist::value {text} {
     set text [string tolower [string trim $text {'"{} }]]
     if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
         error "not a SPICE number: '$text'"
