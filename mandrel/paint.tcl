@@ -32,3 +32,20 @@ proc mandrel::pin {name shape} {
     ::magic::label $name center [kit::layer $layer]
     ::magic::port make
 }
+
+# Set the mask hints of the edit cell, boxes of GDS layers that Magic has
+# no type for; Magic writes them on the layer of that name
+proc mandrel::hints {hints} {
+    if {![InMagic]} {
+        error "mandrel::hints: needs Magic (magic -dnull -noconsole)"
+    }
+    dict for {layer boxes} $hints {
+        set values {}
+        foreach box $boxes {
+            foreach value $box {
+                lappend values [geom::um $value]
+            }
+        }
+        ::magic::property MASKHINTS_[string toupper $layer] $values
+    }
+}

@@ -43,6 +43,17 @@ rule Cnt.d   0.07  "$layout_rules, 5.14 Cont"
 rule Cnt.e   0.14  "$layout_rules, 5.14 Cont"
 rule Cnt.f   0.11  "$layout_rules, 5.14 Cont"
 
+# Rppd
+rule Rppd.a  0.50  "$layout_rules, 6.3 Rppd"
+rule Rppd.b  0.18  "$layout_rules, 6.3 Rppd"
+rule Rppd.c  0.20  "$layout_rules, 6.3 Rppd (minimum and maximum)"
+rule Rppd.d  0.18  "$layout_rules, 6.3 Rppd"
+rule Rppd.e  0.50  "$layout_rules, 6.3 Rppd"
+
+# SalBlock
+rule Sal.c   0.20  "$layout_rules, 5.13 SalBlock"
+rule Sal.d   0.20  "$layout_rules, 5.13 SalBlock"
+
 # Metal1
 rule M1.a    0.16  "$layout_rules, 5.16 Metal1"
 rule M1.b    0.18  "$layout_rules, 5.16 Metal1"
@@ -151,7 +162,15 @@ sheet metal2   0.088 "$process_spec, 2.13 Resistances (RSMET2, target)"
 sheet topmetal2      0.011  "$process_spec, 2.13 Resistances (RSTM2, target)"
 sheet topmetal2.high 0.0145 "$process_spec, 2.13 Resistances (RSTM2, maximum)"
 sheet topmetal2.low  0.0075 "$process_spec, 2.13 Resistances (RSTM2, minimum)"
+sheet rppd     260.0 "$process_spec, 2.8 Rppd (RSRPPD, target)"
 contact gatpoly 15.0 "$process_spec, 2.14 Contact and Via Resistances (RCM1NPLY and RCM1PPLY, target)"
+
+# Rppd as the kit's model simulates it: the subcircuit widens the bar by
+# dw and the model card by xw again (um), and each end adds rhead over
+# the width (ohm um)
+card rppd.dw    0.006 "$res_models, subcircuit rppd (weff)"
+card rppd.xw    0.006 "$res_models, model res_rppd XW"
+card rppd.rhead 35.0  "$res_models, subcircuit rppd (rzspec)"
 
 # Temperature coefficient of aluminium wiring, 1/K, as the kit's models
 # carry it (the process specification gives 3800 ppm/K for TopMetal2)
@@ -198,6 +217,7 @@ sheet topmetal1 0.018 "$process_spec, 2.13 Resistances (RSTM1, target)"
 device nmos sg13_lv_nmos "$mos_wrappers"
 device pmos sg13_lv_pmos "$mos_wrappers"
 device cmim cap_cmim "$cap_models, subcircuit cap_cmim"
+device rppd rppd "$res_models, subcircuit rppd"
 
 # Magic layers
 layer diff.nmos  ndiff "$magic_tech, types section"
@@ -208,6 +228,7 @@ layer dcont.nmos ndc "$magic_tech, types section"
 layer dcont.pmos pdc "$magic_tech, types section"
 layer poly       poly "$magic_tech, types section"
 layer pcont      pc "$magic_tech, types section"
+layer res.rppd   pres "$magic_tech, types section"
 layer metal1     m1 "$magic_tech, types section"
 layer metal2     m2 "$magic_tech, types section"
 layer metal3     m3 "$magic_tech, types section"
