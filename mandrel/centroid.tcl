@@ -6,7 +6,7 @@ proc mandrel::centroid {args} {
     set me mandrel::centroid
     set o [geom::options $me {
         -type "\0required" -w "\0required" -l "" -nf 1 -rows "\0required" -devices "\0required"
-        -bulk "\0required" -ring "" -name M -at {0 0} -gap 0.5
+        -bulk "\0required" -ring "" -name M -at {0 0} -gap 0.5 -ties 0
     } $args]
 
     # Check arguments
@@ -20,6 +20,10 @@ proc mandrel::centroid {args} {
     }
     if {$ring_kind ni {sub well}} {
         error "$me: -ring must be sub or well, got '$ring_kind'"
+    }
+    set ties [dict get $o -ties]
+    if {$ties ni {0 1}} {
+        error "$me: -ties must be 0 or 1, got '$ties'"
     }
     if {$type eq "nmos" && $ring_kind eq "well"} {
         error "$me: -ring well would put the nmos units in the ring's NWell; an nmos array takes a sub ring"
@@ -195,13 +199,14 @@ proc mandrel::centroid {args} {
     set shapes {}
     set lines {}
     set numbers [dict create]
-    set rises {}
+    set places {}
     for {set r 0} {$r < $row_count} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set device [lindex $rows $r $c]
             set dx [expr {$c * $column_pitch - $ux0}]
             set dy [lindex $row_y $r]
             lappend shapes {*}[geom::move $unit_shapes $dx $dy]
+            lappend places [list $device $r $c [geom::move_box [list $ux0 $uy0 $ux1 $uy1] $dx $dy]]
             set terminals [dict get $nets $device]
             foreach terminal {source drain gate} {
                 set net [dict get $terminals $terminal]
@@ -288,6 +293,28 @@ proc mandrel::centroid {args} {
         lappend shapes [list metal3 {*}$box]
     }
     set shapes [concat [dict get $ring shapes] $shapes]
+
+    # Tie strips across the channels between rows, their Metal1 run onto
+    # the ring at both ends; the tap stays clear of the ring's own
+    if {$ties} {
+        set cont [kit::nm Cnt.a]
+        set enclosure [kit::nm Cnt.c]
+        set height [expr {$cont + 2 * $enclosure}]
+        set clear [geom::grid_nm [dict get $o -gap] "$me: -gap"]
+        for {set c 1} {$c < $row_count} {incr c} {
+            set low [expr {[lindex $row_y $c] + $uy1}]
+            set high [expr {[lindex $row_y [expr {$c - 1}]] + $uy0}]
+            set y0 [geom::floor_grid [expr {($low + $high - $height) / 2}]]
+            set y1 [expr {$y0 + $height}]
+            set x0 [expr {$ix0 + $clear}]
+            set x1 [expr {$ix1 - $clear}]
+            lappend shapes [list tap.$ring_kind $x0 $y0 $x1 $y1]
+            foreach xc [Spread [expr {$x0 + $enclosure}] [expr {$x1 - $enclosure - $cont}] $cont [kit::nm Cnt.b]] {
+                lappend shapes [list tapcont.$ring_kind $xc [expr {$y0 + $enclosure}] [expr {$xc + $cont}] [expr {$y1 - $enclosure}]]
+            }
+            lappend shapes [list metal1 $ix0 $y0 $ix1 $y1]
+        }
+    }
     if {$type eq "pmos" && $ring_kind eq "sub"} {
         set well [kit::nm NW.c]
         lassign $inner x0 y0 x1 y1
@@ -296,17 +323,22 @@ proc mandrel::centroid {args} {
 
     # Place at -at
     set shapes [geom::move $shapes $ox $oy]
+    set places [lmap place $places {
+        lassign $place device r c box
+        list $device $r $c [geom::move_box $box $ox $oy]
+    }]
+    set spines [dict map {net box} $spines {geom::move_box $box $ox $oy}]
     set pins [dict create]
     dict for {net box} $spines {
         if {$net ne $bulk} {
-            dict set pins $net [list metal3 {*}[geom::move_box $box $ox $oy]]
+            dict set pins $net [list metal3 {*}$box]
         }
     }
     lassign [dict get $ring pin] layer x0 y0 x1 y1
     dict set pins $bulk [list $layer {*}[geom::move_box [list $x0 $y0 $x1 $y1] $ox $oy]]
 
     set dummies [expr {$row_count * $columns - [tcl::mathop::+ {*}[dict values $units]]}]
-    return [dict create order $rows units $units dummies $dummies offsets $offsets lines $lines \
+    return [dict create order $rows units $units dummies $dummies offsets $offsets lines $lines places $places spines $spines \
         type $type wf [dict get $unit wf] l [dict get $unit l] nf [dict get $unit nf] \
         shapes $shapes bbox [geom::bbox $shapes] pins $pins ring_kind $ring_kind bulk $bulk]
 }

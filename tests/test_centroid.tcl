@@ -154,6 +154,78 @@ set wells [lsearch -all -inline -index 0 [dict get $pmos shapes] nwell]
 report pmos_one_well [expr {[llength $wells] == 1 && [dict get $pmos ring_kind] eq "well"}] "[llength $wells] nwell boxes"
 report pmos_units [expr {[dict get $pmos units] eq {A 2 B 2 C 2}}] [dict get $pmos units]
 
+# Where each unit stands and the Metal3 spine of each net
+puts "Places and spines"
+set places [dict get $mirror places]
+set matched 0
+foreach place $places {
+    lassign $place device r c box
+    lassign $box x0 y0 x1 y1
+    foreach shape $diffusion {
+        lassign $shape layer dx0 dy0 dx1 dy1
+        if {$device eq [lindex [dict get $mirror order] $r $c] && $dx0 >= $x0 && $dy0 >= $y0 && $dx1 <= $x1 && $dy1 <= $y1} {
+            incr matched
+            break
+        }
+    }
+}
+report places_units [expr {[llength $places] == 14 && $matched == 14}] "[llength $places] places, $matched holding their unit's diffusion"
+set spines [dict get $mirror spines]
+set on_pins 1
+foreach net {G DB} {
+    if {[lrange [dict get $mirror pins $net] 1 end] ne [dict get $spines $net]} {
+        set on_pins 0
+    }
+}
+report spines_nets [expr {[lsort [dict keys $spines]] eq {DB G VSS} && $on_pins}] $spines
+set moved [mandrel::centroid -type nmos -w 8 -l 4 -rows {{D B B A B B D} {D B B A B B D}} \
+    -devices {A {drain G gate G source VSS} B {drain DB gate G source VSS}} -bulk VSS -name M -at {10 -5}]
+set shifted [expr {[lindex [dict get $moved places] 3 3 0] - [lindex $places 3 3 0] == 10000
+    && [lindex [dict get $moved spines] 1 1] - [lindex $spines 1 1] == -5000}]
+report places_spines_moved $shifted "[lindex [dict get $moved places] 3] [dict get $moved spines]"
+
+# Tie strips: none unless asked, then one across each channel between
+# rows, its tap clear of the ring's and its Metal1 run onto the ring
+puts "Ties"
+expect_error ties_bad "*-ties must be 0 or 1, got '2'*" [call -ties 2]
+report ties_none [expr {[llength $taps] == 4}] "[llength $taps] tap boxes without -ties"
+proc strips {result kind} {
+    set taps [lsearch -all -inline -index 0 [dict get $result shapes] tap.$kind]
+    return [lrange $taps 4 end]
+}
+set tied [mandrel::centroid -type nmos -w 8 -l 4 -rows {{D B B A B B D} {D B B A B B D} {D B B A B B D}} \
+    -devices {A {drain G gate G source VSS} B {drain DB gate G source VSS}} -bulk VSS -name M -ties 1]
+set tied_shapes [dict get $tied shapes]
+set ring_taps [lrange [lsearch -all -inline -index 0 $tied_shapes tap.sub] 0 3]
+lassign [mandrel::geom::bbox $ring_taps] rx0 ry0 rx1 ry1
+set ring_width [expr {[lindex $ring_taps 0 4] - [lindex $ring_taps 0 2]}]
+set ix0 [expr {$rx0 + $ring_width}]
+set ix1 [expr {$rx1 - $ring_width}]
+set rows_y [lsort -integer -unique [lmap shape [lsearch -all -inline -index 0 $tied_shapes diff.nmos] {lindex $shape 2}]]
+set height [expr {[lindex [lsearch -inline -index 0 $tied_shapes diff.nmos] 4] - [lindex [lsearch -inline -index 0 $tied_shapes diff.nmos] 2]}]
+set good 0
+set strips [strips $tied sub]
+foreach strip $strips {
+    lassign $strip layer x0 y0 x1 y1
+    set between 0
+    foreach low [lrange $rows_y 0 end-1] high [lrange $rows_y 1 end] {
+        if {$y0 >= $low + $height && $y1 <= $high} {
+            set between 1
+        }
+    }
+    set metal [lsearch -all -inline -exact -index 2 [lsearch -all -inline -index 0 $tied_shapes metal1] $y0]
+    set onto [expr {[llength $metal] == 1 && [lindex $metal 0 1] <= $ix0 && [lindex $metal 0 3] >= $ix1}]
+    set contacts [llength [lsearch -all -inline -exact -index 2 [lsearch -all -inline -index 0 $tied_shapes tapcont.sub] [expr {$y0 + 70}]]]
+    if {$between && $onto && $x0 >= $ix0 + 500 && $x1 <= $ix1 - 500 && $contacts > 10} {
+        incr good
+    }
+}
+report ties_strips [expr {[llength $strips] == 2 && $good == 2}] "[llength $strips] strips, $good between the rows, clear of the ring, contacted and joined to it"
+set pmos_tied [mandrel::centroid -type pmos -w 6 -l 3 -rows {{D A B C D} {D C B A D}} -bulk VDD -ties 1 \
+    -devices {A {drain G gate G source VDD} B {drain DB gate G source VDD} C {drain DC gate G source VDD}}]
+report ties_well [expr {[llength [strips $pmos_tied well]] == 1 && [llength [strips $pmos_tied sub]] == 0}] \
+    "[llength [strips $pmos_tied well]] well strips"
+
 # No kit loaded
 catch {mandrel::kit::use nokit}
 expect_error nokit "*no kit loaded*" [call]
