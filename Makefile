@@ -12,7 +12,7 @@ STAGE := bash .ci/stage
 PYTHON_EXE ?= $(shell bash .ci/python)
 
 .NOTPARALLEL:
-.PHONY: all test setup sizing sizes views layouts checks netlists bias-netlist models extract unit signoff clean
+.PHONY: all test setup sizing sizes views layouts bias-layout checks bias-checks netlists bias-netlist models extract unit signoff clean
 
 all: setup sizing views signoff
 
@@ -33,20 +33,39 @@ sizes:
 
 views: layouts checks netlists models extract
 
-# Layouts of the primitives, drawn by Magic through the mandrel package;
-# the coils are written as GDS and placed in their ring cells
+# Layouts of the primitives and the bias block, drawn by Magic through
+# the mandrel package; the coils are written as GDS and placed in their
+# ring cells
 layouts:
 	@rm -rf build/gds && mkdir -p build
-	@$(STAGE) layouts $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null
+	@$(STAGE) layouts bash -c '$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) primitives/build.tcl < /dev/null && \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/bias/build.tcl < /dev/null'
+
+# The bias block alone, with its mirror cell
+bias-layout:
+	@mkdir -p build
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) blocks/bias/build.tcl < /dev/null
 
 # Own guard-ring and centroid checks of the drawn cells against the
-# statements in primitives/cells.tcl; both run, and either one fails it
+# statements in primitives/cells.tcl and blocks/bias/array.tcl; every
+# check runs, and any one fails it
+CHECK = python="$(PYTHON_EXE)"; \
+	[ -n "$$python" ] || { echo "checks: no Python with klayout and tkinter; run bash .ci/setup"; exit 1; }; \
+	status=0; \
+	run() { $$python checks/$$1.py --gds build/gds --source $$2 --variable $$3 || status=1; }
 checks:
-	@$(STAGE) checks bash -c 'python="$(PYTHON_EXE)"; \
-	    [ -n "$$python" ] || { echo "checks: no Python with klayout and tkinter; run bash .ci/setup"; exit 1; }; \
-	    status=0; \
-	    $$python checks/guard_ring.py --gds build/gds --source primitives/cells.tcl --variable guard_rings || status=1; \
-	    $$python checks/centroid.py --gds build/gds --source primitives/cells.tcl --variable centroid_samples || status=1; \
+	@$(STAGE) checks bash -c '$(CHECK); \
+	    run guard_ring primitives/cells.tcl guard_rings; \
+	    run centroid primitives/cells.tcl centroid_samples; \
+	    run guard_ring blocks/bias/array.tcl guard_rings; \
+	    run centroid blocks/bias/array.tcl centroid_cells; \
+	    exit $$status'
+
+# The bias block's checks alone, which its layout faults run
+bias-checks:
+	@bash -c '$(CHECK); \
+	    run guard_ring blocks/bias/array.tcl guard_rings; \
+	    run centroid blocks/bias/array.tcl centroid_cells; \
 	    exit $$status'
 
 # Netlists written from the sizes file and, for the bias block, by xschem
