@@ -31,6 +31,7 @@ set pitch [expr {$wire + [mandrel::kit::nm Mn.e]}]
 set pad [mandrel::geom::ceil_grid [expr {max($wire, sqrt([mandrel::kit::rule Mn.d]) * 1000)}]]
 set ring_gap 0.5
 set resistor_gap 1.0
+set resistor_space 1000
 set device_gap 1000
 set group_gap 2000
 
@@ -115,21 +116,40 @@ foreach {type names} $groups {
     set top [expr {[lindex [dict get $ring bbox] 1] - $group_gap}]
 }
 
-# Resistors along x below everything, in a substrate ring: the reference
-# resistor ends under the r bus line, the replica's load starts under y.
-# A resistor's ends are alike, so rref is taken as the left end.
+# Resistors along y left of the device columns, in one substrate ring.
+# Both run their wires on Metal2 under the columns from their lower ends:
+# the reference resistor's r end to the r spine, the replica's load,
+# right of it, from its y end 1.5 um higher to the y bus line. The load's
+# vss end is at its top, onto the ring, and rref at the top of the
+# reference resistor. A resistor's ends are alike, so r is taken as the
+# lower end.
+set columns_x0 [tcl::mathfunc::min {*}[lmap {type ring} $rings {lindex [dict get $ring bbox] 0}]]
+set columns_y0 [tcl::mathfunc::min {*}[lmap {type ring} $rings {lindex [dict get $ring bbox] 1}]]
+set y_y [expr {$columns_y0 - 1500}]
+set r_y [expr {$y_y - 1500}]
+
+# Draw a resistor with its right edge at x and the centre of one end at y
 proc resistor {name nets end x y} {
-    set probe [mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along x]
+    set probe [mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along y]
     lassign [lindex [dict get $probe ends] $end] x0 y0 x1 y1
     lassign [dict get $probe bbox] bx0 by0 bx1 by1
-    set at [list [mandrel::geom::um [expr {$x - ($x0 + $x1) / 2}]] [mandrel::geom::um [expr {$y - $by1}]]]
-    mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along x -at $at
+    set at [list [mandrel::geom::um [expr {$x - $bx1}]] [mandrel::geom::um [expr {$y - ($y0 + $y1) / 2}]]]
+    mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along y -at $at
 }
-lassign [nets R1] r rref body
-set r1 [resistor R1 [list $rref $r $body] 1 [dict get $bus r] [expr {$top - 2000}]]
-set r2 [resistor R2 [nets R2] 0 [dict get $bus y] [expr {[lindex [dict get $r1 bbox] 1] - 1500}]]
-set rring [mandrel::ring -kind sub -around [mandrel::geom::bbox [concat [dict get $r1 shapes] [dict get $r2 shapes]]] \
-    -gap $resistor_gap -net vss]
+proc resistors {right} {
+    set r2 [resistor R2 [nets R2] 0 $right $::y_y]
+    set r2_x0 [lindex [dict get $r2 bbox] 0]
+    lassign [nets R1] r rref body
+    set r1 [resistor R1 [list $r $rref $body] 0 [expr {$r2_x0 - $::resistor_space}] $::r_y]
+    set ring [mandrel::ring -kind sub -around [mandrel::geom::bbox [concat [dict get $r1 shapes] [dict get $r2 shapes]]] \
+        -gap $::resistor_gap -net vss]
+    list $r1 $r2 $ring
+}
+
+# Draw them once to find the ring's width, then against the columns
+lassign [resistors 0] r1 r2 rring
+set resistors_x [expr {$columns_x0 - $group_gap - [lindex [dict get $rring bbox] 2]}]
+lassign [resistors $resistors_x] r1 r2 rring
 
 puts "bias: drawing bias"
 cellname create bias
@@ -194,20 +214,20 @@ foreach {type ring} $rings {
     reach $net $yv
 }
 
-# Resistor ends: r and y from their bus lines, rref to its pin, and
-# the replica load's low end onto the ring
+# Resistor ends: r and y on Metal2 to their bus lines, rref to its pin,
+# and the replica load's vss end onto the ring
 proc head {box} {
     lassign $box x0 y0 x1 y1
     list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]
 }
-lassign [dict get $r1 ends] rref_end r_end
+lassign [dict get $r1 ends] r_end rref_end
 lassign [dict get $r2 ends] y_end vss_end
 foreach {end net} [list $r_end r $y_end y] {
     lassign [head $end] xh yh
     set x [dict get $bus $net]
-    mandrel::paint [list [list metal1 [expr {min($xh, $x) - $tile / 2 - $tile_end}] [lindex $end 1] \
-        [expr {max($xh, $x) + $tile / 2 + $tile_end}] [lindex $end 3]]]
-    mandrel::paint [stack $x $yh 1 3]
+    mandrel::paint [concat [stack $xh $yh 1 2] [list \
+        [list metal2 [expr {$xh - $tile / 2 - $tile_end}] [expr {$yh - $wire / 2}] [expr {$x + $tile / 2 + $tile_end}] [expr {$yh + $wire / 2}]] \
+        [box_at via2 $x $yh [expr {$tile / 2}]]]]
     reach $net $yh
 }
 lassign [head $rref_end] xh yh
@@ -217,10 +237,14 @@ lassign [dict get $rring inner] ix0 iy0 ix1 iy1
 lassign $vss_end x0 y0 x1 y1
 mandrel::paint [list [list metal1 $x1 $y0 $ix1 $y1]]
 
-# Ring of the resistors onto vss
+# Ring of the resistors onto vss, from its lower right corner
 lassign [dict get $rring outer] ox0 oy0 ox1 oy1
-set yv [expr {($iy1 + $oy1) / 2}]
-mandrel::paint [stack [dict get $bus vss] $yv 1 3]
+set xv [expr {($ix1 + $ox1) / 2}]
+set yv [expr {($oy0 + $iy0) / 2}]
+set x [dict get $bus vss]
+mandrel::paint [list [box_at via1 $xv $yv [expr {$tile / 2}]] \
+    [list metal2 [expr {$xv - $tile / 2 - $tile_end}] [expr {$yv - $wire / 2}] [expr {$x + $tile / 2 + $tile_end}] [expr {$yv + $wire / 2}]] \
+    [box_at via2 $x $yv [expr {$tile / 2}]]]
 reach vss $yv
 
 # Bus lines, each spine of the mirror stretched down to its lowest wire
