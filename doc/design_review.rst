@@ -25,7 +25,7 @@ Findings
      - high
      - vcas comes from a replica stack at Vgs3 + Vdsat2 + 50 mV at the worst corner.
      - The sizing report's headroom table at three corners, and the dc bench's VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing.
-     - Closed in the sizing (M2 keeps 50.7 mV at slow_hot with stage 2 at 100 fingers, ``make sizes``, 2026-12-24) and on the bias schematic, whose stage bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at the nine points and three supplies, 84 mV at least (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Open for the LNA schematic and the crossings.
+     - Closed in the sizing (M2 keeps 50.7 mV at slow_hot with stage 2 at 100 fingers, ``make sizes``, 2026-12-24) and on the bias schematic, whose stage bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at the nine points and three supplies, 84 mV at least (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). The same holds on the bias block's extracted netlist, and at its crossings the least is 55 mV, at ss with bcs, 85 C and 1.08 V (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``). Open for the LNA schematic.
    * - O2
      - Ld carries the inverter output voltage to the gate of M2.
      - high
@@ -55,7 +55,7 @@ Findings
      - high
      - A reference that is flat in temperature and follows the process corner (case 3).
      - The ``iout`` bench at three corners and three supplies, with the crossings recorded.
-     - Closed on the schematic. A VGS/R reference with its sense device near the zero-temperature-coefficient point, held by an amplifier, keeps both outputs within 3.03% at the three corners and three supplies, and at all nine points of case 3 (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Three attempts are recorded in ``doc/bias.md``. Open for the layout and the crossings.
+     - Closed on the schematic. A VGS/R reference with its sense device near the zero-temperature-coefficient point, held by an amplifier, keeps both outputs within 3.03% at the three corners and three supplies, and at all nine points of case 3 (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Three attempts are recorded in ``doc/bias.md``. Closed for the layout: on the extracted netlist the rows hold at 3.03% at worst (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24). The crossings are recorded in ``doc/bias.md`` and miss, as V5 gives.
    * - L5
      - The hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF.
      - high
@@ -229,13 +229,13 @@ Findings
      - high
      - The diodes are made of several units.
      - The stage currents' 3-sigma, printed beside the mirror row.
-     - Partly closed. The diodes are two fingers for stage 1 and four for stage 2, which the current budget allows, and the stage currents' 3-sigma over 40 samples at typical is printed beside the mirror row: 11.9% for stage 1 and 11.3% for stage 2 about means of +2.9% and +2.8% (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Halving them would take diodes beyond the budget of 1.0 mA.
+     - Partly closed. The diodes are two fingers for stage 1 and four for stage 2, which the current budget allows, and the stage currents' 3-sigma over 40 samples at typical is printed beside the mirror row: 11.9% for stage 1 and 11.3% for stage 2 about means of +2.9% and +2.8% (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24), and 11.4% for each about means of +2.8% and +2.7% on the bias block's extracted netlist (``signoff run signoff/bias.toml``, 2026-12-24). Halving them would take diodes beyond the budget of 1.0 mA.
    * - V5
      - A reference that follows the process corner holds the nine specification and case-3 points within 3% in ideal form, but reads about +30% at ss with bcs and -25% at ff with wcs. The LNA then draws about 8.2 mA at ss with bcs.
      - medium
      - None in the circuit. These are the expected misses of the crossing run, listed with their figures.
      - The crossing run outside CI.
-     - Open, for the crossing run with the bias layout.
+     - Run on the bias block's extracted netlist (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``): +32.0% at ss with bcs and -25.9% at ff with wcs, and +16.4%, -14.1%, +13.5% and -14.4% at tt with bcs, tt with wcs, and ss and ff with typical passives. Block and stages then draw 9.41 mA at ss with bcs, more than the 8.2 mA expected. The misses stay in ``signoff/pending`` with their figures. Open while the tracking of the reference is not studied.
    * - K1
      - The guard rings of ``pmos_8f`` and ``stage1_pair`` left 0.350 um and 0.345 um without a contact next to a corner, over one contact pitch (0.34 um). Magic cut each painted contact strip on a squares grid of its own, so the last cut of a side could stop short of the corner.
      - medium
@@ -349,3 +349,15 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - Cc and Ld are derived from the in-circuit admittance. The negative conductance is a stability risk that the LNA must check.
      - The sizing report's load line, and the stability bench of the LNA.
      - Open, for the LNA schematic.
+   * - P4
+     - Magic writes its rppd type as poly with the salicide block and the rppd marker but no EXTBlock, and the kit's LVS deck, which signoff runs on the GDS, then found no resistor in the bias block.
+     - high
+     - ``mandrel::resistor`` returns an EXTBlock box Rppd.d beyond the poly as a mask hint, and ``mandrel::hints`` sets it on the cell, so that Magic writes the layer.
+     - signoff's LVS of the bias block, which matches both resistors with their w and l.
+     - Closed (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24).
+   * - P5
+     - The bias mirror's units are 32 um wide in two rows, so the middle of each row stood farther from a tie than the kit's latch-up rule LU.a allows with the ring alone.
+     - medium
+     - ``mandrel::centroid -ties 1`` draws a tap strip across the channel between rows, its Metal1 joined to the ring, its tap kept clear of the ring's tap so that the ring check still sees a closed frame.
+     - The kit's DRC deck on the bias block, and the tie cases of ``tests/test_centroid.tcl``.
+     - Closed (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24).

@@ -2,7 +2,7 @@
 
 mandrel is a Tcl library of layout primitives for the IHP SG13G2 process, run inside Magic, and the RF blocks built from it. Its first blocks are a broadband low-noise amplifier for 2.4 to 5.4 GHz, designed by the dual reactive feedback method (feedback through Cgd and a transformer, LC-ladder input, current-reuse inverter and cascode), and the bias block that feeds it. You can place both next to a receiver.
 
-The library draws multi-finger MOS arrays that report their gate resistance, guard rings, common-centroid pairs and mirrors with dummies, MIM capacitor arrays, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
+The library draws multi-finger MOS arrays that report their gate resistance, guard rings, common-centroid pairs and mirrors with dummies, rppd resistors, MIM capacitor arrays, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
 
 ## Blocks
 
@@ -11,7 +11,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
-| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic drawn in xschem and its benches, meeting every row on the schematic (`doc/bias.md`); no layout yet, SIGNOFF OPEN |
+| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic in xschem, layout drawn by `blocks/bias/layout.tcl`, every row met on the extracted netlist at the three corners, signed off, SIGNOFF PASS (`doc/bias.md`); its crossings outside the specification's corners miss by up to +32% and -26% and stay listed in `signoff/pending` |
 
 ## Setting up and building
 
@@ -27,7 +27,7 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
-| Magic 8.3 | drawing the layouts through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
+| Magic 8.3 | drawing the layouts of the sample cells and the bias block through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
 | ngspice 45 | the sizing decks, the gate-resistance checks against the kit model and the inductor model tests |
 | xschem 3.4 | writing the bias block's netlist from its schematic (`blocks/bias/netlist.sh`, with the kit's xschemrc) |
 | KLayout | the kit's DRC and LVS decks, run by signoff, and the kit's LVS deck in the own extraction of the coils |
@@ -46,15 +46,19 @@ The bias block is drawn in xschem (`blocks/bias/bias.sch`) with the kit's `sg13g
 
 Every mirror unit is its own instance, so a unit is added by copying one unit's symbol, wires and labels in the schematic and giving it the next name (ME13) and a free place in its row. `blocks/bias/array.tcl` states the rows that the layout draws, and `tests/test_bias_netlist.tcl` takes each role's count from it, so a unit is added there too. The circuit, its benches and figures are in `doc/bias.md`.
 
+## Bias block layout
+
+`blocks/bias/layout.tcl` draws the block in Magic with the mandrel package and writes `build/gds/bias.gds` and the mirror cell `build/gds/bias_mirror.gds`; `make layouts` runs it after the sample cells, and `make bias-layout` runs it alone. It takes every size from `blocks/bias/bias.spice` and the mirror's unit order from `blocks/bias/array.tcl`, so a change of the schematic reaches the layout. `make bias-checks` runs the own guard-ring and centroid checks on the block alone, as its three layout faults in `signoff/bias.toml` do.
+
 ## Sign-off
 
-Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA and the bias block exist, their layouts are empty and their rows stand in `signoff/pending`.
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA exists, its layout is empty and its rows stand in `signoff/pending`.
 
 Two of the kit's rules are often measured by a script of a project's own: the largest distance of 20 um from any N+ Activ in PWell to a substrate tie (LU.b), and the space beside wide lines (M1.e and M1.f on Metal1, M2.e to M5.e and M2.f to M5.f on Metal2 to Metal5, TM2.bR on TopMetal2). Both are rules of the kit's KLayout DRC deck, which the `drc` check of `signoff run` runs on every layout and judges, so the project writes no check of its own for them.
 
 ## Own layout checks
 
-The kit's decks do not see a gap in a guard ring, a missing dummy or a broken common-centroid order. `make checks`, part of `make views`, runs two KLayout Python scripts under `checks/` on the sample layouts. They read only the GDS and the statements in `primitives/cells.tcl` (the guard rings of each cell, and the unit order and nets of each centroid cell), and fail on a ring that is open or has a stretch without contacts longer than one contact pitch, and on a unit order that differs from the statement. `doc/primitives.md` describes both.
+The kit's decks do not see a gap in a guard ring, a missing dummy or a broken common-centroid order. `make checks`, part of `make views`, runs two KLayout Python scripts under `checks/` on the sample layouts and on the bias block. They read only the GDS and the statements in `primitives/cells.tcl` and `blocks/bias/array.tcl` (the guard rings of each cell, and the unit order and nets of each centroid cell), and fail on a ring that is open or has a stretch without contacts longer than one contact pitch, and on a unit order that differs from the statement. `doc/primitives.md` describes both.
 
 ## Coils
 

@@ -1,6 +1,6 @@
 # Bias block
 
-The bias block feeds both stages of the LNA. A reference current is set by the gate-source voltage of an NMOS sense device across an rppd resistor, and a PMOS mirror array of identical units copies it into two output currents and into a replica that gives the cascode gate voltage vcas. The schematic is `blocks/bias/bias.sch`, drawn in xschem with the kit's symbols, and `make netlists` writes `blocks/bias/bias.spice` from it. The layout is not drawn yet, so every figure below is from the schematic.
+The bias block feeds both stages of the LNA. A reference current is set by the gate-source voltage of an NMOS sense device across an rppd resistor, and a PMOS mirror array of identical units copies it into two output currents and into a replica that gives the cascode gate voltage vcas. The schematic is `blocks/bias/bias.sch`, drawn in xschem with the kit's symbols, and `make netlists` writes `blocks/bias/bias.spice` from it. The layout is drawn by `blocks/bias/layout.tcl` from the same netlist, and the block is signed off on its extracted netlist (SIGNOFF PASS).
 
 ## Ports
 
@@ -21,7 +21,7 @@ The sense device (nmos, w 4 um, l 2 um) runs as a diode at 20 uA, close to its z
 
 A start-up branch pulls vp down while the sense diode carries no current. A long PMOS (w 1 um, l 20 um) holds the start-up node high, an NMOS on the sense diode's gate pulls it low once the reference runs, and a third NMOS from the start-up node to vp does the pull-down.
 
-Every PMOS of the mirror is one unit (sg13_lv_pmos, w 32 um, l 2 um, one finger) at 10 uA, drawn in two rows of 13 units with a dummy at each end. The rows are stated in `blocks/bias/array.tcl`, which the layout will read.
+Every PMOS of the mirror is one unit (sg13_lv_pmos, w 32 um, l 2 um, one finger) at 10 uA, drawn in two rows of 13 units with a dummy at each end. The rows are stated in `blocks/bias/array.tcl`, which the layout reads.
 
 | Role | Units | Drain | Current at typical |
 |---|---|---|---|
@@ -33,6 +33,31 @@ Every PMOS of the mirror is one unit (sg13_lv_pmos, w 32 um, l 2 um, one finger)
 | D, dummy | 4 | `vdd` | none |
 
 The vcas replica is one finger of M3 (1.35 um, 0.13 um) as a diode over an rppd resistor (w 1 um, l 21 um). The resistor adds the headroom that M2 needs to the VGS of an M3 finger, so vcas follows Vgs3 over the corners. The units have a W/L of 16 because units of W/L 4 (w 8 um, l 4 um, two fingers) had a VSDsat of 0.26 V at slow_hot, and with them no stage 2 of up to 120 fingers kept vcas plus VSDsat 50 mV under the supply (`make sizes`, 2026-12-24, before the change).
+
+## Layout
+
+`blocks/bias/layout.tcl` draws the block in Magic with the mandrel package, and `make layouts` (or `make bias-layout` alone) writes `build/gds/bias.gds`. It takes every device size from `blocks/bias/bias.spice` and the mirror's unit order from `blocks/bias/array.tcl`. No kit cell is placed.
+
+- The mirror is the cell `bias_mirror`, a `mandrel::centroid` array of the 30 PMOS units in the two rows above, in an NWell ring on vdd. A tap strip crosses the channel between the rows, its Metal1 joined to the ring at both ends, because the middle of a 32 um unit is otherwise farther from a tie than the kit's latch-up rule LU.a allows. Each of the mirror's nets (vp, r, s, ibias1, ibias2, vcas and vdd) has a Metal3 spine at the array's left edge.
+- Left of the mirror stand the nmos devices in one column in a substrate ring on vss (MS, MT, MI1, MI2, MS2, MS1 and MV from the top), and below them the pmos devices ML1, ML2 and MS3 in an NWell ring on vdd. Each is a one-finger `mandrel::mos` device. Their straps run on Metal2 to vertical Metal3 lines between the columns and the mirror: lines of their own for t, m, st, y and vss, and the mirror's spines, stretched down, for the other nets.
+- Left of the columns stand R1 (w 1 um, l 88.5 um) and R2 (w 1 um, l 21 um), drawn upright by `mandrel::resistor` in one substrate ring on vss. Their lower ends run on Metal2 under the columns, R1's to the r spine and R2's, 1.5 um higher, to the y line. R2's upper end is tied to the ring, and R1's upper end is the rref port.
+- Each ring joins its supply line at its lower right corner.
+
+The ports are on Metal3, with the schematic's names: vdd, vss and the three outputs on their lines (ibias1, ibias2 and vcas end 2 um below the mirror), and rref on a pad over R1's upper end. The block is 89.4 um by 92.2 um (8242 um²), and the extraction finds 798 fF of wiring capacitance (`signoff run signoff/bias.toml`, 2026-12-24).
+
+The kit's DRC deck and LVS (42 devices and 6 ports matched, device sizes included) pass in that run. The own guard-ring check finds the block's four rings closed with no uncontacted stretch over 0.180 um, and the centroid check reads the mirror's 30 units in the stated order (`make bias-checks`, 2026-12-24).
+
+### Layout faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the layout with `make bias-layout` and runs `make bias-checks`. Each must fail there with the message in its `says`.
+
+| Fault | Patch | Change | Caught by |
+|---|---|---|---|
+| `mirror_dummy_removed` | `bias_dummy_removed.patch` | the dummy at the left end of the mirror's first row is left out with its vias, its risers kept | the centroid check: `D has 3 units, stated 4` |
+| `centroid_order_broken` | `bias_order_broken.patch` | the sense unit B and the ibias2 unit E at positions 4 and 5 of the first row exchange places, which keeps every device within the generator's centroid bound | the centroid check: `row 1 positions 4 and 5 exchanged` |
+| `guard_ring_gap` | `bias_ring_gap.patch` | the right side of the nmos devices' ring is opened by one contact pitch, tap, contacts and Metal1 alike | the guard-ring check: `tap open by` |
+
+All three were caught in the run above (faults 3 of 3).
 
 ## Loads in the LNA
 
@@ -56,25 +81,25 @@ The benches are in `blocks/bias/bench/`. Each is a plain ngspice deck that takes
 
 `blocks/bias/bench/stages.sp` is written from the sizes file by `blocks/bias/bench/stages.tcl` (`make bias-netlist`), and signoff compares it with the one that `make netlists` builds. It holds the LNA's devices of both stages at DC, with the feeds and Rf in the kit's rhigh and rppd, in place of the ideal current sources and the fixed vcas of `sizing/design.sp`.
 
-The rows `output_current_nine`, `supply_current`, `startup`, `stage_current` and `headroom` are the project's own. Until the layout is drawn they are stretch rows, because the locked pending list holds no row for their layout items, and a `[[goal]]` on each row's schematic figure fails the run when the schematic misses the bound.
+The rows `output_current_nine`, `supply_current`, `startup`, `stage_current` and `headroom` are the project's own, and they bind like the specification's two. `stage1_spread` and `stage2_spread` are stretch rows, printed and never gating.
 
 ## Figures
 
-All figures are from runs of 2026-12-24 on the schematic: `signoff run signoff/bias.toml` (SIGNOFF OPEN, open only for the missing layout), `signoff sim signoff/bias.toml BENCH --schematic` with `--at temp=-40,27,85 --at vdd=1.08,1.2,1.32` for the tables, and `tclsh tests/test_bias_proof.tcl`. The corner names stand for ss with wcs (slow_hot), tt with typical resistors and capacitors (typical) and ff with bcs (fast_cold), each at the temperature in the table.
+All figures are from runs of 2026-12-24 on the netlist that signoff extracts from the layout: `signoff run signoff/bias.toml` (SIGNOFF PASS) for the rows, and for the tables `signoff sim blocks/bias/crossings.toml iout stages dc --corner C --at vdd=1.08,1.2,1.32 --at temp=-40,27,85` with C each of the three corners (`blocks/bias/crossings.toml` includes `signoff/bias.toml` and adds the crossings below). `tclsh tests/test_bias_proof.tcl` gives the proof. The corner names stand for ss with wcs (slow_hot), tt with typical resistors and capacitors (typical) and ff with bcs (fast_cold), each at the temperature in the table.
 
 | Row | Worst | Where |
 |---|---|---|
-| `mirror_ratio` | -1.88% (mean -1.00%, 3-sigma 0.88%), limit 3% | typical, 40 samples |
+| `mirror_ratio` | -2.12% (mean -1.10%, 3-sigma 1.02%), limit 3% | typical, 40 samples |
 | `output_current` | 3.03%, limit 10% | fast_cold at 1.32 V |
 | `output_current_nine` | 3.03%, limit 10% | ff at -40 C, 1.32 V |
 | `supply_current` | 0.273 mA, limit 1.0 mA | fast_cold |
-| `startup` | 0.0015%, limit 1% | typical, 1 us ramp, 1.08 V |
-| `stage_current` | 6.37%, limit 10% | ff at 85 C, 1.08 V |
+| `startup` | 0.00035%, limit 1% | slow_hot, 1 us ramp, 1.32 V |
+| `stage_current` | 6.38%, limit 10% | ff at 85 C, 1.08 V |
 | `headroom` | 84 mV (M2), limit 50 mV | ff at 85 C, 1.08 V |
-| `stage1_spread` | 14.8% (mean +2.9%, 3-sigma 11.9%) | typical, 40 samples |
-| `stage2_spread` | 14.1% (mean +2.8%, 3-sigma 11.3%) | typical, 40 samples |
+| `stage1_spread` | 14.15% (mean +2.78%, 3-sigma 11.38%) | typical, 40 samples |
+| `stage2_spread` | 14.13% (mean +2.70%, 3-sigma 11.43%) | typical, 40 samples |
 
-signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma. The mirror row's printed figure is the upper end, -0.12%. The table gives the end of larger magnitude. The mean of -1.0% comes from the reference branch, whose drain sits at about 0.46 V while the outputs sit at 0.63 and 0.68 V.
+signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma. The mirror row's printed figure is the upper end, -0.08%. The table gives the end of larger magnitude. The mean of -1.1% comes from the reference branch, whose drain sits at about 0.46 V while the outputs sit at 0.63 and 0.68 V.
 
 ### Output currents
 
@@ -94,17 +119,17 @@ signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma.
 | slow_hot | -40 | 1.32 | 50.18 | 120.73 | 20.24 | +0.61 |
 | slow_hot | 27 | 1.08 | 49.49 | 119.19 | 20.01 | -1.02 |
 | slow_hot | 27 | 1.2 | 49.66 | 119.50 | 20.03 | -0.68 |
-| slow_hot | 27 | 1.32 | 49.76 | 119.67 | 20.04 | -0.48 |
+| slow_hot | 27 | 1.32 | 49.78 | 119.72 | 20.05 | -0.44 |
 | slow_hot | 85 | 1.08 | 49.08 | 118.16 | 19.82 | -1.84 |
-| slow_hot | 85 | 1.2 | 49.23 | 118.42 | 19.83 | -1.55 |
+| slow_hot | 85 | 1.2 | 49.24 | 118.44 | 19.84 | -1.53 |
 | slow_hot | 85 | 1.32 | 49.35 | 118.66 | 19.86 | -1.30 |
 | fast_cold | -40 | 1.08 | 51.01 | 122.94 | 20.76 | +2.45 |
-| fast_cold | -40 | 1.2 | 51.23 | 123.35 | 20.78 | +2.79 |
-| fast_cold | -40 | 1.32 | 51.38 | 123.64 | 20.79 | +3.03 |
-| fast_cold | 27 | 1.08 | 50.66 | 122.01 | 20.56 | +1.67 |
-| fast_cold | 27 | 1.2 | 50.86 | 122.38 | 20.58 | +1.98 |
-| fast_cold | 27 | 1.32 | 50.99 | 122.64 | 20.59 | +2.20 |
-| fast_cold | 85 | 1.08 | 50.27 | 121.03 | 20.36 | +0.86 |
+| fast_cold | -40 | 1.2 | 51.23 | 123.35 | 20.78 | +2.80 |
+| fast_cold | -40 | 1.32 | 51.39 | 123.64 | 20.79 | +3.03 |
+| fast_cold | 27 | 1.08 | 50.65 | 121.98 | 20.55 | +1.65 |
+| fast_cold | 27 | 1.2 | 50.86 | 122.38 | 20.58 | +1.99 |
+| fast_cold | 27 | 1.32 | 50.99 | 122.65 | 20.59 | +2.21 |
+| fast_cold | 85 | 1.08 | 50.27 | 121.03 | 20.37 | +0.86 |
 | fast_cold | 85 | 1.2 | 50.46 | 121.39 | 20.39 | +1.16 |
 | fast_cold | 85 | 1.32 | 50.59 | 121.65 | 20.40 | +1.37 |
 
@@ -121,34 +146,34 @@ VDS minus VDSsat of each device in mV.
 | typical | 27 | 1.2 | 3.086 | 3.079 | 309 | 407 | 121 | 691 | 0.960 |
 | typical | 27 | 1.32 | 3.071 | 3.097 | 433 | 407 | 129 | 805 | 0.964 |
 | typical | 85 | 1.08 | 3.126 | 3.053 | 191 | 361 | 96 | 564 | 0.924 |
-| typical | 85 | 1.2 | 3.105 | 3.072 | 317 | 361 | 113 | 669 | 0.937 |
+| typical | 85 | 1.2 | 3.107 | 3.074 | 317 | 361 | 113 | 669 | 0.938 |
 | typical | 85 | 1.32 | 3.090 | 3.092 | 442 | 360 | 121 | 783 | 0.941 |
 | slow_hot | -40 | 1.08 | 3.012 | 3.014 | 120 | 523 | 95 | 631 | 1.001 |
 | slow_hot | -40 | 1.2 | 3.010 | 3.036 | 244 | 523 | 146 | 703 | 1.053 |
 | slow_hot | -40 | 1.32 | 3.000 | 3.053 | 368 | 523 | 159 | 812 | 1.063 |
 | slow_hot | 27 | 1.08 | 3.056 | 3.012 | 122 | 480 | 96 | 608 | 0.984 |
-| slow_hot | 27 | 1.2 | 3.049 | 3.032 | 247 | 479 | 143 | 684 | 1.031 |
+| slow_hot | 27 | 1.2 | 3.049 | 3.032 | 247 | 479 | 143 | 683 | 1.032 |
 | slow_hot | 27 | 1.32 | 3.038 | 3.049 | 371 | 479 | 155 | 793 | 1.040 |
 | slow_hot | 85 | 1.08 | 3.079 | 3.005 | 127 | 435 | 92 | 583 | 0.969 |
 | slow_hot | 85 | 1.2 | 3.067 | 3.024 | 252 | 435 | 136 | 662 | 1.012 |
 | slow_hot | 85 | 1.32 | 3.053 | 3.041 | 376 | 435 | 148 | 772 | 1.020 |
 | fast_cold | -40 | 1.08 | 3.110 | 3.131 | 238 | 392 | 97 | 612 | 0.906 |
-| fast_cold | -40 | 1.2 | 3.094 | 3.151 | 362 | 392 | 107 | 724 | 0.913 |
+| fast_cold | -40 | 1.2 | 3.094 | 3.151 | 362 | 392 | 107 | 724 | 0.912 |
 | fast_cold | -40 | 1.32 | 3.078 | 3.167 | 486 | 391 | 113 | 840 | 0.916 |
-| fast_cold | 27 | 1.08 | 3.164 | 3.132 | 246 | 343 | 92 | 592 | 0.879 |
+| fast_cold | 27 | 1.08 | 3.165 | 3.132 | 246 | 343 | 92 | 592 | 0.879 |
 | fast_cold | 27 | 1.2 | 3.145 | 3.152 | 371 | 342 | 101 | 705 | 0.884 |
-| fast_cold | 27 | 1.32 | 3.127 | 3.169 | 496 | 342 | 108 | 821 | 0.887 |
+| fast_cold | 27 | 1.32 | 3.128 | 3.169 | 496 | 342 | 108 | 821 | 0.887 |
 | fast_cold | 85 | 1.08 | 3.191 | 3.130 | 256 | 294 | 84 | 570 | 0.857 |
 | fast_cold | 85 | 1.2 | 3.169 | 3.151 | 381 | 294 | 93 | 684 | 0.861 |
 | fast_cold | 85 | 1.32 | 3.151 | 3.169 | 506 | 293 | 100 | 799 | 0.864 |
 
-Over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.95% and the stage-2 current 3.75%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
+Over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.79% and the stage-2 current 3.81%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
 
 At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 1.00 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 84 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
 
 ### Start-up
 
-At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the reference current 20 us after the ramp lies within 0.002% of its operating point. It first stays within 1% of that value 1.0 to 1.6 us after the start of a 1 us ramp, and 59 to 87 us after the start of a 100 us ramp. In the slow ramp the current follows the supply, so it enters the 1% band only near the end of the ramp.
+At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the reference current 20 us after the ramp lies within 0.0004% of its operating point (`signoff sim signoff/bias.toml startup --corner C --at vdd=1.08,1.32 --at ramp=1u,100u`). It first stays within 1% of that value 1.0 to 1.6 us after the start of a 1 us ramp, and 59 to 88 us after the start of a 100 us ramp. In the slow ramp the current follows the supply, so it enters the 1% band only near the end of the ramp.
 
 ### Proof
 
@@ -161,6 +186,38 @@ At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the referen
 | reference current | 20.211 uA | 20.171 uA | 1.002 |
 
 Sigma read as 3-sigma, the output group alone without the reference's units, and the ratio read in the wrong sense all fall outside the allowed factor of 1.5. For the resistor, w and l swapped and the rhigh sheet in place of rppd's fall outside 10%. `tests/test_bias_benches.tcl` runs each bench on stub cells of ideal sources, to hold the benches' arithmetic: the worse output or stage and the least headroom picked in both orders, values just past and just inside each limit, and a missing cell or a cut control section, which must void the run. `tests/test_bias_study.tcl` runs the study script below on stub decks, and `tests/test_bias_units.tcl` draws every MOS geometry of the netlist with `mandrel::mos`, so that the layout can be built from the library's units.
+
+## Post-layout against schematic
+
+signoff's extraction adds the wiring capacitance (798 fF) and no wire resistance, so at DC the extracted netlist differs from the schematic only in the names and order of its devices. The runs are `signoff sim signoff/bias.toml mirror iout --corner C --samples 40 --at vdd=1.2`, with and without `--schematic`, at 1.2 V on 2026-12-24.
+
+| Corner | View | iout error | ibias1 (uA) | ibias2 (uA) | Reference (uA) | Mirror mean | Mirror sigma | Mirror ends, mean -/+ 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| typical | extracted | +0.321% | 50.029 | 120.39 | 20.212 | -1.10% | 0.338% | -2.12% / -0.08% |
+| typical | schematic | +0.321% | 50.028 | 120.39 | 20.211 | -1.00% | 0.295% | -1.88% / -0.12% |
+| slow_hot | extracted | -1.526% | 49.237 | 118.44 | 19.838 | -0.82% | 0.303% | -1.73% / +0.09% |
+| slow_hot | schematic | -1.547% | 49.227 | 118.42 | 19.834 | -0.73% | 0.264% | -1.53% / +0.06% |
+| fast_cold | extracted | +2.795% | 51.234 | 123.35 | 20.777 | -1.49% | 0.390% | -2.66% / -0.32% |
+| fast_cold | schematic | +2.794% | 51.234 | 123.35 | 20.777 | -1.37% | 0.340% | -2.39% / -0.35% |
+
+The output currents agree within 0.03 points of error. The mirror's sigma reads 13% to 15% higher on the extracted netlist, more than 2%, and its mean 0.1 points lower. The reason is the draw, not the layout: the kit's mismatch model draws each device's offsets from the seed in the order of the instances, and the extraction numbers the devices in another order, so each unit gets another draw. A sigma from 40 samples has a standard error of about 11% (one over the square root of 2 times 39). Three more sets of 40 seeds at typical (`--seed 1001`, `2001` and `3001`) give sigmas of 0.295%, 0.292% and 0.295% extracted against 0.282%, 0.279% and 0.313% on the schematic, and means of -1.07%, -1.00% and -1.08% against -1.07%, -1.06% and -1.02%; over the four sets the extracted sigma is 0.305% and the schematic's 0.292%, 4% apart.
+
+## Crossings
+
+The specification's corners pair ss with worst-case and ff with best-case resistors and capacitors. `blocks/bias/crossings.toml` adds the corners that pair the transistors with the other passive corners, and the table gives each at -40, 27 and 85 C and at 1.08, 1.2 and 1.32 V, run once outside CI on the extracted netlist (`signoff sim blocks/bias/crossings.toml iout stages dc --corner C --at vdd=1.08,1.2,1.32 --at temp=-40,27,85`, 2026-12-24). The last column is the current of the block, both stage diodes, the stage-1 loop and both LNA stages from the `stages` bench, at the point where it is highest.
+
+| Crossing | iout worst | Where | iout at 85 C, 1.08 V | Stage current worst | Least headroom | Most current of block and stages |
+|---|---|---|---|---|---|---|
+| ss with bcs | +31.99% | 85 C, 1.32 V | +31.53% | +38.96% (85 C, 1.08 V) | 55 mV (85 C, 1.08 V) | 9.41 mA (85 C, 1.2 V) |
+| ff with wcs | -25.94% | 85 C, 1.08 V | -25.94% | -23.73% (85 C, 1.32 V) | 74 mV (85 C, 1.08 V) | 5.51 mA (-40 C, 1.2 V) |
+| tt with bcs | +16.43% | 85 C, 1.32 V | +15.91% | +22.83% (85 C, 1.08 V) | 89 mV (85 C, 1.08 V) | 8.34 mA (85 C, 1.08 V) |
+| tt with wcs | -14.10% | 85 C, 1.08 V | -14.10% | -11.32% (85 C, 1.08 V) | 96 mV (85 C, 1.08 V) | 6.23 mA (-40 C, 1.32 V) |
+| ss with typical passives | +13.49% | -40 C, 1.32 V | +12.90% | +18.44% (85 C, 1.08 V) | 78 mV (85 C, 1.08 V) | 8.06 mA (85 C, 1.32 V) |
+| ff with typical passives | -14.41% | 85 C, 1.08 V | -14.41% | -11.26% (85 C, 1.32 V) | 79 mV (85 C, 1.08 V) | 6.25 mA (-40 C, 1.2 V) |
+
+The crossings within the specification's passive pairing meet the rows, from the Output currents table above: ss with wcs at -40 C and 1.08 V reads -0.28%, ff with bcs at 85 C and 1.08 V +0.86%. The six points of second-review case 3 (typical at -40 and 85 C, slow_hot at -40 and 27 C, fast_cold at 27 and 85 C) read at most 2.21% over the three supplies, and CI judges them in `output_current_nine`.
+
+The six crossings miss the 10% of the output-current rows, and stay in `signoff/pending` with these figures. The design review expected them (V5, X1): the reference sets VGS over rppd, and VGS follows the transistors' corner while rppd follows the passives' corner, so the two cancel where the corners pair them and add where they cross. A fixed voltage over rppd alone would read +11.1% at bcs and -9.1% at wcs (design review X1). At ss with bcs the whole amplifier would draw 9.41 mA, over its 8 mA row. A study of the reference's tracking is still to be made: how far the voltage over rppd should follow the transistors, so that the rows hold at the corners with margin and the crossings come as close to 10% as they can.
 
 ## Reference study
 
@@ -176,4 +233,4 @@ Attempt 1 tracks the process as well as attempt 2 at 1.32 V, within 4%, but it s
 
 ## Not yet covered
 
-The layout and the post-layout sign-off, the three layout faults and the crossings (ss with bcs, ff with wcs, ss at -40 C and ff at 85 C at 1.08 V) come with the bias layout. The design review expects the crossings to miss by about +30% and -25%, because the reference follows the process corner on purpose.
+The six crossings above miss the output-current rows and stay in `signoff/pending` with their figures; no study of the reference's tracking has been made to narrow them. The block's symbol, LEF abstract, Verilog-A model and datasheet are not written.

@@ -117,6 +117,9 @@ Every unit takes three risers on Metal3, from its source strap down and from its
 | `-name` | `M` | prefix of the instance names |
 | `-at` | `0 0` | offset in um |
 | `-gap` | 0.5 | space from the array to the ring in um |
+| `-ties` | 0 | 1 draws a tap strip across each channel between rows, its Metal1 run onto the ring at both ends |
+
+A tall array needs the tie strips for the kit's latch-up rule on the distance from active area to a tie (LU.a): the bias block's mirror is two rows of 32 um units, and without a strip the middle of each row lies farther from its ring than the rule allows. The strip's tap keeps `-gap` from the ring's own tap, so the ring stays a closed frame for the guard-ring check, and only its Metal1 touches the ring.
 
 The generator refuses an order that a layout check would later reject. Every row must be as long as the first and start and end with a dummy, every letter must name a device, and every device must have a unit. The centre of each device's units must lie within half a unit pitch of the array's centre, both along and across the rows. The message of each refusal names the row or the device. A unit too narrow for its three risers (for example one finger at L = 0.13 um) or with straps too low for a Via2 is refused as well.
 
@@ -129,8 +132,39 @@ The generator refuses an order that a layout check would later reject. Every row
 | `lines` | one SPICE line for each unit, dummies included, for example `XMA1 G G VSS VSS sg13_lv_nmos w=8u l=4u ng=1 m=1` |
 | `shapes`, `bbox` | boxes in nm and their bounding box |
 | `pins` | the Metal3 spine of each net and the ring's Metal1 pin for the bulk |
+| `places` | one `{device row column box}` for each unit, rows and columns from 0, the box of the unit in nm |
+| `spines` | the Metal3 spine of each net, the bulk's included, as a box in nm, for routing onto from outside |
 
 The schematic writes one line for each unit, because the kit's mismatch model draws one threshold, current factor, width and length offset for each instance. A single line with m=8 would average the threshold but not the width and length offsets.
+## Rppd resistors
+
+`mandrel::resistor` draws an `rppd` resistor from the kit's layers, not from a kit cell: a poly bar under Magic's `pres` type, which Magic writes as poly with the salicide block and the rppd marker, and at each end a poly head with one row of contacts and a Metal1 end.
+
+```tcl
+set r1 [mandrel::resistor -w 1 -l 88.5 -name R1 -nets {r rref vss} -along y]
+puts [dict get $r1 instance]   ;# XR1 r rref vss rppd w=1u l=88.5u m=1 b=0
+puts [dict get $r1 r]          ;# 22807.2, in ohm, as the kit's model gives it at typical
+mandrel::paint [dict get $r1 shapes]
+mandrel::hints [dict get $r1 hints]
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-type` | `rppd` | the only type so far |
+| `-w`, `-l` | required | width and length of the body in um, at least Rppd.a (0.5 um) and Rppd.e (0.5 um) |
+| `-name` | `R1` | instance name in the SPICE line |
+| `-nets` | `A B BN` | lower end, upper end and body nets; the lower end is the left one along x |
+| `-along` | `y` | direction of the body, `x` or `y` |
+| `-at` | `0 0` | offset in um |
+
+The contacts stand exactly Rppd.c (0.2 um) from the body, which is both the least and the greatest distance that the rule allows, and the poly encloses them by Cnt.d. The result holds `instance`, `type`, `w` and `l` (lengths in nm), `r` (260 ohm/sq times l over w widened by the model's two offsets of 6 nm, plus 35 ohm um over w at each end, as the kit's subcircuit computes it), `shapes`, `bbox`, `ends` (the two Metal1 ends, the lower one first) and `hints`.
+
+Magic writes no EXTBlock layer for `pres`, and without it the kit's LVS deck sees no resistor. `hints` holds an EXTBlock box Rppd.d beyond the poly, and `mandrel::hints` sets it on the edit cell as a mask hint, which Magic writes to GDS on that layer. `tests/test_resistor.tcl` checks the body, the contacts at the block space, the Metal1 over them and the EXTBlock box of a bar along y and one along x, the value by hand and against an ngspice run of the kit's model within 0.1%, and each refused argument just past its limit. The kit's DRC and LVS judge the drawn resistors of the bias block through signoff.
+
+## SPICE netlists
+
+`mandrel::netlist::read PATH` reads a netlist into a dict of subcircuits, each with its ports and its instances (nets and parameters by name), and fails on any line that is not a comment, a subcircuit line or an instance. `mandrel::netlist::value` turns a SPICE number with its suffix into a number. The bias layout takes its sizes from the schematic's netlist this way, and the tests of the bias netlist use the same reader.
+
 ## MIM arrays
 
 `mandrel::mim` draws an array of `cap_cmim` units, `-nx` across and `-ny` up, that share one bottom plate on Metal5 and one top plate on TopMetal1. Each unit is a MIM rectangle of its own, which the extraction takes as one device, and is covered by a Vmim tile of the same size. Magic cuts the tile into 0.42 um squares 0.84 um apart and keeps them 0.36 um inside its edge, which is MIM.d. The units are MIM.b (0.6 um) apart, and both plates reach MIM.c (0.6 um) beyond the outer units, which also keeps every cut more than TV1.d inside TopMetal1.
@@ -344,6 +378,8 @@ The unit size, the finger count and the device type are not compared. The genera
 ### Results
 
 `make checks` on 2026-12-24, after `make layouts` of the sample cells, passes all eleven ring cells with the longest uncontacted stretch at 0.180 um, which is one Cont space, on every ring. The centroid check reads `pair_n` as D A B B A D / D B A A B D, `mirror_n4` as D B B A B B D in both rows and `mirror_p3` as D A B C D / D C B A D, and passes all three.
+
+On the bias block (`make bias-checks`, 2026-12-24, after `make bias-layout`) the ring check finds its four rings, two sub and two well, with the longest uncontacted stretch at 0.180 um, and the centroid check reads the 30 units of `bias_mirror` in the order that `blocks/bias/array.tcl` states. The tie strips between the mirror's rows are not rings and are not judged by the ring check. `doc/bias.md` gives the block's three layout faults.
 
 The first run of the check, on rings whose sides were painted as contact strips, failed the well rings of `pmos_8f` and `stage1_pair` with 0.350 um and 0.345 um uncontacted next to a corner. Magic lays the cuts of each painted strip on a squares grid of its own, so a strip's last cut could stop short of the corner. `mandrel::ring` now paints every contact as a square of its own, at exactly the minimum pitch, and widens the ring by less than one pitch so that the contacts fit from corner to corner.
 
