@@ -45,7 +45,7 @@ The vcas replica is one finger of M3 (1.35 um, 0.13 um) as a diode over an rppd 
 
 The ports are on Metal3, with the schematic's names: vdd, vss and the three outputs on their lines (ibias1, ibias2 and vcas end 2 um below the mirror), and rref on a pad over R1's upper end. The block is 89.4 um by 92.2 um (8242 um²), and the extraction finds 798 fF of wiring capacitance (`signoff run signoff/bias.toml`, 2026-12-24).
 
-The kit's DRC deck and LVS (42 devices and 6 ports matched, device sizes included) pass in that run. The own guard-ring check finds the block's four rings closed with no uncontacted stretch over 0.180 um, and the centroid check reads the mirror's 30 units in the stated order (`make bias-checks`, 2026-12-24).
+The kit's DRC deck and LVS (42 devices and 6 ports matched, with sizes that agree within 1%) pass in that run. The own guard-ring check finds the block's four rings closed with no uncontacted stretch over 0.180 um, and the centroid check reads the mirror's 30 units in the stated order (`make bias-checks`, 2026-12-24).
 
 ### Layout faults
 
@@ -200,7 +200,7 @@ signoff's extraction adds the wiring capacitance (798 fF) and no wire resistance
 | fast_cold | extracted | +2.795% | 51.234 | 123.35 | 20.777 | -1.49% | 0.390% | -2.66% / -0.32% |
 | fast_cold | schematic | +2.794% | 51.234 | 123.35 | 20.777 | -1.37% | 0.340% | -2.39% / -0.35% |
 
-The output currents agree within 0.03 points of error. The mirror's sigma reads 13% to 15% higher on the extracted netlist, more than 2%, and its mean 0.1 points lower. The reason is the draw, not the layout: the kit's mismatch model draws each device's offsets from the seed in the order of the instances, and the extraction numbers the devices in another order, so each unit gets another draw. A sigma from 40 samples has a standard error of about 11% (one over the square root of 2 times 39). Three more sets of 40 seeds at typical (`--seed 1001`, `2001` and `3001`) give sigmas of 0.295%, 0.292% and 0.295% extracted against 0.282%, 0.279% and 0.313% on the schematic, and means of -1.07%, -1.00% and -1.08% against -1.07%, -1.06% and -1.02%; over the four sets the extracted sigma is 0.305% and the schematic's 0.292%, 4% apart.
+The output currents agree within 0.03 points of error. The mirror's sigma reads 13% to 15% higher on the extracted netlist, more than 2%, and its mean 0.1 points lower. The reason is the draw, not the layout. Without mismatch the two views give the same currents, but sample by sample they differ (the reference current spreads with a sigma of 0.140 uA extracted and 0.125 uA on the schematic at typical), so the same seed gives the devices other draws in the two netlists, whose devices signoff renumbers. A sigma from 40 samples has a standard error of about 11% (one over the square root of 2 times 39). Three more sets of 40 seeds at typical (`--seed 1001`, `2001` and `3001`) give sigmas of 0.295%, 0.292% and 0.295% extracted against 0.282%, 0.279% and 0.313% on the schematic, and means of -1.07%, -1.00% and -1.08% against -1.07%, -1.06% and -1.02%; over the four sets the extracted sigma is 0.305% and the schematic's 0.292%, 4% apart.
 
 ## Crossings
 
