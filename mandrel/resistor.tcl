@@ -65,7 +65,7 @@ proc mandrel::resistor {args} {
     # Implant and halo block over the bar and its heads. Magic draws none
     # for rppd, so it goes into the GDS as a mask hint.
     set extblock [kit::nm Rppd.d]
-    set hints [dict create extblock [list [list [expr {-$extblock}] [expr {-$head - $extblock}] [expr {$w + $extblock}] [expr {$l + $head + $extblock}]]]]
+    set block [list [expr {-$extblock}] [expr {-$head - $extblock}] [expr {$w + $extblock}] [expr {$l + $head + $extblock}]]
 
     # Value as the kit's model gives it, from the sheet, both width offsets
     # and the heads
@@ -73,25 +73,20 @@ proc mandrel::resistor {args} {
     set width [expr {$w / 1000.0 + [kit::card $type.dw] + [kit::card $type.xw]}]
     set ohms [expr {$sheet * $l / 1000.0 / $width + 2 * [kit::card $type.rhead] / ($w / 1000.0)}]
 
-    # Turn the body along x, the lower end to the left
-    if {$along eq "x"} {
-        set shapes [lmap shape $shapes {
-            lassign $shape layer x0 y0 x1 y1
-            list $layer $y0 $x0 $y1 $x1
-        }]
-        set ends [lmap box $ends {
-            lassign $box x0 y0 x1 y1
-            list $y0 $x0 $y1 $x1
-        }]
-        dict set hints extblock [lmap box [dict get $hints extblock] {
-            lassign $box x0 y0 x1 y1
-            list $y0 $x0 $y1 $x1
-        }]
-    }
-
-    set shapes [geom::move $shapes $ox $oy]
-    set ends [lmap box $ends {geom::move_box $box $ox $oy}]
-    dict set hints extblock [lmap box [dict get $hints extblock] {geom::move_box $box $ox $oy}]
+    # Turn the body along x, the lower end to the left, then place it
+    set turn [expr {$along eq "x"}]
+    set place [list {box turn ox oy} {
+        lassign $box x0 y0 x1 y1
+        if {$turn} {
+            set box [list $y0 $x0 $y1 $x1]
+        }
+        mandrel::geom::move_box $box $ox $oy
+    }]
+    set shapes [lmap shape $shapes {
+        list [lindex $shape 0] {*}[apply $place [lrange $shape 1 end] $turn $ox $oy]
+    }]
+    set ends [lmap box $ends {apply $place $box $turn $ox $oy}]
+    set hints [dict create extblock [list [apply $place $block $turn $ox $oy]]]
     lassign $nets a b body
     set line [format "X%s %s %s %s %s w=%su l=%su m=1 b=0" [dict get $o -name] $a $b $body \
         [kit::device $type] [geom::spice $w] [geom::spice $l]]

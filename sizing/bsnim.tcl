@@ -6,16 +6,9 @@ source [file join $here library.tcl]
 lappend auto_path $root
 package require mandrel
 
-set options [dict create -kit ihp-sg13g2 -table [file join $here devices.tcl] \
+set options [::bsnim::script_options bsnim [dict create -kit ihp-sg13g2 -table [file join $here devices.tcl] \
     -sizes [file join $root blocks lna sizes.tcl] -report [file join $here report.txt] \
-    -limits [file join $root signoff lna.limits.toml]]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "bsnim: unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+    -limits [file join $root signoff lna.limits.toml]] $argv]
 
 try {
     mandrel::kit::use [dict get $options -kit]

@@ -6,15 +6,8 @@ source [file join $here library.tcl]
 lappend auto_path $root
 package require mandrel
 
-set options [dict create -kit ihp-sg13g2 -out [file join $here devices.tcl] \
-    -limits [file join $root signoff lna.limits.toml]]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "characterise: unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [::bsnim::script_options characterise [dict create -kit ihp-sg13g2 -out [file join $here devices.tcl] \
+    -limits [file join $root signoff lna.limits.toml]] $argv]
 set kit [dict get $options -kit]
 
 proc format_dict {values} {
@@ -46,7 +39,7 @@ proc run_text {kit} {
     if {[catch {exec {*}$program -v} version] || ![regexp {ngspice-(\S+)} $version -> number]} {
         error "ngspice: could not read its version"
     }
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk_root [::bsnim::spice::pdk_root]
     set source [file join $pdk_root $kit libs.tech ngspice models sg13g2_moslv_mod.lib]
     if {![file isfile $source]} {
         error "kit '$kit' has no MOS models under $pdk_root"

@@ -86,11 +86,16 @@ proc ::bsnim::spice::folder {base tag} {
     }
 }
 
+# Folder of the process kits, /opt/pdk unless PDK_ROOT names another
+proc ::bsnim::spice::pdk_root {} {
+    expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
+}
+
 # Run deck in folder with the corner include beside it, PDK set to kit.
 # Returns the printed output. A failed run, a printed error or a deck
 # that does not reach its last line fails.
 proc ::bsnim::spice::run {deck folder corner_text kit} {
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk_root [pdk_root]
     if {![file isfile [file join $pdk_root $kit libs.tech ngspice .spiceinit]]} {
         error "ngspice: kit '$kit' has no ngspice set-up under $pdk_root"
     }

@@ -7,7 +7,7 @@ source [file join $here lib bench_deck.tcl]
 source [file join $root sizing library.tcl]
 
 set kit ihp-sg13g2
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk_root [::bsnim::spice::pdk_root]
 set models [file join $pdk_root $kit libs.tech ngspice models]
 set cases [file join $here cases bias_benches]
 set work [file join $root build tests bias_benches]

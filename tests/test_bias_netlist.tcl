@@ -224,5 +224,9 @@ set stray [variant stray_line {^(XMV .*)$} "\\1\nR9 y vss 1k"]
 expect_error stray_line "*unreadable line 'R9 y vss 1k'*" [list mandrel::netlist::read $stray]
 set unended [variant no_ends {^\.ends$} ""]
 expect_error no_ends "*.subckt bias has no .ends*" [list mandrel::netlist::read $unended]
+expect_error value_garbled "not a SPICE number: 'x'" {mandrel::netlist::value x}
+expect_error value_empty "not a SPICE number: ''" {mandrel::netlist::value {}}
+report value_scales [expr {[mandrel::netlist::value 88.5u] == 88.5e-6 && [mandrel::netlist::value 2Meg] == 2e6
+    && [mandrel::netlist::value 1.5k] == 1500.0}] "88.5u, 2Meg and 1.5k"
 
 finish

@@ -5,6 +5,7 @@ set root [file dirname $here]
 source [file join $here lib check.tcl]
 source [file join $root mandrel netlist.tcl]
 source [file join $here lib bench_deck.tcl]
+source [file join $here lib pelgrom.tcl]
 source [file join $root sizing library.tcl]
 lappend auto_path $root
 package require mandrel
@@ -12,20 +13,13 @@ mandrel::kit::use ihp-sg13g2
 
 set kit ihp-sg13g2
 set seeds 40
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk_root [::bsnim::spice::pdk_root]
 set models [file join $pdk_root $kit libs.tech ngspice models]
 set netlist [file join $root blocks bias bias.spice]
 set bench [file join $root blocks bias bench mirror.sp]
 set work [file join $root build tests bias_proof]
 file delete -force $work
 file mkdir $work
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Find the reference resistor, the mirror units by their drain nets and
 # the sense diode
@@ -131,14 +125,7 @@ report unit_single [expr {[dict get $bias ng] == 1 && [dict get $bias m] == 1}] 
     "units have ng [dict get $bias ng] and m [dict get $bias m]"
 
 # Hold the kit table's PMOS mismatch coefficients to the model library
-set mismatch_path [file join $models sg13g2_moslv_mismatch.lib]
-set text [expr {[file isfile $mismatch_path] ? [read_text $mismatch_path] : ""}]
-foreach {key parameter scale} {avt delvto_mm 1 abeta factuo_mm 1 sigw dw_mm 1e6 sigl dl_mm 1e6} {
-    set found [regexp -line "^\\.param\\s+sg13g2_lv_pmos_$parameter\\s*=\\s*(\\S+)" $text -> value]
-    set table [mandrel::kit::card pmos.$key]
-    report kit_pmos_$key [expr {$found && [near [expr {$value * $scale}] $table]}] \
-        "library [expr {$found ? $value : {missing}}], table $table"
-}
+check_mismatch_cards pmos [file join $models sg13g2_moslv_mismatch.lib] kit_pmos
 
 # Use the kit's resistor mismatch section where cornerRES has one
 set corner_res [read_text [file join $models cornerRES.lib]]
@@ -200,17 +187,6 @@ proc run_seeds {tag bench_path} {
     return $errors
 }
 
-# Mean and sample sigma of a list
-proc spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($sum / ($count - 1))}]
-}
-
 puts "running seeds 1 to $seeds"
 flush stdout
 if {[catch {run_seeds bench $bench} errors]} {
@@ -218,16 +194,8 @@ if {[catch {run_seeds bench $bench} errors]} {
     finish
 }
 
-# Pelgrom's law for one unit of w by l um, relative
-proc unit_sigma {gm_id w l} {
-    set area [expr {$w * $l}]
-    set threshold [expr {$gm_id * [mandrel::kit::card pmos.avt] / sqrt($area)}]
-    set factor [expr {[mandrel::kit::card pmos.abeta] / sqrt($area)}]
-    set width [expr {[mandrel::kit::card pmos.sigw] / $w}]
-    set length [expr {[mandrel::kit::card pmos.sigl] / $l}]
-    expr {sqrt($threshold ** 2 + $factor ** 2 + $width ** 2 + $length ** 2)}
-}
-set unit [unit_sigma $gm_id $w_um $l_um]
+# Pelgrom's law for one unit, relative
+set unit [pelgrom_unit pmos $gm_id $w_um $l_um]
 puts [format "hand: unit sigma %.4f%% at gm/Id %.3f /V" [expr {100 * $unit}] $gm_id]
 
 # Compare each output's ratio spread with the hand sigma

@@ -12,13 +12,6 @@ set work [file join $root build tests extract]
 file delete -force $work
 file mkdir $work
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Numbers with SPICE scales
 report value_micro [near [::extract::value 20u w] 2e-5] [::extract::value 20u w]
 report value_plain [near [::extract::value 1.5 w] 1.5] [::extract::value 1.5 w]
@@ -26,23 +19,23 @@ expect_error value_garbled "*w '16x3u' is not a number*" {::extract::value 16x3u
 expect_error value_empty "*w '' is not a number*" {::extract::value "" w}
 
 # The deck's netlist
-set found [::extract::inductors [slurp [file join $cases transformer.cir]] transformer]
+set found [::extract::inductors [read_text [file join $cases transformer.cir]] transformer]
 report inductors_count [expr {[llength $found] == 2}] "[llength $found] inductors"
 set first [lindex $found 0]
 report inductors_reading [expr {[near [dict get $first w] 20.0] && [near [dict get $first d] 256.86] && [dict get $first turns] == 4}] $first
 report inductors_nets [expr {[dict get $first nets] eq {{LB LB2} {LA LA2} VSS}}] [dict get $first nets]
 expect_error inductors_unknown_device "*unparsed line*sg13_lv_nmos*" \
-    [list ::extract::inductors [slurp [file join $cases unknown_device.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases unknown_device.cir]] transformer]
 expect_error inductors_missing_d "*has no d*" \
-    [list ::extract::inductors [slurp [file join $cases missing_d.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases missing_d.cir]] transformer]
 expect_error inductors_bad_number "*d of 2\$2 '16x3.42u' is not a number*" \
-    [list ::extract::inductors [slurp [file join $cases bad_number.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases bad_number.cir]] transformer]
 expect_error inductors_half_turn "*nr_r 3.5, not a whole count*" \
-    [list ::extract::inductors [slurp [file join $cases half_turn.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases half_turn.cir]] transformer]
 expect_error inductors_no_subckt "*has no subcircuit transformer*" \
-    [list ::extract::inductors [slurp [file join $cases no_subckt.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases no_subckt.cir]] transformer]
 expect_error inductors_wrong_cell "*holds cell other, not transformer*" \
-    [list ::extract::inductors [slurp [file join $cases wrong_cell.cir]] transformer]
+    [list ::extract::inductors [read_text [file join $cases wrong_cell.cir]] transformer]
 expect_error inductors_empty "*has no subcircuit transformer*" {::extract::inductors "" transformer}
 
 # Matching by the nets of LA and LB, in either order of the terminals
@@ -97,10 +90,10 @@ foreach variant {clean cut bridge} {
         -coupling [file join $folder coupling.lib] -work [file join $folder deck] -kit ihp-sg13g2]
     set ok [expect_value extract_$variant [list ::extract::run $options] names($variant)]
 }
-set netlist(clean) [slurp [file join $work clean transformer.spice]]
-set netlist(cut) [slurp [file join $work cut transformer.spice]]
-set cards(clean) [slurp [file join $work clean coupling.lib]]
-set cards(cut) [slurp [file join $work cut coupling.lib]]
+set netlist(clean) [read_text [file join $work clean transformer.spice]]
+set netlist(cut) [read_text [file join $work cut transformer.spice]]
+set cards(clean) [read_text [file join $work clean coupling.lib]]
+set cards(cut) [read_text [file join $work cut coupling.lib]]
 report clean_both [expr {[lsort $names(clean)] eq {L1 L2}}] $names(clean)
 report clean_card [regexp -line {^KL1_L2 l\.xdut\.xl1\.l1 l\.xdut\.xl2\.l1 0\.029} $cards(clean)] $cards(clean)
 report cut_found [expr {$names(cut) eq {L1}}] $names(cut)

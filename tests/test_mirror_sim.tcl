@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
 source [file join $here lib bench_deck.tcl]
+source [file join $here lib pelgrom.tcl]
 source [file join $root sizing library.tcl]
 lappend auto_path $root
 package require mandrel
@@ -11,7 +12,7 @@ mandrel::kit::use ihp-sg13g2
 
 set kit ihp-sg13g2
 set seeds 40
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk_root [::bsnim::spice::pdk_root]
 set models [file join $pdk_root $kit libs.tech ngspice models]
 set work [file join $root build tests mirror_sim]
 file delete -force $work
@@ -33,19 +34,7 @@ set l [dict get $sample l]
 puts "mirror_n4: $diode diode units and $output output units of $wf um by $l um"
 
 # Hold the kit table's mismatch coefficients to the model library
-set library [file join $models sg13g2_moslv_mismatch.lib]
-set text ""
-if {[file isfile $library]} {
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
-}
-foreach {key parameter scale} {avt delvto_mm 1 abeta factuo_mm 1 sigw dw_mm 1e6 sigl dl_mm 1e6} {
-    set found [regexp -line "^\\.param\\s+sg13g2_lv_nmos_$parameter\\s*=\\s*(\\S+)" $text -> value]
-    set table [mandrel::kit::card nmos.$key]
-    report kit_$key [expr {$found && [near [expr {$value * $scale}] $table]}] \
-        "library [expr {$found ? $value : {missing}}], table $table"
-}
+check_mismatch_cards nmos [file join $models sg13g2_moslv_mismatch.lib] kit
 
 # Write the bench deck on the committed schematic with one library section
 proc write_deck {folder section lines} {
@@ -81,24 +70,13 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     }
     lappend errors [::bsnim::spice::scalar $log ratio_error_pct]
 }
-set mean [expr {[tcl::mathop::+ {*}$errors] / $seeds}]
-set sum 0.0
-foreach value $errors {
-    set sum [expr {$sum + ($value - $mean) ** 2}]
-}
-set sigma [expr {sqrt($sum / ($seeds - 1))}]
+lassign [spread $errors] mean sigma
 puts [format "bench over seeds 1 to %d: mean %+.3f%%, sigma %.3f%%, 3-sigma %.3f%%" $seeds $mean $sigma [expr {3 * $sigma}]]
 report seeds_differ [expr {$sigma > 0}] "every seed gave the same ratio"
 
 # Pelgrom's law for one unit, then the ratio of the two groups in percent
 proc hand_sigma {gm_id wf l diode output} {
-    set area [expr {$wf * $l}]
-    set threshold [expr {$gm_id * [mandrel::kit::card nmos.avt] / sqrt($area)}]
-    set factor [expr {[mandrel::kit::card nmos.abeta] / sqrt($area)}]
-    set width [expr {[mandrel::kit::card nmos.sigw] / $wf}]
-    set length [expr {[mandrel::kit::card nmos.sigl] / $l}]
-    set unit [expr {sqrt($threshold ** 2 + $factor ** 2 + $width ** 2 + $length ** 2)}]
-    return [expr {100 * $unit * sqrt(1.0 / $diode + 1.0 / $output)}]
+    expr {100 * [pelgrom_unit nmos $gm_id $wf $l] * sqrt(1.0 / $diode + 1.0 / $output)}
 }
 set hand [hand_sigma $gm_id $wf $l $diode $output]
 set ratio [expr {$sigma / $hand}]

@@ -184,14 +184,21 @@ proc reach {net y} {
         dict set ::span $net [list $y $y]
     }
 }
+
+# Metal2 from x to the bus line of net at height y, half high, with a
+# Via2 onto the line; every bus line stands right of what it joins
+proc to_bus {x y net {half ""}} {
+    if {$half eq ""} {
+        set half [expr {$::wire / 2}]
+    }
+    set xb [dict get $::bus $net]
+    mandrel::paint [list [list metal2 $x [expr {$y - $half}] [expr {$xb + $::tile / 2 + $::tile_end}] [expr {$y + $half}]] \
+        [box_at via2 $xb $y [expr {$::tile / 2}]]]
+    reach $net $y
+}
 proc strap {box net} {
     lassign $box x0 y0 x1 y1
-    set x [dict get $::bus $net]
-    set yc [expr {($y0 + $y1) / 2}]
-    set half [expr {min(($y1 - $y0) / 2, 250)}]
-    mandrel::paint [list [list metal2 $x1 [expr {$yc - $half}] [expr {$x + $::tile / 2 + $::tile_end}] [expr {$yc + $half}]] \
-        [box_at via2 $x $yc [expr {$::tile / 2}]]]
-    reach $net $yc
+    to_bus $x1 [expr {($y0 + $y1) / 2}] $net [expr {min(($y1 - $y0) / 2, 250)}]
 }
 dict for {name device} $drawn {
     lassign [nets $name] drain gate source
@@ -200,18 +207,14 @@ dict for {name device} $drawn {
     strap [dict get $device source] $source
 }
 
-# Join each device ring to its supply at its lower right corner
-foreach {type ring} $rings {
-    set net [expr {$type eq "nmos" ? "vss" : "vdd"}]
+# Join each ring to its supply at its lower right corner
+foreach ring [concat [dict values $rings] [list $rring]] {
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     lassign [dict get $ring inner] ix0 iy0 ix1 iy1
     set xv [expr {($ix1 + $ox1) / 2}]
     set yv [expr {($oy0 + $iy0) / 2}]
-    set x [dict get $bus $net]
-    mandrel::paint [list [box_at via1 $xv $yv [expr {$tile / 2}]] \
-        [list metal2 [expr {$xv - $tile / 2 - $tile_end}] [expr {$yv - $wire / 2}] [expr {$x + $tile / 2 + $tile_end}] [expr {$yv + $wire / 2}]] \
-        [box_at via2 $x $yv [expr {$tile / 2}]]]
-    reach $net $yv
+    mandrel::paint [list [box_at via1 $xv $yv [expr {$tile / 2}]]]
+    to_bus [expr {$xv - $tile / 2 - $tile_end}] $yv [dict get $ring net]
 }
 
 # Resistor ends: r and y on Metal2 to their bus lines, rref to its pin,
@@ -224,11 +227,8 @@ lassign [dict get $r1 ends] r_end rref_end
 lassign [dict get $r2 ends] y_end vss_end
 foreach {end net} [list $r_end r $y_end y] {
     lassign [head $end] xh yh
-    set x [dict get $bus $net]
-    mandrel::paint [concat [stack $xh $yh 1 2] [list \
-        [list metal2 [expr {$xh - $tile / 2 - $tile_end}] [expr {$yh - $wire / 2}] [expr {$x + $tile / 2 + $tile_end}] [expr {$yh + $wire / 2}]] \
-        [box_at via2 $x $yh [expr {$tile / 2}]]]]
-    reach $net $yh
+    mandrel::paint [stack $xh $yh 1 2]
+    to_bus [expr {$xh - $tile / 2 - $tile_end}] $yh $net
 }
 lassign [head $rref_end] xh yh
 set rref_pad [box_at metal3 $xh $yh [expr {$pad / 2}]]
@@ -236,16 +236,6 @@ mandrel::paint [concat [stack $xh $yh 1 3] [list $rref_pad]]
 lassign [dict get $rring inner] ix0 iy0 ix1 iy1
 lassign $vss_end x0 y0 x1 y1
 mandrel::paint [list [list metal1 $x1 $y0 $ix1 $y1]]
-
-# Ring of the resistors onto vss, from its lower right corner
-lassign [dict get $rring outer] ox0 oy0 ox1 oy1
-set xv [expr {($ix1 + $ox1) / 2}]
-set yv [expr {($oy0 + $iy0) / 2}]
-set x [dict get $bus vss]
-mandrel::paint [list [box_at via1 $xv $yv [expr {$tile / 2}]] \
-    [list metal2 [expr {$xv - $tile / 2 - $tile_end}] [expr {$yv - $wire / 2}] [expr {$x + $tile / 2 + $tile_end}] [expr {$yv + $wire / 2}]] \
-    [box_at via2 $x $yv [expr {$tile / 2}]]]
-reach vss $yv
 
 # Bus lines, each spine of the mirror stretched down to its lowest wire
 set pins [dict create]

@@ -45,14 +45,9 @@ rule Cnt.f   0.11  "$layout_rules, 5.14 Cont"
 
 # Rppd
 rule Rppd.a  0.50  "$layout_rules, 6.3 Rppd"
-rule Rppd.b  0.18  "$layout_rules, 6.3 Rppd"
 rule Rppd.c  0.20  "$layout_rules, 6.3 Rppd (minimum and maximum)"
 rule Rppd.d  0.18  "$layout_rules, 6.3 Rppd"
 rule Rppd.e  0.50  "$layout_rules, 6.3 Rppd"
-
-# SalBlock
-rule Sal.c   0.20  "$layout_rules, 5.13 SalBlock"
-rule Sal.d   0.20  "$layout_rules, 5.13 SalBlock"
 
 # Metal1
 rule M1.a    0.16  "$layout_rules, 5.16 Metal1"

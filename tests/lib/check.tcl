@@ -45,6 +45,14 @@ proc near {a b {relative 1e-6}} {
     expr {abs($a - $b) <= $relative * max(abs($a), abs($b))}
 }
 
+# Whole text of a file
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Print the count line and leave with the status
 proc finish {} {
     puts "$::check::passed passed, $::check::failed failed"

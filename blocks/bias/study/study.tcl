@@ -13,21 +13,14 @@ set processes {tt typ ss wcs ff bcs}
 set temperatures {-40 27 85}
 set supplies {1.08 1.2 1.32}
 set corners {{ss 85} {tt 27} {ff -40}}
-set options [dict create -out [file join $here report.txt] -decks $here -attempts $attempts \
-    -work [file join $root build bias study]]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "study: unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [::bsnim::script_options study [dict create -out [file join $here report.txt] -decks $here -attempts $attempts \
+    -work [file join $root build bias study]] $argv]
 set out [dict get $options -out]
 set decks [dict get $options -decks]
 set attempts [dict get $options -attempts]
 set base [dict get $options -work]
 file delete -force $base
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set pdk_root [::bsnim::spice::pdk_root]
 set program [auto_execok ngspice]
 if {$program eq ""} {
     puts stderr "study: ngspice not found"
@@ -52,9 +45,9 @@ foreach {name title} $attempts {
                 file mkdir $folder
                 file copy [file join $decks $name.sp] [file join $folder deck.sp]
                 file copy [file join $root blocks bias bias.spice] $folder
+                set corner [dict create name "$process $temp C $vdd V" process $process res $res cap $res temp $temp vdd $vdd]
                 set channel [open [file join $folder corner.spice] w]
-                puts $channel ".lib cornerMOSlv.lib mos_$process\n.lib cornerRES.lib res_$res"
-                puts $channel ".lib cornerCAP.lib cap_$res\n.temp $temp\n.param vdd=$vdd"
+                puts $channel [::bsnim::spice::corner_text $corner {}]
                 close $channel
                 if {[catch {
                     set output [::bsnim::spice::execute $folder deck.sp $program $pdk_root ihp-sg13g2 "study: $name"]

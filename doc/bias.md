@@ -185,7 +185,7 @@ At every corner, for ramps of 1 us and 100 us to 1.08 and to 1.32 V, the referen
 | sigma of `ibias2` against the reference | 0.216% | 0.279% | 0.776 |
 | reference current | 20.211 uA | 20.171 uA | 1.002 |
 
-Sigma read as 3-sigma, the output group alone without the reference's units, and the ratio read in the wrong sense all fall outside the allowed factor of 1.5. For the resistor, w and l swapped and the rhigh sheet in place of rppd's fall outside 10%. `tests/test_bias_benches.tcl` runs each bench on stub cells of ideal sources, to hold the benches' arithmetic: the worse output or stage and the least headroom picked in both orders, values just past and just inside each limit, and a missing cell or a cut control section, which must void the run. `tests/test_bias_study.tcl` runs the study script below on stub decks, and `tests/test_bias_units.tcl` draws every MOS geometry of the netlist with `mandrel::mos`, so that the layout can be built from the library's units.
+Sigma read as 3-sigma, the output group alone without the reference's units, and the ratio read in the wrong sense all fall outside the allowed factor of 1.5. For the resistor, w and l swapped and the rhigh sheet in place of rppd's fall outside 10%. `tests/test_bias_benches.tcl` runs each bench on stub cells of ideal sources, to hold the benches' arithmetic: the worse output or stage and the least headroom picked in both orders, values just past and just inside each limit, and a missing cell or a cut control section, which must void the run. `tests/test_bias_study.tcl` runs the study script below on stub decks. The layout draws every device of the netlist with the library's generators, so `make layouts` fails on a size that they refuse.
 
 ## Post-layout against schematic
 
