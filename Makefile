@@ -12,7 +12,7 @@ STAGE := bash .ci/stage
 PYTHON_EXE ?= $(shell bash .ci/python)
 
 .NOTPARALLEL:
-.PHONY: all test setup sizing sizes views layouts bias-layout checks bias-checks netlists bias-netlist models extract unit signoff clean
+.PHONY: all test setup sizing sizes views layouts bias-layout checks bias-checks netlists bias-netlist lna-netlist models extract unit signoff clean
 
 all: setup sizing views signoff
 
@@ -68,17 +68,24 @@ bias-checks:
 	    run centroid blocks/bias/array.tcl centroid_cells; \
 	    exit $$status'
 
-# Netlists written from the sizes file and, for the bias block, by xschem
-# from its schematic, with the bias block's stage bench from the sizes
-# file; signoff compares them with the committed copies
+# Netlists written from the sizes file and by xschem from the blocks'
+# schematics, the LNA's schematic and coupling card from the sizes file,
+# and the bias block's stage bench; signoff compares them with the
+# committed copies
 netlists:
 	@$(STAGE) netlists bash -c '$(TCLSH) primitives/netlist.tcl build/netlists && \
-	    bash blocks/bias/netlist.sh build/netlists && \
-	    $(TCLSH) blocks/bias/bench/stages.tcl build/netlists/stages.sp'
+	    bash blocks/netlist.sh blocks/bias/bias.sch build/netlists && \
+	    $(TCLSH) blocks/bias/bench/stages.tcl build/netlists/stages.sp && \
+	    $(TCLSH) blocks/lna/schematic.tcl build/netlists && \
+	    bash blocks/netlist.sh build/netlists/lna.sch build/netlists'
 
 # Write the bias block's netlist and stage bench over the committed ones
 bias-netlist:
-	@bash blocks/bias/netlist.sh blocks/bias && $(TCLSH) blocks/bias/bench/stages.tcl
+	@bash blocks/netlist.sh blocks/bias/bias.sch blocks/bias && $(TCLSH) blocks/bias/bench/stages.tcl
+
+# Write the LNA's schematic, coupling card and netlist over the committed ones
+lna-netlist:
+	@$(TCLSH) blocks/lna/schematic.tcl && bash blocks/netlist.sh blocks/lna/lna.sch blocks/lna
 
 # Inductor models from the coil model and the kit table, compared here
 # with the committed copies: signoff's rebuilt check reads every .lib

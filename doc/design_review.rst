@@ -25,13 +25,13 @@ Findings
      - high
      - vcas comes from a replica stack at Vgs3 + Vdsat2 + 50 mV at the worst corner.
      - The sizing report's headroom table at three corners, and the dc bench's VDS minus VDSsat of M1N, M1P, M2 and M3 at every corner and crossing.
-     - Closed in the sizing (M2 keeps 50.7 mV at slow_hot with stage 2 at 100 fingers, ``make sizes``, 2026-12-24) and on the bias schematic, whose stage bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at the nine points and three supplies, 84 mV at least (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). The same holds on the bias block's extracted netlist, and at its crossings the least is 55 mV, at ss with bcs, 85 C and 1.08 V (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``). Open for the LNA schematic.
+     - Closed in the sizing (M2 keeps 50.7 mV at slow_hot with stage 2 at 100 fingers, ``make sizes``, 2026-12-24) and on the bias schematic, whose stage bench prints VDS minus VDSsat of M1N, M1P, M2 and M3 at the nine points and three supplies, 84 mV at least (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). The same holds on the bias block's extracted netlist, and at its crossings the least is 55 mV, at ss with bcs, 85 C and 1.08 V (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``). Closed on the LNA schematic, whose dc bench reads 102 mV at least, on M2 at fast_cold (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open for the LNA's crossings and layout.
    * - O2
      - Ld carries the inverter output voltage to the gate of M2.
      - high
      - A MIM coupling capacitor Cc of at least ten times Cgs of M2 sits between Ld and the gate of M2.
      - The sizing report's stage-2 current, and the schematic operating point with the M2 current within 10% of 3 mA.
-     - Closed in the sizing, where M2 carries 3.01 to 3.03 mA through its own bias with Cc of 970 fF in place (``make sizing``, 2026-12-23). Open for the LNA schematic.
+     - Closed in the sizing, where M2 carries 3.01 to 3.03 mA through its own bias with Cc of 970 fF in place (``make sizing``, 2026-12-23). Closed on the LNA schematic, where M2 carries 2.99 to 3.14 mA through Cc of 5.19 pF (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open for the layout.
    * - O3, L4
      - The own extraction writes the same netlist when the secondary is cut.
      - high
@@ -43,13 +43,13 @@ Findings
      - medium
      - M is a Neumann integral over the centre lines walked from LA to LB, and the card carries its sign.
      - ``mirror_flips``, ``reverse_first_flips`` and ``reverse_second_flips`` in ``tests/test_mutual.tcl``, ``side_ccw``, ``side_cw``, ``concentric_ccw`` and ``concentric_cw`` in ``tests/test_transformer.tcl``, the coupling bench, and Re{Zin} at 5.4 GHz rising with k.
-     - Closed for the generators. The coupling bench reads k = +0.029315 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-24). Open for Re{Zin} of the LNA.
+     - Closed for the generators. The coupling bench reads k = +0.029315 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-24). Run on the LNA schematic with the card's sign reversed (``blocks/lna/study/coupling.txt``, 2026-12-24): at 5.4 GHz S11 reads +0.11 dB and mu -0.83 at typical, and +1.04 dB and -2.07 at fast_cold, against -3.09 dB and 2.17 as drawn. Re{Zin} at 5.4 GHz is 211.4 ohm at k and 214.3 ohm at 1.5 k at typical, 134.2 and 158.8 ohm at fast_cold, and falls from 277.4 to 245.9 ohm at slow_hot, where the gate path is near its parallel resonance. Closed for the sign. Re{Zin} rises with k at two corners of three, and stays open for the closure.
    * - O5, L3
      - NF is read with the source away from 290 K and with the load's noise counted.
      - medium
      - The source and the load are noiseless, and the post script computes F = 1 + vn^2 / (4 k 290 K Rs) from the input-referred noise.
      - A 3 dB pad reads 3.07 dB at 27 C and 3.48 dB at 85 C within 0.02 dB, and the fit agrees with the ``.sp`` NFmin at 3.6 GHz within 0.05 dB.
-     - Open, built in the issue that builds the LNA schematic and benches.
+     - Closed for the noise bench. A 3 dB pad reads 3.0856 dB at 27 C and 3.4928 dB at 85 C, the hand values, and the Lane fit of the amplifier's input stage at 3.6 GHz gives NFmin 1.000 dB against 1.0003 dB from ``.sp`` referred to 290 K (``tests/test_lna_noise.tcl``, 2026-12-24). On the LNA schematic the fit and ``.sp`` agree within 0.001 dB on NFmin at three frequencies and three corners (``blocks/lna/study/noise_parameters.txt``).
    * - L1
      - No rppd reference of the form V/R with a fixed V stays within 10%.
      - high
@@ -61,25 +61,25 @@ Findings
      - high
      - The input is sized from simulated noise parameters, and a third input-width fault is added at ``spec:noise_match``.
      - The agreement line of ``sizing/report.txt``, and the three input-width faults in CI.
-     - Closed for the sizing, where the hand Re{Zopt*} is 8.1% under ``.sp`` at 3.6 GHz (``make sizing``, 2026-12-24). Open for the three input-width faults, which come with the LNA benches.
+     - Closed for the sizing, where the hand Re{Zopt*} is 8.1% under ``.sp`` at 3.6 GHz (``make sizing``, 2026-12-24). The three input-width faults are entered and not caught, because NF, S11 and NF minus NFmin already miss on the clean schematic. The halved pair reads NF 3.67 dB, S11 -4.52 dB and NF minus NFmin 1.54 dB at worst, against 5.30, -3.09 and 2.21 dB for the sized pair (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open, listed as ``lna:faults:input_width_halved_*``.
    * - B1
      - Lg is a third of the eq. 22 value, and C1 is drawn in series.
      - high
      - Lg is derived from eq. 22 with the simulated Cgs + Cgd, and C1 is placed across L1.
      - ``plan_c1_in_series_fails`` and ``plan_lg_2nH_fails`` in ``tests/test_sizing.tcl``, which fail the plan's values, and the noise bench at tt.
-     - Closed for the sizing, where Lg is 5.14 nH from eq. 22 and C1 is placed across L1 (``make sizing``, 2026-12-23). Open for the noise bench at tt.
+     - Closed for the sizing, where Lg is 5.14 nH from eq. 22 and C1 is placed across L1 (``make sizing``, 2026-12-23). On the LNA schematic at tt, NF is 1.77 dB at 3.6 GHz, 0.09 dB over NFmin, and 4.45 dB at 5.4 GHz (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open for the band edge, with the closure.
    * - B2
      - k and M are two to five times too large, and the risk was stated in the wrong sense.
      - high
      - M is taken from eq. 31 with Cgs alone, and the transformer is drawn side by side at the spacing that the mutual-inductance calculation gives.
      - The Neumann integral against Maxwell's and Grover's formulas at three spacings each in ``tests/test_mutual.tcl``, the ``transformer_for`` cases of ``tests/test_transformer.tcl``, and S11 at tt.
-     - Closed for the sizing, with M of 0.1901 nH and k of 0.0293 (``make sizing``, 2026-12-24). Closed for the transformer generator, which places Lg and Ld 32.16 um apart for k = 0.02928 and M = 0.1901 nH. Open for S11 at tt.
+     - Closed for the sizing, with M of 0.1901 nH and k of 0.0293 (``make sizing``, 2026-12-24). Closed for the transformer generator, which places Lg and Ld 32.16 um apart for k = 0.02928 and M = 0.1901 nH. For the LNA's Ld of 1.63 nH the transformer is concentric, with Ld 3.3 um wide inside Lg, at k = -0.065679 (P2). Open for S11 at tt, which reads -3.09 dB at 5.4 GHz on the LNA schematic (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``).
    * - B4
      - NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet.
      - high
      - The coil model's resistance carries tc1 and the high sheet, and the NF budget is set at slow_hot.
      - ``hot_high_ratio``, ``factor_85`` and ``heat_alone`` in ``tests/test_spiral.tcl``, the R cases at 85 C of ``tests/test_inductor_model.tcl`` in ngspice, and the noise bench at slow_hot.
-     - Closed for the sizing's budget, which takes the coils at 1.59 times typical and reads 4.91 dB (``make sizing``, 2026-12-23). Closed for the coil model, whose resistance at 85 C is 1.20 times typical from tc1 and 1.59 times with the high sheet. Open for the noise bench.
+     - Closed for the sizing's budget, which takes the coils at 1.59 times typical and reads 4.91 dB (``make sizing``, 2026-12-23). Closed for the coil model, whose resistance at 85 C is 1.20 times typical from tc1 and 1.59 times with the high sheet. The noise bench at slow_hot reads 5.30 dB at 5.4 GHz on the LNA schematic (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open, with S2.
    * - B5
      - The CI time figure is not built up from runs.
      - medium
@@ -103,13 +103,13 @@ Findings
      - medium
      - Rn and Fmin - 1 are scaled by T/290 K.
      - ``pad_nf_at_290K_27`` and ``pad_nf_at_290K_85`` in ``tests/test_sizing_sim.tcl``.
-     - Closed for the sizing. Open for the LNA's noise bench, whose comparison with ``.sp`` NFmin must scale it too.
+     - Closed for the sizing. Closed for the LNA's noise bench, whose fit agrees with ``.sp`` NFmin scaled to 290 K within 0.001 dB (``blocks/lna/study/noise_parameters.txt``, 2026-12-24).
    * - S2
      - The sizing's noise budget at slow_hot and 5.4 GHz is 4.91 dB, over the 4.5 dB limit, mostly from noise mismatch. Zopt has a Q of 2.2 to 2.4, and Lg resonates at 3.6 GHz by eq. 22.
      - high
      - None yet. The design closure on the LNA schematic takes NF at slow_hot first.
      - The noise budget of ``sizing/report.txt`` (``make sizing``, 2026-12-23), and the noise bench at slow_hot.
-     - Open, for the issue that builds the LNA schematic and benches. ``lna:spec:nf`` stays pending.
+     - Open. The LNA schematic reads 5.30 dB at slow_hot and 5.4 GHz, 0.39 dB over the budget, where Zopt is 288 - j39 ohm and NF lies 2.21 dB over NFmin (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). ``lna:spec:nf/schematic`` stays pending for the closure.
    * - S3
      - A stage-1 mirror diode of one 2 um finger gives 3.43 mA at typical where the pair is sized at 3 mA, because it does not match M1N's 6 um fingers.
      - medium
@@ -163,7 +163,7 @@ Findings
      - medium
      - The LNA schematic takes the drawn coils and the model libraries.
      - ``sizing/report.txt`` and the coil table of ``doc/primitives.md``.
-     - Open, for the LNA schematic.
+     - Closed for the LNA schematic, whose coils are the generator's spirals simulated with ``models/inductor2.lib`` and the drawn transformer's card (``tests/test_lna_netlist.tcl``, ``doc/lna.md``).
    * - Case 1
      - The coupling card takes its sign from LA to LB, while an extracted coil carries the deck's terminal order.
      - medium
@@ -342,13 +342,13 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - high
      - None yet. The library's side-by-side sample keeps the first sizing's coils (Lg 5.14 nH, Ld 8.2 nH, k 0.0293). The LNA's design must choose the offset form, other coils or another stage 2.
      - The LNA schematic's S11 and noise benches, and the transformer drawn for the LNA.
-     - Open, for the LNA schematic and its closure.
+     - Closed for the drawing. ``mandrel::transformer_for -form concentric`` bisects the width of the inner coil, and the LNA's transformer is Lg of three turns around Ld of four turns at 3.3 um, k = -0.065679 (``tests/test_transformer.tcl``, ``blocks/lna/coupling.spice``). Ld's resistance is 8.72 ohm at 5.4 GHz, 1.7 times Lg's. Open for the closure, with S11.
    * - P3
      - With L2 between M2 and M3 the gate of the widened M2 shows 478 fF at 5.4 GHz in the circuit against 284 fF with its drain held, and -2.77 mS of conductance at typical.
      - high
      - Cc and Ld are derived from the in-circuit admittance. The negative conductance is a stability risk that the LNA must check.
      - The sizing report's load line, and the stability bench of the LNA.
-     - Open, for the LNA schematic.
+     - The sparam bench reads mu of at least 1.000004 from 10 MHz to 20 GHz at the three corners on the LNA schematic, closest to 1 at 10 MHz where the AC coupling leaves the ports nearly lossless (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Without the transformer's coupling mu falls to -0.36 at typical (``blocks/lna/study/coupling.txt``). Open for the layout and the crossings.
    * - P4
      - Magic writes its rppd type as poly with the salicide block and the rppd marker but no EXTBlock, and the kit's LVS deck, which signoff runs on the GDS, then found no resistor in the bias block.
      - high

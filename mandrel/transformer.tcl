@@ -145,7 +145,9 @@ proc mandrel::transformer {args} {
 
 # Transformer whose coupling is -k: the secondary's winding is chosen for
 # the sign and the gap is bisected on the grid for the size, which falls
-# as the gap grows
+# as the gap grows. A concentric pair has no gap to set. Its -secondary
+# takes the options of mandrel::spiral_for without -w, with one count of
+# -turns, and the secondary's width is bisected instead.
 proc mandrel::transformer_for {args} {
     set command mandrel::transformer_for
     set o [geom::options $command {
@@ -156,8 +158,16 @@ proc mandrel::transformer_for {args} {
         error "$command: -k must be a number between -1 and 1 other than 0, got '$target'"
     }
     set form [dict get $o -form]
-    if {$form ni {side offset}} {
-        error "$command: -form must be side or offset, got '$form'; a concentric pair has its gap set by the diameters"
+    if {$form ni {side offset concentric}} {
+        error "$command: -form must be side, offset or concentric, got '$form'"
+    }
+    if {$form eq "concentric"} {
+        foreach {key value} $args {
+            if {$key in {-dy -gmax}} {
+                error "$command: $key applies to side and offset pairs, not to a concentric one"
+            }
+        }
+        return [coil::ConcentricFor $command $o]
     }
     set gmax [dict get $o -gmax]
     if {![string is double -strict $gmax] || $gmax <= 0} {
@@ -202,5 +212,86 @@ proc mandrel::transformer_for {args} {
     }
     set low [{*}$build $sense $lo]
     set high [{*}$build $sense $hi]
+    expr {abs([dict get $low k] - $target) < abs([dict get $high k] - $target) ? $low : $high}
+}
+
+# Concentric pair for transformer_for: the width of the secondary is
+# bisected on the grid from the TopMetal2 minimum, and spiral_for sets its
+# outer diameter for the inductance at each width. The coupling grows with
+# the width because the diameter does, until the secondary no longer fits.
+proc mandrel::coil::ConcentricFor {command o} {
+    set target [dict get $o -k]
+    set secondary [dict get $o -secondary]
+    if {[catch {llength $secondary} count] || $count % 2} {
+        error "$command: -secondary must be a list of mandrel::spiral_for options, got '$secondary'"
+    }
+    foreach {option reason} {
+        -w "the width of a concentric secondary is searched"
+        -sense "-secondary takes its sense from the sign of -k"
+        -name "-secondary names its coil itself"
+    } {
+        if {[dict exists $secondary $option]} {
+            error "$command: $reason; leave $option out"
+        }
+    }
+    if {![dict exists $secondary -turns] || ![string is integer -strict [dict get $secondary -turns]]} {
+        error "$command: -secondary of a concentric pair needs one whole -turns count, got '$secondary'"
+    }
+    set primary [dict get $o -primary]
+    if {[catch {llength $primary} count] || $count % 2} {
+        error "$command: -primary must be a list of mandrel::spiral options, got '$primary'"
+    }
+    set primary_sense [expr {[dict exists $primary -sense] ? [dict get $primary -sense] : "ccw"}]
+
+    # Bound the width in steps of two grid points, which keep the trace's
+    # edges on the grid: a secondary as wide as the primary's inner
+    # diameter over twice its turns cannot fit inside it
+    set step [expr {2 * [mandrel::kit::nm grid]}]
+    set lo [expr {int(ceil([mandrel::kit::nm TM2.a] / double($step)))}]
+    set din [dict get [mandrel::spiral {*}$primary] din]
+    set hi [expr {int(ceil($din / (2.0 * [dict get $secondary -turns] * $step)))}]
+    set build [list apply {{o step steps sense} {
+        set coil [mandrel::spiral_for {*}[dict get $o -secondary] -w [mandrel::geom::um [expr {$steps * $step}]] -sense $sense]
+        mandrel::transformer -form concentric -primary [dict get $o -primary] -secondary [list \
+            -w [mandrel::geom::um [dict get $coil w]] -s [mandrel::geom::um [dict get $coil s]] \
+            -dout [mandrel::geom::um [dict get $coil dout]] -turns [dict get $coil turns] \
+            -sense $sense -frequency [dict get $coil frequency]]
+    }} $o $step]
+
+    # Choose the secondary's winding for the sign
+    set sense $primary_sense
+    set low [{*}$build $lo $sense]
+    if {[dict get $low k] * $target < 0} {
+        set sense [dict get {ccw cw cw ccw} $sense]
+        set low [{*}$build $lo $sense]
+    }
+    if {abs([dict get $low k]) > abs($target)} {
+        error "$command: k [format %.4g [dict get $low k]] at the least width of [mandrel::geom::um [expr {$lo * $step}]] um is still stronger than $target"
+    }
+
+    # Bisect the width. A width that cannot be built counts as too wide:
+    # the first build has already checked the options.
+    set high ""
+    set reason "the secondary is as wide as the primary's inner diameter allows"
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[catch {{*}$build $mid $sense} pair]} {
+            set hi $mid
+            set high ""
+            set reason $pair
+        } elseif {abs([dict get $pair k]) > abs($target)} {
+            set hi $mid
+            set high $pair
+        } else {
+            set lo $mid
+            set low $pair
+        }
+    }
+    if {$high eq ""} {
+        if {abs([dict get $low k]) < abs($target)} {
+            error "$command: k [format %.4g [dict get $low k]] of the widest secondary that fits, [mandrel::geom::um [expr {$lo * $step}]] um, is weaker than $target (at [mandrel::geom::um [expr {$hi * $step}]] um: $reason)"
+        }
+        return $low
+    }
     expr {abs([dict get $low k] - $target) < abs([dict get $high k] - $target) ? $low : $high}
 }

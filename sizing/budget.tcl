@@ -139,6 +139,10 @@ proc ::bsnim::size {table} {
     set plate [mim_plate $cc]
     set cl [expr {$cin2_typ * $cc / ($cin2_typ + $cc) + [dict get $plate bottom]}]
 
+    # Gate MIMs of the pair and the bypass of vcas at M3's gate
+    set cgate [round_up [expr {$::bsnim::setting::cin_factor * ($cgs + $cgd)}] 10e-15]
+    set ccas [round_up [expr {$::bsnim::setting::cin_factor * $held}] 10e-15]
+
     # Eq. 27 (Ls folded into Lg, the transformer's primary) and eq. 28.
     # The paper's Cgs || C1 is the series combination: with the sum, f0,IF
     # would fall near 1.3 GHz, below the band.
@@ -170,7 +174,7 @@ proc ::bsnim::size {table} {
         wfn [dict get $table settings wfn] wfp [dict get $table settings wfp] \
         cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad lc $lc l1_choice $l1_choice \
         ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual k $k \
-        cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl f0if $f0if ld $ld \
+        cgate $cgate ccas $ccas cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl f0if $f0if ld $ld \
         rs_cf $rs_cf f0cf $f0cf fpeak $fpeak vcas $vcas vcas_corner $vcas_corner \
         stage2 $stage2 nf2 [dict get $stage2 nf] \
         ibias2 [expr {$::bsnim::setting::units2 * $::bsnim::setting::stage2_current / [dict get $stage2 nf]}] \
@@ -225,6 +229,11 @@ proc ::bsnim::write_sizes {path r table} {
         "# Drain inductor (eqs. 27 and 28) and the coupling MIM to M2's gate" \
         [format "dict set sizes Ld %.4g" [dict get $r ld]] \
         [format "dict set sizes Cc %.4g" [dict get $r cc]] \
+        "# Gate MIMs from Lg to M1N and M1P, the bypass of vcas at M3's gate, and the output MIM" \
+        [format "dict set sizes Cgn %.4g" [dict get $r cgate]] \
+        [format "dict set sizes Cgp %.4g" [dict get $r cgate]] \
+        [format "dict set sizes Ccas %.4g" [dict get $r ccas]] \
+        [format "dict set sizes Cout %.4g" [set ${s}::cout]] \
         "# Transformer Lg to Ld (eq. 31): M > 0 in the sense that makes Rs,TF = gm M / Cgs positive," \
         "# as a source inductor would; the transformer generator maps it to the winding directions" \
         [format "dict set sizes M %.4g" [dict get $r mutual]] \
@@ -232,7 +241,7 @@ proc ::bsnim::write_sizes {path r table} {
         "# Stage-2 peaking and load: the plan's first cuts, not derived by this script" \
         [format "dict set sizes L2 %.4g" [set ${s}::l2]] \
         [format "dict set sizes L3 %.4g" [set ${s}::l3]] \
-        [format "dict set sizes R3 %.4g" [set ${s}::r3]] \
+        [format "dict set sizes R3 {type rppd r %.4g w %.2f l %.2f}" [set ${s}::r3] [set ${s}::r3_w] [set ${s}::r3_l]] \
         "# Self-bias of the inverter (the paper's section IV) in rppd, and the gate feed of each stage" \
         "# in rhigh; r at typical, w and l in um" \
         [format "dict set sizes Rf {type rppd r %.4g w %.2f l %.2f}" [dict get $typical rf_r] [set ${s}::rf_w] [set ${s}::rf_l]] \
@@ -492,6 +501,8 @@ proc ::bsnim::write_report {path r checks table} {
         [expr {[dict get $r held_typ] * 1e15}] [expr {[dict get $r held] * 1e15}]]
     lappend out [format "Cc %.0f fF, plate %.1f um, bottom plate %.2f fF; CL %.1f fF" \
         [expr {[dict get $r cc] * 1e15}] [dict get $r plate side] [expr {[dict get $r plate bottom] * 1e15}] [expr {[dict get $r cl] * 1e15}]]
+    lappend out [format "Gate MIMs %.0f fF each, vcas bypass %.0f fF, output MIM %.0f fF" \
+        [expr {[dict get $r cgate] * 1e15}] [expr {[dict get $r ccas] * 1e15}] [expr {$::bsnim::setting::cout * 1e15}]]
     lappend out [format "Frequencies: f0,IF %.2f GHz (eq. 27), f0,CF %.2f GHz (eq. 26), f0,Peak %.2f GHz (eq. 29); Rs,CF %.1f ohm (eq. 24) against Re{Zopt*} %.1f ohm at 2.4 GHz" \
         [expr {[dict get $r f0if] / 1e9}] [expr {[dict get $r f0cf] / 1e9}] [expr {[dict get $r fpeak] / 1e9}] \
         [dict get $r rs_cf] [dict get $r ropt_lo]]

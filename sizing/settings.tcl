@@ -72,6 +72,9 @@ namespace eval ::bsnim::setting {
     variable rf_l 19.42
     # Cc at least this many times M2's gate capacitance
     variable cc_factor 10.0
+    # Gate MIMs of M1N and M1P at least this many times the pair's
+    # Cgs + Cgd, and the bypass of vcas at this many times M3's
+    variable cin_factor 10.0
     # Headroom and current limits: VDS - VDSsat at least 50 mV; total
     # supply current under 8 mA at every corner
     variable headroom 0.050
@@ -99,6 +102,11 @@ namespace eval ::bsnim::setting {
     variable l2 2e-9
     variable l3 6e-9
     variable r3 150.0
+    variable cout 2e-12
+    # R3 in rppd, w and l in um: 260 ohm/sq on 4.006 um, plus 17.5 ohm
+    # of heads
+    variable r3_w 4.0
+    variable r3_l 2.04
 }
 
 # PMOS finger count of a candidate

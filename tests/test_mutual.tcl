@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib check.tcl]
+source [file join $here lib maxwell.tcl]
 lappend auto_path [file dirname $here]
 package require mandrel
 
@@ -62,37 +63,6 @@ proc reverse {path} {
         set points [linsert $points 0 $x $y]
     }
     return $points
-}
-
-# Maxwell's formula for coaxial circles
-
-# Radii a and b and axial distance d in um; K(k) and E(k) by the
-# arithmetic-geometric mean, E from the sum of 2^(n-1) c_n^2.
-proc maxwell {a b d} {
-    set k2 [expr {4.0 * $a * $b / (($a + $b) ** 2 + $d ** 2)}]
-    set k [expr {sqrt($k2)}]
-
-    # Run the mean from 1 and the complementary modulus
-    set x 1.0
-    set y [expr {sqrt(1.0 - $k2)}]
-    set weight 0.5
-    set sum [expr {$weight * $k2}]
-    for {set n 1} {$n <= 30} {incr n} {
-        set c [expr {($x - $y) / 2.0}]
-        set y [expr {sqrt($x * $y)}]
-        set x [expr {$x - $c}]
-        set weight [expr {2 * $weight}]
-        set sum [expr {$sum + $weight * $c * $c}]
-        if {abs($c) < 1e-17} {
-            break
-        }
-    }
-    set K [expr {$::pi / (2.0 * $x)}]
-    set E [expr {$K * (1.0 - $sum)}]
-
-    # Take the radii in m
-    set radius [expr {sqrt($a * $b) * 1e-6}]
-    expr {$::mu0 * $radius * ((2.0 / $k - $k) * $K - 2.0 / $k * $E)}
 }
 
 puts "Maxwell's formula for coaxial circles, d = 0, against two 256-gons"

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib check.tcl]
+source [file join $here lib maxwell.tcl]
 lappend auto_path [file dirname $here]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
@@ -147,8 +148,10 @@ expect_error transformer_for_k_one "*-k must be a number between -1 and 1*got '1
     [list mandrel::transformer_for -k 1 -primary $primary -secondary $secondary]
 expect_error transformer_for_k_word "*-k must be a number*got 'strong'*" \
     [list mandrel::transformer_for -k strong -primary $primary -secondary $secondary]
-expect_error transformer_for_concentric "*-form must be side or offset, got 'concentric'*" \
+expect_error transformer_for_concentric "*the width of a concentric secondary is searched; leave -w out*" \
     [list mandrel::transformer_for -k 0.1 -form concentric -primary $primary -secondary $secondary]
+expect_error transformer_for_form_bad "*-form must be side, offset or concentric, got 'stacked'*" \
+    [list mandrel::transformer_for -k 0.1 -form stacked -primary $primary -secondary $secondary]
 expect_error transformer_for_sense "*-secondary takes its sense from the sign of -k*" \
     [list mandrel::transformer_for -k 0.1 -primary $primary -secondary [concat $secondary -sense cw]]
 
@@ -185,6 +188,177 @@ expect_error concentric_leads "*the inner coil's leads need 0.005 um more room*"
 # Take a secondary wider than the primary's inner diameter of 216 um
 expect_error concentric_too_large "*secondary of 220.000 um does not fit inside the primary's inner diameter*" \
     [list mandrel::transformer -form concentric -primary $outer -secondary {-w 10 -s 2 -dout 220 -turns 2}]
+
+# transformer_for, concentric
+
+# Hand value of a concentric pair's |M|: every turn taken as a circle of
+# the area of the octagon on its centre line, Maxwell summed over all
+# pairs of turns
+proc turn_circles {coil} {
+    set scale [expr {sqrt(8 * (sqrt(2.0) - 1) / acos(-1))}]
+    set w [expr {[dict get $coil w] / 1000.0}]
+    set pitch [expr {$w + [dict get $coil s] / 1000.0}]
+    set outer [expr {([dict get $coil dout] / 1000.0 - $w) / 2}]
+    lmap turn [lsearch -all [lrepeat [dict get $coil turns] 0] 0] {
+        expr {$scale * ($outer - $turn * $pitch)}
+    }
+}
+
+# Concentric pair with its secondary built by spiral_for at width w
+proc concentric_at {primary secondary w sense} {
+    set coil [mandrel::spiral_for {*}$secondary -w $w -sense $sense]
+    mandrel::transformer -form concentric -primary $primary -secondary [list \
+        -w $w -s [mandrel::geom::um [dict get $coil s]] -dout [mandrel::geom::um [dict get $coil dout]] \
+        -turns [dict get $coil turns] -sense $sense]
+}
+
+# Take the LNA's pair: the primary of 5.14 nH with 3 turns, whose inner
+# diameter holds the secondary, and a secondary of 1.63 nH with 4 turns
+puts "transformer_for, concentric"
+set lna_primary_coil [mandrel::spiral_for -l 5.14e-9 -w 20 -s 2 -turns 3]
+set lna_primary [list -w 20 -s 2 -dout [mandrel::geom::um [dict get $lna_primary_coil dout]] -turns 3]
+set lna_secondary {-l 1.63e-9 -s 2 -turns 4}
+puts "  primary $lna_primary, din [mandrel::geom::um [dict get $lna_primary_coil din]] um"
+set senses {}
+foreach target {0.06566 -0.06566} {
+    set started [clock milliseconds]
+    if {![expect_value concentric_for_$target [list mandrel::transformer_for -form concentric -k $target \
+            -primary $lna_primary -secondary $lna_secondary] pair]} {
+        continue
+    }
+    set k [dict get $pair k]
+    set a [dict get $pair primary]
+    set b [dict get $pair secondary]
+    set w [mandrel::geom::um [dict get $b w]]
+    lappend senses [dict get $b sense]
+    puts [format "  -k %s: k %.6f (%+.3f%%), M %.4e H, %.1f s" $target $k [expr {100.0 * ($k - $target) / $target}] \
+        [dict get $pair m] [expr {([clock milliseconds] - $started) / 1000.0}]]
+    foreach name {primary secondary} coil [list $a $b] {
+        puts [format "    %s: w %s um, dout %s um, din %s um, %d turns, %s, L %.4f nH, r %.3f ohm" $name \
+            [mandrel::geom::um [dict get $coil w]] [mandrel::geom::um [dict get $coil dout]] \
+            [mandrel::geom::um [dict get $coil din]] [dict get $coil turns] [dict get $coil sense] \
+            [expr {[dict get $coil l] * 1e9}] [dict get $coil r]]
+    }
+    report concentric_for_$target [near $k $target 0.005] "k $k against $target"
+    report concentric_for_sign_$target [expr {$k * $target > 0 && [dict get $pair m] * $target > 0}] \
+        "k $k and M [dict get $pair m] H for -k $target"
+    report concentric_for_lg_$target [near [dict get $a l] 5.14e-9 0.01] "primary L [dict get $a l] H against 5.14 nH"
+    report concentric_for_ld_$target [near [dict get $b l] 1.63e-9 0.01] "secondary L [dict get $b l] H against 1.63 nH"
+
+    # Take the widths 0.01 um either side, which must not come nearer
+    set nearer {}
+    foreach step {-0.01 0.01} {
+        set next [format %.2f [expr {$w + $step}]]
+        set other [dict get [concentric_at $lna_primary $lna_secondary $next [dict get $b sense]] k]
+        puts [format "    w %s um: k %.6f" $next $other]
+        if {abs($other - $target) < abs($k - $target)} {
+            lappend nearer $next
+        }
+    }
+    report concentric_for_nearest_$target [expr {[llength $nearer] == 0}] \
+        "width [join $nearer { and }] um comes nearer $target than the chosen $w um"
+
+    # Hold M against circles of the turns' areas
+    set hand 0.0
+    foreach radius1 [turn_circles $a] {
+        foreach radius2 [turn_circles $b] {
+            set hand [expr {$hand + [maxwell $radius1 $radius2 0]}]
+        }
+    }
+    puts [format "    |M| %.4e H, circles of the turns' areas %.4e H (%+.2f%%)" [expr {abs([dict get $pair m])}] $hand \
+        [expr {100.0 * (abs([dict get $pair m]) - $hand) / $hand}]]
+    report concentric_for_maxwell_$target [near [expr {abs([dict get $pair m])}] $hand 0.05] \
+        "|M| [dict get $pair m] H against $hand H from Maxwell's formula"
+}
+report concentric_for_senses [expr {[llength $senses] == 2 && [lindex $senses 0] ne [lindex $senses 1]}] \
+    "secondary senses $senses for k +0.06566 and -0.06566"
+
+# Take the least width, the kit's TopMetal2 minimum: a target just under
+# its coupling fails, one just over it is found there
+set least [format %.2f [mandrel::kit::rule TM2.a]]
+set k_least [dict get [concentric_at $lna_primary $lna_secondary $least ccw] k]
+puts [format "  least width %s um: k %.6f" $least $k_least]
+expect_error concentric_for_under_least "*k [format %.4g $k_least] at the least width of $least* um is still stronger*" \
+    [list mandrel::transformer_for -form concentric -k [expr {0.999 * $k_least}] -primary $lna_primary -secondary $lna_secondary]
+if {[expect_value concentric_for_over_least [list mandrel::transformer_for -form concentric -k [expr {1.001 * $k_least}] \
+        -primary $lna_primary -secondary $lna_secondary] pair]} {
+    set width [dict get $pair secondary w]
+    report concentric_for_over_least [expr {$width <= $least * 1000 + 10}] "width $width nm"
+}
+
+# Take the widest secondary of 4 turns: past 8.56 um no 1.63 nH spiral of
+# 4 turns has room for its inner via pad, long before the primary's hole
+# limits it. A target just over its coupling fails.
+set widest ""
+for {set step 850} {$step <= 860} {incr step} {
+    set w [format %.2f [expr {$step / 100.0}]]
+    if {[catch {mandrel::spiral_for {*}$lna_secondary -w $w}]} {
+        break
+    }
+    set widest $w
+}
+if {$widest eq "" || $widest eq "8.60"} {
+    report concentric_for_over_own 0 "widest secondary of 4 turns '$widest' um is outside 8.50 to 8.59 um"
+} else {
+    set k_widest [dict get [concentric_at $lna_primary $lna_secondary $widest ccw] k]
+    puts [format "  widest secondary of 4 turns %s um: k %.6f" $widest $k_widest]
+    expect_error concentric_for_over_own "*k [format %.4g $k_widest] of the widest secondary that fits, $widest* um, is weaker*" \
+        [list mandrel::transformer_for -form concentric -k [expr {1.001 * $k_widest}] -primary $lna_primary -secondary $lna_secondary]
+}
+
+# Take the widest secondary of 3 turns that fits by hand: the primary's
+# din is 275.33 um, its marker's hole has an apothem of
+# 275.33 / 2 - 20 - 2 - 2 = 113.665 um, and the secondary's leads, 10 um
+# lead, 4 um stub and a drop as wide as the trace, stay 2 um inside it:
+# dout / 2 + w <= 97.665 um, with dout from spiral_for
+set three {-l 1.63e-9 -s 2 -turns 3}
+set hole [expr {[dict get $lna_primary_coil din] / 2000.0 - 20 - 2 - 2}]
+set fits ""
+for {set step 1180} {$step <= 1200} {incr step} {
+    set w [format %.2f [expr {$step / 100.0}]]
+    set coil [mandrel::spiral_for {*}$three -w $w]
+    if {[dict get $coil dout] / 2000.0 + $w > $hole - 10 - 4 - 2 + 1e-9} {
+        break
+    }
+    set fits $w
+}
+if {$fits eq "" || $fits eq "12.00"} {
+    report concentric_for_widest_fits 0 "widest fitting secondary of 3 turns '$fits' um is outside 11.80 to 11.99 um"
+} else {
+    set past [format %.2f [expr {$fits + 0.01}]]
+    puts "  widest secondary of 3 turns that fits by hand: $fits um"
+    if {[expect_value concentric_for_widest_fits [list concentric_at $lna_primary $three $fits ccw] pair]} {
+        report concentric_for_widest_fits 1 ""
+        set k_fits [dict get $pair k]
+        puts [format "    k %.6f" $k_fits]
+        expect_error concentric_for_over_fit "*k [format %.4g $k_fits] of the widest secondary that fits, $fits* um, is weaker*leads need*" \
+            [list mandrel::transformer_for -form concentric -k [expr {1.001 * $k_fits}] -primary $lna_primary -secondary $three]
+        if {[expect_value concentric_for_under_fit [list mandrel::transformer_for -form concentric -k [expr {0.999 * $k_fits}] \
+                -primary $lna_primary -secondary $three] pair]} {
+            set width [dict get $pair secondary w]
+            puts [format "    -k %.6f: k %.6f at %s um" [expr {0.999 * $k_fits}] [dict get $pair k] [mandrel::geom::um $width]]
+            report concentric_for_under_fit [expr {$width <= $fits * 1000 && [near [dict get $pair k] [expr {0.999 * $k_fits}] 0.001]}] \
+                "k [dict get $pair k] at $width nm against [expr {0.999 * $k_fits}] within $fits um"
+        }
+    }
+    expect_error concentric_for_past_fit "*the inner coil's leads need*" [list concentric_at $lna_primary $three $past ccw]
+}
+
+# Take garbled and missing inputs
+expect_error concentric_for_k_garbled "*-k must be a number*got '0.0657x'*" \
+    [list mandrel::transformer_for -form concentric -k 0.0657x -primary $lna_primary -secondary $lna_secondary]
+expect_error concentric_for_turns_missing "*needs one whole -turns count*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -primary $lna_primary -secondary {-l 1.63e-9 -s 2}]
+expect_error concentric_for_turns_list "*needs one whole -turns count*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -primary $lna_primary -secondary {-l 1.63e-9 -s 2 -turns {3 4}}]
+expect_error concentric_for_sense "*-secondary takes its sense from the sign of -k*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -primary $lna_primary -secondary [concat $lna_secondary -sense cw]]
+expect_error concentric_for_secondary_odd "*-secondary must be a list of mandrel::spiral_for options*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -primary $lna_primary -secondary {-l 1.63e-9 -s}]
+expect_error concentric_for_l_word "*-l must be a positive inductance*got 'big'*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -primary $lna_primary -secondary {-l big -s 2 -turns 4}]
+expect_error concentric_for_gmax "*-gmax applies to side and offset pairs*" \
+    [list mandrel::transformer_for -form concentric -k 0.06566 -gmax 100 -primary $lna_primary -secondary $lna_secondary]
 
 # Arguments
 

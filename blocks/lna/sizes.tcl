@@ -29,6 +29,11 @@ dict set sizes Lg 5.14e-09
 # Drain inductor (eqs. 27 and 28) and the coupling MIM to M2's gate
 dict set sizes Ld 1.63e-09
 dict set sizes Cc 5.19e-12
+# Gate MIMs from Lg to M1N and M1P, the bypass of vcas at M3's gate, and the output MIM
+dict set sizes Cgn 3.81e-12
+dict set sizes Cgp 3.81e-12
+dict set sizes Ccas 3.04e-12
+dict set sizes Cout 2e-12
 # Transformer Lg to Ld (eq. 31): M > 0 in the sense that makes Rs,TF = gm M / Cgs positive,
 # as a source inductor would; the transformer generator maps it to the winding directions
 dict set sizes M 1.901e-10
@@ -36,7 +41,7 @@ dict set sizes k 0.06566
 # Stage-2 peaking and load: the plan's first cuts, not derived by this script
 dict set sizes L2 2e-09
 dict set sizes L3 6e-09
-dict set sizes R3 150
+dict set sizes R3 {type rppd r 150 w 4.00 l 2.04}
 # Self-bias of the inverter (the paper's section IV) in rppd, and the gate feed of each stage
 # in rhigh; r at typical, w and l in um
 dict set sizes Rf {type rppd r 1e+04 w 0.50 l 19.42}

@@ -10,7 +10,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 |---|---|---|
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
-| LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), no schematic or layout yet, SIGNOFF OPEN |
+| LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), schematic written from the sizes file with its S-parameter, noise and dc benches, no layout yet, SIGNOFF OPEN: S11, NF, S21 at slow_hot and NF minus NFmin miss on the schematic at 5.4 GHz (`doc/lna.md`) |
 | Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic in xschem, layout drawn by `blocks/bias/layout.tcl`, every row met on the extracted netlist at the three corners, signed off, SIGNOFF PASS (`doc/bias.md`); its crossings outside the specification's corners miss by up to +32% and -26% and stay listed in `signoff/pending` |
 
 ## Setting up and building
@@ -22,14 +22,14 @@ make        # installs what is missing, builds every layout and netlist, runs si
 make test   # the same, with the unit tests before signoff
 ```
 
-Both start with `.ci/setup`, which installs the Debian packages that the project uses (`tcl`, `make`) and checks the tools that must already be on the machine:
+Both start with `.ci/setup`, which installs the Debian packages that the project uses (`tcl`, `make`), installs scikit-rf 2.3.0 from PyPI into the Python of `build/rf` for the LNA's S-parameter post script, and checks the tools that must already be on the machine:
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner, the lock of the specification and the pending list |
 | Magic 8.3 | drawing the layouts of the sample cells and the bias block through the mandrel package (`magic -dnull -noconsole` with the kit's magicrc) |
 | ngspice 45 | the sizing decks, the gate-resistance checks against the kit model and the inductor model tests |
-| xschem 3.4 | writing the bias block's netlist from its schematic (`blocks/bias/netlist.sh`, with the kit's xschemrc) |
+| xschem 3.4 | writing the blocks' netlists from their schematics (`blocks/netlist.sh`, with the kit's xschemrc) |
 | KLayout | the kit's DRC and LVS decks, run by signoff, and the kit's LVS deck in the own extraction of the coils |
 | Python with the `klayout` module and `tkinter` | the own guard-ring and centroid checks (`.ci/python` finds one, and `.ci/setup` installs `klayout` into `build/python` where none is found) |
 | ihp-sg13g2 under `PDK_ROOT` | models, magicrc and decks (default `PDK_ROOT=/opt/pdk`) |
@@ -42,9 +42,13 @@ Both start with `.ci/setup`, which installs the Debian packages that the project
 
 ## Bias block schematic
 
-The bias block is drawn in xschem (`blocks/bias/bias.sch`) with the kit's `sg13g2_pr` symbols. `make netlists` runs `blocks/bias/netlist.sh`, which has xschem write the netlist in batch mode with the kit's xschemrc, drops the line that names the clone's path and puts the title line first. It fails when xschem is missing or writes no netlist, or when a symbol is not found. signoff compares `build/netlists/bias.spice` with the committed `blocks/bias/bias.spice`. After you edit the schematic, run `make bias-netlist` to write the committed copy. `tests/test_bias_netlist.tcl` holds the committed netlist against the target circuit: the port order, kit devices with m=1 and ng=1, the units on each mirror output and the other devices with their nets and sizes.
+The bias block is drawn in xschem (`blocks/bias/bias.sch`) with the kit's `sg13g2_pr` symbols, and `blocks/bias/bias.sym` is its symbol in the LNA. `make netlists` runs `blocks/netlist.sh`, which has xschem write the netlist in batch mode with the kit's xschemrc, drops the line that names the clone's path and puts the title line first. It fails when xschem is missing or writes no netlist, or when a symbol is not found. signoff compares `build/netlists/bias.spice` with the committed `blocks/bias/bias.spice`. After you edit the schematic, run `make bias-netlist` to write the committed copy. `tests/test_bias_netlist.tcl` holds the committed netlist against the target circuit: the port order, kit devices with m=1 and ng=1, the units on each mirror output and the other devices with their nets and sizes.
 
 Every mirror unit is its own instance, so a unit is added by copying one unit's symbol, wires and labels in the schematic and giving it the next name (ME13) and a free place in its row. `blocks/bias/array.tcl` states the rows that the layout draws, and `tests/test_bias_netlist.tcl` takes each role's count from it, so a unit is added there too. The circuit, its benches and figures are in `doc/bias.md`.
+
+## LNA schematic and benches
+
+`blocks/lna/schematic.tcl` writes the LNA's xschem schematic `blocks/lna/lna.sch` and the coupling card of its transformer `blocks/lna/coupling.spice` from the sizes file, with the coils drawn by the spiral and transformer generators (`blocks/lna/coils.tcl`), and `blocks/netlist.sh` has xschem write `blocks/lna/lna.spice` from it. `make netlists` rebuilds all three under `build/netlists`, where signoff compares them with the committed copies, and `make lna-netlist` writes the committed copies after the sizes change. `tests/test_lna_netlist.tcl` holds every device of the netlist to the sizes file. The benches under `blocks/lna/bench/` measure the S-parameters (with a scikit-rf recomputation from `.ac`), the noise figure with a Lane fit of the noise parameters, and the supply current. `doc/lna.md` gives the circuit and its figures at every corner.
 
 ## Bias block layout
 
@@ -52,7 +56,7 @@ Every mirror unit is its own instance, so a unit is added by copying one unit's 
 
 ## Sign-off
 
-Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA exists, its layout is empty and its rows stand in `signoff/pending`.
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The specification is locked in `signoff/lna.limits.toml` and `signoff/bias.limits.toml`, copied unchanged from the project's lock, and `signoff lock` compares the copies. Until the LNA is drawn, its layout is empty, signoff holds its schematic to each row as the item ROW/schematic, and its rows stand in `signoff/pending`.
 
 Two of the kit's rules are often measured by a script of a project's own: the largest distance of 20 um from any N+ Activ in PWell to a substrate tie (LU.b), and the space beside wide lines (M1.e and M1.f on Metal1, M2.e to M5.e and M2.f to M5.f on Metal2 to Metal5, TM2.bR on TopMetal2). Both are rules of the kit's KLayout DRC deck, which the `drc` check of `signoff run` runs on every layout and judges, so the project writes no check of its own for them.
 
