@@ -85,7 +85,7 @@ Findings
      - medium
      - Every bench prints its run time, and a table built from those times must total at most 50 minutes on two cores.
      - ``doc/ci_time.md`` from timed runs under ``taskset -c 0,1``, at most 50 minutes in all.
-     - Open until the LNA benches exist. ``doc/ci_time.md`` holds 111 s on two cores for the sizing, the primitives with the coil cells and their extraction, the unit tests, the coupling bench and the empty LNA and bias configurations (clean-clone run of 2026-12-24).
+     - Open until the LNA's linearity bench and layout exist. ``doc/ci_time.md`` holds 504 s on two cores with the LNA's schematic benches and its three input-width faults (clean-clone run of 2026-12-24 at fe7c21d).
    * - G1
      - The kit model adds its 40 ohm ``rgo`` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm.
      - high

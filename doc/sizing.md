@@ -56,10 +56,13 @@ The inverter pair is picked at 3 mA from candidates of NMOS fingers 4 to 24 (PMO
 | vcas | 0.8932, 0.9342 and 0.8549 V | Vgs3 + Vdsat2 + 50 mV plus the drop in L2, at typical, slow_hot and fast_cold |
 | MD1 | 2 fingers of 6 um at 13 x ibias1 (ibias1 = 50 uA) | the bias block's decision |
 | Gate feeds | rhigh, 0.5 um by 61.7 um, 200.1 kohm at typical | at least 200 kohm |
-| L2, L3, R3 | 2 nH, 6 nH, 150 ohm | the plan's first cuts, not derived here |
+| Cgn, Cgp | 3.81 pF each | ten times Cgs + Cgd of the pair (380.3 fF), the MIMs from Lg to each gate |
+| Ccas | 3.04 pF | ten times Cgs + Cgd of M3, taken from M2 of the same size with its drain held (303.1 fF, the largest over the corners), the bypass of vcas |
+| L2, L3, R3 | 2 nH, 6 nH, 150 ohm (rppd, 4 um by 2.04 um) | the plan's first cuts, not derived here |
+| Cout | 2 pF | first cut of the sizing's deck, not derived here |
 | Rf | rppd, 0.5 um by 19.42 um, 10.00 kohm at typical | the paper's section IV |
 
-M is positive in the sense that makes Rs,TF = gm M / Cgs positive, as a source inductor would. The transformer generator must map that sense to the winding directions of both coils.
+M is positive in the sense that makes Rs,TF = gm M / Cgs positive, as a source inductor would. On the LNA's schematic the coils' ends make that sense a negative M from LA to LB of each coil, and the transformer generator winds Ld for it (`doc/lna.md`, Coils).
 
 ## Hand and simulated noise parameters
 
