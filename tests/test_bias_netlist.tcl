@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib variant.tcl]
 source [file join $root mandrel netlist.tcl]
 set work [file join $root build tests bias_netlist [pid]]
 file delete -force $work
@@ -159,26 +160,9 @@ foreach {role drain count} $roles {
     puts "  $role: [llength [dict keys $instances XM${role}*]] units on $drain"
 }
 
-# Write a changed copy of the netlist; a substitution that changes nothing fails
-proc variant {name pattern replacement} {
-    global netlist_path work
-    set channel [open $netlist_path r]
-    set text [read $channel]
-    close $channel
-    set changed [regsub -line -- $pattern $text $replacement copy]
-    if {$changed == 0 || $copy eq $text} {
-        error "variant $name: '$pattern' is not in the netlist"
-    }
-    set path [file join $work $name.spice]
-    set channel [open $path w]
-    puts -nonewline $channel $copy
-    close $channel
-    return $path
-}
-
 # Expect a changed netlist to be found out on one topic, with a message
 proc expect_problem {case topic pattern pattern_text replacement} {
-    if {[catch {variant $case $pattern_text $replacement} path]} {
+    if {[catch {netlist_variant $::netlist_path $::work $case $pattern_text $replacement} path]} {
         report $case 0 $path
         return
     }
@@ -218,11 +202,11 @@ expect_problem extra_device others "XC1 is not in the target" {^\.ends$} "XC1 vc
 
 # Read unreadable input
 expect_error missing_file "no netlist at *" [list mandrel::netlist::read [file join $work none.spice]]
-set garbled [variant garbled {^XMS2 .*$} "XMS2 st s vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 =3"]
+set garbled [netlist_variant $netlist_path $work garbled {^XMS2 .*$} "XMS2 st s vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 =3"]
 expect_error garbled_word "*unreadable instance word '=3'*" [list mandrel::netlist::read $garbled]
-set stray [variant stray_line {^(XMV .*)$} "\\1\nR9 y vss 1k"]
+set stray [netlist_variant $netlist_path $work stray_line {^(XMV .*)$} "\\1\nR9 y vss 1k"]
 expect_error stray_line "*unreadable line 'R9 y vss 1k'*" [list mandrel::netlist::read $stray]
-set unended [variant no_ends {^\.ends$} ""]
+set unended [netlist_variant $netlist_path $work no_ends {^\.ends$} ""]
 expect_error no_ends "*.subckt bias has no .ends*" [list mandrel::netlist::read $unended]
 expect_error value_garbled "not a SPICE number: 'x'" {mandrel::netlist::value x}
 expect_error value_empty "not a SPICE number: ''" {mandrel::netlist::value {}}

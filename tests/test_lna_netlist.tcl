@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $here lib variant.tcl]
 lappend auto_path [file join $root mandrel]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
@@ -163,25 +164,13 @@ proc netlist_problems {path} {
     return $problems
 }
 
-# Write a changed copy of the committed netlist
-proc variant {name pattern replacement} {
-    global netlist_path work
-    set channel [open $netlist_path r]
-    set text [read $channel]
-    close $channel
-    if {[regsub -line -- $pattern $text $replacement changed] != 1} {
-        error "variant $name: pattern '$pattern' does not match once"
-    }
-    set path [file join $work $name.spice]
-    set channel [open $path w]
-    puts -nonewline $channel $changed
-    close $channel
-    return $path
-}
-
 # Expect a changed netlist to be refused with a problem that matches
 proc expect_problem {case pattern expression replacement} {
-    set problems [netlist_problems [variant $case $expression $replacement]]
+    if {[catch {netlist_variant $::netlist_path $::work $case $expression $replacement} path]} {
+        report $case 0 $path
+        return
+    }
+    set problems [netlist_problems $path]
     set matched [lsearch -glob $problems $pattern]
     report $case [expr {$matched >= 0}] "problems: $problems"
 }
