@@ -191,16 +191,20 @@ proc ::bsnim::spice::table {path} {
         error "ngspice: no table $path"
     }
     set channel [open $path r]
-    set lines [lmap line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} continue
-        set line
-    }]
+    set lines {}
+    set number 0
+    foreach line [split [read $channel] \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend lines [list $number $line]
+        }
+    }
     close $channel
     if {[llength $lines] < 2} {
         error "ngspice: table $path has no rows"
     }
     set names {}
-    set header [lindex $lines 0]
+    set header [lindex $lines 0 1]
     set seen [dict create]
     foreach name $header {
         if {[dict exists $seen $name]} {
@@ -212,13 +216,14 @@ proc ::bsnim::spice::table {path} {
         }
     }
     set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "ngspice: row of [llength $line] columns in a table of [llength $names] in $path"
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry number line
+        if {[catch {llength $line} count] || $count != [llength $names]} {
+            error "ngspice: $path line $number does not have the [llength $names] columns of its header"
         }
         set row [dict create]
         foreach name $names value $line {
-            dict set row $name [::bsnim::number $value "table $path column $name"]
+            dict set row $name [::bsnim::number $value "$path line $number column $name"]
         }
         lappend rows $row
     }

@@ -240,13 +240,22 @@ proc write_table {path header rows} {
     close $channel
 }
 
+# Change a wrdata table in place: script runs in the caller with the
+# table's header and rows in the variables of those names
+proc edit_table {path script} {
+    upvar 1 header header rows rows
+    lassign [read_table $path] header rows
+    uplevel 1 $script
+    write_table $path $header $rows
+}
+
 # Swap two column names in a table's header
 proc swap_names {path first second} {
-    lassign [read_table $path] header rows
-    set header [lmap name $header {
-        expr {$name eq $first ? $second : ($name eq $second ? $first : $name)}
-    }]
-    write_table $path $header $rows
+    edit_table $path {
+        set header [lmap name $header {
+            expr {$name eq $first ? $second : ($name eq $second ? $first : $name)}
+        }]
+    }
 }
 
 # Scale one S column of the .sp table at frequency f by a gain in dB and
@@ -441,33 +450,31 @@ guard post_missing_file {
 expect_post_failure post_no_folder [run_post "" none] "*SIGNOFF_DIR*"
 guard post_missing_column {
     set copy [copy_run $folder missing_column]
-    set path [file join $copy sparam_port1.txt]
-    lassign [read_table $path] header rows
-    write_table $path [lrange $header 0 end-2] [lmap row $rows {lrange $row 0 end-2}]
+    edit_table [file join $copy sparam_port1.txt] {
+        set header [lrange $header 0 end-2]
+        set rows [lmap row $rows {lrange $row 0 end-2}]
+    }
     expect_post_failure post_missing_column [run_post $copy] "*no column i(vout)*"
 }
 guard post_garbled_number {
     set copy [copy_run $folder garbled_number]
-    set path [file join $copy sparam_port2.txt]
-    lassign [read_table $path] header rows
-    lset rows 150 3 4.2e-0x
-    write_table $path $header $rows
+    edit_table [file join $copy sparam_port2.txt] {
+        lset rows 150 3 4.2e-0x
+    }
     expect_post_failure post_garbled_number [run_post $copy] "*'4.2e-0x'*"
 }
 guard post_nan {
     set copy [copy_run $folder not_a_number]
-    set path [file join $copy sparam_sp.txt]
-    lassign [read_table $path] header rows
-    lset rows 20 5 nan
-    write_table $path $header $rows
+    edit_table [file join $copy sparam_sp.txt] {
+        lset rows 20 5 nan
+    }
     expect_post_failure post_nan [run_post $copy] "*'nan'*"
 }
 guard post_short_row {
     set copy [copy_run $folder short_row]
-    set path [file join $copy sparam_port1.txt]
-    lassign [read_table $path] header rows
-    lset rows 7 [lrange [lindex $rows 7] 0 end-1]
-    write_table $path $header $rows
+    edit_table [file join $copy sparam_port1.txt] {
+        lset rows 7 [lrange [lindex $rows 7] 0 end-1]
+    }
     expect_post_failure post_short_row [run_post $copy] "*fields*"
 }
 guard post_empty_file {
@@ -479,25 +486,24 @@ guard post_empty_file {
 # Fail on frequencies that differ between the files
 guard post_frequency_moved {
     set copy [copy_run $folder frequency_moved]
-    set path [file join $copy sparam_port2.txt]
-    lassign [read_table $path] header rows
-    lset rows 100 0 [format %.10e [expr {[lindex $rows 100 0] + 10e6}]]
-    write_table $path $header $rows
+    edit_table [file join $copy sparam_port2.txt] {
+        lset rows 100 0 [format %.10e [expr {[lindex $rows 100 0] + 10e6}]]
+    }
     expect_post_failure post_frequency_moved [run_post $copy] "*sparam_port2.txt has*Hz where*"
 }
 guard post_row_dropped {
     set copy [copy_run $folder row_dropped]
-    set path [file join $copy sparam_port1.txt]
-    lassign [read_table $path] header rows
-    write_table $path $header [lrange $rows 0 end-1]
+    edit_table [file join $copy sparam_port1.txt] {
+        set rows [lrange $rows 0 end-1]
+    }
     expect_post_failure post_row_dropped [run_post $copy] "*300 frequencies, not 301*"
 }
 guard post_band_short {
     set copy [copy_run $folder band_short]
     foreach name {sparam_sp.txt sparam_port1.txt sparam_port2.txt} {
-        set path [file join $copy $name]
-        lassign [read_table $path] header rows
-        write_table $path $header [lrange $rows 0 end-1]
+        edit_table [file join $copy $name] {
+            set rows [lrange $rows 0 end-1]
+        }
     }
     expect_post_failure post_band_short [run_post $copy] "*not over the band*"
 }

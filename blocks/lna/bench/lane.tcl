@@ -1,5 +1,7 @@
 # Noise parameters by Lane's method
 
+source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] sizing library.tcl]
+
 # Leave with a one-line reason and no figures
 proc fail {reason} {
     puts stderr "lane: $reason"
@@ -11,53 +13,27 @@ proc read_source {path} {
     if {![file isfile $path]} {
         fail "no file $path"
     }
-    set channel [open $path r]
-    set lines [lmap line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} continue
-        set line
-    }]
-    close $channel
     set name [file tail $path]
-    if {[llength $lines] < 2} {
-        fail "$name has no rows"
+    if {[catch {::bsnim::spice::table $path} table]} {
+        fail [string map [list "ngspice: " "" $path $name] $table]
     }
-
-    # Find the columns by name
-    set header [lindex $lines 0]
-    set columns {}
-    foreach column {frequency gs bs factor} {
-        set index [lsearch -exact $header $column]
-        if {$index < 0} {
-            fail "$name has no column $column"
-        }
-        lappend columns $index
-    }
-
-    # Read each row as numbers
-    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {llength $line} count] || $count != [llength $header]} {
-            fail "$name line $number does not have the [llength $header] columns of its header"
-        }
-        set row {}
-        foreach index $columns column {frequency gs bs factor} {
-            set value [lindex $line $index]
-            if {![regexp $pattern $value]} {
-                fail "$name line $number: $column '$value' is not a number"
+    foreach row $table {
+        foreach column {frequency gs bs factor} {
+            if {![dict exists $row $column]} {
+                fail "$name has no column $column"
             }
-            lappend row [expr {double($value)}]
         }
-        lassign $row frequency gs bs factor
+        set values [lmap column {frequency gs bs factor} {dict get $row $column}]
+        lassign $values frequency gs bs factor
+        set where "$name at [format %.6g $frequency] Hz"
         if {$frequency <= 0 || $gs <= 0} {
-            fail "$name line $number: frequency and Gs must be positive"
+            fail "$where: frequency and Gs must be positive"
         }
         if {$factor < 1} {
-            fail "$name line $number: noise factor $factor is below 1"
+            fail "$where: noise factor $factor is below 1"
         }
-        lappend rows $row
+        lappend rows $values
     }
     return $rows
 }
