@@ -92,7 +92,7 @@ lna-netlist:
 # file as Liberty
 models:
 	@$(STAGE) models bash -c '$(TCLSH) models/write.tcl build/models && \
-	    for lib in inductor2.lib inductor2_high.lib; do \
+	    for lib in inductor2.lib inductor2_high.lib inductor2_low.lib; do \
 	        cmp -s build/models/$$lib models/$$lib || \
 	        { echo "models: models/$$lib differs from the rebuilt library; run tclsh models/write.tcl"; exit 1; }; \
 	    done'

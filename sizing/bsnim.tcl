@@ -15,6 +15,8 @@ try {
     set table [::bsnim::table::read [dict get $options -table]]
     set corners [::bsnim::spice::corners [dict get $options -limits]]
     set result [::bsnim::size $table]
+    set result [::bsnim::fit_input $result $table $corners [dict get $options -kit] \
+        [file join $root build sizing input] $here]
     ::bsnim::write_sizes [dict get $options -sizes] $result $table
     set checks [::bsnim::budget $result $table $corners [dict get $options -kit] \
         [file join $root build sizing design] $here]

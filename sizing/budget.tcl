@@ -91,20 +91,21 @@ proc ::bsnim::size {table} {
     set fc $::bsnim::setting::fc
     set z0 $::bsnim::setting::z0
 
-    # Ladder (eq. 22): Lg from the pair's Cgs + Cgd, L1 for the least
-    # worst noise figure over the band at typical (coils at the model's
-    # high sheet), C1 from L1; values rounded to 10 pH and 1 fF
-    set exact [ladder $cgs $cgd $fc $z0]
-    set t [expr {[dict get $table corners $corner temp] + 273.15}]
-    set l1_choice [choose_l1 $record [dict get $exact lg] $cgs $cgd $t \
-        [coil_factor [dict get $table corners $corner temp]]]
-    dict set exact l1 [dict get $l1_choice l1]
-    dict set exact c1 [dict get $l1_choice c1]
-    set lad $exact
+    # Ladder (eq. 22): Lg resonates with the pair's Cgs + Cgd at fc and
+    # L1 = z0^2 (Cgs + Cgd), C1 from L1. This is the start of the fit on
+    # the simulated input (fit_input), which replaces all three.
+    set lad [ladder $cgs $cgd $fc $z0]
     foreach {key step} {l1 1e-11 lg 1e-11 c1 1e-15} {
-        dict set lad $key [expr {round([dict get $exact $key] / $step) * $step}]
+        dict set lad $key [expr {round([dict get $lad $key] / $step) * $step}]
     }
-    set lc [check_ladder $lad $fc $::bsnim::setting::lc_tolerance]
+
+    # Stage-1 bias loop: MD1 of md1_units fingers carries mpr_units times
+    # ibias1, and the pair that many times nfn / md1_units, less the
+    # loop's ratio
+    set nfn [expr {int(round([dict get $record wn] / [dict get $table settings wfn]))}]
+    set nfp [expr {int(round([dict get $record wp] / [dict get $table settings wfp]))}]
+    set mpr_units [expr {int(round($::bsnim::setting::idrain * $::bsnim::setting::md1_units \
+        / ($nfn * $::bsnim::setting::ibias1 * $::bsnim::setting::loop_ratio)))}]
 
     # Transformer (eq. 31): Rs,TF = gm M / Cgs with Cgs alone, set to
     # Re{Zopt*} at the upper band edge, where the inductive path carries
@@ -143,19 +144,6 @@ proc ::bsnim::size {table} {
     set cgate [round_up [expr {$::bsnim::setting::cin_factor * ($cgs + $cgd)}] 10e-15]
     set ccas [round_up [expr {$::bsnim::setting::cin_factor * $held}] 10e-15]
 
-    # Eq. 27 (Ls folded into Lg, the transformer's primary) and eq. 28.
-    # The paper's Cgs || C1 is the series combination: with the sum, f0,IF
-    # would fall near 1.3 GHz, below the band.
-    set c1 [dict get $lad c1]
-    set lg [dict get $lad lg]
-    set f0if [expr {1.0 / (2 * $pi * sqrt($lg * $cgs * $c1 / ($cgs + $c1)))}]
-    set ld [expr {round(1.0 / ((2 * $pi * $f0if) ** 2 * $cl) / 1e-11) * 1e-11}]
-    set k [expr {$mutual / sqrt($lg * $ld)}]
-    set rs_cf [expr {($cl + $cgd) / ($gm * $cgd)}]
-    set f0cf [expr {1.0 / (2 * $pi * sqrt($lg * $gm / $gds * $cgd))}]
-    set cs [expr {$cgd * $cl / ($cgd + $cl)}]
-    set fpeak [expr {1.0 / (2 * $pi * sqrt($ld * $cs))}]
-
     # vcas: Vgs3 + Vdsat2 + 50 mV at the worst corner, up to 5 mV
     set vcas 0.0
     set vcas_corner ""
@@ -168,17 +156,42 @@ proc ::bsnim::size {table} {
     }
     set vcas [round_up $vcas 0.005]
 
-    set nfn [expr {int(round([dict get $record wn] / [dict get $table settings wfn]))}]
-    set nfp [expr {int(round([dict get $record wp] / [dict get $table settings wfp]))}]
-    dict create choice $choice name $name record $record nfn $nfn nfp $nfp \
+    set r [dict create choice $choice name $name record $record nfn $nfn nfp $nfp mpr_units $mpr_units \
         wfn [dict get $table settings wfn] wfp [dict get $table settings wfp] \
-        cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad lc $lc l1_choice $l1_choice \
-        ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual k $k \
-        cgate $cgate ccas $ccas cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl f0if $f0if ld $ld \
-        rs_cf $rs_cf f0cf $f0cf fpeak $fpeak vcas $vcas vcas_corner $vcas_corner \
+        cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad start $lad \
+        ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual \
+        cgate $cgate ccas $ccas cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl \
+        vcas $vcas vcas_corner $vcas_corner \
         stage2 $stage2 nf2 [dict get $stage2 nf] \
         ibias2 [expr {$::bsnim::setting::units2 * $::bsnim::setting::stage2_current / [dict get $stage2 nf]}] \
-        corner_order [dict keys [dict get $table corners]]
+        corner_order [dict keys [dict get $table corners]]]
+    drain_network $r
+}
+
+# The drain side from the ladder: Ld tunes out CL at ld_frequency (eq.
+# 28), k from M, and the figures of eqs. 24, 26, 27 (Ls folded into Lg,
+# the transformer's primary) and 29. The paper's Cgs || C1 is the series
+# combination: with the sum, f0,IF would fall near 1.3 GHz, below the
+# band. Returns r with ld, k, f0if, rs_cf, f0cf and fpeak set.
+proc ::bsnim::drain_network {r} {
+    variable pi
+    set lad [dict get $r ladder]
+    set c1 [dict get $lad c1]
+    set lg [dict get $lad lg]
+    set cgs [dict get $r cgs]
+    set cgd [dict get $r cgd]
+    set cl [dict get $r cl]
+    set gm [dict get $r gm]
+    set f0if [expr {1.0 / (2 * $pi * sqrt($lg * $cgs * $c1 / ($cgs + $c1)))}]
+    set ld [expr {round(1.0 / ((2 * $pi * $::bsnim::setting::ld_frequency) ** 2 * $cl) / 1e-11) * 1e-11}]
+    set cs [expr {$cgd * $cl / ($cgd + $cl)}]
+    dict set r f0if $f0if
+    dict set r ld $ld
+    dict set r k [expr {[dict get $r mutual] / sqrt($lg * $ld)}]
+    dict set r rs_cf [expr {($cl + $cgd) / ($gm * $cgd)}]
+    dict set r f0cf [expr {1.0 / (2 * $pi * sqrt($lg * $gm / [dict get $r gds] * $cgd))}]
+    dict set r fpeak [expr {1.0 / (2 * $pi * sqrt($ld * $cs))}]
+    return $r
 }
 
 # The sizes file that the schematic and the layout read
@@ -201,13 +214,13 @@ proc ::bsnim::write_sizes {path r table} {
         "# Generated by sizing/bsnim.tcl from sizing/devices.tcl; do not edit. Rebuild with make sizes." \
         "# Devices: finger width and length in um, finger count; values below in H, F, ohm, A and V." \
         "" \
-        "# Stage-1 current-reuse inverter, picked for Re{Zopt*} near [format %g [set ${s}::target]] ohm at 3.6 GHz" \
+        "# Stage-1 current-reuse inverter, picked for Re{Zopt*} near [format %g [set ${s}::target]] ohm at [format %g [expr {[set ${s}::pick_frequency] / 1e9}]] GHz" \
         [format "dict set sizes M1N {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] $l [dict get $r nfn]] \
         [format "dict set sizes M1P {type pmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfp] $l [dict get $r nfp]] \
-        "# Stage-1 bias: MD1 carries [set ${s}::mpr_units] times ibias1 with its drain held at the inverter's output" \
+        "# Stage-1 bias: MD1 carries [dict get $r mpr_units] times ibias1 with its drain held at the inverter's output" \
         "# by MPR; MPC, MND and MNS return MPR's current to vb1, which Cb1 holds" \
         [format "dict set sizes MD1 {type nmos wf %.2f l %.2f nf %d gate both}" [dict get $r wfn] $l [set ${s}::md1_units]] \
-        [format "dict set sizes MPR {type pmos wf %.2f l %.2f nf %d}" [set ${s}::replica_w] [set ${s}::replica_l] [set ${s}::mpr_units]] \
+        [format "dict set sizes MPR {type pmos wf %.2f l %.2f nf %d}" [set ${s}::replica_w] [set ${s}::replica_l] [dict get $r mpr_units]] \
         [format "dict set sizes MPC {type pmos wf %.2f l %.2f nf 1}" [set ${s}::replica_w] [set ${s}::replica_l]] \
         [format "dict set sizes MND {type nmos wf %.2f l %.2f nf 1}" [set ${s}::return_w] [set ${s}::return_l]] \
         [format "dict set sizes MNS {type nmos wf %.2f l %.2f nf 1}" [set ${s}::return_w] [set ${s}::return_l]] \
@@ -222,11 +235,11 @@ proc ::bsnim::write_sizes {path r table} {
         [format "dict set sizes M3R {type nmos wf %.2f l %.2f nf %d gate both}" [set ${s}::wf3] $l [set ${s}::units2]] \
         [format "dict set sizes ibias2 %.4g" [dict get $r ibias2]] \
         "" \
-        "# Ladder (eq. 22): C1 across L1 at the input, Lg in series with the gates" \
+        "# Ladder fitted on the simulated input: C1 across L1 at the input, Lg in series with the gates" \
         [format "dict set sizes L1 %.4g" [dict get $lad l1]] \
         [format "dict set sizes C1 %.4g" [dict get $lad c1]] \
         [format "dict set sizes Lg %.4g" [dict get $lad lg]] \
-        "# Drain inductor (eqs. 27 and 28) and the coupling MIM to M2's gate" \
+        "# Drain inductor (eq. 28 at the upper band edge) and the coupling MIM to M2's gate" \
         [format "dict set sizes Ld %.4g" [dict get $r ld]] \
         [format "dict set sizes Cc %.4g" [dict get $r cc]] \
         "# Gate MIMs from Lg to M1N and M1P, the bypass of vcas at M3's gate, and the output MIM" \
@@ -286,6 +299,58 @@ proc ::bsnim::feed_noise {r t zs} {
     expr {$t / 290.0 * ($re * $re + $im * $im) / ($r * $re)}
 }
 
+# Parameters of sizing/design.sp for the sized amplifier at one corner:
+# the coils carry the series resistance of coils (drawn_coils) at the
+# corner's temperature; the primary Lg is off (primary=1 turns it on)
+proc ::bsnim::deck_parameters {r table corner coils} {
+    set s ::bsnim::setting
+    set name [dict get $corner name]
+    set factor [coil_factor [dict get $corner temp]]
+    if {![dict exists $table resistors $name feed_r]} {
+        error "budget: the device table has no feed resistance at $name"
+    }
+    dict create \
+        ibias1 [set ${s}::ibias1] cbias1 [set ${s}::cbias1] md1_units [set ${s}::md1_units] \
+        mpr_units [dict get $r mpr_units] replica_w [set ${s}::replica_w] replica_l [set ${s}::replica_l] \
+        return_w [set ${s}::return_w] return_l [set ${s}::return_l] \
+        feed_w [set ${s}::feed_w] feed_l [set ${s}::feed_l] \
+        feed_r [format %.6g [dict get $table resistors $name feed_r]] \
+        feed_c [format %.6g [dict get $table resistors $name feed_c]] \
+        rf [set ${s}::rf] rf_w [set ${s}::rf_w] rf_l [set ${s}::rf_l] \
+        wfn [dict get $r wfn] nfn [dict get $r nfn] wfp [dict get $r wfp] nfp [dict get $r nfp] \
+        ibias2 [format %.6g [dict get $r ibias2]] units2 [set ${s}::units2] \
+        wf2 [set ${s}::wf2] nf2 [dict get $r nf2] wf3 [set ${s}::wf3] nf3 [dict get $r nf2] \
+        vcas [dict get $r vcas] ld [format %.4g [dict get $r ld]] cc [format %.4g [dict get $r cc]] \
+        cbp [format %.4g [dict get $r plate bottom]] \
+        l2 [set ${s}::l2] l3 [set ${s}::l3] r3 [set ${s}::r3] \
+        rld [format %.4g [expr {[dict get $coils Ld r] * $factor}]] \
+        rl2 [format %.4g [expr {[dict get $coils L2 r] * $factor}]] \
+        rl3 [format %.4g [expr {[dict get $coils L3 r] * $factor}]] \
+        primary 0 lg 1e-9 rlg 1.0 kt 0.0 \
+        cgate_side [format %.2fu [dict get [mim_plate [dict get $r cgate]] side]]
+}
+
+# The coils of r as the schematic draws them (blocks/lna/coils.tcl): L1,
+# L2 and L3 of least resistance, and Lg and Ld as the concentric
+# transformer of r's k, whose narrow secondary has several times the
+# resistance of a first cut. Each is the generator's dict, with r its
+# series resistance at 5.4 GHz on the typical sheet.
+proc ::bsnim::drawn_coils {r} {
+    variable root
+    if {[info commands ::lna_coils] eq ""} {
+        uplevel #0 [list source [file join $root blocks lna coils.tcl]]
+    }
+    set s ::bsnim::setting
+    set lad [dict get $r ladder]
+    set sizes [dict create]
+    foreach {key value} [list L1 [dict get $lad l1] Lg [dict get $lad lg] Ld [dict get $r ld] \
+            k [dict get $r k] L2 [set ${s}::l2] L3 [set ${s}::l3]] {
+        dict set sizes $key [format %.4g $value]
+    }
+    set drawn [::lna_coils $sizes]
+    dict remove $drawn pair
+}
+
 # Corner runs of the sized amplifier and the slow_hot noise budget.
 # Returns the figures and a list of failures.
 proc ::bsnim::budget {r table corners kit base decks} {
@@ -295,12 +360,8 @@ proc ::bsnim::budget {r table corners kit base decks} {
     set f_hi [lindex [set ${s}::frequencies] 2]
     set lad [dict get $r ladder]
 
-    # Typical series resistance of each coil at 5.4 GHz
-    set coils [dict create]
-    foreach {key l} [list L1 [dict get $lad l1] Lg [dict get $lad lg] Ld [dict get $r ld] \
-            L2 [set ${s}::l2] L3 [set ${s}::l3]] {
-        dict set coils $key [first_cut_coil $l $f_hi]
-    }
+    # Typical series resistance of each coil at 5.4 GHz, as drawn
+    set coils [drawn_coils $r]
 
     # Variants: the full amplifier; at slow_hot also stage 1 alone, with
     # noiseless feeds and with an ideal Rf, for the noise budget
@@ -311,23 +372,7 @@ proc ::bsnim::budget {r table corners kit base decks} {
         if {![dict exists $table resistors $name feed_r]} {
             error "budget: the device table has no feed resistance at $name"
         }
-        set params [dict create \
-            ibias1 [set ${s}::ibias1] cbias1 [set ${s}::cbias1] md1_units [set ${s}::md1_units] \
-            mpr_units [set ${s}::mpr_units] replica_w [set ${s}::replica_w] replica_l [set ${s}::replica_l] \
-            return_w [set ${s}::return_w] return_l [set ${s}::return_l] \
-            feed_w [set ${s}::feed_w] feed_l [set ${s}::feed_l] \
-            feed_r [format %.6g [dict get $table resistors $name feed_r]] \
-            feed_c [format %.6g [dict get $table resistors $name feed_c]] \
-            rf [set ${s}::rf] rf_w [set ${s}::rf_w] rf_l [set ${s}::rf_l] \
-            wfn [dict get $r wfn] nfn [dict get $r nfn] wfp [dict get $r wfp] nfp [dict get $r nfp] \
-            ibias2 [format %.6g [dict get $r ibias2]] units2 [set ${s}::units2] \
-            wf2 [set ${s}::wf2] nf2 [dict get $r nf2] wf3 [set ${s}::wf3] nf3 [dict get $r nf2] \
-            vcas [dict get $r vcas] ld [format %.4g [dict get $r ld]] cc [format %.4g [dict get $r cc]] \
-            cbp [format %.4g [dict get $r plate bottom]] \
-            l2 [set ${s}::l2] l3 [set ${s}::l3] r3 [set ${s}::r3] \
-            rld [format %.4g [expr {[dict get $coils Ld r] * $factor}]] \
-            rl2 [format %.4g [expr {[dict get $coils L2 r] * $factor}]] \
-            rl3 [format %.4g [expr {[dict get $coils L3 r] * $factor}]]]
+        set params [deck_parameters $r $table $corner $coils]
         set variants {full {stage2 1 feeds 1 rfmodel 1}}
         if {$name eq "slow_hot"} {
             lappend variants stage1 {stage2 0 feeds 1 rfmodel 1} quiet_feeds {stage2 0 feeds 0 rfmodel 1} \
@@ -435,7 +480,7 @@ proc ::bsnim::write_report {path r checks table} {
     lappend out ""
     set choice [dict get $r choice]
     set source [expr {[dict get $choice source] eq "hand" ? "the hand equations" : "the .sp simulation"}]
-    lappend out "Width pick at typical, 3.6 GHz, target Re{Zopt*} [format %g [set ${s}::target]] ohm, taken from $source (the hand equations alone pick [dict get $choice by_hand])"
+    lappend out "Width pick at typical, [format %g [expr {[set ${s}::pick_frequency] / 1e9}]] GHz, target Re{Zopt*} [format %g [set ${s}::target]] ohm, taken from $source (the hand equations alone pick [dict get $choice by_hand])"
     lappend out [format "%-6s %6s %6s %10s %10s %9s %9s %9s %9s" candidate Wn_um Wp_um Re_hand Re_sim Im_hand Im_sim NFmin_h NFmin_s]
     set order [lsort -command [list ::bsnim::by_width [dict get $choice noise]] [dict keys [dict get $choice noise]]]
     foreach name $order {
@@ -490,10 +535,36 @@ proc ::bsnim::write_report {path r checks table} {
     lappend out [format "Re{Zopt*} used: %.1f ohm at 2.4 GHz, %.1f ohm at 3.6 GHz, %.1f ohm at 5.4 GHz" \
         [dict get $r ropt_lo] [dict get $r ropt_mid] [dict get $r ropt_hi]]
     set lad [dict get $r ladder]
-    set lc [dict get $r lc]
-    lappend out [format "Ladder: L1 %.3f nH with C1 %.1f fF across it, Lg %.3f nH; L1 C1 %+.2f%%, Lg (Cgs + Cgd) %+.2f%% from %.4g s^2" \
-        [expr {[dict get $lad l1] * 1e9}] [expr {[dict get $lad c1] * 1e15}] [expr {[dict get $lad lg] * 1e9}] \
-        [expr {100 * [dict get $lc error_l1c1]}] [expr {100 * [dict get $lc error_lgc]}] [dict get $lc target]]
+    set start [dict get $r start]
+    lappend out [format "Ladder start (eq. 22): L1 %.3f nH with C1 %.1f fF across it, Lg %.3f nH, all three resonating at %.2f GHz" \
+        [expr {[dict get $start l1] * 1e9}] [expr {[dict get $start c1] * 1e15}] [expr {[dict get $start lg] * 1e9}] \
+        [expr {$::bsnim::setting::fc / 1e9}]]
+    lappend out [format "Ladder fitted on the input (sizing/design.sp with Lg coupled to Ld, %d rounds), L1 %.1f to %.1f nH, C1 %.0f to %.0f fF, Lg %.1f to %.1f nH, bounds NF - NFmin %.2f dB and NF %.2f dB:" \
+        [llength [dict get $r fit]] {*}[lmap v [set ${s}::fit_l1] {expr {$v * 1e9}}] \
+        {*}[lmap v [set ${s}::fit_c1] {expr {$v * 1e15}}] {*}[lmap v [set ${s}::fit_lg] {expr {$v * 1e9}}] \
+        [set ${s}::gap_bound] [set ${s}::nf_bound]]
+    lappend out [format "  %-5s %7s %7s %7s %7s %8s  %-52s %s" round L1_nH C1_fF Lg_nH Ld_nH k \
+        "its own run: worst S11, NF, NF - NFmin (dB, corner, GHz)" "the fit on that run: L1, C1, Lg"]
+    set round 0
+    foreach entry [dict get $r fit] {
+        set lad [dict get $entry ladder]
+        set text {}
+        foreach key {s11 nf gap} {
+            lassign [dict get $entry worst $key] value corner f
+            lappend text [format "%.2f %s %.1f" $value $corner [expr {$f / 1e9}]]
+        }
+        set fit [dict get $entry fit]
+        lappend out [format "  %-5d %7.3f %7.1f %7.3f %7.3f %8.4f  %-52s %.3f nH, %.1f fF, %.3f nH" [incr round] \
+            [expr {[dict get $lad l1] * 1e9}] [expr {[dict get $lad c1] * 1e15}] [expr {[dict get $lad lg] * 1e9}] \
+            [expr {[dict get $entry ld] * 1e9}] [dict get $entry k] [join $text {; }] \
+            [expr {[dict get $fit l1] * 1e9}] [expr {[dict get $fit c1] * 1e15}] [expr {[dict get $fit lg] * 1e9}]]
+    }
+    set lad [dict get $r ladder]
+    lappend out [format "Ladder: L1 %.3f nH with C1 %.1f fF across it (%.2f GHz), Lg %.3f nH (%.2f GHz with Cgs + Cgd)" \
+        [expr {[dict get $lad l1] * 1e9}] [expr {[dict get $lad c1] * 1e15}] \
+        [expr {1.0 / (2 * $::bsnim::pi * sqrt([dict get $lad l1] * [dict get $lad c1])) / 1e9}] \
+        [expr {[dict get $lad lg] * 1e9}] \
+        [expr {1.0 / (2 * $::bsnim::pi * sqrt([dict get $lad lg] * ([dict get $r cgs] + [dict get $r cgd]))) / 1e9}]]
     lappend out [format "Transformer: M %.4f nH for Rs,TF %.1f ohm (eq. 31), k %.4f with Ld %.3f nH" \
         [expr {[dict get $r mutual] * 1e9}] [dict get $r ropt_hi] [dict get $r k] [expr {[dict get $r ld] * 1e9}]]
     lappend out [format "Load: M2 gate in the circuit at 5.4 GHz %.1f fF (typical), %.1f fF (largest), %.2f mS of conductance (typical); with the drain held %.1f fF (typical), %.1f fF (largest) at 3.6 GHz" \
@@ -557,10 +628,12 @@ proc ::bsnim::write_report {path r checks table} {
     lappend out [format "(feed rhigh w %.2f um l %.2f um, at least %.0f kohm at typical; Rf rppd w %.2f um l %.2f um)" \
         [set ${s}::feed_w] [set ${s}::feed_l] [expr {[set ${s}::feed_min] / 1e3}] [set ${s}::rf_w] [set ${s}::rf_l]]
     lappend out ""
-    lappend out "Coils (first cut on TopMetal2, [format %.0f [expr {[set ${s}::coil_width] * 1e6}]] um wide, typical sheet, 5.4 GHz):"
+    lappend out "Coils as blocks/lna/coils.tcl draws them, on TopMetal2, typical sheet, 5.4 GHz (first cut: 20 um wide, fewest-resistance turns):"
     dict for {key c} [dict get $checks coils] {
-        lappend out [format "  %-3s %4.1f turns, outer %5.0f um, R %.2f ohm (dc %.2f, skin x%.2f)" $key \
-            [dict get $c turns] [expr {[dict get $c dout] * 1e6}] [dict get $c r] [dict get $c rdc] [dict get $c skin]]
+        set l [dict get $c l]
+        lappend out [format "  %-3s %5.3f nH, %d turns of %5.2f um, outer %5.0f um, R %.2f ohm (first cut %.2f ohm)" $key \
+            [expr {$l * 1e9}] [dict get $c turns] [mandrel::geom::um [dict get $c w]] \
+            [mandrel::geom::um [dict get $c dout]] [dict get $c r] [coil_resistance $l [lindex [set ${s}::frequencies] 2]]]
     }
     lappend out ""
     lappend out "Operating points on the design's own bias, vcas fixed:"

@@ -116,10 +116,10 @@ try {
 
         # Stage-2 cascode of each candidate at the corner's supply and at
         # the bias block's lowest, with the series resistance of L2 and L3
-        # at 5.4 GHz at this corner, as the sized amplifier has it
-        set rl2 [expr {[::bsnim::coil_resistance $::bsnim::setting::l2 [lindex $::bsnim::setting::frequencies 2]] \
+        # at 5.4 GHz at this corner, as the schematic draws them
+        set rl2 [expr {[::bsnim::drawn_resistance $::bsnim::setting::l2] \
             * [::bsnim::coil_factor [dict get $corner temp]]}]
-        set rl3 [expr {[::bsnim::coil_resistance $::bsnim::setting::l3 [lindex $::bsnim::setting::frequencies 2]] \
+        set rl3 [expr {[::bsnim::drawn_resistance $::bsnim::setting::l3] \
             * [::bsnim::coil_factor [dict get $corner temp]]}]
         foreach nf2 $::bsnim::setting::stage2_candidates {
             set record [dict create]

@@ -5,7 +5,9 @@
 * currents and each device's VDS - VDSsat, then the noise parameters of
 * the two-port from the gates to the output. With feeds=0 both gate feeds
 * are noiseless resistors of feed_r with feed_c at each end, and with
-* rfmodel=0 Rf is an ideal resistor, for the parts of the noise budget. Run by sizing/bsnim.tcl,
+* rfmodel=0 Rf is an ideal resistor, for the parts of the noise budget.
+* With primary=1 (and stage2=1) port 1 sits ahead of Lg, coupled to Ld,
+* for the fit of the input ladder. Run by sizing/bsnim.tcl,
 * which writes corner.spice: the kit's corner sections, the temperature
 * and every value named in braces below. ibias1, ibias2, vcas, Cb1, the
 * coils and Cc are ideal here; the coils carry their series resistance
@@ -47,9 +49,20 @@ XRf out gp 0 rppd w={rf_w*1e-6} l={rf_l*1e-6}
 Rf out gp {rf}
 .endif
 
-* Port 1 drives both gates through coupling capacitors
+* Port 1 drives both gates through coupling capacitors. With primary=1
+* it drives them through the primary Lg with its series resistance and
+* the gate MIMs as the schematic draws them (the kit's RF MIM, whose
+* model holds the plate's inductance and the bottom plate at the gate
+* side), for the input's own noise parameters and Zin
+.if (primary == 1)
+Lg in gin {lg}
+Rlg gin gin2 {rlg}
+XCinn gin2 gn 0 cap_rfcmim w={cgate_side} l={cgate_side} wfeed=5u
+XCinp gin2 gp 0 cap_rfcmim w={cgate_side} l={cgate_side} wfeed=5u
+.else
 Cinn in gn 1n
 Cinp in gp 1n
+.endif
 Vp1 in 0 dc 0 ac 1 portnum 1 z0 50
 
 .if (stage2 == 1)
@@ -84,6 +97,13 @@ Cout out o2 1n
 .endif
 Vp2 o2 0 dc 0 ac 0 portnum 2 z0 50
 
+* Coupling of Lg (from the port) and Ld (from the inverter's output) with
+* the sign that the drawn transformer has for these ends: negative, so
+* that the drain current adds a positive Rs,TF (kt is its magnitude)
+.if (primary == 1)
+Kt Lg Ld {-kt}
+.endif
+
 .control
 set num_threads=1
 set numdgt=10
@@ -112,9 +132,10 @@ let sp_nfmin = NFmin
 let sp_rn = Rn
 let sp_sopt = SOpt
 let sp_s21 = S_2_1
+let sp_s11 = S_1_1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt sp_nfmin sp_rn sp_sopt sp_s21
+wrdata noise.txt sp_nfmin sp_rn sp_sopt sp_s21 sp_s11
 echo "deck complete"
 .endc
 .end

@@ -395,3 +395,67 @@ proc ::bsnim::mohan {turns dout span} {
     }
     mandrel::coil::mohan $turns $dout $din
 }
+
+# Noise of a two-port as the correlation of its input noise sources in
+# the chain form (a shunt current in on the source side of a series
+# voltage vn), in units of 2kT at the temperature that the parameters
+# are given for: {c11 c12re c12im c22} with c11 = <vn vn*>, c12 =
+# <vn in*> and c22 = <in in*>. A series resistor R alone is {R 0 0 0}.
+proc ::bsnim::correlation {fmin rn yopt} {
+    lassign $yopt gopt bopt
+    foreach {name value} [list Fmin $fmin Rn $rn Gopt $gopt Bopt $bopt] {
+        number $value "correlation: $name"
+    }
+    if {$rn < 0 || $gopt < 0 || $fmin < 1} {
+        error "correlation: Fmin $fmin, Rn $rn and Gopt $gopt are not those of a passive or active two-port"
+    }
+    list $rn [expr {($fmin - 1) / 2.0 - $rn * $gopt}] [expr {$rn * $bopt}] \
+        [expr {$rn * ($gopt * $gopt + $bopt * $bopt)}]
+}
+
+# Noise parameters of a correlation: Fmin, Rn and Yopt {G B}, at the
+# temperature of the correlation's units
+proc ::bsnim::uncorrelate {c} {
+    lassign $c c11 c12re c12im c22
+    if {$c11 <= 0} {
+        error "uncorrelate: Rn $c11 is not positive"
+    }
+    set bopt [expr {$c12im / $c11}]
+    set g2 [expr {$c22 / $c11 - $bopt * $bopt}]
+    if {$g2 < 0} {
+        error "uncorrelate: the correlation is not that of a two-port (Gopt^2 = $g2)"
+    }
+    set gopt [expr {sqrt($g2)}]
+    dict create fmin [expr {1 + 2 * ($c12re + $c11 * $gopt)}] rn $c11 yopt [list $gopt $bopt]
+}
+
+# Correlation with a series impedance z = {r x} on the source side, its
+# resistance noisy at the temperature of the units:
+# vn' = vn + z in + v_r, in' = in
+proc ::bsnim::behind_series {c z} {
+    lassign $c c11 c12re c12im c22
+    lassign $z r x
+    list [expr {$c11 + 2 * ($r * $c12re + $x * $c12im) + ($r * $r + $x * $x) * $c22 + $r}] \
+        [expr {$c12re + $r * $c22}] [expr {$c12im + $x * $c22}] $c22
+}
+
+# Correlation with a shunt admittance y = {g b} on the source side, its
+# conductance noisy at the temperature of the units:
+# vn' = vn, in' = in + y vn + i_g
+proc ::bsnim::behind_shunt {c y} {
+    lassign $c c11 c12re c12im c22
+    lassign $y g b
+    list $c11 [expr {$c12re + $g * $c11}] [expr {$c12im - $b * $c11}] \
+        [expr {$c22 + 2 * ($g * $c12re - $b * $c12im) + ($g * $g + $b * $b) * $c11 + $g}]
+}
+
+# Noise factor of a correlation at source admittance ys = {g b}:
+# F = 1 + <|in + ys vn|^2> / Gs
+proc ::bsnim::correlated_factor {c ys} {
+    lassign $c c11 c12re c12im c22
+    lassign $ys g b
+    if {$g <= 0} {
+        error "correlated_factor: source conductance must be positive, got $g"
+    }
+    expr {1 + ($c22 + ($g * $g + $b * $b) * $c11 + 2 * ($g * $c12re - $b * $c12im)) / $g}
+}

@@ -1,6 +1,9 @@
 # BSNIM sizing library
 
 set sizing_folder [file dirname [file normalize [info script]]]
+namespace eval ::bsnim {
+    variable root [file dirname $sizing_folder]
+}
 foreach name {equations.tcl spice.tcl settings.tcl table.tcl sizing.tcl budget.tcl} {
     source [file join $sizing_folder $name]
 }

@@ -17,9 +17,15 @@ namespace eval ::bsnim::setting {
     # frequencies of the figures, Hz
     variable fc 3.6e9
     variable frequencies {2.4e9 3.6e9 5.4e9}
-    # Source impedance and the Re{Zopt*} that the width pick aims at, ohm
+    # Source impedance and the Re{Zopt*} that the width pick aims at, ohm,
+    # at the lower band edge. Picked at the centre (the method's step 3),
+    # the pair's Re{Zopt*} is 75 ohm at 2.4 GHz, and NF - NFmin there
+    # stays over 0.5 dB at slow_hot for every ladder that matches the
+    # input; at the lower edge the wider pair keeps it under (doc/lna.md,
+    # the closure study)
     variable z0 50.0
     variable target 50.0
+    variable pick_frequency 2.4e9
     # Stage 2: M2 and M3 of equal finger counts, picked from these
     # candidates by the vcas bound below; fingers of 1.35 um
     variable wf2 1.35
@@ -53,7 +59,10 @@ namespace eval ::bsnim::setting {
     # returns the current to vb1, so MD1 carries mpr_units times ibias1
     variable ibias1 50e-6
     variable md1_units 2
-    variable mpr_units 13
+    # The pair's current over mpr_units ibias1 nfn / md1_units in the
+    # deck's run at typical (3.084 mA at 13 units, 10 fingers and 2 of
+    # MD1): MD1 sits at a VDS of its own, so the ratio is not 1
+    variable loop_ratio 0.949
     variable replica_w 7.5
     variable replica_l 0.5
     variable return_w 8.0
@@ -70,6 +79,14 @@ namespace eval ::bsnim::setting {
     variable rf 10e3
     variable rf_w 0.5
     variable rf_l 19.42
+    # Ld tunes out CL here (eq. 28), above the upper band edge, where the
+    # inductive path carries the match and Ld's peaking holds the gain.
+    # At eq. 27's f0,IF of the fitted ladder (7.5 GHz) Ld came to 0.95 nH
+    # and S21 to 10.4 dB at slow_hot. At 5.4 and 5.8 GHz (1.84 and 1.60
+    # nH) the inverter's load turns inductive just above the band, where
+    # Cgd makes Re{Zin} negative: |S11| passed 1 near 6.5 to 6.9 GHz at
+    # fast_cold (doc/lna.md, the closure study).
+    variable ld_frequency 6.2e9
     # Cc at least this many times M2's gate capacitance
     variable cc_factor 10.0
     # Gate MIMs of M1N and M1P at least this many times the pair's
@@ -85,14 +102,23 @@ namespace eval ::bsnim::setting {
     # Agreement asked of the hand noise parameters at 3.6 GHz
     variable zopt_agreement 0.20
     variable nfmin_agreement_db 0.3
-    # LC products of the ladder within this fraction of 1/(2 pi fc)^2
-    variable lc_tolerance 0.05
-    # L1 candidates of the ladder, H: 0.5 to 6 nH in 0.25 nH steps
-    variable l1_candidates {}
-    for {set i 2} {$i <= 24} {incr i} {
-        lappend l1_candidates [expr {$i * 0.25e-9}]
-    }
-    unset i
+    # Fit of the ladder on the simulated input (fit_input): L1, C1 and Lg
+    # between these bounds (H, F) on a grid of fit_points a side, then
+    # fit_passes finer grids around the best; the drain side follows and
+    # the input is run again, at most fit_rounds times. The ladder keeps
+    # NF - NFmin under gap_bound and NF under nf_bound (the project's goal) at every corner
+    # and frequency, and has the least worst S11. gap_bound leaves the
+    # row's 0.5 dB 0.3 dB: the schematic read 0.19 dB over the deck's
+    # figure with the bound at 0.3 dB (the bias block, the vcas replica and
+    # the other RF MIMs are not in the deck), and the layout will take more.
+    variable fit_l1 {1.5e-9 8e-9}
+    variable fit_c1 {0.2e-12 1.5e-12}
+    variable fit_lg {1.5e-9 6e-9}
+    variable fit_points 9
+    variable fit_passes 2
+    variable fit_rounds 4
+    variable gap_bound 0.2
+    variable nf_bound 4.0
     # Coil first cut: TopMetal2 width and spacing, m; thickness from the
     # process specification (2.16 TTM2)
     variable coil_width 20e-6
@@ -101,12 +127,14 @@ namespace eval ::bsnim::setting {
     # Plan's first cuts that this script does not derive (see doc/sizing.md)
     variable l2 2e-9
     variable l3 6e-9
-    variable r3 150.0
     variable cout 2e-12
-    # R3 in rppd, w and l in um: 260 ohm/sq on 4.006 um, plus 17.5 ohm
-    # of heads
+    # R3 across L3: twice the plan's 150 ohm, which left S21 at 11.9 dB at
+    # slow_hot with Ld at 6.2 GHz; 300 ohm reads 13.0 dB (doc/lna.md, the
+    # closure study). In rppd, w and l in um: 260 ohm/sq on 4.006 um, plus
+    # 17.5 ohm of heads
+    variable r3 300.0
     variable r3_w 4.0
-    variable r3_l 2.04
+    variable r3_l 4.35
 }
 
 # PMOS finger count of a candidate

@@ -45,15 +45,22 @@ proc ::bsnim::agreement {hand sim} {
 }
 
 # Width pick at the typical corner: the candidate whose hand Re{Zopt*} at
-# fc is nearest the target. When the hand figures of that candidate do not
-# agree with .sp, the pick follows the simulated Re{Zopt*} instead.
+# the pick's frequency (the lower band edge, whose .sp figures the table
+# holds as lo) is nearest the target. When the hand figures of that
+# candidate do not agree with .sp, the pick follows the simulated
+# Re{Zopt*} instead.
 proc ::bsnim::pick_width {table corner} {
     set t [expr {[dict get $table corners $corner temp] + 273.15}]
+    set f $::bsnim::setting::pick_frequency
+    set tag [lindex {lo mid hi} [lsearch -real $::bsnim::setting::frequencies $f]]
+    if {$tag eq ""} {
+        error "pick_width: the pick's frequency $f is not one of the table's $::bsnim::setting::frequencies"
+    }
     set hand_list {}
     set sim_list {}
     set noise [dict create]
     dict for {name record} [dict get $table pairs $corner] {
-        set pn [pair_noise $record $::bsnim::setting::fc $t mid]
+        set pn [pair_noise $record $f $t $tag]
         dict set noise $name $pn
         set width [expr {[dict get $record wn] + [dict get $record wp]}]
         lappend hand_list [dict create name $name width $width re [lindex [dict get $pn hand zopt_conj] 0]]
@@ -70,6 +77,15 @@ proc ::bsnim::pick_width {table corner} {
     }
     dict create name $name source $source by_hand [dict get $by_hand name] agreement $check \
         noise $noise
+}
+
+# Series resistance at 5.4 GHz, typical sheet, of the spiral of
+# inductance l that the schematic draws for L1, L2 and L3: the least
+# resistance at the coil width and spacing of the settings
+proc ::bsnim::drawn_resistance {l} {
+    set s ::bsnim::setting
+    dict get [mandrel::spiral_for -l $l -w [expr {[set ${s}::coil_width] * 1e6}] \
+        -s [expr {[set ${s}::coil_spacing] * 1e6}]] r
 }
 
 # Re{Zopt*} of the chosen pair at f: hand or simulated, as the pick went
@@ -127,47 +143,203 @@ proc ::bsnim::coil_resistance {l f} {
     dict get [first_cut_coil $l $f] r
 }
 
-# Noise factor of the pair behind the ladder at frequency f, from the
-# hand noise parameters: the ladder's own noise at temperature t and the
-# pair's at the impedance that the ladder shows the gates
-proc ::bsnim::ladder_noise_factor {record lad r1 rlg f t} {
-    lassign [::bsnim::table::devices $record] n p
-    set np [noise_parameters [combine $n $p $f] $f $t]
-    set av [available [ladder_network $lad $r1 $rlg $f] $::bsnim::setting::z0]
-    set fdev [noise_factor $np [dict get $av zout]]
-    expr {[passive_noise_factor [dict get $av ga] $t] + ($fdev - 1) / [dict get $av ga]}
+# The input of the sized amplifier at each corner: sizing/design.sp
+# with stage 2, the feeds and the primary Lg of r's ladder, coupled to
+# Ld by r's k, the gate MIMs at their sized value. Returns for each
+# corner its temperature, coil factor, Lg and Lg's first-cut resistance
+# (the reference of ladder_figures' differences), and one row a frequency: f, Zin at Lg's input and the correlation of
+# the noise there, in units of 2kT at the corner's temperature.
+proc ::bsnim::input_runs {r table corners kit base decks} {
+    set z0 $::bsnim::setting::z0
+    set coils [drawn_coils $r]
+    set lg [dict get $r ladder lg]
+    set rlg_cut [coil_resistance $lg [lindex $::bsnim::setting::frequencies 2]]
+    set runs [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set factor [coil_factor [dict get $corner temp]]
+        set params [dict merge [deck_parameters $r $table $corner $coils] [dict create \
+            stage2 1 feeds 1 rfmodel 1 primary 1 lg [format %.6g $lg] \
+            rlg [format %.6g [expr {[dict get $coils Lg r] * $factor}]] kt [format %.6g [dict get $r k]]]]
+        set folder [::bsnim::spice::folder $base "$name-input"]
+        ::bsnim::spice::run [file join $decks design.sp] $folder \
+            [::bsnim::spice::corner_text $corner $params] $kit
+        set rows {}
+        foreach row [::bsnim::spice::table [file join $folder noise.txt]] {
+            set z [impedance [list [dict get $row sp_s11_re] [dict get $row sp_s11_im]] $z0]
+            set yopt [cdiv {1.0 0.0} [impedance [list [dict get $row sp_sopt_re] [dict get $row sp_sopt_im]] $z0]]
+            set fmin [expr {10 ** ([dict get $row sp_nfmin_re] / 10.0)}]
+            lappend rows [dict create f [dict get $row frequency] z $z \
+                c [correlation $fmin [dict get $row sp_rn_re] $yopt]]
+        }
+        dict set runs $name [dict create temp [dict get $corner temp] factor $factor lg $lg \
+            rlg $rlg_cut rows $rows]
+    }
+    return $runs
 }
 
-# L1 of the ladder: eq. 22 fixes L1 C1 and leaves their ratio free (the
-# paper takes it from filter prototypes). The script takes, from a fixed
-# list, the L1 whose worst noise figure over the band is least, with the
-# hand noise parameters at temperature t and each coil's resistance at
-# 5.4 GHz times factor. A tie goes to the smaller L1.
-proc ::bsnim::choose_l1 {record lg cgs cgd t factor} {
+# Figures of a ladder (L1 with C1 across it at the pad, then Lg) ahead of
+# the input runs: Lg moves from the runs' own to lg, with the difference
+# of its first-cut resistance (the runs carry the drawn coil's), and L1
+# carries its first-cut resistance. Returns the worst
+# S11, NF and NF - NFmin over the band and the corners (dB, NF for a
+# 290 K source), each with its corner and frequency. rcache holds first-
+# cut resistances by inductance.
+proc ::bsnim::ladder_figures {runs l1 c1 lg rcache_name} {
     variable pi
-    set w0 [expr {2 * $pi * $::bsnim::setting::fc}]
-    set f_hi [lindex $::bsnim::setting::frequencies 2]
-    set rlg [expr {[coil_resistance $lg $f_hi] * $factor}]
-    set best ""
-    foreach l1 $::bsnim::setting::l1_candidates {
-        set c1 [expr {1.0 / ($w0 ** 2 * $l1)}]
-        set lad [dict create l1 $l1 c1 $c1 c1_across L1 lg $lg cgs $cgs cgd $cgd]
-        set r1 [expr {[coil_resistance $l1 $f_hi] * $factor}]
-        set worst 0.0
-        set worst_f 0.0
-        for {set i 0} {$i <= 30} {incr i} {
-            set f [expr {2.4e9 + $i * 0.1e9}]
-            set nf [expr {10 * log10([ladder_noise_factor $record $lad $r1 $rlg $f $t])}]
-            if {$nf > $worst} {
-                set worst $nf
-                set worst_f $f
-            }
-        }
-        if {$best eq "" || $worst < [dict get $best worst] - 1e-9} {
-            set best [dict create l1 $l1 c1 $c1 worst $worst worst_f $worst_f]
+    upvar $rcache_name rcache
+    foreach l [list $l1 $lg] {
+        if {![dict exists $rcache $l]} {
+            dict set rcache $l [coil_resistance $l [lindex $::bsnim::setting::frequencies 2]]
         }
     }
+    set z0 $::bsnim::setting::z0
+    set worst [dict create s11 {-1e9 {} 0} nf {-1e9 {} 0} gap {-1e9 {} 0}]
+    dict for {name run} $runs {
+        set factor [dict get $run factor]
+        set scale [expr {([dict get $run temp] + 273.15) / $::bsnim::t0}]
+        set dr [expr {([dict get $rcache $lg] - [dict get $run rlg]) * $factor}]
+        set r1 [expr {[dict get $rcache $l1] * $factor}]
+        foreach row [dict get $run rows] {
+            set f [dict get $row f]
+            set w [expr {2 * $pi * $f}]
+            set dz [list $dr [expr {$w * ($lg - [dict get $run lg])}]]
+            set z1 [cadd [dict get $row z] $dz]
+            set ysh [cadd [cdiv {1.0 0.0} [list $r1 [expr {$w * $l1}]]] [list 0 [expr {$w * $c1}]]]
+            set zin [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $z1] $ysh]]
+            set gamma [cdiv [csub $zin [list $z0 0]] [cadd $zin [list $z0 0]]]
+            set c [behind_shunt [behind_series [dict get $row c] $dz] $ysh]
+            set f50 [expr {1 + ([correlated_factor $c [list [expr {1.0 / $z0}] 0]] - 1) * $scale}]
+            set fmin [expr {1 + ([dict get [uncorrelate $c] fmin] - 1) * $scale}]
+            set figures [dict create s11 [expr {20 * log10([cabs $gamma])}] nf [expr {10 * log10($f50)}] \
+                gap [expr {10 * log10($f50) - 10 * log10($fmin)}]]
+            dict for {key value} $figures {
+                if {$value > [lindex [dict get $worst $key] 0]} {
+                    dict set worst $key [list $value $name $f]
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+# Order of two ladders' figures: the one over the bounds on NF - NFmin
+# and NF by less comes first, then the one of lower worst S11
+proc ::bsnim::ladder_key {worst} {
+    set s ::bsnim::setting
+    set over [expr {max(0.0, [lindex [dict get $worst gap] 0] - [set ${s}::gap_bound], \
+        [lindex [dict get $worst nf] 0] - [set ${s}::nf_bound])}]
+    list $over [lindex [dict get $worst s11] 0]
+}
+proc ::bsnim::ladder_better {a b} {
+    lassign $a a1 a2
+    lassign $b b1 b2
+    expr {$a1 < $b1 || ($a1 == $b1 && $a2 < $b2)}
+}
+
+# Ladder fitted on the input runs: a grid over L1, C1 and Lg on log
+# steps between the bounds of the settings, then grids of fit_points a
+# side over the neighbours of the best, fit_passes times. The best
+# ladder keeps NF - NFmin and NF within their bounds at every corner and
+# frequency and has the least worst S11; when none keeps them, the one
+# over them by least. Values rounded to 10 pH and 1 fF.
+proc ::bsnim::fit_ladder {runs} {
+    set s ::bsnim::setting
+    set rcache [dict create]
+    set ranges [list [set ${s}::fit_l1] [set ${s}::fit_c1] [set ${s}::fit_lg]]
+    set count [set ${s}::fit_points]
+    set best ""
+    set evaluated 0
+    for {set pass 0} {$pass <= [set ${s}::fit_passes]} {incr pass} {
+        set axes {}
+        set steps {}
+        foreach range $ranges {
+            lassign $range lo hi
+            set q [expr {($hi / $lo) ** (1.0 / ($count - 1))}]
+            set axis {}
+            for {set i 0} {$i < $count} {incr i} {
+                lappend axis [expr {$lo * $q ** $i}]
+            }
+            lappend axes $axis
+            lappend steps $q
+        }
+        lassign $axes a1 a2 a3
+        foreach l1 $a1 {
+            foreach c1 $a2 {
+                foreach lg $a3 {
+                    set worst [ladder_figures $runs $l1 $c1 $lg rcache]
+                    incr evaluated
+                    set key [ladder_key $worst]
+                    if {$best eq "" || [ladder_better $key [dict get $best key]]} {
+                        set best [dict create l1 $l1 c1 $c1 lg $lg key $key worst $worst]
+                    }
+                }
+            }
+        }
+        # The next grid spans one step either side of the best
+        set ranges {}
+        foreach key {l1 c1 lg} q $steps {
+            set v [dict get $best $key]
+            lappend ranges [list [expr {$v / $q}] [expr {$v * $q}]]
+        }
+    }
+    foreach {key step} {l1 1e-11 c1 1e-15 lg 1e-11} {
+        dict set best $key [expr {round([dict get $best $key] / $step) * $step}]
+    }
+    dict set best worst [ladder_figures $runs [dict get $best l1] [dict get $best c1] [dict get $best lg] rcache]
+    dict set best key [ladder_key [dict get $best worst]]
+    dict set best evaluated $evaluated
     return $best
+}
+
+# Input closed on the simulation: run the input with r's ladder, read
+# that ladder's own figures off the run, fit a ladder on it, derive the
+# drain side again (k follows Lg) and run the fitted ladder, at most
+# fit_rounds times or until the fit returns a ladder already run (all of
+# L1, C1 and Lg within 1%). The fit moves Lg away from the run's own
+# value, so only a ladder's own run judges it: of the ladders run, the
+# best by ladder_key is kept. Returns r with that ladder and each round.
+proc ::bsnim::fit_input {r table corners kit base decks} {
+    file delete -force $base
+    set rounds {}
+    set best ""
+    set tried {}
+    set rcache [dict create]
+    for {set round 1} {$round <= $::bsnim::setting::fit_rounds} {incr round} {
+        set lad [dict get $r ladder]
+        set runs [input_runs $r $table $corners $kit [file join $base round$round] $decks]
+        set own [ladder_figures $runs [dict get $lad l1] [dict get $lad c1] [dict get $lad lg] rcache]
+        lappend tried $lad
+        set entry [dict create ladder $lad ld [dict get $r ld] k [dict get $r k] worst $own key [ladder_key $own]]
+        if {$best eq "" || [ladder_better [dict get $entry key] [dict get $best key]]} {
+            set best $entry
+        }
+        set fit [fit_ladder $runs]
+        dict set entry fit $fit
+        lappend rounds $entry
+        set again 0
+        foreach old $tried {
+            set near 1
+            foreach key {l1 c1 lg} {
+                if {abs([dict get $fit $key] / [dict get $old $key] - 1) >= 0.01} {
+                    set near 0
+                }
+            }
+            set again [expr {$again || $near}]
+        }
+        if {$again} {
+            break
+        }
+        foreach key {l1 c1 lg} {
+            dict set r ladder $key [dict get $fit $key]
+        }
+        set r [drain_network $r]
+    }
+    dict set r ladder [dict get $best ladder]
+    set r [drain_network $r]
+    dict set r fit $rounds
+    dict set r fit_best $best
+    return $r
 }
 
 # A device from its run of sizing/device.sp: gm, gds, gmb and rg of the

@@ -197,18 +197,18 @@ if {$ok} {
 }
 
 # Change finger counts, sizes, nets and devices
-expect_problem m1n_fingers "XM1N: m 9, expected 10" {^(XM1N .* m=)10 } {\19 }
+expect_problem m1n_fingers "XM1N: m 13, expected 14" {^(XM1N .* m=)14 } {\113 }
 expect_problem m1p_width "XM1P: w 5u, expected *" {^(XM1P .* w=)10u } {\15u }
 expect_problem m2_rfmode_dropped "XM2: parameters*" {^(XM2 .*) rfmode=1$} {\1}
 expect_problem m1n_gate_net "XM1N: o1 g vss vss*" {^XM1N o1 gn } {XM1N o1 g }
-expect_problem cc_plate "XCc: * F from its plate, 5.19e-12 sized" {^(XCc .* w=)58.77u } {\150u }
-expect_problem lg_turns "XLg: * H from w, s, d and nr_r, 5.14e-09 sized" {^(XLg .* nr_r=)3$} {\14}
+expect_problem cc_plate "XCc: * F from its plate, 5.28e-12 sized" {^(XCc .* w=)59.28u } {\150u }
+expect_problem lg_turns "XLg: * H from w, s, d and nr_r, 2.47e-09 sized" {^(XLg .* nr_r=)2$} {\13}
 expect_problem ld_m_added "XLd: m= on the project's own inductor2" {^(XLd .*)$} {\1 m=1}
-expect_problem r3_length "XR3: l 2.5u, expected 2.04u" {^(XR3 .* l=)2.04u } {\12.5u }
+expect_problem r3_length "XR3: l 2.5u, expected 4.35u" {^(XR3 .* l=)4.35u } {\12.5u }
 expect_problem feed_removed "XRfeed2 missing" {^XRfeed2 .*\n} {}
 expect_problem extra_device "XM9 is not in the target" {^(XMND .*)$} "\\1\nXM9 md md vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1"
 expect_problem bias_outputs_swapped "xbias: vdd vss dg vb1 vcas vss bias*" {^xbias vdd vss vb1 dg } {xbias vdd vss dg vb1 }
-expect_problem garbled_value "XC1: not a SPICE number*" {^(XC1 .* w=)15.33u } {\1l5.33u }
+expect_problem garbled_value "XC1: not a SPICE number*" {^(XC1 .* w=)21.29u } {\1l1.29u }
 set problems [netlist_problems [file join $work none.spice]]
 report missing_netlist [string match "unreadable: no netlist*" [lindex $problems 0]] $problems
 

@@ -465,4 +465,78 @@ report from_sp_sopt_zero_is_50ohm \
     [expr {[near [lindex [dict get $np zopt_conj] 0] 50.0] && abs([lindex [dict get $np zopt_conj] 1]) < 1e-12}] \
     "Zopt* [dict get $np zopt_conj] ohm"
 
+# Noise correlation in the chain form. A series resistor of 25 ohm ahead
+# of a noiseless two-port reads F = 1 + R Gs = 1.5 from 50 ohm.
+set c [::bsnim::behind_series {0 0 0 0} {25 0}]
+set f [::bsnim::correlated_factor $c {0.02 0}]
+report series_25ohm_reads_1.5 [near $f 1.5] "F $f, hand value 1.5"
+# A matched 3 dB T pad (8.5786 ohm in series either side of 141.42 ohm
+# to ground) has Ga 1/2, so F = 2 at the reference temperature
+set c [::bsnim::behind_series {0 0 0 0} {8.5786 0}]
+set c [::bsnim::behind_shunt $c [list [expr {1 / 141.4214}] 0]]
+set c [::bsnim::behind_series $c {8.5786 0}]
+set f [::bsnim::correlated_factor $c {0.02 0}]
+report pad_3dB_reads_2 [near $f 2.0 1e-4] "F $f, hand value 2"
+# Parameters survive the round trip, and F at 50 ohm follows
+# F = Fmin + Rn/Gs |Ys - Yopt|^2: 1.5 + 20/0.02 (0.005^2 + 0.004^2) = 1.541
+set c [::bsnim::correlation 1.5 20 {0.015 -0.004}]
+set back [::bsnim::uncorrelate $c]
+report correlation_round_trip [expr {[near [dict get $back fmin] 1.5] && [near [dict get $back rn] 20] \
+    && [near [lindex [dict get $back yopt] 0] 0.015] && [near [lindex [dict get $back yopt] 1] -0.004]}] "back $back"
+set f [::bsnim::correlated_factor $c {0.02 0}]
+report correlation_factor_at_50ohm [near $f 1.541] "F $f, hand value 1.541"
+# A lossless series reactance ahead moves Zopt by minus the reactance and
+# keeps Fmin: Zopt 50 + j50 ohm behind -j50 ohm becomes 50 + j100 ohm
+set c [::bsnim::correlation 1.4 10 [::bsnim::cdiv {1.0 0.0} {50.0 50.0}]]
+set back [::bsnim::uncorrelate [::bsnim::behind_series $c {0.0 -50.0}]]
+set zopt [::bsnim::cdiv {1.0 0.0} [dict get $back yopt]]
+report series_reactance_moves_zopt [expr {[near [lindex $zopt 0] 50.0 1e-6] && [near [lindex $zopt 1] 100.0 1e-6] \
+    && [near [dict get $back fmin] 1.4]}] "Zopt $zopt, Fmin [dict get $back fmin]"
+expect_error correlation_negative_rn_fails "*not those of*" {::bsnim::correlation 1.2 -1 {0.02 0}}
+expect_error correlation_garbled_fails "*Rn is not a number: '2o'*" {::bsnim::correlation 1.2 2o {0.02 0}}
+expect_error uncorrelate_zero_rn_fails "*Rn 0 is not positive*" {::bsnim::uncorrelate {0 0 0 0}}
+expect_error factor_no_conductance_fails "*source conductance must be positive*" \
+    {::bsnim::correlated_factor {10 0 0 0.001} {0 0.02}}
+
+# Order of fitted ladders: first by how far NF - NFmin and NF pass their
+# bounds (0.2 dB and 4.0 dB in the settings), then by the worst S11
+proc worst_of {s11 nf gap} {
+    dict create s11 [list $s11 typical 5.4e9] nf [list $nf slow_hot 5.4e9] gap [list $gap slow_hot 2.4e9]
+}
+set at [::bsnim::ladder_key [worst_of -15 3.5 $::bsnim::setting::gap_bound]]
+set past [::bsnim::ladder_key [worst_of -15 3.5 [expr {$::bsnim::setting::gap_bound + 0.001}]]]
+report ladder_gap_at_bound_not_over [expr {[lindex $at 0] == 0}] "key $at"
+report ladder_gap_past_bound_over [expr {[lindex $past 0] > 0}] "key $past"
+set nf_past [::bsnim::ladder_key [worst_of -15 [expr {$::bsnim::setting::nf_bound + 0.001}] 0.1]]
+report ladder_nf_past_bound_over [expr {[lindex $nf_past 0] > 0}] "key $nf_past"
+set a [::bsnim::ladder_key [worst_of -18 3.5 0.1]]
+set b [::bsnim::ladder_key [worst_of -14 3.5 0.1]]
+report ladder_lower_s11_first_either_order [expr {[::bsnim::ladder_better $a $b] && ![::bsnim::ladder_better $b $a]}] \
+    "keys $a and $b"
+set c [::bsnim::ladder_key [worst_of -25 3.5 0.25]]
+report ladder_within_bounds_before_lower_s11 [expr {[::bsnim::ladder_better $b $c] && ![::bsnim::ladder_better $c $b]}] \
+    "keys $b and $c"
+
+# Worst figures of a ladder over stub runs: two corners of one row each,
+# a noiseless input of 50 ohm behind 2 ohm in series, the ladder's L1 so
+# large and C1 so small that the shunt barely loads the pad. The worse
+# S11 is the corner whose input is 100 ohm, in either order of corners.
+proc stub_run {z} {
+    dict create temp 16.85 factor 1.0 lg 2e-9 rlg 0.0 \
+        rows [list [dict create f 3.6e9 z $z c [::bsnim::behind_series {0 0 0 0} {2 0}]]]
+}
+set rcache [dict create 2e-9 0.0 1e-6 1e9]
+set one [dict create typical [stub_run {50 0}] slow_hot [stub_run {100 0}]]
+set two [dict create slow_hot [stub_run {100 0}] typical [stub_run {50 0}]]
+set w1 [::bsnim::ladder_figures $one 1e-6 1e-18 2e-9 rcache]
+set w2 [::bsnim::ladder_figures $two 1e-6 1e-18 2e-9 rcache]
+# |(100 - 50)/(100 + 50)| = 1/3, -9.54 dB; F = 1 + 2/50 = 1.04, 0.170 dB
+report ladder_worst_s11_either_order [expr {[lindex [dict get $w1 s11] 1] eq "slow_hot" \
+    && [lindex [dict get $w2 s11] 1] eq "slow_hot" && [near [lindex [dict get $w1 s11] 0] -9.5424 1e-3]}] \
+    "worst $w1 and $w2"
+report ladder_nf_of_series_resistor [near [lindex [dict get $w1 nf] 0] 0.1703 1e-3] "worst $w1"
+expect_error ladder_row_without_z_fails "*z*" {::bsnim::ladder_figures \
+    [dict create typical [dict create temp 27 factor 1 lg 2e-9 rlg 0 rows [list [dict create f 3.6e9 c {2 0 0 0}]]]] \
+    1e-6 1e-18 2e-9 rcache}
+
 finish

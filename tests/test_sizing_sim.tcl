@@ -38,9 +38,9 @@ foreach {temp nf_db} {27 3.0856 85 3.4928} {
 
 # When the hand figures miss the .sp ones at the pick, the pick follows
 # .sp. Each candidate of the committed table is given the .sp figures of
-# the candidate two steps wider, so the hand pick n10 (hand 49.9 ohm) sees
-# the .sp Re{Zopt*} of n14 (36.5 ohm), 27% off; the .sp pick is then n6,
-# which carries n10's 54.3 ohm
+# the candidate two steps wider, so at 2.4 GHz the hand pick n14 (hand
+# 49.9 ohm) sees the .sp Re{Zopt*} of n18 (40.3 ohm), 24% off; the .sp
+# pick is then n12, which carries n16's 46.4 ohm (n10 carries n14's 54.5)
 set table [::bsnim::table::read [file join $root sizing devices.tcl]]
 set names [dict keys [dict get $table pairs typical]]
 set shifted $table
@@ -57,11 +57,11 @@ foreach name [lrange $names end-1 end] {
     dict unset shifted pairs typical $name
 }
 set choice [::bsnim::pick_width $shifted typical]
-report pick_follows_simulation [expr {[dict get $choice source] eq "simulation" && [dict get $choice name] eq "n6" \
-    && [dict get $choice by_hand] eq "n10"}] \
+report pick_follows_simulation [expr {[dict get $choice source] eq "simulation" && [dict get $choice name] eq "n12" \
+    && [dict get $choice by_hand] eq "n14"}] \
     "source [dict get $choice source], pick [dict get $choice name], hand pick [dict get $choice by_hand]"
 set choice [::bsnim::pick_width $table typical]
-report pick_follows_hand_when_agreeing [expr {[dict get $choice source] eq "hand" && [dict get $choice name] eq "n10"}] \
+report pick_follows_hand_when_agreeing [expr {[dict get $choice source] eq "hand" && [dict get $choice name] eq "n14"}] \
     "source [dict get $choice source], pick [dict get $choice name]"
 
 # The stage-1 bench of the primitives feeds M1N from the bias loop of

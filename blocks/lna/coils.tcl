@@ -1,9 +1,10 @@
 # LNA coils
 
-# Width and space of every coil on TopMetal2, um, and the turns of Ld
+# Width and space of every coil on TopMetal2, um, and the turn counts
+# that Ld may take
 set lna_coil_width 20.0
 set lna_coil_space 2.0
-set lna_secondary_turns 4
+set lna_secondary_turns {2 3 4 5}
 
 # Lg and Ld drawn concentric: coils side by side reach k 0.041 at the
 # least gap, under the sizing's k. Lg runs from the input (LA) to the
@@ -14,7 +15,8 @@ set lna_coupling_sign -1
 
 # Coils of the amplifier from the sizes file: L1, L2 and L3 with the
 # least resistance for their inductance, and the transformer with the
-# primary of least resistance that leaves room for the secondary
+# primary of least resistance that leaves room for a secondary, and the
+# secondary of least resistance inside it
 proc lna_coils {sizes} {
     set common [list -w $::lna_coil_width -s $::lna_coil_space]
     set coils [dict create]
@@ -34,14 +36,25 @@ proc lna_coils {sizes} {
     foreach entry [lsort -real -index 0 $primaries] {
         set coil [lindex $entry 1]
         set primary [concat $common [list -dout [mandrel::geom::um [dict get $coil dout]] -turns [dict get $coil turns]]]
-        if {[catch {mandrel::transformer_for -form concentric -k $k -primary $primary \
-                -secondary [list -l [dict get $sizes Ld] -s $::lna_coil_space -turns $::lna_secondary_turns]} pair]} {
-            lappend reasons "[dict get $coil turns] turns: $pair"
+        # Of the secondaries that meet k inside this primary, the one of
+        # least resistance
+        set best ""
+        foreach turns $::lna_secondary_turns {
+            if {[catch {mandrel::transformer_for -form concentric -k $k -primary $primary \
+                    -secondary [list -l [dict get $sizes Ld] -s $::lna_coil_space -turns $turns]} pair]} {
+                lappend reasons "[dict get $coil turns] and $turns turns: $pair"
+                continue
+            }
+            if {$best eq "" || [dict get $pair secondary r] < [dict get $best secondary r]} {
+                set best $pair
+            }
+        }
+        if {$best eq ""} {
             continue
         }
-        dict set coils Lg [dict get $pair primary]
-        dict set coils Ld [dict get $pair secondary]
-        dict set coils pair $pair
+        dict set coils Lg [dict get $best primary]
+        dict set coils Ld [dict get $best secondary]
+        dict set coils pair $best
         return $coils
     }
     error "lna: no concentric transformer for Lg and Ld at k $k ([join $reasons {; }])"

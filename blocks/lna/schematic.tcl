@@ -4,9 +4,11 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root mandrel]
 package require mandrel
 mandrel::kit::use ihp-sg13g2
-source [file join $root blocks lna sizes.tcl]
-source [file join $root blocks lna coils.tcl]
+# Arguments: the folder to write into, and a sizes file other than the
+# block's own (a study's variant)
 set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root blocks lna]}]
+source [expr {$argc > 1 ? [lindex $argv 1] : [file join $root blocks lna sizes.tcl]}]
+source [file join $root blocks lna coils.tcl]
 
 # Pin offsets of the symbols, from the kit's sg13g2_pr symbols and bias.sym
 set pins {

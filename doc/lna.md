@@ -4,7 +4,7 @@ The LNA amplifies 2.4 to 5.4 GHz from a 50 ohm source into a 50 ohm load on a 1.
 
 The schematic is `blocks/lna/lna.sch`. `blocks/lna/schematic.tcl` writes it from the sizes file `blocks/lna/sizes.tcl`, which `make sizes` writes from the sizing, so no value on the sheet is typed by hand. The same script writes `blocks/lna/coupling.spice`, the coupling card of the drawn transformer, and xschem writes `blocks/lna/lna.spice` from the sheet with the kit's symbols. `make netlists` rebuilds all three under `build/netlists`, where signoff compares them with the committed copies, and `make lna-netlist` writes the committed copies. The layout is not drawn yet.
 
-The design does not meet the specification yet. The schematic misses S11, NF, S21 at slow_hot and NF minus NFmin, all at the upper band edge, and the closure of these rows is the next step of the design (see Figures).
+On the schematic the design meets every binding row of the specification at the three corners, and the project's goals beside them (NF at most 4.0 dB, S11 at most -12 dB and S21 at least 12 dB at the worst corner). The closure study below records how the sizing got there. The post-layout rows stay open until the layout is drawn and extracted.
 
 ## Ports
 
@@ -21,21 +21,21 @@ The input pad sees L1 with C1 across it, a shunt resonator at 3.6 GHz. Lg runs f
 
 | Device | Kind | Size at the sizes file |
 |---|---|---|
-| M1N | sg13_lv_nmos, rfmode=1 | 10 fingers of 6 um, l 0.13 um |
-| M1P | sg13_lv_pmos, rfmode=1 | 15 fingers of 10 um, l 0.13 um |
+| M1N | sg13_lv_nmos, rfmode=1 | 14 fingers of 6 um, l 0.13 um |
+| M1P | sg13_lv_pmos, rfmode=1 | 21 fingers of 10 um, l 0.13 um |
 | MD1 | sg13_lv_nmos, rfmode=1 | 2 fingers of 6 um (M1N's finger) |
-| MPR, MPC | sg13_lv_pmos | 13 and 1 fingers of 7.5 um, l 0.5 um |
+| MPR, MPC | sg13_lv_pmos | 9 and 1 fingers of 7.5 um, l 0.5 um |
 | MND, MNS | sg13_lv_nmos | 8 um, l 2 um |
 | M2, M3 | sg13_lv_nmos, rfmode=1 | 100 fingers of 1.35 um, l 0.13 um |
 | MD2, M3R | sg13_lv_nmos, rfmode=1 | 4 fingers of 1.35 um |
 | Rf | rppd | 10 kohm (w 0.5 um, l 19.42 um) |
 | Rfeed1, Rfeed2 | rhigh | 200 kohm (w 0.5 um, l 61.7 um) |
-| R3 | rppd | 150 ohm (w 4 um, l 2.04 um) |
-| C1 | cap_rfcmim | 355 fF |
-| Cgn, Cgp | cap_rfcmim | 3.81 pF each, ten times Cgs + Cgd of the pair |
-| Cc | cap_rfcmim | 5.19 pF |
+| R3 | rppd | 300 ohm (w 4 um, l 4.35 um) |
+| C1 | cap_rfcmim | 683 fF |
+| Cgn, Cgp | cap_rfcmim | 5.25 pF each, ten times Cgs + Cgd of the pair |
+| Cc | cap_rfcmim | 5.28 pF |
 | Ccas | cap_rfcmim | 3.04 pF, ten times Cgs + Cgd of M3 |
-| Cout | cap_rfcmim | 2 pF (first cut) |
+| Cout | cap_rfcmim | 2 pF (the plan's first cut) |
 | Cb1 | cap_cmim | 2 pF |
 
 Every RF device is written as single fingers times m with rfmode=1, the form that gives the gate resistance of its extracted fingers (design review G1 and R2). The MIMs in the signal path are the kit's RF MIM, whose model carries the bottom plate's capacitance to the substrate. Each MIM is one square plate whose side gives the sized capacitance from the kit's area and perimeter terms.
@@ -46,13 +46,13 @@ The coils are the kit's inductor2 devices with the w, s, d and nr_r that the spi
 
 | Coil | L (nH) | w (um) | d (um) | Turns | Outer (um) | R at 5.4 GHz, typical (ohm) |
 |---|---|---|---|---|---|---|
-| L1 | 5.50 | 20 | 174.97 | 4 | 346.97 | 5.24 |
-| Lg | 5.14 | 20 | 275.33 | 3 | 403.33 | 5.09 |
-| Ld | 1.63 | 3.3 | 51.44 | 4 | 89.84 | 8.72 |
+| L1 | 4.27 | 20 | 134.60 | 4 | 306.60 | 4.46 |
+| Lg | 2.47 | 20 | 278.65 | 2 | 362.65 | 3.25 |
+| Ld | 1.38 | 6.32 | 43.00 | 4 | 105.56 | 4.85 |
 | L2 | 2.00 | 20 | 112.80 | 3 | 240.80 | 2.74 |
 | L3 | 6.00 | 20 | 190.73 | 4 | 362.73 | 5.55 |
 
-The sizing asks for k of 0.0657 between Lg and Ld, more than coils side by side reach (0.041 at the least gap, design review P2). The transformer is therefore concentric, with Ld inside Lg. `mandrel::transformer_for -form concentric` keeps Lg and bisects the width of a four-turn Ld, whose diameter is set for its inductance at each width, until k is met. That gives Ld its 3.3 um width and a resistance 1.7 times Lg's. Lg takes three turns, the fewest-resistance count that leaves room for Ld.
+The sizing asks for k of 0.0824 between Lg and Ld, more than coils side by side reach (0.041 at the least gap, design review P2). The transformer is therefore concentric, with Ld inside Lg. `mandrel::transformer_for -form concentric` keeps Lg and bisects the width of Ld, whose diameter is set for its inductance at each width, until k is met. `blocks/lna/coils.tcl` tries Ld with 2 to 5 turns inside the primary of least resistance that leaves room, and keeps the secondary of least resistance. That gives Ld four turns of 6.32 um and a resistance 1.5 times Lg's. Lg takes two turns. The sizing's deck carries these drawn resistances, not the 20 um first cuts (Ld's first cut is 2.0 ohm).
 
 Lg is wound from `in` (LA) to the gate MIMs (LB), and Ld from o1 (LA) to Cc (LB). With these ends the inverter's drain current flows through Ld against the gate current in Lg, so the mutual inductance must be negative from LA to LB for the transformer to add a positive Rs,TF, as a source inductor would. The generator chooses Ld's winding for that sign, and the card reads k = -0.065679.
 
@@ -74,99 +74,158 @@ The six source impedances of the fit are 25 ohm, 100 ohm, 50 ohm with +j50 and -
 
 ## Figures
 
-All figures below are from `signoff run signoff/lna.toml` on the schematic (2026-12-24, SIGNOFF OPEN).
+All figures below are from `signoff run signoff/lna.toml` on the schematic of the closed sizing (2026-12-24, the run of this section; SIGNOFF FAIL only because the four `/schematic` rows and two fault rows of `signoff/pending` had nothing left under them, which the pending list now drops).
 
-| Row | Limit | typical | slow_hot | fast_cold |
-|---|---|---|---|---|
-| S11, worst in band (dB) | at most -10 | -3.09 | -3.09 | -3.09 |
-| NF, worst in band (dB) | at most 4.5 | 4.45 | 5.30 | 3.62 |
-| S21, least in band (dB) | at least 10 | 11.66 | 9.68 | 13.58 |
-| Supply current (mA) | at most 8 | 7.07 | 6.98 | 7.17 |
-| NF minus NFmin, worst in band (dB) | at most 0.5 | 2.12 | 2.21 | 1.95 |
-| Fit at 50 ohm against the direct run (dB) | at most 0.2 | 0.0000 | 0.0003 | 0.0000 |
-| `.ac` with scikit-rf against `.sp` (dB) | at most 0.05 | 4.6e-10 | 2.7e-10 | 2.3e-10 |
-| mu, least from 10 MHz to 20 GHz (stretch) | at least 1 | 1.000009 | 1.000017 | 1.000004 |
-| S21 ripple in band (dB, stretch) | at most 1 | 5.32 | 6.15 | 4.32 |
-| IIP3 (dBm, stretch) | at least -12 | not measured | not measured | not measured |
+| Row | Limit | Goal | typical | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| S11, worst in band (dB) | at most -10 | -12 | -20.32 | -16.60 | -16.84 |
+| NF, worst in band (dB) | at most 4.5 | 4.0 | 2.55 | 3.24 | 1.93 |
+| S21, least in band (dB) | at least 10 | 12 | 14.37 | 12.92 | 15.64 |
+| Supply current (mA) | at most 8 | | 6.88 | 6.79 | 6.97 |
+| NF minus NFmin, worst in band (dB) | at most 0.5 | | 0.31 | 0.39 | 0.23 |
+| Fit at 50 ohm against the direct run (dB) | at most 0.2 | | 0.0000 | 0.0000 | 0.0000 |
+| `.ac` with scikit-rf against `.sp` (dB) | at most 0.05 | | 2.6e-9 | 3.0e-9 | 2.2e-9 |
+| mu, least from 10 MHz to 20 GHz (stretch) | at least 1 | | 1.000009 | 1.000017 | 1.000004 |
+| S21 ripple in band (dB, stretch) | at most 1 | | 3.22 | 3.30 | 3.12 |
+| IIP3 (dBm, stretch) | at least -12 | | not measured | not measured | not measured |
 
-Every worst point of S11, NF, S21 and the gap is at 5.4 GHz. Rows S11, NF, S21 and NF minus NFmin miss, and the supply current and the two agreement rows are met. mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S11| and |S22| near 1, so that row says little about the band.
+Every binding row and every goal is met at every corner. The worst S11 is at 5.4 GHz (typical, slow_hot) and 2.4 GHz (fast_cold), and the worst NF at 5.4 GHz. NF minus NFmin is worst at 2.4 GHz, where Zopt of the amplifier is 94 + j41 ohm at slow_hot. The ripple of the stretch row is S21 falling from 2.4 to 5.4 GHz: the two peaks of the method's gain response (the paper's section III-B) are not placed yet. S22 is not a row of the specification; it is -3.6 to -12.6 dB over the band (closure study), and the output has no matching beyond Cout.
+
+mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S11| and |S22| near 1. The closure study takes mu also from 1 to 20 GHz, away from that end: its least is 1.29, 1.33 and 1.19 at typical, slow_hot and fast_cold.
 
 | Operating point | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Stage 1 current (mA) | 3.083 | 3.063 | 3.090 |
-| M2 current (mA) | 3.055 | 2.989 | 3.137 |
-| VDS - VDSsat of M1N (mV) | 309 | 252 | 363 |
-| VDS - VDSsat of M1P (mV) | 407 | 435 | 391 |
+| Stage 1 current (mA) | 3.078 | 3.063 | 3.077 |
+| M2 current (mA) | 3.055 | 2.990 | 3.137 |
+| VDS - VDSsat of M1N (mV) | 374 | 320 | 423 |
+| VDS - VDSsat of M1P (mV) | 392 | 418 | 378 |
 | VDS - VDSsat of M2 (mV) | 113 | 123 | 102 |
-| VDS - VDSsat of M3 (mV) | 675 | 637 | 715 |
+| VDS - VDSsat of M3 (mV) | 674 | 636 | 715 |
 
-M2 carries its 3 mA within 4.6%, so Cc keeps the inverter's output voltage off M2's gate (design review O2). The least headroom is 102 mV, on M2 at fast_cold (design review O1).
+The least headroom is 102 mV, on M2 at fast_cold (design review O1).
 
 ### Noise parameters
 
-The fitted noise parameters agree with ngspice's own `.sp` noise parameters, referred to a 290 K source, within 0.001 dB on NFmin and 0.01 ohm on Rn at every corner and at 2.4, 3.6 and 5.4 GHz (`blocks/lna/study/noise_parameters.txt`, written by `blocks/lna/study/noise_parameters.tcl` after the signoff run of 2026-12-24).
+The fitted noise parameters agree with ngspice's own `.sp` noise parameters, referred to a 290 K source, within 0.001 dB on NFmin and 0.01 ohm on Rn at every corner and at 2.4, 3.6 and 5.4 GHz (`blocks/lna/study/noise_parameters.txt`, written by `blocks/lna/study/noise_parameters.tcl` after the signoff run above).
 
 | Corner | GHz | NF at 50 ohm (dB) | NFmin, fit (dB) | NFmin, `.sp` (dB) | Rn, fit (ohm) | Zopt, fit (ohm) | Zopt, `.sp` (ohm) |
 |---|---|---|---|---|---|---|---|
-| typical | 2.4 | 1.595 | 1.299 | 1.299 | 14.82 | 109.3 - j21.5 | 109.3 - j21.5 |
-| typical | 3.6 | 1.765 | 1.671 | 1.671 | 11.39 | 57.6 - j21.9 | 57.6 - j21.9 |
-| typical | 5.4 | 4.449 | 2.332 | 2.332 | 75.61 | 247.0 - j125.5 | 247.0 - j125.5 |
-| slow_hot | 2.4 | 2.075 | 1.714 | 1.714 | 19.72 | 114.7 - j11.9 | 114.7 - j11.9 |
-| slow_hot | 3.6 | 2.233 | 2.162 | 2.163 | 14.37 | 59.1 - j16.4 | 59.1 - j16.4 |
-| slow_hot | 5.4 | 5.303 | 3.097 | 3.096 | 98.06 | 287.9 - j39.2 | 288.4 - j39.5 |
-| fast_cold | 2.4 | 1.162 | 0.939 | 0.939 | 10.48 | 101.9 - j28.0 | 101.9 - j28.0 |
-| fast_cold | 3.6 | 1.339 | 1.228 | 1.228 | 8.58 | 55.0 - j26.9 | 55.0 - j26.9 |
-| fast_cold | 5.4 | 3.617 | 1.671 | 1.671 | 56.24 | 179.1 - j163.7 | 179.1 - j163.7 |
+| typical | 2.4 | 1.783 | 1.468 | 1.468 | 16.34 | 101.0 + j31.9 | 101.0 + j31.9 |
+| typical | 3.6 | 2.038 | 1.852 | 1.852 | 8.77 | 34.6 + j18.9 | 34.6 + j18.9 |
+| typical | 5.4 | 2.549 | 2.497 | 2.497 | 17.67 | 65.3 - j5.0 | 65.3 - j5.1 |
+| slow_hot | 2.4 | 2.338 | 1.944 | 1.944 | 21.57 | 93.7 + j41.3 | 93.6 + j41.3 |
+| slow_hot | 3.6 | 2.653 | 2.358 | 2.358 | 11.67 | 32.2 + j21.3 | 32.2 + j21.3 |
+| slow_hot | 5.4 | 3.239 | 3.197 | 3.197 | 22.32 | 61.9 + j5.8 | 61.9 + j5.8 |
+| fast_cold | 2.4 | 1.281 | 1.053 | 1.053 | 11.56 | 104.0 + j20.8 | 104.0 + j20.7 |
+| fast_cold | 3.6 | 1.478 | 1.375 | 1.375 | 6.18 | 36.6 + j15.7 | 36.6 + j15.7 |
+| fast_cold | 5.4 | 1.931 | 1.844 | 1.844 | 13.40 | 65.1 - j17.1 | 65.1 - j17.1 |
 
-The noise match holds near 3.6 GHz, where the amplifier's Zopt is 55 to 59 ohm with a small reactance and NF lies within 0.1 dB of NFmin. Above 4.4 GHz Zopt rises to 179 to 288 ohm and Rn to 56 to 98 ohm, so NF at 5.4 GHz lies 2 dB over NFmin. The sizing's budget saw the same mismatch (4.91 dB at slow_hot and 5.4 GHz, design review S2), and the schematic adds 0.39 dB to it. At every corner the band's NF is met up to 5.0 GHz.
+Zopt circles 50 ohm over the band: above it at the lower edge, below it at the centre and close to it at the upper edge, where NF lies within 0.09 dB of NFmin.
 
 ### Input-width faults
 
-The three input-width faults halve the finger widths of M1N and M1P in a copy (`tests/faults/lna_input_width_halved.patch`, which leaves the finger counts and the bias loop as sized, so the stage-1 current halves with the width). None is caught, because their rows already miss on the clean schematic, and signoff then reports that the fault can catch nothing. The halved pair reads better than the sized one (signoff sim of the patched copy, 2026-12-24).
+The three input-width faults halve the finger widths of M1N and M1P in a copy (`tests/faults/lna_input_width_halved.patch`, which leaves the finger counts and the bias loop as sized, so the stage-1 current halves with the width). On the closed design two of them are caught and one is not (signoff run above).
 
-| Row | Clean schematic, worst | Input pair halved, worst |
-|---|---|---|
-| NF (dB) | 5.30 at slow_hot | 3.67 at slow_hot |
-| S11 (dB) | -3.09 at typical | -4.52 at fast_cold |
-| NF minus NFmin (dB) | 2.21 at slow_hot | 1.54 at slow_hot |
-| S21 (dB) | 9.68 at slow_hot | 11.11 at slow_hot |
-| Supply current (mA) | 7.17 at fast_cold | 5.44 at fast_cold |
+| Fault | Row | Clean schematic, worst | Input pair halved, worst | Verdict |
+|---|---|---|---|---|
+| `input_width_halved_s11` | S11 (dB) | -16.60 at slow_hot | -4.45 at slow_hot | caught |
+| `input_width_halved_noise_match` | NF minus NFmin (dB) | 0.39 at slow_hot | 1.40 at slow_hot | caught |
+| `input_width_halved_nf` | NF (dB) | 3.24 at slow_hot | 3.99 at slow_hot | not caught |
 
-The three entries stay in `signoff/pending` as `lna:faults:input_width_halved_*` with these figures. That a narrower, lower-current pair reads 1.6 dB better at the upper edge points at the input's width and current as a lever of the closure.
+The halved pair raises NF by 0.75 dB at slow_hot, and 3.99 dB stays within the row's 4.5 dB, so `spec:nf` cannot catch the fault without making the design worse. The entry stays in `signoff/pending` as `lna:faults:input_width_halved_nf` with its figure (the architecture's sign-off section foresaw that NF moves less than NF minus NFmin). The halved pair also reads S21 10.54 dB at slow_hot.
 
 ### Sign and size of the coupling
 
-`blocks/lna/study/coupling.tcl` runs the input at 5.4 GHz with the drawn card, the card with its sign reversed, the card at 1.5 times k and with no coupling (`blocks/lna/study/coupling.txt`, 2026-12-24). Re{Zin} and mu are at 5.4 GHz, and the least mu is over 10 MHz to 20 GHz.
+`blocks/lna/study/coupling.tcl` runs the input at 5.4 GHz with the drawn card, the card with its sign reversed, the card at 1.5 times k and with no coupling (`blocks/lna/study/coupling.txt`, 2026-12-24, on the closed design). Re{Zin} and mu are at 5.4 GHz, and the least mu is over 10 MHz to 20 GHz.
 
-| Card | Corner | S11 at 5.4 GHz (dB) | mu at 5.4 GHz | Least mu | Re{Zin} at 5.4 GHz (ohm) |
-|---|---|---|---|---|---|
-| k = -0.0657, as drawn | typical | -3.09 | 2.169 | 1.000 | 211.4 |
-| | slow_hot | -3.09 | 2.072 | 1.000 | 277.4 |
-| | fast_cold | -3.09 | 2.280 | 1.000 | 134.2 |
-| k = +0.0657, sign reversed | typical | +0.11 | -0.828 | -1.926 | -13.8 |
-| | slow_hot | -0.62 | 1.883 | -1.421 | 268.7 |
-| | fast_cold | +1.04 | -2.066 | -2.147 | -59.8 |
-| k = -0.0985, 1.5 times | typical | -3.71 | 2.182 | 1.000 | 214.3 |
-| | slow_hot | -3.58 | 2.078 | 1.000 | 245.9 |
-| | fast_cold | -3.92 | 2.308 | 1.000 | 158.8 |
-| no coupling | typical | -1.54 | 2.086 | -0.356 | 151.2 |
-| | slow_hot | -1.90 | 2.044 | 1.000 | 344.1 |
-| | fast_cold | -1.01 | 2.025 | -1.926 | 51.2 |
+| Card | Corner | S11 at 5.4 GHz (dB) | mu at 5.4 GHz | Least mu | Re{Zin} at 5.4 GHz (ohm) | Worst S11 in band (dB) |
+|---|---|---|---|---|---|---|
+| k = -0.0824, as drawn | typical | -20.32 | 1.506 | 1.000 | 58.9 | -20.32 |
+| | slow_hot | -16.60 | 1.479 | 1.000 | 57.7 | -16.60 |
+| | fast_cold | -24.52 | 1.539 | 1.000 | 55.8 | -16.84 |
+| k = +0.0824, sign reversed | typical | -3.83 | 1.283 | -1.360 | 21.6 | -3.83 |
+| | slow_hot | -7.05 | 1.393 | -1.204 | 47.1 | -7.05 |
+| | fast_cold | -0.62 | 0.544 | -1.445 | 2.9 | -0.62 |
+| k = -0.1237, 1.5 times | typical | -15.30 | 1.514 | 1.000 | 58.0 | -15.30 |
+| | slow_hot | -13.33 | 1.484 | 1.000 | 54.1 | -13.33 |
+| | fast_cold | -17.92 | 1.552 | 1.000 | 59.1 | -15.64 |
+| no coupling | typical | -13.17 | 1.468 | -0.989 | 50.7 | -13.17 |
+| | slow_hot | -16.90 | 1.459 | 1.000 | 61.2 | -16.90 |
+| | fast_cold | -9.46 | 1.468 | -1.331 | 36.8 | -9.46 |
 
-With the sign reversed, S11 rises above 0 dB at typical and fast_cold, Re{Zin} turns negative and mu falls below zero, so the amplifier can oscillate (design review O4). With the drawn sign, Re{Zin} at 5.4 GHz rises from the uncoupled value at every corner but slow_hot, and from k to 1.5 k it rises at typical (211.4 to 214.3 ohm) and fast_cold (134.2 to 158.8 ohm) and falls at slow_hot (277.4 to 245.9 ohm). The input at 5.4 GHz lies near the parallel resonance of the gate path (Im{Zin} of 41 to 137 ohm), where Re{Zin} is not a clean measure of Rs,TF. The uncoupled amplifier already has a least mu below 1 at typical and fast_cold, and the drawn coupling brings it back to 1.
+With the sign reversed, mu falls below zero at every corner, and at fast_cold Re{Zin} at 5.4 GHz falls to 2.9 ohm, so the amplifier can oscillate (design review O4). Without coupling mu falls below zero at typical and fast_cold: the transformer's series feedback is what keeps the amplifier stable above the band, besides matching it. Re{Zin} at the pad is not a clean measure of Rs,TF here, because the ladder transforms it: from k to 1.5 k it moves by -0.9, -3.6 and +3.3 ohm at the three corners.
 
-## Rows that miss
+## Closure
 
-| Row | Worst on the schematic | Where |
+The first schematic missed S11, NF at slow_hot, S21 at slow_hot and NF minus NFmin, all at 5.4 GHz. Every change below went through the sizing (`sizing/settings.tcl`, `sizing/sizing.tcl`, `sizing/budget.tcl`, `sizing/design.sp`), and the sizes file and the schematic were rebuilt from it with `make sizes` and `make lna-netlist`. Attempts 1 to 3 try values of the sizes file on a copy: `blocks/lna/study/closure.tcl -set` writes a variant of the sizes file into its work folder, draws it with `blocks/lna/schematic.tcl`, has xschem write the netlist and runs `blocks/lna/study/closure.sp` (the band's S-parameters, the `.sp` noise figure and NFmin referred to 290 K, the supply current and mu) at the three corners. Its figures agree with the signoff run of the same schematic to the last digit printed (attempt 0 and attempt 8).
+
+### Why the first schematic missed
+
+Zin and the amplifier's Zopt* tracked each other at every frequency, which is what the method's dual feedback is for, but both rose from about 50 ohm at 2.4 GHz to 211 to 277 ohm at 5.4 GHz. Taken apart at the gates, the input without the ladder showed a nearly constant reactance of -60 to -88 ohm over the band, not that of Cgs + Cgd: at 2.4 GHz the capacitive path's Miller term makes the gates look like 0.9 to 1.3 pF, at 5.4 GHz like 0.33 to 0.49 pF. Eq. 22 resonates Lg with Cgs + Cgd (380 fF) at 3.6 GHz, so Lg (5.14 nH) added +174 ohm at 5.4 GHz where -75 ohm were left to cancel. The series branch also had a Q of 2.3 at 3.6 GHz against about 1.7 for a second-order Butterworth of the band's 83% bandwidth, and the shunt resonator's L1 = z0^2 (Cgs + Cgd) gave it a Q of 0.4.
+
+### Attempts
+
+| # | Change (run) | typical S11 / NF / S21 | slow_hot S11 / NF / S21 | fast_cold S11 / NF / S21 | NF - NFmin, worst | Verdict |
+|---|---|---|---|---|---|---|
+| 0 | first schematic (signoff run, 2026-12-24) | -3.09 / 4.45 / 11.66 | -3.09 / 5.30 / 9.68 | -3.09 / 3.62 / 13.58 | 2.21 | misses S11, NF, S21, gap |
+| 1 | ladder alone: L1 4.87 nH, C1 535 fF, Lg 2.90 nH from the gates' impedance taken apart above (`closure.tcl -set "L1 4.87e-9 C1 5.35e-13 Lg 2.9e-9"`) | -13.73 / 2.15 / 14.94 | -13.36 / 2.77 / 13.56 | -13.64 / 1.61 / 16.12 | 0.71 at slow_hot, 2.4 GHz | gap misses at the lower edge |
+| 2 | ladder and k searched for the least cost over S11, NF, S21 and the gap (Nelder-Mead on closure runs, 70 runs; best L1 3.82 nH, C1 567 fF, Lg 3.72 nH, k 0.0647) | -9.98 / 2.69 / 14.75 | -9.56 / 3.38 / 13.16 | -9.92 / 2.08 / 15.88 | 0.53 at slow_hot | no ladder meets S11 and the gap together with this pair |
+| 3 | pair widened at the same current, 14 and 21 fingers with MPR of 9 units, ladder searched again (`closure.tcl -set` with M1N, M1P, MPR, L1 3.9e-9, C1 6.66e-13, Lg 2.721e-9) | -15.42 / 2.55 / 13.97 | -14.47 / 3.25 / 12.63 | -13.79 / 1.94 / 15.11 | 0.36 at slow_hot | every row met; taken into the sizing |
+| 4 | sizing: width picked at 2.4 GHz, ladder fitted on the deck's input, Ld from eq. 27's f0,IF of the fitted ladder (0.95 nH, k 0.1055) | -22.13 / 2.72 / 11.62 | -23.39 / 3.39 / 10.41 | -19.41 / 2.08 / 12.71 | 0.49 at slow_hot | S21 at slow_hot 0.4 dB over the row, under the goal |
+| 5 | Ld tuned at 5.4 GHz (1.84 nH), the drawn coils' resistance and the kit's RF MIM at the gates in the deck | -17.87 / 2.52 / 14.32 | -15.12 / 3.28 / 12.92 | -13.03 / 1.86 / 15.52 | 0.35 at slow_hot | \|S11\| 1.021 at 6.5 GHz, mu -0.90 at fast_cold |
+| 6 | Ld tuned at 5.8 GHz (1.60 nH) | -23.26 / 2.48 / 13.80 | -18.31 / 3.16 / 12.45 | -18.25 / 1.88 / 14.96 | 0.43 at slow_hot | mu 0.996 at 6.9 GHz, fast_cold |
+| 7 | Ld tuned at 6.2 GHz (1.38 nH), R3 300 ohm, fit's gap bound 0.3 dB | -27.18 / 2.50 / 14.43 | -20.27 / 3.15 / 13.03 | -21.94 / 1.91 / 15.67 | 0.49 at slow_hot, 2.4 GHz | stable; gap 0.01 dB under the row |
+| 8 | fit's gap bound 0.2 dB (committed; signoff run above) | -20.32 / 2.55 / 14.37 | -16.60 / 3.24 / 12.92 | -16.84 / 1.93 / 15.64 | 0.39 at slow_hot, 2.4 GHz | every row and goal met, stable |
+
+Side runs of the study, each one change on the design of the attempt named:
+
+| Change | Result |
+|---|---|
+| attempt 3 with no coupling (`-k 0`) | S11 -3.90 dB at fast_cold, 5.4 GHz: the transformer carries the upper band's match |
+| attempt 3 with k doubled (`-k -0.13`) | S11 -12.95 dB, S21 11.60 dB at slow_hot |
+| attempt 1 with 8 and 12 fingers (current 2.6 mA) | gap 1.06 dB, S11 -8.72 dB |
+| attempt 6 with L2 at 1.5 and 1.0 nH | stable; S21 at slow_hot 11.90 and 11.01 dB |
+| attempt 6 with Ld 1.40 nH and R3 220 or 300 ohm | stable; S21 at slow_hot 12.57 and 13.01 dB |
+| attempt 6 with L3 8 nH | S21 at slow_hot 11.86 dB with Ld 1.40 nH |
+| attempt 8 with no coupling at slow_hot | NF 3.20 dB against 3.24 dB: the transformer adds no noise |
+
+### What the sizing does now
+
+- The width is picked for Re{Zopt*} of 50 ohm at the lower band edge, not the centre: 14 and 21 fingers (84 and 210 um), hand 49.9 ohm at 2.4 GHz. The narrower pair of the centre pick left Zopt of the amplifier at 155 ohm at 2.4 GHz and the gap over 0.5 dB for every ladder that matched (attempts 1 and 2).
+- MPR's unit count follows the width for 3 mA: 9 units, from the loop's simulated ratio (0.949 at 13 units and 10 fingers).
+- The ladder is fitted on the simulated input. `sizing/design.sp` runs the sized amplifier with Lg coupled to Ld and the gate MIMs as drawn; the fit moves Lg, adds L1 with C1 across it at the pad, and takes the ladder with the least worst S11 over the band and the three corners among those whose NF - NFmin stays under 0.2 dB and NF under 4.0 dB, with the noise carried through the ladder's coils in the chain form. The drain side follows and the input is run again until the fit returns a ladder already run (three rounds). Eq. 22 is its start.
+- Ld tunes out CL at 6.2 GHz (eq. 28), above the band: at 5.4 and 5.8 GHz the inverter's load turned inductive just above the band, where Cgd made Re{Zin} negative at fast_cold (attempts 5 and 6).
+- R3 is 300 ohm, twice the plan's first cut.
+- The decks carry the drawn coils' resistance, and the stage-2 characterisation the drawn L2 and L3.
+
+| Value | First schematic | Closed |
 |---|---|---|
-| S11 | -3.09 dB | 5.4 GHz, every corner |
-| NF | 5.30 dB | 5.4 GHz, slow_hot |
-| S21 | 9.68 dB | 5.4 GHz, slow_hot |
-| NF minus NFmin | 2.21 dB | 5.4 GHz, slow_hot |
-| S21 ripple (stretch) | 6.15 dB | slow_hot |
+| M1N, M1P | 10 x 6 um, 15 x 10 um | 14 x 6 um, 21 x 10 um |
+| MPR | 13 units | 9 units |
+| L1, C1 | 5.50 nH, 355 fF | 4.27 nH, 683 fF |
+| Lg | 5.14 nH, 3 turns | 2.47 nH, 2 turns |
+| Ld | 1.63 nH, 4 turns of 3.3 um | 1.38 nH, 4 turns of 6.32 um |
+| M, k | 0.190 nH, 0.0657 | 0.152 nH, 0.0824 |
+| Cgn, Cgp | 3.81 pF | 5.25 pF |
+| Cc | 5.19 pF | 5.28 pF |
+| R3 | 150 ohm, l 2.04 um | 300 ohm, l 4.35 um |
 
-Each stands in `signoff/pending` with its figure. The closure on the schematic takes these rows at the three corners before the layout is drawn.
+### Crossings
+
+`blocks/lna/study/closure.tcl -crossings 1` runs the same schematic once, outside CI, at seven points off the specification's corners (2026-12-24). `models/inductor2_high.lib` and `models/inductor2_low.lib` hold the coils on the high and the low TopMetal2 sheet at every temperature; elsewhere the sheet follows the temperature. The bias block is on the schematic, so its reference moves with the point.
+
+| Point | MOS | Temp (C) | VDD (V) | R, C | Coils | S11 (dB) | NF (dB) | S21 (dB) | NF - NFmin (dB) | Supply (mA) | Stage 1 (mA) | mu |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss | -40 | 1.2 | wcs | by temperature | -16.25 | 1.87 | 15.96 | 0.28 | 6.75 | 2.99 | 1.000 |
+| ss_hot_1v08 | ss | 85 | 1.08 | wcs | by temperature | -16.52 | 3.27 | 12.66 | 0.39 | 6.80 | 3.09 | 1.000 |
+| ff_hot_1v08 | ff | 85 | 1.08 | bcs | by temperature | -17.99 | 3.29 | 12.55 | 0.32 | 7.05 | 3.20 | 1.000 |
+| ss_bcs_hot | ss | 85 | 1.2 | bcs | low sheet | -18.46 | 3.06 | 15.67 | 0.23 | 9.14 | 4.16 | 1.000 |
+| ff_wcs_cold | ff | -40 | 1.2 | wcs | high sheet | -19.26 | 2.66 | 13.13 | 0.19 | 5.33 | 2.33 | 1.000 |
+| slow_hot_low | ss | 85 | 1.2 | wcs | low sheet | -17.65 | 3.38 | 13.59 | 0.29 | 6.81 | 3.06 | 1.000 |
+| fast_cold_high | ff | -40 | 1.2 | bcs | high sheet | -17.22 | 2.36 | 15.23 | 0.13 | 6.96 | 3.08 | 1.000 |
+
+Every RF row holds at every crossing. The supply current passes 8 mA at ss with bcs passives and 85 C (9.14 mA): the bias block's VGS/R reference follows the transistors' corner and adds rppd's low sheet there, so the stage currents rise 35% (design review X1, `doc/bias.md`). It stands in `signoff/pending` as `mandrel:crossings:lna` with its figure, beside `mandrel:crossings:bias`. At ff with wcs and -40 C the stage currents fall to 2.33 mA and the RF rows still hold.
 
 ## Not yet covered
 
-The linearity bench (IIP3) is not written. The layout, its extraction and the faults that need it (`secondary_opened`) are not built. The crossings of the LNA have not been run. L2, L3, R3 and Cout are still the plan's first cuts.
+The linearity bench (IIP3) is not written. The layout, its extraction and the faults that need it (`secondary_opened`) are not built. L2, L3 and Cout are still the plan's first cuts, and the gain ripple of the stretch row is not closed.
