@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, and the rows P while the bias block was built. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, the rows P while the bias block was built, and the rows Z while the LNA's design was closed on its schematic. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 Most of the parts that carry the fixes are not built yet, so most rows are open. Each open row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements. A row is closed when its test or run passes on the part that carries the fix, and its status then names that run. A row that is closed for one part and open for another says both.
 
@@ -43,7 +43,7 @@ Findings
      - medium
      - M is a Neumann integral over the centre lines walked from LA to LB, and the card carries its sign.
      - ``mirror_flips``, ``reverse_first_flips`` and ``reverse_second_flips`` in ``tests/test_mutual.tcl``, ``side_ccw``, ``side_cw``, ``concentric_ccw`` and ``concentric_cw`` in ``tests/test_transformer.tcl``, the coupling bench, and Re{Zin} at 5.4 GHz rising with k.
-     - Closed for the generators. The coupling bench reads k = +0.029315 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-24). Run on the LNA schematic with the card's sign reversed (``blocks/lna/study/coupling.txt``, 2026-12-24): at 5.4 GHz S11 reads +0.11 dB and mu -0.83 at typical, and +1.04 dB and -2.07 at fast_cold, against -3.09 dB and 2.17 as drawn. Re{Zin} at 5.4 GHz is 211.4 ohm at k and 214.3 ohm at 1.5 k at typical, 134.2 and 158.8 ohm at fast_cold, and falls from 277.4 to 245.9 ohm at slow_hot, where the gate path is near its parallel resonance. Closed for the sign. Re{Zin} rises with k at two corners of three, and stays open for the closure.
+     - Closed for the generators. The coupling bench reads k = +0.029315 at typical through the extraction of a transformer whose secondary is drawn clockwise (``signoff run signoff/coupling.toml``, 2026-12-24). Closed for the sign on the closed LNA schematic (``blocks/lna/study/coupling.txt``, 2026-12-24): with the card's sign reversed S11 at 5.4 GHz reads -0.62 dB and mu falls to -1.45 at fast_cold, against -24.52 dB and a least mu of 1.000 as drawn. Re{Zin} at the pad does not rise with k, because the ladder transforms it (58.9 to 58.0 ohm at typical, 55.8 to 59.1 ohm at fast_cold from k to 1.5 k); S11 and mu stand in as the check of the sense. Closed on the schematic; open for the layout's extraction.
    * - O5, L3
      - NF is read with the source away from 290 K and with the load's noise counted.
      - medium
@@ -61,25 +61,25 @@ Findings
      - high
      - The input is sized from simulated noise parameters, and a third input-width fault is added at ``spec:noise_match``.
      - The agreement line of ``sizing/report.txt``, and the three input-width faults in CI.
-     - Closed for the sizing, where the hand Re{Zopt*} is 8.1% under ``.sp`` at 3.6 GHz (``make sizing``, 2026-12-24). The three input-width faults are entered and not caught, because NF, S11 and NF minus NFmin already miss on the clean schematic. The halved pair reads NF 3.67 dB, S11 -4.52 dB and NF minus NFmin 1.54 dB at worst, against 5.30, -3.09 and 2.21 dB for the sized pair (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open, listed as ``lna:faults:input_width_halved_*``.
+     - Closed for the sizing, where the hand Re{Zopt*} is 8.3% under ``.sp`` at 2.4 GHz, the pick's frequency (``make sizes``, 2026-12-24). On the closed schematic two input-width faults are caught: the halved pair reads S11 -4.45 dB and NF minus NFmin 1.40 dB at slow_hot. The third is not: NF rises by 0.75 dB to 3.99 dB, within the row (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``). Open for ``input_width_halved_nf``, listed in ``signoff/pending`` with its figure.
    * - B1
      - Lg is a third of the eq. 22 value, and C1 is drawn in series.
      - high
-     - Lg is derived from eq. 22 with the simulated Cgs + Cgd, and C1 is placed across L1.
+     - Lg and C1 start from eq. 22 with the simulated Cgs + Cgd, C1 is placed across L1, and the ladder is then fitted on the simulated input (Z1).
      - ``plan_c1_in_series_fails`` and ``plan_lg_2nH_fails`` in ``tests/test_sizing.tcl``, which fail the plan's values, and the noise bench at tt.
-     - Closed for the sizing, where Lg is 5.14 nH from eq. 22 and C1 is placed across L1 (``make sizing``, 2026-12-23). On the LNA schematic at tt, NF is 1.77 dB at 3.6 GHz, 0.09 dB over NFmin, and 4.45 dB at 5.4 GHz (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open for the band edge, with the closure.
+     - Closed. The fitted ladder is L1 4.27 nH with C1 683 fF across it and Lg 2.47 nH (``make sizes``, 2026-12-24). On the closed schematic at tt NF is 2.55 dB at worst, and NF minus NFmin 0.31 dB (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``).
    * - B2
      - k and M are two to five times too large, and the risk was stated in the wrong sense.
      - high
      - M is taken from eq. 31 with Cgs alone, and the transformer is drawn side by side at the spacing that the mutual-inductance calculation gives.
      - The Neumann integral against Maxwell's and Grover's formulas at three spacings each in ``tests/test_mutual.tcl``, the ``transformer_for`` cases of ``tests/test_transformer.tcl``, and S11 at tt.
-     - Closed for the sizing, with M of 0.1901 nH and k of 0.0293 (``make sizing``, 2026-12-24). Closed for the transformer generator, which places Lg and Ld 32.16 um apart for k = 0.02928 and M = 0.1901 nH. For the LNA's Ld of 1.63 nH the transformer is concentric, with Ld 3.3 um wide inside Lg, at k = -0.065679 (P2). Open for S11 at tt, which reads -3.09 dB at 5.4 GHz on the LNA schematic (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``).
+     - Closed for the sizing, with M of 0.1522 nH and k of 0.0824 (``make sizes``, 2026-12-24). Closed for the transformer generator; the LNA's transformer is concentric, Lg of two turns around Ld of four turns at 6.32 um, k = -0.082442 (P2). Closed on the schematic: S11 at tt reads -20.32 dB at worst (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``). Open for the layout.
    * - B4
      - NF at slow_hot is read low because the coil resistance lacks tc1 and the high sheet.
      - high
      - The coil model's resistance carries tc1 and the high sheet, and the NF budget is set at slow_hot.
      - ``hot_high_ratio``, ``factor_85`` and ``heat_alone`` in ``tests/test_spiral.tcl``, the R cases at 85 C of ``tests/test_inductor_model.tcl`` in ngspice, and the noise bench at slow_hot.
-     - Closed for the sizing's budget, which takes the coils at 1.59 times typical and reads 4.91 dB (``make sizing``, 2026-12-23). Closed for the coil model, whose resistance at 85 C is 1.20 times typical from tc1 and 1.59 times with the high sheet. The noise bench at slow_hot reads 5.30 dB at 5.4 GHz on the LNA schematic (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Open, with S2.
+     - Closed for the sizing's budget, which takes the drawn coils at 1.59 times typical and reads 3.51 dB (``make sizes``, 2026-12-24). Closed for the coil model, whose resistance at 85 C is 1.20 times typical from tc1 and 1.59 times with the high sheet. Closed on the schematic, where the noise bench at slow_hot reads 3.24 dB at worst (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``), and at the crossings with the low sheet at 85 C and the high sheet at -40 C (``blocks/lna/study/closure.tcl -crossings 1``, 2026-12-24). Open for the layout.
    * - B5
      - The CI time figure is not built up from runs.
      - medium
@@ -107,9 +107,9 @@ Findings
    * - S2
      - The sizing's noise budget at slow_hot and 5.4 GHz is 4.91 dB, over the 4.5 dB limit, mostly from noise mismatch. Zopt has a Q of 2.2 to 2.4, and Lg resonates at 3.6 GHz by eq. 22.
      - high
-     - None yet. The design closure on the LNA schematic takes NF at slow_hot first.
+     - The pair is picked at the lower band edge and the ladder is fitted on the simulated input for the least S11 with NF minus NFmin and NF bounded (Z1).
      - The noise budget of ``sizing/report.txt`` (``make sizing``, 2026-12-23), and the noise bench at slow_hot.
-     - Open. The LNA schematic reads 5.30 dB at slow_hot and 5.4 GHz, 0.39 dB over the budget, where Zopt is 288 - j39 ohm and NF lies 2.21 dB over NFmin (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). ``lna:spec:nf/schematic`` stays pending for the closure.
+     - Closed on the schematic. The budget reads 3.51 dB (``make sizes``, 2026-12-24), and the schematic 3.24 dB at slow_hot and 5.4 GHz with NF minus NFmin 0.39 dB at worst (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``). Open for the layout.
    * - S3
      - A stage-1 mirror diode of one 2 um finger gives 3.43 mA at typical where the pair is sized at 3 mA, because it does not match M1N's 6 um fingers.
      - medium
@@ -342,13 +342,13 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - high
      - None yet. The library's side-by-side sample keeps the first sizing's coils (Lg 5.14 nH, Ld 8.2 nH, k 0.0293). The LNA's design must choose the offset form, other coils or another stage 2.
      - The LNA schematic's S11 and noise benches, and the transformer drawn for the LNA.
-     - Closed for the drawing. ``mandrel::transformer_for -form concentric`` bisects the width of the inner coil, and the LNA's transformer is Lg of three turns around Ld of four turns at 3.3 um, k = -0.065679 (``tests/test_transformer.tcl``, ``blocks/lna/coupling.spice``). Ld's resistance is 8.72 ohm at 5.4 GHz, 1.7 times Lg's. Open for the closure, with S11.
+     - Closed for the drawing. ``mandrel::transformer_for -form concentric`` bisects the width of the inner coil, and ``blocks/lna/coils.tcl`` takes the secondary of least resistance of 2 to 5 turns: Lg of two turns around Ld of four turns at 6.32 um, k = -0.082442 (``blocks/lna/coupling.spice``). Ld's resistance is 4.85 ohm at 5.4 GHz, 1.5 times Lg's. Closed on the schematic (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``). Open for the layout.
    * - P3
      - With L2 between M2 and M3 the gate of the widened M2 shows 478 fF at 5.4 GHz in the circuit against 284 fF with its drain held, and -2.77 mS of conductance at typical.
      - high
      - Cc and Ld are derived from the in-circuit admittance. The negative conductance is a stability risk that the LNA must check.
      - The sizing report's load line, and the stability bench of the LNA.
-     - The sparam bench reads mu of at least 1.000004 from 10 MHz to 20 GHz at the three corners on the LNA schematic, closest to 1 at 10 MHz where the AC coupling leaves the ports nearly lossless (``signoff run signoff/lna.toml`` on the schematic, 2026-12-24, ``doc/lna.md``). Without the transformer's coupling mu falls to -0.36 at typical (``blocks/lna/study/coupling.txt``). Open for the layout and the crossings.
+     - The sparam bench reads mu of at least 1.000004 from 10 MHz to 20 GHz at the three corners on the closed schematic (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``), and the closure study 1.19 at least from 1 to 20 GHz. With Ld tuned at 5.4 GHz this conductance, with Cgd, turned Re{Zin} negative above the band (Z2). Without the transformer's coupling mu falls to -0.99 at typical and -1.33 at fast_cold (``blocks/lna/study/coupling.txt``). mu holds at the seven schematic crossings (``doc/lna.md``). Open for the layout.
    * - P4
      - Magic writes its rppd type as poly with the salicide block and the rppd marker but no EXTBlock, and the kit's LVS deck, which signoff runs on the GDS, then found no resistor in the bias block.
      - high
@@ -361,3 +361,27 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - ``mandrel::centroid -ties 1`` draws a tap strip across the channel between rows, its Metal1 joined to the ring, its tap kept clear of the ring's tap so that the ring check still sees a closed frame.
      - The kit's DRC deck on the bias block, and the tie cases of ``tests/test_centroid.tcl``.
      - Closed (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24).
+   * - Z1
+     - Eq. 22 resonates Lg with Cgs + Cgd, but the capacitive feedback makes the gates look like 0.9 to 1.3 pF at 2.4 GHz and 0.33 to 0.49 pF at 5.4 GHz. With Lg of 5.14 nH the first schematic read S11 -3.09 dB and NF 5.30 dB at 5.4 GHz, and with the pair picked at 3.6 GHz no ladder met S11 and NF minus NFmin at 2.4 GHz together (0.53 dB at best).
+     - high
+     - The pair is picked for Re{Zopt*} of 50 ohm at 2.4 GHz, and the ladder is fitted on a simulation of the input with Lg coupled to Ld (``doc/sizing.md``, Ladder fit on the simulated input).
+     - The chain-form cases of ``tests/test_sizing.tcl``, and the sparam and noise benches at three corners.
+     - Closed on the schematic: S11 -16.60 dB, NF 3.24 dB and NF minus NFmin 0.39 dB at worst (``signoff run signoff/lna.toml`` on the schematic of the closed sizing, 2026-12-24, ``doc/lna.md``). Open for the layout.
+   * - Z2
+     - With Ld tuned at 5.4 GHz or 5.8 GHz the inverter's load turns inductive just above the band, Cgd makes Re{Zin} negative there, and |S11| reaches 1.021 at 6.5 GHz at fast_cold (mu -0.90). The stability row is a stretch row, and its figure is printed, not gated.
+     - high
+     - Ld tunes out CL at 6.2 GHz. The closure study prints the least mu from 1 to 20 GHz at every point it runs.
+     - ``blocks/lna/study/closure.tcl`` at the three corners and the seven crossings, and the stability row of the sparam bench.
+     - Closed on the schematic: the least mu from 1 to 20 GHz is 1.29, 1.33 and 1.19 at the three corners, and at least 1.000 from 10 MHz at the seven crossings (``blocks/lna/study/closure.tcl``, 2026-12-24, ``doc/lna.md``). Open for the layout, whose extraction adds the coils' substrate network.
+   * - Z3
+     - With KLU, ngspice-45's ``.sp`` gives noise parameters far from its ``.noise``: NF 1.05 dB against 4.68 dB at slow_hot and 5.4 GHz on the first LNA schematic, Zopt near 50 ohm at every frequency.
+     - medium
+     - The decks that take ``.sp`` noise parameters (``sizing/design.sp``, ``blocks/lna/study/closure.sp``, ``tests/lib/sp_noise.tcl``) use the default solver. The sparam bench keeps KLU, since it takes no noise.
+     - The closure study's figures against the signoff run of the same schematic, equal to the last digit printed.
+     - Closed.
+   * - Z4
+     - The sizing's deck reads NF 0.3 to 0.6 dB over the schematic at slow_hot and 5.4 GHz, and NF minus NFmin 0.19 dB under it at 2.4 GHz: with the fit's bound at 0.3 dB the schematic read 0.49 dB.
+     - medium
+     - The fit's bound on NF minus NFmin is 0.2 dB. What in the deck is noisier was not taken apart.
+     - The ladder fit's rounds in ``sizing/report.txt`` against the closure study.
+     - Open. The schematic reads 0.39 dB against the deck's 0.20 dB (``make sizes`` and ``signoff run signoff/lna.toml``, 2026-12-24).

@@ -63,7 +63,7 @@ All three were caught in the run above (faults 3 of 3).
 
 The diodes that the outputs feed belong to the LNA and are sized in `blocks/lna/sizes.tcl` by the sizing (`doc/sizing.md`).
 
-Stage 1 uses a loop, so that its mirror device sees the inverter's output voltage. MD1 (two of M1N's 6 um fingers) has its gate on vb1 and its drain on r1, and a PMOS replica of M1P's density (MPR, 13 fingers of 7.5 um by 0.5 um, as a diode) holds r1 at the inverter's output voltage. MPC, one finger of MPR, copies MPR's current into an NMOS mirror (MND, MNS), and MNS returns that copy to vb1, where `ibias1` enters. The loop settles where MD1 carries 13 times `ibias1`, and M1N, gated from vb1 through a 200 kohm rhigh feed, carries five times MD1's current at the same VDS. A plain diode would sit at VDS = VGS while M1N sits at the inverter's output, which follows the supply, and the design review found such a ratio between 8.6 and 10.7 for a nominal 10. MPR and MPC are 0.5 um long because MPC's drain sits at MND's VGS and not at the inverter's output, and the longer devices lower the error from the drain-induced barrier lowering between the two.
+Stage 1 uses a loop, so that its mirror device sees the inverter's output voltage. MD1 (two of M1N's 6 um fingers) has its gate on vb1 and its drain on r1, and a PMOS replica of M1P's density (MPR, 9 fingers of 7.5 um by 0.5 um, as a diode, 13 before the LNA's closure) holds r1 at the inverter's output voltage. MPC, one finger of MPR, copies MPR's current into an NMOS mirror (MND, MNS), and MNS returns that copy to vb1, where `ibias1` enters. The loop settles where MD1 carries 9 times `ibias1`, and M1N (14 fingers), gated from vb1 through a 200 kohm rhigh feed, carries seven times MD1's current at the same VDS. A plain diode would sit at VDS = VGS while M1N sits at the inverter's output, which follows the supply, and the design review found such a ratio between 8.6 and 10.7 for a nominal 10. MPR and MPC are 0.5 um long because MPC's drain sits at MND's VGS and not at the inverter's output, and the longer devices lower the error from the drain-induced barrier lowering between the two.
 
 Stage 2 has a diode of four of M2's fingers under a replica cascode of four of M3's fingers, with its gate on vcas, so that the diode's VDS follows M2's. `ibias2` is 4/100 of the stage-2 current.
 
