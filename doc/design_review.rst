@@ -85,7 +85,7 @@ Findings
      - medium
      - Every bench prints its run time, and a table built from those times must total at most 50 minutes on two cores.
      - ``doc/ci_time.md`` from timed runs under ``taskset -c 0,1``, at most 50 minutes in all.
-     - Open until the LNA's linearity bench and layout exist. ``doc/ci_time.md`` holds 504 s on two cores with the LNA's schematic benches and its three input-width faults (clean-clone run of 2026-12-24 at fe7c21d).
+     - Open until the LNA's linearity bench and layout exist. ``doc/ci_time.md`` holds 517 s on two cores with the LNA's schematic benches, the sizing's ladder fit and the three input-width faults (clean-clone run of 2026-12-24 at 43c6f5d).
    * - G1
      - The kit model adds its 40 ohm ``rgo`` once per instance, so M1N written as one instance with ng=40 has 41.0 ohm of gate resistance, while the extracted layout (40 single-finger instances) has 2.0 ohm.
      - high
@@ -377,7 +377,7 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - With KLU, ngspice-45's ``.sp`` gives noise parameters far from its ``.noise``: NF 1.05 dB against 4.68 dB at slow_hot and 5.4 GHz on the first LNA schematic, Zopt near 50 ohm at every frequency.
      - medium
      - The decks that take ``.sp`` noise parameters (``sizing/design.sp``, ``blocks/lna/study/closure.sp``, ``tests/lib/sp_noise.tcl``) use the default solver. The sparam bench keeps KLU, since it takes no noise.
-     - The closure study's figures against the signoff run of the same schematic, equal to the last digit printed.
+     - The closure study's figures against the signoff run of the same schematic, within 0.01 dB.
      - Closed.
    * - Z4
      - The sizing's deck reads NF 0.3 to 0.6 dB over the schematic at slow_hot and 5.4 GHz, and NF minus NFmin 0.19 dB under it at 2.4 GHz: with the fit's bound at 0.3 dB the schematic read 0.49 dB.

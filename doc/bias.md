@@ -94,9 +94,11 @@ All figures are from runs of 2026-12-24 on the netlist that signoff extracts fro
 | `output_current_nine` | 3.03%, limit 10% | ff at -40 C, 1.32 V |
 | `supply_current` | 0.273 mA, limit 1.0 mA | fast_cold |
 | `startup` | 0.00035%, limit 1% | slow_hot, 1 us ramp, 1.32 V |
-| `stage_current` | 6.38%, limit 10% | ff at 85 C, 1.08 V |
+| `stage_current` | 6.69%, limit 10% | ff at 85 C, 1.08 V |
 | `headroom` | 84 mV (M2), limit 50 mV | ff at 85 C, 1.08 V |
-| `stage1_spread` | 14.15% (mean +2.78%, 3-sigma 11.38%) | typical, 40 samples |
+
+The rows `stage_current`, `headroom` and the two spreads come from the run after the LNA's closure, which widened the pair to 14 and 21 fingers and set MPR to 9 units (`doc/lna.md`, Closure). The tables of stage currents below were taken with the first LNA sizing (10 and 15 fingers, MPR of 13 units) and were not run again.
+| `stage1_spread` | 15.65% (mean +2.64%, 3-sigma 13.01%) | typical, 40 samples |
 | `stage2_spread` | 14.13% (mean +2.70%, 3-sigma 11.43%) | typical, 40 samples |
 
 signoff judges a 3-sigma row at the worse end of mean plus or minus three sigma. The mirror row's printed figure is the upper end, -0.08%. The table gives the end of larger magnitude. The mean of -1.1% comes from the reference branch, whose drain sits at about 0.46 V while the outputs sit at 0.63 and 0.68 V.
@@ -167,7 +169,7 @@ VDS minus VDSsat of each device in mV.
 | fast_cold | 85 | 1.2 | 3.169 | 3.151 | 381 | 294 | 93 | 684 | 0.861 |
 | fast_cold | 85 | 1.32 | 3.151 | 3.169 | 506 | 293 | 100 | 799 | 0.864 |
 
-Over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.79% and the stage-2 current 3.81%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
+With the first LNA sizing, over 40 mismatch samples at typical and 1.2 V the stage-1 current has a sigma of 3.79% and the stage-2 current 3.81%. Both are set mostly by the mirror devices of the LNA's own finger size: two 6 um by 0.13 um fingers against ten for stage 1 (fourteen since the closure, where the signoff run reads a 3-sigma of 13.01%), and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The block, both diodes and the stage-1 loop draw 0.92 to 0.95 mA in all.
 
 At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 1.00 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 84 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
 

@@ -407,9 +407,9 @@ The configuration `signoff/primitives.toml` signs off eighteen cells drawn by `p
 | `nmos_8f`, `pmos_8f` | 8 fingers of 2 um, one gate end | 31.4 um², 40.1 um² |
 | `nmos_dc`, `pmos_dc` | 4 fingers of 5 um, both gate ends | 50.2 um², 59.8 um² |
 | `ring` | a pmos in its well ring, inside a substrate ring | 39.6 um² |
-| `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 304.1 um² |
+| `stage1_pair` | M1N and M1P at the sizes of `blocks/lna/sizes.tcl`, each in its ring, drains joined on Metal2 | 377.5 um² |
 | `spiral_small` | spiral of 2 turns, 10 um wide at 2 um, 110 um across | 17060 um² |
-| `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 4 turns, 20 um at 2 um, 335.41 um across | 126820 um² |
+| `spiral_lg` | Lg of the sizes file from `mandrel::spiral_for`: 3 turns, 20 um at 2 um, 267.63 um across | 83203 um² |
 | `transformer` | Lg and Ld (4 turns, 428.85 um across) side by side at the sizes file's k | 369630 um² |
 | `concentric` | a spiral of 2 turns, 20 um wide and 300 um across, around `spiral_small`'s coil | 106630 um² |
 | `mim_1`, `mim_4`, `mim_16` | MIM arrays of one, 2 x 2 and 4 x 4 units of 7 x 7 um, from `mim_samples` in `primitives/cells.tcl` | 67.2 um², 249.6 um², 961.0 um² |
