@@ -157,7 +157,7 @@ With the sign reversed, mu falls below zero at every corner, and at fast_cold Re
 
 ## Closure
 
-The first schematic missed S11, NF at slow_hot, S21 at slow_hot and NF minus NFmin, all at 5.4 GHz. Every change below went through the sizing (`sizing/settings.tcl`, `sizing/sizing.tcl`, `sizing/budget.tcl`, `sizing/design.sp`), and the sizes file and the schematic were rebuilt from it with `make sizes` and `make lna-netlist`. Attempts 1 to 3 try values of the sizes file on a copy: `blocks/lna/study/closure.tcl -set` writes a variant of the sizes file into its work folder, draws it with `blocks/lna/schematic.tcl`, has xschem write the netlist and runs `blocks/lna/study/closure.sp` (the band's S-parameters, the `.sp` noise figure and NFmin referred to 290 K, the supply current and mu) at the three corners. Its figures agree with the signoff run of the same schematic within 0.01 dB (attempt 0, and attempt 8, where the closure study reads S21 12.93 dB at slow_hot against signoff's 12.924 dB).
+The first schematic missed S11, NF at slow_hot, S21 at slow_hot and NF minus NFmin, all at 5.4 GHz. Every change below went through the sizing (`sizing/settings.tcl`, `sizing/sizing.tcl`, `sizing/budget.tcl`, `sizing/design.sp`), and the sizes file and the schematic were rebuilt from it with `make sizes` and `make lna-netlist`. Attempts 4 to 8 are `make sizes` with the settings that the table names, then `make lna-netlist` and `blocks/lna/study/closure.tcl` on the rebuilt schematic. Attempts 1 to 3 try values of the sizes file on a copy: `blocks/lna/study/closure.tcl -set` writes a variant of the sizes file into its work folder, draws it with `blocks/lna/schematic.tcl`, has xschem write the netlist and runs `blocks/lna/study/closure.sp` (the band's S-parameters, the `.sp` noise figure and NFmin referred to 290 K, the supply current and mu) at the three corners. Its figures agree with the signoff run of the same schematic within 0.01 dB (attempt 0, and attempt 8, where the closure study reads S21 12.93 dB at slow_hot against signoff's 12.924 dB).
 
 ### Why the first schematic missed
 
