@@ -131,3 +131,14 @@ proc mandrel::mim {args} {
         shapes $shapes bbox [geom::bbox $shapes] \
         top $plate bottom $plate top_edge $top_edge bottom_edge $bottom_edge]
 }
+
+# Side in um of the square cmim plate of capacitance c (F), from the
+# card's area and perimeter terms: carea a^2 + 4 cperim a = c
+proc mandrel::mim_side {c} {
+    set carea [kit::card cmim.carea]
+    set cperim [kit::card cmim.cperim]
+    if {![string is double -strict $c] || $c <= 0} {
+        error "mim_side: capacitance must be a positive number, got '$c'"
+    }
+    expr {(-4 * $cperim + sqrt(16 * $cperim ** 2 + 4 * $carea * $c)) / (2 * $carea)}
+}

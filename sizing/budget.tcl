@@ -98,6 +98,7 @@ proc ::bsnim::size {table} {
     foreach {key step} {l1 1e-11 lg 1e-11 c1 1e-15} {
         dict set lad $key [expr {round([dict get $lad $key] / $step) * $step}]
     }
+    set lc [check_ladder $lad $fc $::bsnim::setting::lc_tolerance]
 
     # Stage-1 bias loop: MD1 of md1_units fingers carries mpr_units times
     # ibias1, and the pair that many times nfn / md1_units, less the
@@ -158,7 +159,7 @@ proc ::bsnim::size {table} {
 
     set r [dict create choice $choice name $name record $record nfn $nfn nfp $nfp mpr_units $mpr_units \
         wfn [dict get $table settings wfn] wfp [dict get $table settings wfp] \
-        cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad start $lad \
+        cgs $cgs cgd $cgd gm $gm gds $gds ladder $lad start $lad lc $lc \
         ropt_lo $ropt_lo ropt_mid $ropt_mid ropt_hi $ropt_hi mutual $mutual \
         cgate $cgate ccas $ccas cin2 $cin2 cin2_typ $cin2_typ held $held held_typ $held_typ gin2_typ [dict get $s2 m2_gin] cc $cc plate $plate cl $cl \
         vcas $vcas vcas_corner $vcas_corner \
@@ -239,7 +240,7 @@ proc ::bsnim::write_sizes {path r table} {
         [format "dict set sizes L1 %.4g" [dict get $lad l1]] \
         [format "dict set sizes C1 %.4g" [dict get $lad c1]] \
         [format "dict set sizes Lg %.4g" [dict get $lad lg]] \
-        "# Drain inductor (eq. 28 at the upper band edge) and the coupling MIM to M2's gate" \
+        "# Drain inductor (eq. 28, resonant with CL above the band) and the coupling MIM to M2's gate" \
         [format "dict set sizes Ld %.4g" [dict get $r ld]] \
         [format "dict set sizes Cc %.4g" [dict get $r cc]] \
         "# Gate MIMs from Lg to M1N and M1P, the bypass of vcas at M3's gate, and the output MIM" \
@@ -336,10 +337,7 @@ proc ::bsnim::deck_parameters {r table corner coils} {
 # resistance of a first cut. Each is the generator's dict, with r its
 # series resistance at 5.4 GHz on the typical sheet.
 proc ::bsnim::drawn_coils {r} {
-    variable root
-    if {[info commands ::lna_coils] eq ""} {
-        uplevel #0 [list source [file join $root blocks lna coils.tcl]]
-    }
+    lna_coil_rules
     set s ::bsnim::setting
     set lad [dict get $r ladder]
     set sizes [dict create]
@@ -369,9 +367,6 @@ proc ::bsnim::budget {r table corners kit base decks} {
     foreach corner $corners {
         set name [dict get $corner name]
         set factor [coil_factor [dict get $corner temp]]
-        if {![dict exists $table resistors $name feed_r]} {
-            error "budget: the device table has no feed resistance at $name"
-        }
         set params [deck_parameters $r $table $corner $coils]
         set variants {full {stage2 1 feeds 1 rfmodel 1}}
         if {$name eq "slow_hot"} {
@@ -536,9 +531,10 @@ proc ::bsnim::write_report {path r checks table} {
         [dict get $r ropt_lo] [dict get $r ropt_mid] [dict get $r ropt_hi]]
     set lad [dict get $r ladder]
     set start [dict get $r start]
-    lappend out [format "Ladder start (eq. 22): L1 %.3f nH with C1 %.1f fF across it, Lg %.3f nH, all three resonating at %.2f GHz" \
+    set lc [dict get $r lc]
+    lappend out [format "Ladder start (eq. 22): L1 %.3f nH with C1 %.1f fF across it, Lg %.3f nH; L1 C1 %+.2f%%, Lg (Cgs + Cgd) %+.2f%% from %.4g s^2" \
         [expr {[dict get $start l1] * 1e9}] [expr {[dict get $start c1] * 1e15}] [expr {[dict get $start lg] * 1e9}] \
-        [expr {$::bsnim::setting::fc / 1e9}]]
+        [expr {100 * [dict get $lc error_l1c1]}] [expr {100 * [dict get $lc error_lgc]}] [dict get $lc target]]
     lappend out [format "Ladder fitted on the input (sizing/design.sp with Lg coupled to Ld, %d rounds), L1 %.1f to %.1f nH, C1 %.0f to %.0f fF, Lg %.1f to %.1f nH, bounds NF - NFmin %.2f dB and NF %.2f dB:" \
         [llength [dict get $r fit]] {*}[lmap v [set ${s}::fit_l1] {expr {$v * 1e9}}] \
         {*}[lmap v [set ${s}::fit_c1] {expr {$v * 1e15}}] {*}[lmap v [set ${s}::fit_lg] {expr {$v * 1e9}}] \

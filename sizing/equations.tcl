@@ -213,6 +213,13 @@ proc ::bsnim::noise_factor {np zs} {
     expr {[dict get $np fmin] + [dict get $np gn] / $rs * ($dr ** 2 + $dx ** 2)}
 }
 
+# Noise factor f, which ngspice gives for a source at the circuit's
+# temperature temp (C), for a source at 290 K: f - 1 scales by T/290
+proc ::bsnim::at_290 {f temp} {
+    variable t0
+    expr {1 + ($f - 1) * ($temp + 273.15) / $t0}
+}
+
 # Noise parameters in the Z form from ngspice's .sp figures (NFmin in dB,
 # Rn in ohm, SOpt at z0), referred to 290 K: ngspice refers them to the
 # circuit temperature t (a 50 ohm series resistor between 50 ohm ports

@@ -102,6 +102,9 @@ namespace eval ::bsnim::setting {
     # Agreement asked of the hand noise parameters at 3.6 GHz
     variable zopt_agreement 0.20
     variable nfmin_agreement_db 0.3
+    # LC products of eq. 22's ladder, the fit's start, within this
+    # fraction of 1/(2 pi fc)^2
+    variable lc_tolerance 0.05
     # Fit of the ladder on the simulated input (fit_input): L1, C1 and Lg
     # between these bounds (H, F) on a grid of fit_points a side, then
     # fit_passes finer grids around the best; the drain side follows and

@@ -79,13 +79,19 @@ proc ::bsnim::pick_width {table corner} {
         noise $noise
 }
 
+# The LNA's coil choices (blocks/lna/coils.tcl), read once
+proc ::bsnim::lna_coil_rules {} {
+    variable root
+    if {[info commands ::lna_coils] eq ""} {
+        uplevel #0 [list source [file join $root blocks lna coils.tcl]]
+    }
+}
+
 # Series resistance at 5.4 GHz, typical sheet, of the spiral of
-# inductance l that the schematic draws for L1, L2 and L3: the least
-# resistance at the coil width and spacing of the settings
+# inductance l that the schematic draws for L1, L2 and L3
 proc ::bsnim::drawn_resistance {l} {
-    set s ::bsnim::setting
-    dict get [mandrel::spiral_for -l $l -w [expr {[set ${s}::coil_width] * 1e6}] \
-        -s [expr {[set ${s}::coil_spacing] * 1e6}]] r
+    lna_coil_rules
+    dict get [mandrel::spiral_for -l $l -w $::lna_coil_width -s $::lna_coil_space] r
 }
 
 # Re{Zopt*} of the chosen pair at f: hand or simulated, as the pick went
@@ -118,10 +124,7 @@ proc ::bsnim::round_up {value step} {
 # um from area and perimeter capacitance, and its bottom-plate oxide
 # capacitance from the kit's RF model
 proc ::bsnim::mim_plate {cc} {
-    set ca [mandrel::kit::card cmim.carea]
-    set cp [mandrel::kit::card cmim.cperim]
-    # ca a^2 + 4 cp a - cc = 0
-    set a [expr {(-4 * $cp + sqrt(16 * $cp ** 2 + 4 * $ca * $cc)) / (2 * $ca)}]
+    set a [mandrel::mim_side $cc]
     set bottom [expr {[mandrel::kit::card cmim.cox0] + [mandrel::kit::card cmim.coxp] * 2 * $a \
         + [mandrel::kit::card cmim.coxa] * $a ** 2}]
     dict create side $a bottom $bottom
@@ -197,7 +200,6 @@ proc ::bsnim::ladder_figures {runs l1 c1 lg rcache_name} {
     set worst [dict create s11 {-1e9 {} 0} nf {-1e9 {} 0} gap {-1e9 {} 0}]
     dict for {name run} $runs {
         set factor [dict get $run factor]
-        set scale [expr {([dict get $run temp] + 273.15) / $::bsnim::t0}]
         set dr [expr {([dict get $rcache $lg] - [dict get $run rlg]) * $factor}]
         set r1 [expr {[dict get $rcache $l1] * $factor}]
         foreach row [dict get $run rows] {
@@ -209,8 +211,8 @@ proc ::bsnim::ladder_figures {runs l1 c1 lg rcache_name} {
             set zin [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $z1] $ysh]]
             set gamma [cdiv [csub $zin [list $z0 0]] [cadd $zin [list $z0 0]]]
             set c [behind_shunt [behind_series [dict get $row c] $dz] $ysh]
-            set f50 [expr {1 + ([correlated_factor $c [list [expr {1.0 / $z0}] 0]] - 1) * $scale}]
-            set fmin [expr {1 + ([dict get [uncorrelate $c] fmin] - 1) * $scale}]
+            set f50 [at_290 [correlated_factor $c [list [expr {1.0 / $z0}] 0]] [dict get $run temp]]
+            set fmin [at_290 [dict get [uncorrelate $c] fmin] [dict get $run temp]]
             set figures [dict create s11 [expr {20 * log10([cabs $gamma])}] nf [expr {10 * log10($f50)}] \
                 gap [expr {10 * log10($f50) - 10 * log10($fmin)}]]
             dict for {key value} $figures {

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib check.tcl]
+source [file join $root sizing library.tcl]
 source [file join $root blocks lna study band.tcl]
 
 proc row {f s11 s21 nf nfmin} {

@@ -280,4 +280,13 @@ foreach {cell counts} $expected {
         tcl::mathfunc::max {*}[lmap mim $mims {enclosure $cut $mim}]}]] nm"
 }
 
+
+# Square plate of a capacitance: 5 pF at 1.5 fF/um^2 and 40 aF/um is
+# 57.68 um a side, which gives 5 pF back through the area and perimeter
+set side [mandrel::mim_side 5e-12]
+set back [expr {1.5e-15 * $side ** 2 + 4 * 40e-18 * $side}]
+report mim_side_5pF [expr {abs($side - 57.68) < 0.01 && abs($back / 5e-12 - 1) < 1e-9}] "side $side um, back $back F"
+expect_error mim_side_zero_fails "*positive number*" {mandrel::mim_side 0}
+expect_error mim_side_garbled_fails "*positive number, got '5p'*" {mandrel::mim_side 5p}
+
 finish

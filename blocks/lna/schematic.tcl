@@ -60,10 +60,7 @@ proc mos {name size {rf 0}} {
 
 # Square MIM plate for a capacitance: area and perimeter terms of the kit
 proc plate {value} {
-    set ca [mandrel::kit::card cmim.carea]
-    set cp [mandrel::kit::card cmim.cperim]
-    set side [expr {(-4 * $cp + sqrt(16 * $cp ** 2 + 4 * $ca * $value)) / (2 * $ca)}]
-    format %.2f $side
+    format %.2f [mandrel::mim_side $value]
 }
 proc rfmim {name value} {
     set side [plate $value]

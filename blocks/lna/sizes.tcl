@@ -26,7 +26,7 @@ dict set sizes ibias2 0.00012
 dict set sizes L1 4.27e-09
 dict set sizes C1 6.83e-13
 dict set sizes Lg 2.47e-09
-# Drain inductor (eq. 28 at the upper band edge) and the coupling MIM to M2's gate
+# Drain inductor (eq. 28, resonant with CL above the band) and the coupling MIM to M2's gate
 dict set sizes Ld 1.38e-09
 dict set sizes Cc 5.28e-12
 # Gate MIMs from Lg to M1N and M1P, the bypass of vcas at M3's gate, and the output MIM

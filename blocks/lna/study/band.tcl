@@ -1,5 +1,5 @@
 # Worst band figures of a closure study run, from the rows of its band
-# table (blocks/lna/study/closure.sp)
+# table (blocks/lna/study/closure.sp); needs the sizing library
 
 namespace eval ::closure {}
 
@@ -13,7 +13,6 @@ proc ::closure::band {rows temp} {
     if {[llength $rows] == 0} {
         error "band: no rows"
     }
-    set scale [expr {($temp + 273.15) / 290.0}]
     set worst [dict create]
     set out {}
     foreach row $rows {
@@ -23,8 +22,8 @@ proc ::closure::band {rows temp} {
             }
         }
         set f [dict get $row frequency]
-        set nf [expr {10 * log10(1 + (10 ** ([dict get $row nf_db] / 10.0) - 1) * $scale)}]
-        set nfmin [expr {10 * log10(1 + (10 ** ([dict get $row nfmin_db] / 10.0) - 1) * $scale)}]
+        set nf [expr {10 * log10([::bsnim::at_290 [expr {10 ** ([dict get $row nf_db] / 10.0)}] $temp])}]
+        set nfmin [expr {10 * log10([::bsnim::at_290 [expr {10 ** ([dict get $row nfmin_db] / 10.0)}] $temp])}]
         foreach {key value sense} [list s11 [dict get $row s11_db] 1 s21 [dict get $row s21_db] -1 \
                 nf $nf 1 gap [expr {$nf - $nfmin}] 1] {
             if {![dict exists $worst $key] || $sense * ($value - [lindex [dict get $worst $key] 0]) > 0} {

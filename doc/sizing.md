@@ -9,7 +9,7 @@ make sizing   # rebuild the table, sizes file and report under build/sizing and 
 make sizes    # rebuild them and write them over the committed ones
 ```
 
-`make sizing` runs in CI before the views are built. It fails when a rebuilt file differs from the committed one, and when a bound is missed: no stage-2 candidate that keeps vcas_need plus the VSDsat of the bias block's source 50 mV under VDD, a device under 50 mV of VDS minus VDSsat, a total current of 8 mA or more at any corner, or a gate feed under 200 kohm at typical.
+`make sizing` runs in CI before the views are built. It fails when a rebuilt file differs from the committed one, and when a bound is missed: an LC product of eq. 22's ladder, the fit's start, more than 5% off, no stage-2 candidate that keeps vcas_need plus the VSDsat of the bias block's source 50 mV under VDD, a device under 50 mV of VDS minus VDSsat, a total current of 8 mA or more at any corner, or a gate feed under 200 kohm at typical.
 
 Both targets run the two scripts below, which you can also call yourself from the project's root:
 
