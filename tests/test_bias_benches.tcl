@@ -8,7 +8,6 @@ source [file join $root sizing library.tcl]
 
 set kit ihp-sg13g2
 set pdk_root [::bsnim::spice::pdk_root]
-set models [file join $pdk_root $kit libs.tech ngspice models]
 set cases [file join $here cases bias_benches]
 set work [file join $root build tests bias_benches]
 file delete -force $work
@@ -26,12 +25,9 @@ proc printed_names {bench} {
 # Write a deck as signoff runs it: typical corner sections, the
 # parameters, the stub and the bench after its title line
 proc write_deck {folder bench stub parameters {cut ""}} {
-    global models cases
+    global cases
     set header [list "* $bench bench on [expr {$stub eq {} ? {no cell} : $stub}]" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" \
+        {*}[typical_sections] \
         ".param [join [lmap {key value} $parameters {string cat $key = $value}]]"]
     if {$stub ne ""} {
         lappend header ".include [file join $cases $stub.spice]"

@@ -8,7 +8,6 @@ source [file join $root sizing library.tcl]
 
 set kit ihp-sg13g2
 set pdk_root [::bsnim::spice::pdk_root]
-set models [file join $pdk_root $kit libs.tech ngspice models]
 set cases [file join $here cases lna_dc]
 set bench [file join $root blocks lna bench dc.sp]
 set work [file join $root build tests lna_dc]
@@ -19,13 +18,10 @@ set figures {idd_ma stage1_ma m2_ma m1n_headroom_v m1p_headroom_v m2_headroom_v 
 # Run the bench on a stub at the typical corner, with probes of the
 # stub's own sources; returns the run's error and every figure
 proc run_bench {stub} {
-    global models cases bench work kit pdk_root figures
+    global cases bench work kit pdk_root figures
     set folder [file join $work $stub]
     set header [list "* dc bench on $stub" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" ".param vdd=1.2" ".include [file join $cases $stub.spice]"]
+        {*}[typical_sections] ".param vdd=1.2" ".include [file join $cases $stub.spice]"]
     set probes [list "let drain_ma = -1e3 * i(v.xdut.vd1)" {echo "probe_drain_ma = $&drain_ma"}]
     bench_deck $folder $bench $header $probes
     set problem ""

@@ -8,7 +8,6 @@ source [file join $root sizing library.tcl]
 
 set kit ihp-sg13g2
 set pdk_root [::bsnim::spice::pdk_root]
-set models [file join $pdk_root $kit libs.tech ngspice models]
 set cases [file join $here cases lna_sparam]
 set work [file join $root build tests lna_sparam]
 set bench [file join $root blocks lna bench sparam.sp]
@@ -91,12 +90,9 @@ proc mu {s} {
 # Write a deck as signoff runs it at the typical corner, the stub from
 # the cases or the path given
 proc write_deck {folder stub {drop ""}} {
-    global models cases bench
+    global cases bench
     set header [list "* sparam bench on [expr {$stub eq {} ? {no cell} : [file tail $stub]}]" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".temp 27" \
+        {*}[typical_sections] \
         ".param vdd=1.2"]
     if {$stub ne ""} {
         if {[file pathtype $stub] ne "absolute"} {

@@ -27,3 +27,13 @@ proc bench_deck {folder bench_path header {probes {}} {cut ""}} {
     puts $channel [join $deck \n]
     close $channel
 }
+
+# Header lines of the typical corner as signoff writes them: the kit's
+# corner sections and the temperature
+proc typical_sections {} {
+    set models [file join [::bsnim::spice::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    list ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".temp 27"
+}
