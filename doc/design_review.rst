@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, the rows P while the bias block was built, and the rows Z while the LNA's design was closed on its schematic. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, the rows P while the bias block was built, the row X in the review after the sixth landing, and the rows Z while the LNA's design was closed on its schematic. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 Most of the parts that carry the fixes are not built yet, so most rows are open. Each open row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements. A row is closed when its test or run passes on the part that carries the fix, and its status then names that run. A row that is closed for one part and open for another says both.
 
@@ -235,7 +235,7 @@ Findings
      - medium
      - None in the circuit. These are the expected misses of the crossing run, listed with their figures.
      - The crossing run outside CI.
-     - Run on the bias block's extracted netlist (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``): +32.0% at ss with bcs and -25.9% at ff with wcs, and +16.4%, -14.1%, +13.5% and -14.4% at tt with bcs, tt with wcs, and ss and ff with typical passives. Block and stages then draw 9.41 mA at ss with bcs, more than the 8.2 mA expected. The misses stay in ``signoff/pending`` with their figures. Open while the tracking of the reference is not studied.
+     - Run on the bias block's extracted netlist (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``): +32.0% at ss with bcs and -25.9% at ff with wcs, and +16.4%, -14.1%, +13.5% and -14.4% at tt with bcs, tt with wcs, and ss and ff with typical passives. Block and stages then draw 9.41 mA at ss with bcs, more than the 8.2 mA expected. The misses stay in ``signoff/pending`` with their figures. The tracking is studied under X1. Open with X1.
    * - K1
      - The guard rings of ``pmos_8f`` and ``stage1_pair`` left 0.350 um and 0.345 um without a contact next to a corner, over one contact pitch (0.34 um). Magic cut each painted contact strip on a squares grid of its own, so the last cut of a side could stop short of the corner.
      - medium
@@ -361,6 +361,12 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - ``mandrel::centroid -ties 1`` draws a tap strip across the channel between rows, its Metal1 joined to the ring, its tap kept clear of the ring's tap so that the ring check still sees a closed frame.
      - The kit's DRC deck on the bias block, and the tie cases of ``tests/test_centroid.tcl``.
      - Closed (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24).
+   * - X1
+     - The VGS/R reference cancels the threshold's shift against rppd's sheet at the specification's corners, where ss goes with wcs and ff with bcs, and the two add at the crossings: +31.53% at ss with bcs, 85 C and 1.08 V, -25.93% at ff with wcs, +16.03% and -12.19% at tt with bcs and wcs, +13.00% and -14.41% at ss and ff with typical passives. The whole amplifier then draws 9.206 mA at ss with bcs, against its 8 mA row.
+     - high
+     - A study of how far the reference's voltage should follow the transistors, since rppd's sheet alone moves a V/R current by +11.1% at bcs and -9.1% at wcs. Four references were run: the block's VGS/R, a pnpMPA bandgap current, and two blends of the two. The blend with 0.75 of VGS/R is the only one besides VGS/R that holds every row of the block at the nine points and three supplies, because the stage-current row allows about 3.5% of output-current error at ff with bcs. It reads +22.45% at the worst crossing and 8.610 mA for the amplifier at ss with bcs.
+     - ``blocks/bias/study/crossings.tcl`` at the ten crossings and, with ``-points corners``, at the specification's corners at -40, 27 and 85 C and three supplies, on each netlist of ``blocks/bias/study/blend.tcl`` (runs of 2026-12-24, ``doc/bias.md``, Tracking at the crossings).
+     - Open. The study is run and the script is tested on stub decks (``tests/test_bias_crossings.tcl``). The chosen blend is not in the schematic or the layout yet, so the block and its sign-off stay on VGS/R, and the crossings stay in ``signoff/pending`` under ``mandrel:crossings:bias`` with their figures. No reference of the four holds every crossing within 10% or keeps the amplifier under 8 mA at ss with bcs.
    * - Z1
      - Eq. 22 resonates Lg with Cgs + Cgd, but the capacitive feedback makes the gates look like 0.9 to 1.3 pF at 2.4 GHz and 0.33 to 0.49 pF at 5.4 GHz. With Lg of 5.14 nH the first schematic read S11 -3.09 dB and NF 5.30 dB at 5.4 GHz, and with the pair picked at 3.6 GHz no ladder met S11 and NF minus NFmin at 2.4 GHz together (0.53 dB at best).
      - high

@@ -56,14 +56,18 @@ proc ::bsnim::spice::finish_corner {corner path} {
 }
 
 # The corner include: the kit's corner sections, the temperature and the
-# parameters given
+# parameters given. A corner with an hbt key also takes the kit's HBT
+# section, which holds pnpMPA.
 proc ::bsnim::spice::corner_text {corner parameters} {
     set lines [list \
         "* corner [dict get $corner name]" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".lib cornerRES.lib res_[dict get $corner res]" \
-        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
-        ".temp [dict get $corner temp]"]
+        ".lib cornerCAP.lib cap_[dict get $corner cap]"]
+    if {[dict exists $corner hbt]} {
+        lappend lines ".lib cornerHBT.lib hbt_[dict get $corner hbt]"
+    }
+    lappend lines ".temp [dict get $corner temp]"
     set params "vdd=[dict get $corner vdd]"
     dict for {key value} $parameters {
         append params " $key=$value"

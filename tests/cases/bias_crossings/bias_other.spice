@@ -1,0 +1,3 @@
+* Crossings stub: a netlist without the bias subckt
+.subckt bias_core vdd vss ibias1 ibias2 vcas rref
+.ends

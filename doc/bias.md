@@ -219,7 +219,28 @@ The specification's corners pair ss with worst-case and ff with best-case resist
 
 The crossings within the specification's passive pairing meet the rows, from the Output currents table above: ss with wcs at -40 C and 1.08 V reads -0.28%, ff with bcs at 85 C and 1.08 V +0.86%. The six points of second-review case 3 (typical at -40 and 85 C, slow_hot at -40 and 27 C, fast_cold at 27 and 85 C) read at most 2.21% over the three supplies, and CI judges them in `output_current_nine`.
 
-The six crossings miss the 10% of the output-current rows, and stay in `signoff/pending` with these figures. The design review expected them (V5, X1): the reference sets VGS over rppd, and VGS follows the transistors' corner while rppd follows the passives' corner, so the two cancel where the corners pair them and add where they cross. A fixed voltage over rppd alone would read +11.1% at bcs and -9.1% at wcs (design review X1). At ss with bcs the whole amplifier would draw 9.41 mA, over its 8 mA row. A study of the reference's tracking is still to be made: how far the voltage over rppd should follow the transistors, so that the rows hold at the corners with margin and the crossings come as close to 10% as they can.
+The six crossings miss the 10% of the output-current rows, and stay in `signoff/pending` with these figures. The design review expected them (V5, X1): the reference sets VGS over rppd, and VGS follows the transistors' corner while rppd follows the passives' corner, so the two cancel where the corners pair them and add where they cross. At ss with bcs the whole amplifier draws more than its 8 mA row.
+
+### Crossing script
+
+`tclsh blocks/bias/study/crossings.tcl` runs the `iout` and `stages` benches with ngspice at the ten crossings below, one run folder for each, and prints one line a point, then the worst output-current error, the highest amplifier current and the count of points over 10% or 8 mA. `-netlist` takes another netlist of the block (an extracted one, or an attempt of the study below), `-points corners` runs the specification's corners at -40, 27 and 85 C and three supplies in place of the crossings, `-options` adds an ngspice `.option` line, and `-out` writes the report. It stops with a message when a run fails, a figure is missing or is not a number, or a deck stops early. `tests/test_bias_crossings.tcl` holds it on stub decks in CI. The amplifier current is the sum of stage 1, stage 2 and the `stages` bench's `bias_ma`, which is the block with both stage diodes and the stage-1 loop.
+
+On the block's schematic the script gives the table below (run of 2026-12-24, `blocks/bias/study/runs/vgs_r-crossings.txt`).
+
+| Transistors | Passives | Temp (C) | VDD (V) | Output error | Stage 1 (mA) | Stage 2 (mA) | Block and loop (mA) | Amplifier (mA) |
+|---|---|---|---|---|---|---|---|---|
+| ss | bcs | 85 | 1.08 | +31.53% | 4.225 | 3.995 | 0.986 | 9.206 |
+| ss | bcs | -40 | 1.32 | +29.80% | 3.894 | 3.927 | 0.958 | 8.779 |
+| ss | bcs | 27 | 1.2 | +30.60% | 4.051 | 3.960 | 0.975 | 8.986 |
+| ff | wcs | 85 | 1.08 | -25.93% | 2.316 | 2.320 | 0.557 | 5.194 |
+| ff | wcs | -40 | 1.32 | -20.90% | 2.322 | 2.448 | 0.579 | 5.350 |
+| ff | wcs | 27 | 1.2 | -23.28% | 2.333 | 2.390 | 0.570 | 5.293 |
+| tt | bcs | 27 | 1.2 | +16.03% | 3.592 | 3.552 | 0.867 | 8.011 |
+| tt | wcs | 27 | 1.2 | -12.19% | 2.686 | 2.709 | 0.655 | 6.049 |
+| ss | typical | -40 | 1.08 | +13.00% | 3.424 | 3.396 | 0.829 | 7.649 |
+| ff | typical | 85 | 1.08 | -14.41% | 2.699 | 2.673 | 0.645 | 6.018 |
+
+Every crossing misses the output-current rows, and the amplifier passes 8 mA at the three crossings of ss with bcs and at tt with bcs. At the three points that both tables give (ss with bcs, ff with wcs and ff with typical passives, each at 85 C and 1.08 V) the schematic and the extracted netlist agree within 0.01 points of error.
 
 ## Reference study
 
@@ -233,6 +254,21 @@ Three circuits were compared at the nine process and temperature points and thre
 
 Attempt 1 tracks the process as well as attempt 2 at 1.32 V, within 4%, but it stacks the sense device's VGS, the follower's VGS with body effect and the mirror's VSDsat, which does not fit under 1.08 V. At 1.2 V it still reads -8.5% at ss. Attempt 3 holds temperature, but its PTAT part follows 1/R and not the process, and its beta multiplier has no cascode, so it moves by up to 7% over the supply. Attempt 2 was kept, with the most margin at the three corners and at all nine points.
 
+### Tracking at the crossings
+
+A reference of the form V/R on rppd cannot hold every crossing within 10% untrimmed, because rppd's sheet alone moves the current by +11.1% at bcs and -9.1% at wcs. If the voltage follows the transistors by a share a of the sheet's 10%, the corners read about (1 - a) times 10% and the crossings about (1 + a) times 11%. The block's VGS/R has a of about 1.3. The study below tries three references with less tracking against the block's own. Each is a netlist of the block with the same mirror, outputs and replica, and a reference current made of two parts: VGS/R as today, and a Banba bandgap core whose current an NMOS sink draws from the reference node r. The sink's source is the rref port, so the testbenches still read the whole reference current there. The core uses two of the kit's pnpMPA devices (emitters of 2 and 16 um², both bases and collectors on vss), its own PMOS mirror of three 32 um by 2 um devices at 14 uA, an amplifier whose inputs sit at taps of the CTAT legs (0.55 of the emitter voltage, so that the nmos pair fits at 1.08 V), and a start-up. The leg on the PTAT side is 5% lower than the other, so that the loop leaves the state in which both PNPs are off. `tclsh blocks/bias/study/blend.tcl` writes the netlists (`bandgap.spice`, `blend35.spice`, `blend75.spice`) from the share of VGS/R at typical and a current scale that centres the corners. Every figure is from `crossings.tcl` on the schematic-level netlist, with `-points corners` and with the crossings (runs of 2026-12-24, reports in `blocks/bias/study/runs/`). The new attempts run with `-options noopiter`, because without it ngspice's first Newton pass stalls in the bandgap core at some points.
+
+| Netlist | Reference | Worst output error, three corners | Nine points | Worst stage current | Crossings | Block and loop (mA) | Amplifier at ss, bcs, 85 C, 1.08 V | At ff, wcs, -40 C, 1.32 V |
+|---|---|---|---|---|---|---|---|---|
+| `bias.spice` | VGS/R, this block | +3.03% (ff, 1.32 V) | +3.03% | +6.67% (ff, 85 C) | +31.53% (ss with bcs) | 0.735 to 0.761 | 9.206 mA | 5.350 mA |
+| `bandgap.spice` | bandgap current, VGS/R share 0.05 | +14.19% (ff, 1.08 V) | +14.19% | +20.97% (ff, 85 C) | +12.97% (ss with bcs) | 0.723 to 0.916 | 7.913 mA | 6.247 mA |
+| `blend35.spice` | blend, VGS/R share 0.35 | -9.04% (ss, 1.08 V) | -10.06% (ss, -40 C) | +16.00% (ff, 85 C) | +15.28% (ss with bcs) | 0.708 to 0.883 | 8.097 mA | 5.790 mA |
+| `blend75.spice` | blend, VGS/R share 0.75 | -7.02% (ss, 1.08 V) | -8.31% (ss, -40 C, 1.08 V) | -9.43% (ss, -40 C, 1.32 V) | +22.45% (ss with bcs) | 0.723 to 0.837 | 8.610 mA | 5.348 mA |
+
+The bandgap is the least worst at the crossings, but it misses both output-current rows at the corners, as the analysis gives for a voltage that does not follow the transistors. The share of 0.35 was chosen for 1% of margin on the output current, and it keeps the three corners (9.04%) but misses the nine points by 0.06 and the stage-current row by 6 points. The stage-current row is the tighter one: the stage currents run -1% to +6% off the output current's error at fast_cold (stage 1 at 85 C and 1.08 V is the highest), so the output current must stay within about 3.5% at ff with bcs. The share of 0.75 is the only one that holds every row at the nine points and three supplies, with 1.69 points of margin on the output current and 0.57 on the stage current. It brings the worst crossing from +31.53% to +22.45% and the amplifier at ss with bcs from 9.206 to 8.610 mA, which is still over the 8 mA row.
+
+The blend of 0.75 is kept as the next reference of the block, but it is not drawn yet. The schematic, the layout (which needs a pnpMPA generator), the mirror's 40 samples and the start-up ramps are not run on it, and the block stays on VGS/R. ngspice needs `noopiter` for its operating point, and that must hold on the extracted netlist and over the mismatch samples before it replaces the block.
+
 ## Not yet covered
 
-The six crossings above miss the output-current rows and stay in `signoff/pending` with their figures; no study of the reference's tracking has been made to narrow them. The block's symbol, LEF abstract, Verilog-A model and datasheet are not written.
+The ten crossings miss the output-current rows and stay in `signoff/pending` with their figures. The study's blend of 0.75 narrows them but is not in the schematic or the layout. The block's symbol, LEF abstract, Verilog-A model and datasheet are not written.

@@ -54,7 +54,7 @@ The coils are the kit's inductor2 devices with the w, s, d and nr_r that the spi
 
 The sizing asks for k of 0.0824 between Lg and Ld, more than coils side by side reach (0.041 at the least gap, design review P2). The transformer is therefore concentric, with Ld inside Lg. `mandrel::transformer_for -form concentric` keeps Lg and bisects the width of Ld, whose diameter is set for its inductance at each width, until k is met. `blocks/lna/coils.tcl` tries Ld with 2 to 5 turns inside the primary of least resistance that leaves room, and keeps the secondary of least resistance. That gives Ld four turns of 6.32 um and a resistance 1.5 times Lg's. Lg takes two turns. The sizing's deck carries these drawn resistances, not the 20 um first cuts (Ld's first cut is 2.0 ohm).
 
-Lg is wound from `in` (LA) to the gate MIMs (LB), and Ld from o1 (LA) to Cc (LB). With these ends the inverter's drain current flows through Ld against the gate current in Lg, so the mutual inductance must be negative from LA to LB for the transformer to add a positive Rs,TF, as a source inductor would. The generator chooses Ld's winding for that sign, and the card reads k = -0.065679.
+Lg is wound from `in` (LA) to the gate MIMs (LB), and Ld from o1 (LA) to Cc (LB). With these ends the inverter's drain current flows through Ld against the gate current in Lg, so the mutual inductance must be negative from LA to LB for the transformer to add a positive Rs,TF, as a source inductor would. The generator chooses Ld's winding for that sign, and the card (`blocks/lna/coupling.spice`) reads k = -0.082442.
 
 ## Benches
 
@@ -89,9 +89,9 @@ All figures below are from `signoff run signoff/lna.toml` on the schematic of th
 | S21 ripple in band (dB, stretch) | at most 1 | | 3.22 | 3.30 | 3.12 |
 | IIP3 (dBm, stretch) | at least -12 | | not measured | not measured | not measured |
 
-Every binding row and every goal is met at every corner. The worst S11 is at 5.4 GHz (typical, slow_hot) and 2.4 GHz (fast_cold), and the worst NF at 5.4 GHz. NF minus NFmin is worst at 2.4 GHz, where Zopt of the amplifier is 94 + j41 ohm at slow_hot. The ripple of the stretch row is S21 falling from 2.4 to 5.4 GHz: the two peaks of the method's gain response (the paper's section III-B) are not placed yet. S22 is not a row of the specification; it is -3.6 to -12.6 dB over the band (closure study), and the output has no matching beyond Cout.
+Every binding row and every goal is met at every corner. The worst S11 is at 5.4 GHz (typical, slow_hot) and 2.4 GHz (fast_cold), and the worst NF at 5.4 GHz. NF minus NFmin is worst at 2.4 GHz, where Zopt of the amplifier is 94 + j41 ohm at slow_hot. The ripple of the stretch row is S21 falling from 2.4 to 5.4 GHz: the two peaks of the method's gain response (the paper's section III-B) are not placed yet. S22 is not a row of the specification. Over the band it is -3.78 to -5.68 dB at typical, -3.56 to -5.47 dB at slow_hot and -4.05 to -6.16 dB at fast_cold, because the output has no matching beyond Cout. These S22 figures and the ones at 10 MHz below were read from the `.sp` results of the `sparam` bench's deck as signoff writes it for the schematic (`signoff sim signoff/lna.toml sparam --schematic`), run again in ngspice with the band's S22 and the first point's |S11| and |S22| printed (2026-12-24).
 
-mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S11| and |S22| near 1. The closure study takes mu also from 1 to 20 GHz, away from that end: its least is 1.29, 1.33 and 1.19 at typical, slow_hot and fast_cold.
+mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S22| near 1 (0.99998 to 0.99999) and |S11| at 0.75 (slow_hot) to 0.91 (fast_cold). The closure study takes mu also from 1 to 20 GHz, away from that end: its least is 1.29, 1.33 and 1.19 at typical, slow_hot and fast_cold.
 
 | Operating point | typical | slow_hot | fast_cold |
 |---|---|---|---|
