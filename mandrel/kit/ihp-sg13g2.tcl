@@ -10,6 +10,7 @@ set psp_code "PSP 103.6 Verilog-A model shipped with the kit, instance parameter
 set mos_mismatch "SG13G2 ngspice model library, low-voltage MOS mismatch parameters"
 set res_models "SG13G2 ngspice model library, resistors (parasitic R/C models)"
 set cap_models "SG13G2 ngspice model library, capacitors and their corner sections"
+set hbt_models "SG13G2 ngspice model library, bipolar transistors"
 
 # Drawing grid
 rule grid    0.005 "$layout_rules, 3.1 Grid Rules"
@@ -19,6 +20,13 @@ rule NW.a    0.62  "$layout_rules, 5.1 NWell"
 rule NW.c    0.31  "$layout_rules, 5.1 NWell"
 rule NW.e    0.24  "$layout_rules, 5.1 NWell"
 rule NW.f    0.24  "$layout_rules, 5.1 NWell"
+rule NW.b1   1.80  "$layout_rules, 5.1 NWell (PWell width between NWell regions of different nets)"
+
+# nBuLay
+rule NBL.a   1.00  "$layout_rules, 5.3 nBuLay"
+rule NBL.c   3.20  "$layout_rules, 5.3 nBuLay (PWell width between nBuLay regions of different nets)"
+rule NBL.d   2.20  "$layout_rules, 5.3 nBuLay (PWell width between nBuLay and NWell of different nets)"
+rule NBL.f   0.50  "$layout_rules, 5.3 nBuLay"
 
 # Activ
 rule Act.a   0.15  "$layout_rules, 5.5 Activ"
@@ -32,12 +40,15 @@ rule Gat.c   0.18  "$layout_rules, 5.8 GatPoly"
 rule Gat.d   0.07  "$layout_rules, 5.8 GatPoly"
 
 # pSD
+rule pSD.c   0.18  "$layout_rules, 5.10 pSD"
+rule pSD.d1  0.03  "$layout_rules, 5.10 pSD"
 rule pSD.i   0.30  "$layout_rules, 5.10 pSD"
 rule pSD.j   0.30  "$layout_rules, 5.10 pSD"
 
 # Cont
 rule Cnt.a   0.16  "$layout_rules, 5.14 Cont"
 rule Cnt.b   0.18  "$layout_rules, 5.14 Cont"
+rule Cnt.b1  0.20  "$layout_rules, 5.14 Cont (in an array of more than 4 rows and more than 4 columns)"
 rule Cnt.c   0.07  "$layout_rules, 5.14 Cont"
 rule Cnt.d   0.07  "$layout_rules, 5.14 Cont"
 rule Cnt.e   0.14  "$layout_rules, 5.14 Cont"
@@ -98,6 +109,9 @@ rule LU.b    20.0  "$layout_rules, 7.2.2 Additional Rules for Substrate and NWel
 
 # Magic's via tile is larger than the cut it writes by this border on every side
 rule via.border 0.005 "$magic_tech, cifoutput section, VIA1 to VIA3 squares-grid"
+
+# Magic writes nBuLay under its pnp well type, this far inside the well
+rule pnp.buried 0.26 "$magic_tech, cifoutput section, DNWELL (nBuLay) from pnp, shrink 260"
 
 # Magic cuts a Vmim tile into squares that keep this border inside it
 rule vmim.border 0.36 "$magic_tech, cifoutput section, MIMCC squares-grid"
@@ -213,6 +227,7 @@ device nmos sg13_lv_nmos "$mos_wrappers"
 device pmos sg13_lv_pmos "$mos_wrappers"
 device cmim cap_cmim "$cap_models, subcircuit cap_cmim"
 device rppd rppd "$res_models, subcircuit rppd"
+device pnp pnpMPA "$hbt_models, subcircuit pnpMPA"
 
 # Magic layers
 layer diff.nmos  ndiff "$magic_tech, types section"
@@ -237,6 +252,7 @@ layer topmetal2  metal7 "$magic_tech, types section"
 layer mim        mimcap "$magic_tech, types section"
 layer vmim       mimcc "$magic_tech, types section"
 layer nwell      nwell "$magic_tech, types section"
+layer well.pnp   pnp "$magic_tech, types section (pnpMPA base well, written as NWell over nBuLay)"
 layer tap.sub    psd "$magic_tech, types section"
 layer tapcont.sub psc "$magic_tech, types section"
 layer tap.well   nsd "$magic_tech, types section"

@@ -2,7 +2,7 @@
 
 mandrel is a Tcl library of layout primitives for the IHP SG13G2 process, run inside Magic, and the RF blocks built from it. Its first blocks are a broadband low-noise amplifier for 2.4 to 5.4 GHz, designed by the dual reactive feedback method (feedback through Cgd and a transformer, LC-ladder input, current-reuse inverter and cascode), and the bias block that feeds it. You can place both next to a receiver.
 
-The library draws multi-finger MOS arrays that report their gate resistance, guard rings, common-centroid pairs and mirrors with dummies, rppd resistors, MIM capacitor arrays, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
+The library draws multi-finger MOS arrays that report their gate resistance, guard rings, common-centroid pairs and mirrors with dummies, rppd resistors, pnpMPA vertical PNPs, MIM capacitor arrays, and octagonal spiral inductors and transformers that the kit's LVS deck extracts, with their lumped model and signed mutual inductance. Every layer name, rule value and sheet resistance comes from a kit table (`mandrel/kit/ihp-sg13g2.tcl`), each with the title and section of the kit document it was read from.
 
 ## Blocks
 

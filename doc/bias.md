@@ -267,7 +267,15 @@ A reference of the form V/R on rppd cannot hold every crossing within 10% untrim
 
 The bandgap is the least worst at the crossings, but it misses both output-current rows at the corners, as the analysis gives for a voltage that does not follow the transistors. The share of 0.35 was chosen for 1% of margin on the output current, and it keeps the three corners (9.04%) but misses the nine points by 0.06 and the stage-current row by 6 points. The stage-current row is the tighter one: the stage currents run -1% to +6% off the output current's error at fast_cold (stage 1 at 85 C and 1.08 V is the highest), so the output current must stay within about 3.5% at ff with bcs. The share of 0.75 is the only one that holds every row at the nine points and three supplies, with 1.69 points of margin on the output current and 0.57 on the stage current. It brings the worst crossing from +31.53% to +22.45% and the amplifier at ss with bcs from 9.206 to 8.610 mA, which is still over the 8 mA row.
 
-The blend of 0.75 is kept as the next reference of the block, but it is not drawn yet. The schematic, the layout (which needs a pnpMPA generator), the mirror's 40 samples and the start-up ramps are not run on it, and the block stays on VGS/R. ngspice needs `noopiter` for its operating point, and that must hold on the extracted netlist and over the mismatch samples before it replaces the block.
+The blend of 0.75 is kept as the next reference of the block. `blocks/bias/study/blend75.toml` names its netlist as the block's schematic, and `signoff sim` of the other benches on it gives the table below (runs of 2026-12-24). Its operating point needs ngspice's `noopiter`, which the configuration sets.
+
+| Bench | Figure | Row |
+|---|---|---|
+| `mirror`, 40 samples at typical | -1.92% to -0.11% (mean minus and plus 3 sigma) | `mirror_ratio`, at most 3% |
+| `dc`, 40 samples at typical | 0.300 to 0.317 mA | `supply_current`, at most 1.0 mA |
+| `startup`, 1 us and 100 us ramps to 1.08 and 1.32 V at the three corners | 0.0117% at most (fast_cold, 1.08 V) | `startup`, at most 1% |
+
+It is not drawn yet: the xschem schematic and the layout (which needs a pnpMPA generator) are still to be made, and the operating point must also converge on the extracted netlist. Until then the block stays on VGS/R.
 
 ## Not yet covered
 
