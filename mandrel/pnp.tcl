@@ -59,21 +59,22 @@ proc mandrel::pnp {args} {
         }
     }
 
-    # Emitter: p+ Activ with a contact array at the array space
-    set shapes [list [list diff.pmos 0 0 $w $l]]
-    foreach x [Spread $act_cont [expr {$w - $act_cont - $cont}] $cont $array_space] {
-        foreach y [Spread $act_cont [expr {$l - $act_cont - $cont}] $cont $array_space] {
+    # Emitter at -at: p+ Activ with a contact array at the array space
+    set active [list $ox $oy [expr {$ox + $w}] [expr {$oy + $l}]]
+    set shapes [list [list diff.pmos {*}$active]]
+    foreach x [Spread [expr {$ox + $act_cont}] [expr {$ox + $w - $act_cont - $cont}] $cont $array_space] {
+        foreach y [Spread [expr {$oy + $act_cont}] [expr {$oy + $l - $act_cont - $cont}] $cont $array_space] {
             lappend shapes [list dcont.pmos $x $y [expr {$x + $cont}] [expr {$y + $cont}]]
         }
     }
     set inset [expr {$act_cont - $m1_end}]
-    set emitter [list $inset $inset [expr {$w - $inset}] [expr {$l - $inset}]]
+    set emitter [list [expr {$ox + $inset}] [expr {$oy + $inset}] [expr {$ox + $w - $inset}] [expr {$oy + $l - $inset}]]
     lappend shapes [list metal1 {*}$emitter]
 
     # Base ring of n+ Activ. The emitter's pSD reaches pSD.c beyond it and
     # must keep pSD.d1 from the ring; the wide emitter Metal1 keeps M1.e.
     set base_gap [expr {max([kit::nm Act.b], [kit::nm pSD.c] + [kit::nm pSD.d1], [kit::nm M1.e] - $inset)}]
-    set base [ring -kind well -around [list 0 0 $w $l] -gap [geom::um $base_gap] -net [lindex $nets 1]]
+    set base [ring -kind well -around $active -gap [geom::um $base_gap] -net [lindex $nets 1]]
     lappend shapes {*}[lsearch -all -inline -not -index 0 [dict get $base shapes] nwell]
 
     # Well over the whole base ring, whose nBuLay Magic draws pnp.buried
@@ -93,22 +94,6 @@ proc mandrel::pnp {args} {
     set collector_gap [expr {max([kit::nm NW.f], [kit::nm NBL.f] - $buried)}]
     set collector [ring -kind sub -around $well -gap [geom::um $collector_gap] -net [lindex $nets 0]]
     lappend shapes {*}[dict get $collector shapes]
-
-    # Place at -at
-    set shapes [geom::move $shapes $ox $oy]
-    set emitter [geom::move_box $emitter $ox $oy]
-    set well [geom::move_box $well $ox $oy]
-    foreach part {base collector} {
-        set ring [set $part]
-        foreach key {inner outer} {
-            dict set ring $key [geom::move_box [dict get $ring $key] $ox $oy]
-        }
-        dict set ring shapes [geom::move [dict get $ring shapes] $ox $oy]
-        dict set ring bbox [geom::move_box [dict get $ring bbox] $ox $oy]
-        lassign [dict get $ring pin] layer x0 y0 x1 y1
-        dict set ring pin [list $layer {*}[geom::move_box [list $x0 $y0 $x1 $y1] $ox $oy]]
-        set $part $ring
-    }
 
     # Area in um2 and perimeter in um, as the netlist gives them
     set area [expr {$w * $l / 1e6}]

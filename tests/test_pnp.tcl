@@ -61,6 +61,16 @@ report base_in_nbulay [expr {$ox0 - $wx0 >= 260 && $wy1 - $oy1 >= 260}] "ring [d
 report collector_gap [expr {$wx0 - $cx0 >= 240 && $cy1 - $wy1 >= 240}] "well [dict get $q well] in ring [dict get $q collector inner]"
 report well_type [expr {[llength [boxes $shapes well.pnp]] == 1 && [llength [boxes $shapes nwell]] == 0}] "[llength [boxes $shapes well.pnp]] pnp wells"
 
+# Placed at -at: every box of the device moves by the offset
+set moved [mandrel::pnp -a 2 -p 6 -name Q7 -nets {vss vss e} -at {5 -3}]
+set expected [lmap shape $shapes {list [lindex $shape 0] {*}[mandrel::geom::move_box [lrange $shape 1 end] 5000 -3000]}]
+report placed_shapes [expr {[dict get $moved shapes] eq $expected}] "[lrange [dict get $moved shapes] 0 1]"
+report placed_parts [expr {[dict get $moved emitter] eq [mandrel::geom::move_box [dict get $q emitter] 5000 -3000] \
+    && [dict get $moved collector pin] eq [list [lindex [dict get $q collector pin] 0] \
+        {*}[mandrel::geom::move_box [lrange [dict get $q collector pin] 1 end] 5000 -3000]] \
+    && [dict get $moved base outer] eq [mandrel::geom::move_box [dict get $q base outer] 5000 -3000]}] \
+    "emitter [dict get $moved emitter], base [dict get $moved base outer]"
+
 # Draw two devices in Magic and extract them with the kit's LVS deck,
 # which must find each as a pnpMPA of its emitter area
 puts "kit's LVS deck"
