@@ -55,7 +55,7 @@ Findings
      - high
      - A reference that is flat in temperature and follows the process corner (case 3).
      - The ``iout`` bench at three corners and three supplies, with the crossings recorded.
-     - Closed on the schematic. A VGS/R reference with its sense device near the zero-temperature-coefficient point, held by an amplifier, keeps both outputs within 3.03% at the three corners and three supplies, and at all nine points of case 3 (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Three attempts are recorded in ``doc/bias.md``. Closed for the layout: on the extracted netlist the rows hold at 3.03% at worst (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24). The crossings are recorded in ``doc/bias.md`` and miss, as V5 gives.
+     - Closed on the schematic. A VGS/R reference with its sense device near the zero-temperature-coefficient point, held by an amplifier, keeps both outputs within 3.03% at the three corners and three supplies, and at all nine points of case 3 (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24). Three attempts are recorded in ``doc/bias.md``. Closed for the layout: on the extracted netlist the rows hold at 3.03% at worst (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24). The crossings are recorded in ``doc/bias.md`` and miss, as V5 gives. Since the Banba core of X1 was added the rows hold at 8.31% at worst on the extracted netlist (same command and date).
    * - L5
      - The hand Re{Zopt*} is off by a factor of two, and a halved input width hardly moves NF.
      - high
@@ -229,13 +229,13 @@ Findings
      - high
      - The diodes are made of several units.
      - The stage currents' 3-sigma, printed beside the mirror row.
-     - Partly closed. The diodes are two fingers for stage 1 and four for stage 2, which the current budget allows, and the stage currents' 3-sigma over 40 samples at typical is printed beside the mirror row: 11.9% for stage 1 and 11.3% for stage 2 about means of +2.9% and +2.8% (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24), and 11.4% for each about means of +2.8% and +2.7% on the bias block's extracted netlist (``signoff run signoff/bias.toml``, 2026-12-24). Halving them would take diodes beyond the budget of 1.0 mA.
+     - Partly closed. The diodes are two fingers for stage 1 and four for stage 2, which the current budget allows, and the stage currents' 3-sigma over 40 samples at typical is printed beside the mirror row: 11.9% for stage 1 and 11.3% for stage 2 about means of +2.9% and +2.8% (``signoff run signoff/bias.toml`` and ``signoff sim`` of its benches on the schematic, 2026-12-24), and 11.4% for each about means of +2.8% and +2.7% on the bias block's extracted netlist (``signoff run signoff/bias.toml``, 2026-12-24). With the Banba core of X1 the extracted netlist reads 12.4% and 15.3% about means of -1.6% and -1.9% (same command and date), because the core's mismatch adds to the reference. Halving them would take diodes beyond the budget of 1.0 mA.
    * - V5
      - A reference that follows the process corner holds the nine specification and case-3 points within 3% in ideal form, but reads about +30% at ss with bcs and -25% at ff with wcs. The LNA then draws about 8.2 mA at ss with bcs.
      - medium
      - None in the circuit. These are the expected misses of the crossing run, listed with their figures.
      - The crossing run outside CI.
-     - Run on the bias block's extracted netlist (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``): +32.0% at ss with bcs and -25.9% at ff with wcs, and +16.4%, -14.1%, +13.5% and -14.4% at tt with bcs, tt with wcs, and ss and ff with typical passives. Block and stages then draw 9.41 mA at ss with bcs, more than the 8.2 mA expected. The misses stay in ``signoff/pending`` with their figures. The tracking is studied under X1. Open with X1.
+     - Run on the bias block's extracted netlist (``signoff sim blocks/bias/crossings.toml``, 2026-12-24, ``doc/bias.md``): on VGS/R alone +32.0% at ss with bcs and -25.9% at ff with wcs, and +16.4%, -14.1%, +13.5% and -14.4% at tt with bcs, tt with wcs, and ss and ff with typical passives, with 9.41 mA for block and stages at ss with bcs. With the Banba core of X1 the same run reads +22.8%, -22.1%, +12.9%, -15.3%, +6.4% and -11.9%, and 8.61 mA. The misses stay in ``signoff/pending`` with their figures. Open with X1.
    * - K1
      - The guard rings of ``pmos_8f`` and ``stage1_pair`` left 0.350 um and 0.345 um without a contact next to a corner, over one contact pitch (0.34 um). Magic cut each painted contact strip on a squares grid of its own, so the last cut of a side could stop short of the corner.
      - medium
@@ -366,7 +366,7 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - high
      - A study of how far the reference's voltage should follow the transistors, since rppd's sheet alone moves a V/R current by +11.1% at bcs and -9.1% at wcs. Four references were run: the block's VGS/R, a pnpMPA bandgap current, and two blends of the two. The blend with 0.75 of VGS/R is the only one besides VGS/R that holds every row of the block at the nine points and three supplies, because the stage-current row allows about 3.5% of output-current error at ff with bcs. It reads +22.45% at the worst crossing and 8.610 mA for the amplifier at ss with bcs.
      - ``blocks/bias/study/crossings.tcl`` at the ten crossings and, with ``-points corners``, at the specification's corners at -40, 27 and 85 C and three supplies, on each netlist of ``blocks/bias/study/blend.tcl`` (runs of 2026-12-24, ``doc/bias.md``, Tracking at the crossings).
-     - Open. The study is run and the script is tested on stub decks (``tests/test_bias_crossings.tcl``). The chosen blend is not in the schematic or the layout yet, so the block and its sign-off stay on VGS/R, and the crossings stay in ``signoff/pending`` under ``mandrel:crossings:bias`` with their figures. No reference of the four holds every crossing within 10% or keeps the amplifier under 8 mA at ss with bcs.
+     - Repaired in part. The blend of 0.75 is the block's circuit now, in the schematic and the layout (``mandrel::pnp`` draws the two pnpMPA), and the block is signed off on it (``signoff run signoff/bias.toml``, SIGNOFF PASS, 2026-12-24): output current -8.31% at worst over the nine points and three supplies, stage current -9.44%. The worst crossing on the extracted netlist falls from +31.99% to +22.76%, and the LNA's supply current at ss with bcs and 85 C from 9.14 to 8.55 mA. The crossings still miss and stay in ``signoff/pending`` under ``mandrel:crossings:bias`` and ``mandrel:crossings:lna`` with their figures, because no reference of the four holds every crossing within 10% or keeps the amplifier under 8 mA at ss with bcs. The core's operating point needs ngspice's ``noopiter``, and one of 40 mirror samples still takes the transient fallback (``doc/bias.md``, Figures). Open until a trim or a reference that does not rest on rppd is built.
    * - Z1
      - Eq. 22 resonates Lg with Cgs + Cgd, but the capacitive feedback makes the gates look like 0.9 to 1.3 pF at 2.4 GHz and 0.33 to 0.49 pF at 5.4 GHz. With Lg of 5.14 nH the first schematic read S11 -3.09 dB and NF 5.30 dB at 5.4 GHz, and with the pair picked at 3.6 GHz no ladder met S11 and NF minus NFmin at 2.4 GHz together (0.53 dB at best).
      - high

@@ -6,7 +6,7 @@ namespace eval ::bsnim::spice {
 }
 
 # Corners of a limits file: each [[corner]] table with name, process,
-# vdd, temp, res and cap. Anything unread fails.
+# vdd, temp, res and cap, and hbt if given. Anything unread fails.
 proc ::bsnim::spice::corners {path} {
     if {![file isfile $path]} {
         error "corners: no limits file $path"
@@ -51,6 +51,12 @@ proc ::bsnim::spice::finish_corner {corner path} {
     }
     foreach key {vdd temp} {
         ::bsnim::number [dict get $corner $key] "corner [dict get $corner name] $key"
+    }
+
+    # Take the kit's typical HBT section where the corner names none, as
+    # signoff does, because the bias block's core holds two pnpMPA
+    if {![dict exists $corner hbt]} {
+        dict set corner hbt typ
     }
     return $corner
 }

@@ -11,7 +11,7 @@ file mkdir $work
 
 set netlist_path [file join $root blocks bias bias.spice]
 set ports {vdd vss ibias1 ibias2 vcas rref}
-set kit_devices {sg13_lv_nmos sg13_lv_pmos rppd}
+set kit_devices {sg13_lv_nmos sg13_lv_pmos rppd pnpMPA}
 
 # List the mirror units by role, drain net and count, from the rows
 # that the layout draws
@@ -33,7 +33,8 @@ puts "mirror array: $roles"
 # List the other devices as in the target
 set others {
     XMS  {s s vss vss}  sg13_lv_nmos {w 4u l 2u ng 1 m 1}
-    XR1  {r rref vss}   rppd         {w 1u l 88.5u m 1 b 0}
+    XR1A {r n1 vss}     rppd         {w 1u l 59.15u m 1 b 0}
+    XR1B {n1 rref vss}  rppd         {w 1u l 59.15u m 1 b 0}
     XMT  {t s vss vss}  sg13_lv_nmos {w 1u l 2u ng 1 m 1}
     XMI1 {m r t vss}    sg13_lv_nmos {w 20u l 1u ng 1 m 1}
     XMI2 {vp s t vss}   sg13_lv_nmos {w 20u l 1u ng 1 m 1}
@@ -44,6 +45,30 @@ set others {
     XMS1 {vp st vss vss} sg13_lv_nmos {w 1u l 1u ng 1 m 1}
     XMV  {vcas vcas y vss} sg13_lv_nmos {w 1.35u l 0.13u ng 1 m 1}
     XR2  {y vss vss}    rppd         {w 1u l 21u m 1 b 0}
+    XMPA {a vpb vdd vdd} sg13_lv_pmos {w 32u l 2u ng 1 m 1}
+    XMPB {b vpb vdd vdd} sg13_lv_pmos {w 32u l 2u ng 1 m 1}
+    XMPO {o vpb vdd vdd} sg13_lv_pmos {w 32u l 2u ng 1 m 1}
+    XQ1  {vss vss a}    pnpMPA       {a 2e-12 p 6e-06 m 1}
+    XQ2  {vss vss q}    pnpMPA       {a 1.6e-11 p 1.6e-05 m 1}
+    XRB  {b q vss}      rppd         {w 1u l 34.29u m 1 b 0}
+    XRA1 {a na1 vss}    rppd         {w 1u l 80.04u m 1 b 0}
+    XRA2 {na1 ta vss}   rppd         {w 1u l 80.04u m 1 b 0}
+    XRA3 {ta na2 vss}   rppd         {w 1u l 97.82u m 1 b 0}
+    XRA4 {na2 vss vss}  rppd         {w 1u l 97.82u m 1 b 0}
+    XRC1 {b nc1 vss}    rppd         {w 1u l 76.03u m 1 b 0}
+    XRC2 {nc1 tc vss}   rppd         {w 1u l 76.03u m 1 b 0}
+    XRC3 {tc nc2 vss}   rppd         {w 1u l 92.93u m 1 b 0}
+    XRC4 {nc2 vss vss}  rppd         {w 1u l 92.93u m 1 b 0}
+    XMTB {tb s vss vss} sg13_lv_nmos {w 1u l 2u ng 1 m 1}
+    XMJ1 {mb tc tb vss} sg13_lv_nmos {w 20u l 1u ng 1 m 1}
+    XMJ2 {vpb ta tb vss} sg13_lv_nmos {w 20u l 1u ng 1 m 1}
+    XMK1 {mb mb vdd vdd} sg13_lv_pmos {w 2u l 2u ng 1 m 1}
+    XMK2 {vpb mb vdd vdd} sg13_lv_pmos {w 2u l 2u ng 1 m 1}
+    XMND {o o vss vss}  sg13_lv_nmos {w 8u l 2u ng 1 m 1}
+    XMNK {r o rref vss} sg13_lv_nmos {w 2.87u l 2u ng 1 m 1}
+    XMSB3 {stb vss vdd vdd} sg13_lv_pmos {w 1u l 20u ng 1 m 1}
+    XMSB2 {stb a vss vss} sg13_lv_nmos {w 2u l 1u ng 1 m 1}
+    XMSB1 {vpb stb vss vss} sg13_lv_nmos {w 1u l 1u ng 1 m 1}
 }
 
 # Collect the problems of a read netlist against the target, by topic
@@ -195,7 +220,12 @@ expect_problem own_subckt_m devices "bias/XU1: m=2 on the own subcircuit unit" {
 # Change ports and resistors
 expect_problem ports_swapped subckt "ports 'vdd vss ibias2 ibias1 vcas rref'*" {^\.subckt bias .*$} \
     ".subckt bias vdd vss ibias2 ibias1 vcas rref"
-expect_problem r1_on_vss resistors "XR1: r vss vss / rppd*" {^XR1 r rref } "XR1 r vss "
+expect_problem r1_on_vss resistors "XR1B: n1 vss vss / rppd*" {^XR1B n1 rref } "XR1B n1 vss "
+expect_problem r1_removed resistors "XR1A missing" {^XR1A .*\n} ""
+expect_problem ctat_tap_moved resistors "XRC2: nc1 ta vss / rppd*" {^XRC2 nc1 tc } "XRC2 nc1 ta "
+expect_problem sink_width others "XMNK: r o rref vss / sg13_lv_nmos / l 2u m 1 ng 1 w 5.74u*" {^(XMNK .*) w=2.87u } "\\1 w=5.74u "
+expect_problem pnp_area_equal others "XQ2: vss vss q / pnpMPA / a 2e-12 m 1 p 6e-06*" {^XQ2 vss vss q pnpMPA .*$} "XQ2 vss vss q pnpMPA a=2e-12 p=6e-06 m=1"
+expect_problem pnp_not_kit devices "bias/XQ1: pnp_ideal is no kit device" {^(XQ1 .*) pnpMPA } "\\1 pnp_ideal "
 expect_problem r2_length resistors "XR2: y vss vss / rppd / b 0 l 22u m 1 w 1u*" {^(XR2 .*) l=21u } "\\1 l=22u "
 expect_problem r2_removed resistors "XR2 missing" {^XR2 .*\n} ""
 expect_problem extra_device others "XC1 is not in the target" {^\.ends$} "XC1 vcas vss cap_cmim w=7u l=7u m=1\n.ends"

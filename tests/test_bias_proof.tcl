@@ -39,18 +39,71 @@ proc read_bias {path} {
             model [string tolower [dict get $instance model]] params [dict get $instance params]]
     }
 
-    # Take the rppd on the rref port
-    set resistor {}
-    foreach instance $instances {
-        if {[dict get $instance model] eq "rppd" && $rref in [lrange [dict get $instance nodes] 0 1]} {
-            lappend resistor $instance
+    # Follow the rppd strips from the rref port to the first net that is
+    # not a joint between two strips
+    set chain {}
+    set net $rref
+    while 1 {
+        set next {}
+        foreach instance $instances {
+            if {[dict get $instance model] eq "rppd" && $net in [lrange [dict get $instance nodes] 0 1]
+                    && $instance ni $chain} {
+                lappend next $instance
+            }
+        }
+        if {[llength $next] != 1} {
+            error "read_bias: [llength $next] rppd strips on $net of the reference string"
+        }
+        set strip [lindex $next 0]
+        lappend chain $strip
+        set net [lindex [lsearch -inline -all -not -exact [lrange [dict get $strip nodes] 0 1] $net] 0]
+        set users 0
+        foreach instance $instances {
+            incr users [expr {$net in [dict get $instance nodes]}]
+        }
+        if {$users != 2} {
+            break
         }
     }
-    if {[llength $resistor] != 1} {
-        error "read_bias: [llength $resistor] rppd resistors on the rref port"
+    set resistor_net $net
+
+    # Take the nmos sink that draws from the resistor net into rref, and
+    # the diode that sets its gate
+    set sink [lmap instance $instances {
+        lassign [dict get $instance nodes] drain gate source
+        expr {[dict get $instance model] eq "sg13_lv_nmos" && $drain eq $resistor_net && $source eq $rref
+            ? $instance : [continue]}
+    }]
+    if {[llength $sink] != 1} {
+        error "read_bias: [llength $sink] nmos sinks from $resistor_net into $rref"
     }
-    set resistor [lindex $resistor 0]
-    set resistor_net [lindex [lsearch -inline -all -not -exact [lrange [dict get $resistor nodes] 0 1] $rref] 0]
+    set sink [lindex $sink 0]
+    set sink_gate [lindex [dict get $sink nodes] 1]
+    set diode [lmap instance $instances {
+        lassign [dict get $instance nodes] drain gate source
+        expr {[dict get $instance model] eq "sg13_lv_nmos" && $drain eq $sink_gate && $gate eq $sink_gate
+            && $source eq $vss ? $instance : [continue]}
+    }]
+    if {[llength $diode] != 1} {
+        error "read_bias: [llength $diode] nmos diodes on $sink_gate"
+    }
+    set diode [lindex $diode 0]
+
+    # Take the core's devices by name
+    set core [dict create]
+    foreach instance $instances {
+        set name [dict get $instance name]
+        foreach {role pattern} {a_leg {^xra\d+$} b_leg {^xrc\d+$} ptat {^xrb$} small {^xq1$} large {^xq2$}} {
+            if {[regexp $pattern $name]} {
+                dict lappend core $role $instance
+            }
+        }
+    }
+    foreach role {a_leg b_leg ptat small large} {
+        if {![dict exists $core $role]} {
+            error "read_bias: the core has no $role"
+        }
+    }
 
     # Take the mirror gate from the units on the resistor
     set gates [lsort -unique [lmap instance $instances {
@@ -99,7 +152,8 @@ proc read_bias {path} {
             error "read_bias: no mirror unit drives $net"
         }
     }
-    dict create resistor $resistor resistor_net $resistor_net sense_net [lindex $sense 0] \
+    dict create chain $chain resistor_net $resistor_net sense_net [lindex $sense 0] \
+        sink $sink diode $diode core $core \
         reference [dict get $groups $resistor_net] output1 [dict get $groups $ibias1] \
         output2 [dict get $groups $ibias2] w $w l $l ng $ng m $m
 }
@@ -130,15 +184,18 @@ check_mismatch_cards pmos [file join $models sg13g2_moslv_mismatch.lib] kit_pmos
 # Use the kit's resistor mismatch section where cornerRES has one
 set corner_res [read_text [file join $models cornerRES.lib]]
 set res_mismatch [expr {[regexp -line {^\.lib\s+res_typ_mismatch\s*$} [string tolower $corner_res]] ? "res_typ_mismatch" : "res_typ"}]
-puts "mismatch sections: mos_tt_mismatch and $res_mismatch"
+set corner_hbt [read_text [file join $models cornerHBT.lib]]
+set hbt_mismatch [expr {[regexp -line {^\.lib\s+hbt_typ_mismatch\s*$} [string tolower $corner_hbt]] ? "hbt_typ_mismatch" : "hbt_typ"}]
+puts "mismatch sections: mos_tt_mismatch, $res_mismatch and $hbt_mismatch"
 
 # Write the bench deck at typical with extra echo lines before .endc
-proc write_deck {folder bench_path mos res extra probes} {
+proc write_deck {folder bench_path mos res hbt extra probes} {
     global models netlist
     bench_deck $folder $bench_path [list "* bias mirror bench, $mos and $res" \
         ".lib [file join $models cornerMOSlv.lib] $mos" \
         ".lib [file join $models cornerRES.lib] $res" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".lib [file join $models cornerHBT.lib] $hbt" \
         ".temp 27" {*}$extra ".param vdd=1.2" ".include $netlist"] $probes
 }
 
@@ -149,20 +206,26 @@ foreach group {reference output1 output2} {
     lappend probes [format {echo "%s_gm = $&%s[gm]"} $group $device] \
         [format {echo "%s_ids = $&%s[ids]"} $group $device]
 }
-foreach {name net} [list sense_v [dict get $bias sense_net] resistor_v [dict get $bias resistor_net]] {
+set core [dict get $bias core]
+set core_a [lindex [dict get [lindex [dict get $core small] 0] nodes] 2]
+set ptat_nodes [lrange [dict get [lindex [dict get $core ptat] 0] nodes] 0 1]
+set core_q [lindex [dict get [lindex [dict get $core large] 0] nodes] 2]
+set core_b [lindex [lsearch -inline -all -not -exact $ptat_nodes $core_q] 0]
+foreach {name net} [list sense_v [dict get $bias sense_net] resistor_v [dict get $bias resistor_net] \
+        core_a_v $core_a core_b_v $core_b] {
     lappend probes "let $name = v(xdut.$net)" [format {echo "%s = $&%s"} $name $name]
 }
 
 # Run the nominal deck for the units' gm/Id and the reference
 set folder [file join $work nominal]
-write_deck $folder $bench mos_tt res_typ {} $probes
+write_deck $folder $bench mos_tt res_typ hbt_typ {} $probes
 if {[catch {::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit bias_nominal} log]} {
     report nominal_run 0 $log
     finish
 }
 set op [dict create]
 foreach name {reference_gm reference_ids output1_gm output1_ids output2_gm output2_ids
-              sense_v resistor_v iref_ua ratio1_error_pct ratio2_error_pct} {
+              sense_v resistor_v core_a_v core_b_v iref_ua ratio1_error_pct ratio2_error_pct} {
     dict set op $name [::bsnim::spice::scalar $log $name]
 }
 foreach group {reference output1 output2} {
@@ -174,11 +237,11 @@ set gm_id [dict get $op reference_gm_id]
 
 # Run one deck a seed with the kit's mismatch sections
 proc run_seeds {tag bench_path} {
-    global work seeds pdk_root kit res_mismatch
+    global work seeds pdk_root kit res_mismatch hbt_mismatch
     set errors [dict create 1 {} 2 {}]
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         set folder [file join $work $tag seed_$seed]
-        write_deck $folder $bench_path mos_tt_mismatch $res_mismatch [list ".option seed=$seed"] {}
+        write_deck $folder $bench_path mos_tt_mismatch $res_mismatch $hbt_mismatch [list ".option seed=$seed"] {}
         set log [::bsnim::spice::execute $folder deck.sp [auto_execok ngspice] $pdk_root $kit ${tag}_seed_$seed]
         foreach output {1 2} {
             dict lappend errors $output [::bsnim::spice::scalar $log ratio${output}_error_pct]
@@ -316,16 +379,106 @@ proc rppd_ohms {terms sheet w l b} {
     expr {$sheet * $leff / $weff + 2 * $head}
 }
 
-# Compare I = VGS / R of the sense diode with the bench's reference
+# Read the emission coefficient of the kit's pnpMPA card
+proc pnp_nf {path} {
+    set body [block [read_text $path] {^\.subckt\s+pnpMPA\s} {^\.ends\s+pnpMPA}]
+    if {![regexp -line {^\+\s*nf\s*=\s*(\S+)} $body -> value]} {
+        error "no nf in pnpMPA of $path"
+    }
+    ::bsnim::number $value "pnpMPA nf"
+}
+
+# Sum the hand resistance of a list of strips
+proc strips_ohms {terms sheet strips} {
+    set ohms 0.0
+    foreach strip $strips {
+        set params [dict get $strip params]
+        set multiplier [expr {[dict exists $params m] ? [mandrel::netlist::value [dict get $params m]] : 1}]
+        if {$multiplier != 1} {
+            error "[dict get $strip name] has m=$multiplier"
+        }
+        set b [expr {[dict exists $params b] ? [mandrel::netlist::value [dict get $params b]] : 0}]
+        set ohms [expr {$ohms + [rppd_ohms $terms $sheet [mandrel::netlist::value [dict get $params w]] \
+            [mandrel::netlist::value [dict get $params l]] $b]}]
+    }
+    return $ohms
+}
+
+# Banba core's branch current: the b leg's CTAT share plus the PTAT
+# current through RB. The a leg is 5% longer, so Q1 carries the
+# difference of the two legs' currents above Q2; the ratio of the PNP
+# currents is found by iteration.
+proc core_current {ptat_ohms a_ohms b_ohms ratio nf va vb} {
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set excess [expr {$vb / $b_ohms - $va / $a_ohms}]
+    set large [expr {$nf * $thermal * log($ratio) / $ptat_ohms}]
+    for {set step 0} {$step < 50} {incr step} {
+        set large [expr {$nf * $thermal * log($ratio * ($large + $excess) / $large) / $ptat_ohms}]
+    }
+    expr {$large + $vb / $b_ohms}
+}
+
+# Compare the reference by hand with the bench's: VGS / R of the sense
+# diode over the reference string, plus the sink's copy of the core's
 # current. V_R is taken on the sense net, so the amplifier's offset
 # (the resistor net against it) stays in the difference.
 if {[catch {
     set terms [rppd_terms [file join $models resistors_mod.lib]]
     set rppd_sheet [section_param $corner_res res_typ rsh_rppd]
     set rhigh_sheet [section_param $corner_res res_typ rsh_rhigh]
+    set nf [pnp_nf [file join $models sg13g2_hbt_mod.lib]]
+    set ohms [strips_ohms $terms $rppd_sheet [dict get $bias chain]]
+    set a_ohms [strips_ohms $terms $rppd_sheet [dict get $core a_leg]]
+    set b_ohms [strips_ohms $terms $rppd_sheet [dict get $core b_leg]]
+    set ptat_ohms [strips_ohms $terms $rppd_sheet [dict get $core ptat]]
 } message]} {
     report reference_hand 0 $message
     finish
+}
+set area_ratio [expr {[mandrel::netlist::value [dict get [lindex [dict get $core large] 0] params a]]
+    / [mandrel::netlist::value [dict get [lindex [dict get $core small] 0] params a]]}]
+set sink_params [dict get $bias sink params]
+set diode_params [dict get $bias diode params]
+report sink_length_equal [expr {[dict get $sink_params l] eq [dict get $diode_params l]}] \
+    "sink l [dict get $sink_params l], diode l [dict get $diode_params l]"
+set sink_ratio [expr {[mandrel::netlist::value [dict get $sink_params w]] / [mandrel::netlist::value [dict get $diode_params w]]}]
+set sense [dict get $op sense_v]
+set core_va [dict get $op core_a_v]
+set core_vb [dict get $op core_b_v]
+set branch [core_current $ptat_ohms $a_ohms $b_ohms $area_ratio $nf $core_va $core_vb]
+set resistor_ua [expr {1e6 * $sense / $ohms}]
+set sink_ua [expr {1e6 * $sink_ratio * $branch}]
+set hand_ua [expr {$resistor_ua + $sink_ua}]
+set bench_ua [dict get $op iref_ua]
+set difference [expr {$bench_ua / $hand_ua - 1}]
+puts [format "reference: %d rppd strips, %.1f ohm/sq, R %.1f ohm" [llength [dict get $bias chain]] $rppd_sheet $ohms]
+puts [format "reference: V_R = v(xdut.%s) %.4f V (v(xdut.%s) %.4f V), VGS/R %.3f uA" \
+    [dict get $bias sense_net] $sense [dict get $bias resistor_net] [dict get $op resistor_v] $resistor_ua]
+puts [format "core: v(a) %.4f V, v(b) %.4f V, RA %.0f ohm, RC %.0f ohm, RB %.0f ohm, area ratio %g, nf %g, branch %.3f uA" \
+    $core_va $core_vb $a_ohms $b_ohms $ptat_ohms $area_ratio $nf [expr {1e6 * $branch}]]
+puts [format "reference: sink %.3f of the branch, %.3f uA; hand %.3f uA, bench i(rref) %.3f uA, %+.2f%%" \
+    $sink_ratio $sink_ua $hand_ua $bench_ua [expr {100 * $difference}]]
+report reference_current [expr {abs($difference) <= 0.1}] [format "hand %.3f uA, bench %.3f uA" $hand_ua $bench_ua]
+
+# Planted mistakes in the hand figure must fall outside 10%
+set swapped [lmap strip [dict get $bias chain] {
+    set params [dict get $strip params]
+    dict set strip params [dict merge $params [list w [dict get $params l] l [dict get $params w]]]
+}]
+set planted [dict create \
+    width_length_swapped [expr {$sense / [strips_ohms $terms $rppd_sheet $swapped] + $sink_ratio * $branch}] \
+    rhigh_sheet [expr {$sense / [strips_ohms $terms $rhigh_sheet [dict get $bias chain]] + $sink_ratio * $branch}] \
+    sink_ratio_inverted [expr {$sense / $ohms + $branch / $sink_ratio}] \
+    core_left_out [expr {$sense / $ohms}]]
+dict for {name planted_amps} $planted {
+    set planted_ua [expr {1e6 * $planted_amps}]
+    set planted_difference [expr {$bench_ua / $planted_ua - 1}]
+    puts [format "planted %s: hand %.3f uA, bench %+.1f%%" $name $planted_ua [expr {100 * $planted_difference}]]
+    report planted_$name [expr {abs($planted_difference) > 0.1}] \
+        [format "hand %.3f uA within 10%% of the bench" $planted_ua]
+}
+
+finish
 }
 set params [dict get $bias resistor params]
 set w [mandrel::netlist::value [dict get $params w]]

@@ -325,6 +325,7 @@ proc write_deck {folder stub corner} {
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".lib [file join $models cornerCAP.lib] cap_$res" \
+        ".lib [file join $models cornerHBT.lib] hbt_typ" \
         ".temp $temp" \
         ".param vdd=1.2"]
     if {$stub ne ""} {

@@ -20,6 +20,7 @@ dict for {role drain} [dict get $array drains] {
 
 # Statements of the own layout checks: the unit order of the mirror
 # cell, and the guard rings of the block (the mirror's well ring, the
-# rings of the nmos and pmos devices beside it and the resistors' ring)
+# rings of the nmos and pmos columns beside it, the resistors' ring, and
+# the base and collector rings of each of the two pnpMPA)
 set centroid_cells [dict create bias_mirror [dict create rows [dict get $array rows] devices $mirror_devices bulk vdd]]
-set guard_rings {bias {well sub well sub}}
+set guard_rings {bias {well sub well sub well sub well sub}}

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {bias: PMOS mirror array on vp, set by an error amplifier that holds r at s} -520 -640 0 0 0.5 0.5 {}
+T {bias: PMOS mirror array on vp, set by an error amplifier that holds r at s;
+the reference current is VGS over R1A and R1B plus the sink MNK's copy of a Banba core's current} -520 -700 0 0 0.5 0.5 {}
 T {ports} -520 -540 0 0 0.4 0.4 {}
 C {iopin.sym} -480 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -480 -440 0 0 {name=p2 lab=vss}
@@ -239,11 +240,14 @@ N 220 450 220 470 {lab=vss}
 C {lab_pin.sym} 220 340 0 1 {name=MS_d lab=s}
 C {lab_pin.sym} 220 420 0 1 {name=MS_b lab=vss}
 C {lab_pin.sym} 220 470 0 1 {name=MS_s lab=vss}
-C {sg13g2_pr/rppd.sym} 40 420 0 0 {name=R1 w=1u l=88.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 420 0 0 {name=R1A w=1u l=59.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 40 370 40 390 {lab=r}
-N 40 450 40 470 {lab=rref}
-C {lab_pin.sym} 40 370 0 1 {name=R1_p lab=r}
-C {lab_pin.sym} 40 470 0 1 {name=R1_m lab=rref}
+C {lab_pin.sym} 40 370 0 1 {name=R1A_p lab=r}
+C {lab_pin.sym} 40 450 0 1 {name=R1A_m lab=n1}
+C {sg13g2_pr/rppd.sym} 40 560 0 0 {name=R1B w=1u l=59.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 40 590 40 610 {lab=rref}
+C {lab_pin.sym} 40 530 0 1 {name=R1B_p lab=n1}
+C {lab_pin.sym} 40 610 0 1 {name=R1B_m lab=rref}
 T {error amplifier} 440 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MT w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 600 640 650 {lab=t}
@@ -319,3 +323,108 @@ C {lab_pin.sym} 1400 460 0 0 {name=MV_s lab=y}
 C {sg13g2_pr/rppd.sym} 1460 520 0 0 {name=R2 w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1460 550 1460 570 {lab=vss}
 C {lab_pin.sym} 1460 570 0 1 {name=R2_m lab=vss}
+T {Banba core: MPA, MPB and MPO on vpb, Q1 and Q2 pnpMPA of area 1:8, RB the PTAT resistor,
+RA and RC the CTAT legs tapped at ta and tc for the amplifier MJ1, MJ2 with load MK1, MK2} -40 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=MPA_g lab=vpb}
+C {lab_pin.sym} 20 1000 0 1 {name=MPA_b lab=vdd}
+C {lab_pin.sym} 20 970 0 1 {name=MPA_s lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=MPA_d lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=MPB w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 1000 0 0 {name=MPB_g lab=vpb}
+C {lab_pin.sym} 180 1000 0 1 {name=MPB_b lab=vdd}
+C {lab_pin.sym} 180 970 0 1 {name=MPB_s lab=vdd}
+C {lab_pin.sym} 180 1030 0 1 {name=MPB_d lab=b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=MPO w=32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 1000 0 0 {name=MPO_g lab=vpb}
+C {lab_pin.sym} 340 1000 0 1 {name=MPO_b lab=vdd}
+C {lab_pin.sym} 340 970 0 1 {name=MPO_s lab=vdd}
+C {lab_pin.sym} 340 1030 0 1 {name=MPO_d lab=o}
+C {sg13g2_pr/pnpMPA.sym} 0 1160 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1e-6 l=2e-6 m=1}
+C {lab_pin.sym} 20 1130 0 1 {name=Q1_e lab=a}
+C {lab_pin.sym} -20 1160 0 0 {name=Q1_b lab=vss}
+C {lab_pin.sym} 20 1190 0 1 {name=Q1_c lab=vss}
+C {sg13g2_pr/rppd.sym} 180 1160 0 0 {name=RB w=1u l=34.29u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 1130 0 1 {name=RB_p lab=b}
+C {lab_pin.sym} 180 1190 0 1 {name=RB_m lab=q}
+C {sg13g2_pr/pnpMPA.sym} 160 1320 0 0 {name=Q2 model=pnpMPA spiceprefix=X w=4e-6 l=4e-6 m=1}
+C {lab_pin.sym} 180 1290 0 1 {name=Q2_e lab=q}
+C {lab_pin.sym} 140 1320 0 0 {name=Q2_b lab=vss}
+C {lab_pin.sym} 180 1350 0 1 {name=Q2_c lab=vss}
+C {sg13g2_pr/rppd.sym} 480 1000 0 0 {name=RA1 w=1u l=80.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 970 0 1 {name=RA1_p lab=a}
+C {lab_pin.sym} 480 1030 0 1 {name=RA1_m lab=na1}
+C {sg13g2_pr/rppd.sym} 480 1140 0 0 {name=RA2 w=1u l=80.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 1110 0 1 {name=RA2_p lab=na1}
+C {lab_pin.sym} 480 1170 0 1 {name=RA2_m lab=ta}
+C {sg13g2_pr/rppd.sym} 480 1280 0 0 {name=RA3 w=1u l=97.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 1250 0 1 {name=RA3_p lab=ta}
+C {lab_pin.sym} 480 1310 0 1 {name=RA3_m lab=na2}
+C {sg13g2_pr/rppd.sym} 480 1420 0 0 {name=RA4 w=1u l=97.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 1390 0 1 {name=RA4_p lab=na2}
+C {lab_pin.sym} 480 1450 0 1 {name=RA4_m lab=vss}
+C {sg13g2_pr/rppd.sym} 640 1000 0 0 {name=RC1 w=1u l=76.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 970 0 1 {name=RC1_p lab=b}
+C {lab_pin.sym} 640 1030 0 1 {name=RC1_m lab=nc1}
+C {sg13g2_pr/rppd.sym} 640 1140 0 0 {name=RC2 w=1u l=76.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1110 0 1 {name=RC2_p lab=nc1}
+C {lab_pin.sym} 640 1170 0 1 {name=RC2_m lab=tc}
+C {sg13g2_pr/rppd.sym} 640 1280 0 0 {name=RC3 w=1u l=92.93u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1250 0 1 {name=RC3_p lab=tc}
+C {lab_pin.sym} 640 1310 0 1 {name=RC3_m lab=nc2}
+C {sg13g2_pr/rppd.sym} 640 1420 0 0 {name=RC4 w=1u l=92.93u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1390 0 1 {name=RC4_p lab=nc2}
+C {lab_pin.sym} 640 1450 0 1 {name=RC4_m lab=vss}
+T {core amplifier} 800 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1000 0 0 {name=MK1 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1000 0 0 {name=MK1_g lab=mb}
+C {lab_pin.sym} 840 1000 0 1 {name=MK1_b lab=vdd}
+C {lab_pin.sym} 840 970 0 1 {name=MK1_s lab=vdd}
+C {lab_pin.sym} 840 1030 0 1 {name=MK1_d lab=mb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1000 0 0 {name=MK2 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1000 0 0 {name=MK2_g lab=mb}
+C {lab_pin.sym} 1000 1000 0 1 {name=MK2_b lab=vdd}
+C {lab_pin.sym} 1000 970 0 1 {name=MK2_s lab=vdd}
+C {lab_pin.sym} 1000 1030 0 1 {name=MK2_d lab=vpb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1160 0 0 {name=MJ1 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1160 0 0 {name=MJ1_g lab=tc}
+C {lab_pin.sym} 840 1160 0 1 {name=MJ1_b lab=vss}
+C {lab_pin.sym} 840 1130 0 1 {name=MJ1_d lab=mb}
+C {lab_pin.sym} 840 1190 0 1 {name=MJ1_s lab=tb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1160 0 0 {name=MJ2 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1160 0 0 {name=MJ2_g lab=ta}
+C {lab_pin.sym} 1000 1160 0 1 {name=MJ2_b lab=vss}
+C {lab_pin.sym} 1000 1130 0 1 {name=MJ2_d lab=vpb}
+C {lab_pin.sym} 1000 1190 0 1 {name=MJ2_s lab=tb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1320 0 0 {name=MTB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1320 0 0 {name=MTB_g lab=s}
+C {lab_pin.sym} 840 1320 0 1 {name=MTB_b lab=vss}
+C {lab_pin.sym} 840 1290 0 1 {name=MTB_d lab=tb}
+C {lab_pin.sym} 840 1350 0 1 {name=MTB_s lab=vss}
+T {sink: MND takes MPO's copy, MNK draws it from r into rref} 1140 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1160 0 0 {name=MND w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1160 0 0 {name=MND_g lab=o}
+C {lab_pin.sym} 1180 1160 0 1 {name=MND_b lab=vss}
+C {lab_pin.sym} 1180 1130 0 1 {name=MND_d lab=o}
+C {lab_pin.sym} 1180 1190 0 1 {name=MND_s lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1160 0 0 {name=MNK w=2.87u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1160 0 0 {name=MNK_g lab=o}
+C {lab_pin.sym} 1340 1160 0 1 {name=MNK_b lab=vss}
+C {lab_pin.sym} 1340 1130 0 1 {name=MNK_d lab=r}
+C {lab_pin.sym} 1340 1190 0 1 {name=MNK_s lab=rref}
+T {core start-up} 1480 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MSB3 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1000 0 0 {name=MSB3_g lab=vss}
+C {lab_pin.sym} 1520 1000 0 1 {name=MSB3_b lab=vdd}
+C {lab_pin.sym} 1520 970 0 1 {name=MSB3_s lab=vdd}
+C {lab_pin.sym} 1520 1030 0 1 {name=MSB3_d lab=stb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1160 0 0 {name=MSB2 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1160 0 0 {name=MSB2_g lab=a}
+C {lab_pin.sym} 1520 1160 0 1 {name=MSB2_b lab=vss}
+C {lab_pin.sym} 1520 1130 0 1 {name=MSB2_d lab=stb}
+C {lab_pin.sym} 1520 1190 0 1 {name=MSB2_s lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1160 0 0 {name=MSB1 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 1160 0 0 {name=MSB1_g lab=stb}
+C {lab_pin.sym} 1680 1160 0 1 {name=MSB1_b lab=vss}
+C {lab_pin.sym} 1680 1130 0 1 {name=MSB1_d lab=vpb}
+C {lab_pin.sym} 1680 1190 0 1 {name=MSB1_s lab=vss}

@@ -35,5 +35,6 @@ proc typical_sections {} {
     list ".lib [file join $models cornerMOSlv.lib] mos_tt" \
         ".lib [file join $models cornerRES.lib] res_typ" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".lib [file join $models cornerHBT.lib] hbt_typ" \
         ".temp 27"
 }

@@ -13,14 +13,14 @@ if {[llength $argv] > 0} {
     set attempts $argv
 }
 
-# Today's mirror units and replica, taken from the block's netlist
-set channel [open [file join $root blocks bias bias.spice] r]
+# Mirror units and replica of the block on VGS/R alone
+set channel [open [file join $here vgs_r.spice] r]
 set block [split [read $channel] \n]
 close $channel
 set units [lsearch -all -inline -regexp $block {^XM[A-F]\d+ }]
 set replica [lsearch -all -inline -regexp $block {^X(MS|MT|MI1|MI2|ML1|ML2|MS3|MS2|MS1|MV|R2) }]
 if {[llength $units] != 30 || [llength $replica] != 11} {
-    puts stderr "blend: unexpected devices in blocks/bias/bias.spice"
+    puts stderr "blend: unexpected devices in blocks/bias/study/vgs_r.spice"
     exit 1
 }
 

@@ -44,7 +44,8 @@ foreach {name title} $attempts {
                 set folder [file join $base "$name-$process-$temp-$vdd"]
                 file mkdir $folder
                 file copy [file join $decks $name.sp] [file join $folder deck.sp]
-                file copy [file join $root blocks bias bias.spice] $folder
+                # Take the block as it stood on VGS/R alone
+                file copy [file join $here vgs_r.spice] [file join $folder bias.spice]
                 set corner [dict create name "$process $temp C $vdd V" process $process res $res cap $res temp $temp vdd $vdd]
                 set channel [open [file join $folder corner.spice] w]
                 puts $channel [::bsnim::spice::corner_text $corner {}]

@@ -91,7 +91,7 @@ set pdk_root [::bsnim::spice::pdk_root]
 set points {}
 if {[dict get $options -crossings]} {
     foreach {name process temp vdd res cap coils} $crossings {
-        lappend points [dict create name $name process $process temp $temp vdd $vdd res $res cap $cap coils $coils]
+        lappend points [dict create name $name process $process temp $temp vdd $vdd res $res cap $cap hbt typ coils $coils]
     }
 } else {
     foreach corner [::bsnim::spice::corners $limits] {
@@ -106,12 +106,16 @@ foreach corner $points {
     set folder [file join $work $name]
     file mkdir $folder
     file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+
+    # Skip Newton's first pass from zero (noopiter), which stalls in the
+    # bias block's Banba core at some points
     set channel [open [file join $folder deck.sp] w]
     puts $channel [join [list "* closure study at $name" \
         [::bsnim::spice::corner_text $corner {}] \
         ".include [file join $root models [dict get $corner coils]]" \
         ".include [file join $work lna.spice]" \
-        ".include $card"] \n]
+        ".include $card" \
+        ".option noopiter"] \n]
     set deck [open [file join $here closure.sp] r]
     puts $channel [join [lrange [split [read $deck] \n] 1 end] \n]
     close $deck

@@ -74,35 +74,35 @@ The six source impedances of the fit are 25 ohm, 100 ohm, 50 ohm with +j50 and -
 
 ## Figures
 
-All figures below are from `signoff run signoff/lna.toml` on the schematic of the closed sizing (2026-12-24, the run of this section; SIGNOFF FAIL only because the four `/schematic` rows and two fault rows of `signoff/pending` had nothing left under them, which the pending list now drops).
+All figures below are from `signoff run signoff/lna.toml` on the schematic of the closed sizing with the bias block's Banba core (2026-12-24, the run of this section, SIGNOFF OPEN).
 
 | Row | Limit | Goal | typical | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| S11, worst in band (dB) | at most -10 | -12 | -20.32 | -16.60 | -16.84 |
-| NF, worst in band (dB) | at most 4.5 | 4.0 | 2.55 | 3.24 | 1.93 |
-| S21, least in band (dB) | at least 10 | 12 | 14.37 | 12.92 | 15.64 |
-| Supply current (mA) | at most 8 | | 6.88 | 6.79 | 6.97 |
-| NF minus NFmin, worst in band (dB) | at most 0.5 | | 0.31 | 0.39 | 0.23 |
-| Fit at 50 ohm against the direct run (dB) | at most 0.2 | | 0.0000 | 0.0000 | 0.0000 |
-| `.ac` with scikit-rf against `.sp` (dB) | at most 0.05 | | 2.6e-9 | 3.0e-9 | 2.2e-9 |
+| S11, worst in band (dB) | at most -10 | -12 | -20.46 | -16.91 | -17.05 |
+| NF, worst in band (dB) | at most 4.5 | 4.0 | 2.59 | 3.32 | 1.95 |
+| S21, least in band (dB) | at least 10 | 12 | 14.03 | 12.40 | 15.46 |
+| Supply current (mA) | at most 8 | | 6.69 | 6.47 | 6.90 |
+| NF minus NFmin, worst in band (dB) | at most 0.5 | | 0.32 | 0.41 | 0.23 |
+| Fit at 50 ohm against the direct run (dB) | at most 0.2 | | 0.0000 | 0.0000 | 0.0001 |
+| `.ac` with scikit-rf against `.sp` (dB) | at most 0.05 | | 4.0e-9 | 2.8e-9 | 2.2e-9 |
 | mu, least from 10 MHz to 20 GHz (stretch) | at least 1 | | 1.000009 | 1.000017 | 1.000004 |
-| S21 ripple in band (dB, stretch) | at most 1 | | 3.22 | 3.30 | 3.12 |
+| S21 ripple in band (dB, stretch) | at most 1 | | 3.26 | 3.37 | 3.15 |
 | IIP3 (dBm, stretch) | at least -12 | | not measured | not measured | not measured |
 
-Every binding row and every goal is met at every corner. The worst S11 is at 5.4 GHz (typical, slow_hot) and 2.4 GHz (fast_cold), and the worst NF at 5.4 GHz. NF minus NFmin is worst at 2.4 GHz, where Zopt of the amplifier is 94 + j41 ohm at slow_hot. The ripple of the stretch row is S21 falling from 2.4 to 5.4 GHz: the two peaks of the method's gain response (the paper's section III-B) are not placed yet. S22 is not a row of the specification. Over the band it is -3.78 to -5.68 dB at typical, -3.56 to -5.47 dB at slow_hot and -4.05 to -6.16 dB at fast_cold, because the output has no matching beyond Cout. These S22 figures and the ones at 10 MHz below were read from the `.sp` results of the `sparam` bench's deck as signoff writes it for the schematic (`signoff sim signoff/lna.toml sparam --schematic`), run again in ngspice with the band's S22 and the first point's |S11| and |S22| printed (2026-12-24).
+Every binding row and every goal is met at every corner. The worst S11 is at 5.4 GHz (typical, slow_hot) and 2.4 GHz (fast_cold), and the worst NF at 5.4 GHz. NF minus NFmin is worst at 2.4 GHz, where Zopt of the amplifier is 94 + j42 ohm at slow_hot. The ripple of the stretch row is S21 falling from 2.4 to 5.4 GHz: the two peaks of the method's gain response (the paper's section III-B) are not placed yet. S22 is not a row of the specification. Over the band it is -3.77 to -5.68 dB at typical, -3.55 to -5.46 dB at slow_hot and -4.05 to -6.15 dB at fast_cold, because the output has no matching beyond Cout. These S22 figures and the ones at 10 MHz below were read from the `.sp` results of the `sparam` bench's deck as that signoff run wrote it for the schematic, run again in ngspice with the band's S22 and the first point's |S11| and |S22| printed (2026-12-24).
 
-mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S22| near 1 (0.99998 to 0.99999) and |S11| at 0.75 (slow_hot) to 0.91 (fast_cold). The closure study takes mu also from 1 to 20 GHz, away from that end: its least is 1.29, 1.33 and 1.19 at typical, slow_hot and fast_cold.
+mu comes closest to 1 at 10 MHz, where the AC coupling leaves |S22| near 1 (0.99998 to 0.99999) and |S11| at 0.75 (slow_hot) to 0.91 (fast_cold). The closure study takes mu also from 1 to 20 GHz, away from that end: its least is 1.29, 1.33 and 1.19 at typical, slow_hot and fast_cold (`blocks/lna/study/closure.tcl`, run of 2026-12-24 with the core).
 
 | Operating point | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Stage 1 current (mA) | 3.078 | 3.063 | 3.077 |
-| M2 current (mA) | 3.055 | 2.990 | 3.137 |
-| VDS - VDSsat of M1N (mV) | 374 | 320 | 423 |
-| VDS - VDSsat of M1P (mV) | 392 | 418 | 378 |
-| VDS - VDSsat of M2 (mV) | 113 | 123 | 102 |
-| VDS - VDSsat of M3 (mV) | 674 | 636 | 715 |
+| Stage 1 current (mA) | 2.967 | 2.892 | 3.021 |
+| M2 current (mA) | 2.952 | 2.835 | 3.082 |
+| VDS - VDSsat of M1N (mV) | 380 | 330 | 427 |
+| VDS - VDSsat of M1P (mV) | 390 | 415 | 377 |
+| VDS - VDSsat of M2 (mV) | 106 | 113 | 99 |
+| VDS - VDSsat of M3 (mV) | 685 | 653 | 721 |
 
-The least headroom is 102 mV, on M2 at fast_cold (design review O1).
+The least headroom is 99 mV, on M2 at fast_cold (design review O1), from `signoff sim signoff/lna.toml dc --schematic` (2026-12-24). Stage 1 runs at 2.89 to 3.02 mA and M2 at 2.84 to 3.08 mA, under 3 mA at typical, because the bias block's output current is centred on its corners and reads -3.4% at typical (`doc/bias.md`, Figures).
 
 ### Noise parameters
 
@@ -110,15 +110,15 @@ The fitted noise parameters agree with ngspice's own `.sp` noise parameters, ref
 
 | Corner | GHz | NF at 50 ohm (dB) | NFmin, fit (dB) | NFmin, `.sp` (dB) | Rn, fit (ohm) | Zopt, fit (ohm) | Zopt, `.sp` (ohm) |
 |---|---|---|---|---|---|---|---|
-| typical | 2.4 | 1.783 | 1.468 | 1.468 | 16.34 | 101.0 + j31.9 | 101.0 + j31.9 |
-| typical | 3.6 | 2.038 | 1.852 | 1.852 | 8.77 | 34.6 + j18.9 | 34.6 + j18.9 |
-| typical | 5.4 | 2.549 | 2.497 | 2.497 | 17.67 | 65.3 - j5.0 | 65.3 - j5.1 |
-| slow_hot | 2.4 | 2.338 | 1.944 | 1.944 | 21.57 | 93.7 + j41.3 | 93.6 + j41.3 |
-| slow_hot | 3.6 | 2.653 | 2.358 | 2.358 | 11.67 | 32.2 + j21.3 | 32.2 + j21.3 |
-| slow_hot | 5.4 | 3.239 | 3.197 | 3.197 | 22.32 | 61.9 + j5.8 | 61.9 + j5.8 |
-| fast_cold | 2.4 | 1.281 | 1.053 | 1.053 | 11.56 | 104.0 + j20.8 | 104.0 + j20.7 |
-| fast_cold | 3.6 | 1.478 | 1.375 | 1.375 | 6.18 | 36.6 + j15.7 | 36.6 + j15.7 |
-| fast_cold | 5.4 | 1.931 | 1.844 | 1.844 | 13.40 | 65.1 - j17.1 | 65.1 - j17.1 |
+| typical | 2.4 | 1.813 | 1.492 | 1.492 | 16.66 | 101.2 + j32.4 | 101.2 + j32.4 |
+| typical | 3.6 | 2.075 | 1.884 | 1.884 | 8.92 | 34.5 + j19.0 | 34.5 + j19.0 |
+| typical | 5.4 | 2.592 | 2.540 | 2.540 | 17.93 | 65.0 - j5.3 | 65.0 - j5.3 |
+| slow_hot | 2.4 | 2.395 | 1.990 | 1.990 | 22.22 | 93.8 + j41.9 | 93.8 + j41.9 |
+| slow_hot | 3.6 | 2.723 | 2.417 | 2.417 | 12.01 | 32.0 + j21.4 | 32.0 + j21.4 |
+| slow_hot | 5.4 | 3.317 | 3.277 | 3.277 | 22.84 | 61.6 + j5.5 | 61.6 + j5.5 |
+| fast_cold | 2.4 | 1.293 | 1.062 | 1.062 | 11.67 | 104.1 + j21.0 | 104.1 + j21.0 |
+| fast_cold | 3.6 | 1.493 | 1.388 | 1.388 | 6.23 | 36.6 + j15.8 | 36.6 + j15.8 |
+| fast_cold | 5.4 | 1.948 | 1.861 | 1.861 | 13.50 | 65.0 - j17.2 | 65.0 - j17.2 |
 
 Zopt circles 50 ohm over the band: above it at the lower edge, below it at the centre and close to it at the upper edge, where NF lies within 0.09 dB of NFmin.
 
@@ -128,32 +128,32 @@ The three input-width faults halve the finger widths of M1N and M1P in a copy (`
 
 | Fault | Row | Clean schematic, worst | Input pair halved, worst | Verdict |
 |---|---|---|---|---|
-| `input_width_halved_s11` | S11 (dB) | -16.60 at slow_hot | -4.45 at slow_hot | caught |
-| `input_width_halved_noise_match` | NF minus NFmin (dB) | 0.39 at slow_hot | 1.40 at slow_hot | caught |
-| `input_width_halved_nf` | NF (dB) | 3.24 at slow_hot | 3.99 at slow_hot | not caught |
+| `input_width_halved_s11` | S11 (dB) | -16.91 at slow_hot | -4.38 at slow_hot | caught |
+| `input_width_halved_noise_match` | NF minus NFmin (dB) | 0.41 at slow_hot | 1.44 at slow_hot | caught |
+| `input_width_halved_nf` | NF (dB) | 3.32 at slow_hot | 4.10 at slow_hot | not caught |
 
-The halved pair raises NF by 0.75 dB at slow_hot, and 3.99 dB stays within the row's 4.5 dB, so `spec:nf` cannot catch the fault without making the design worse. The entry stays in `signoff/pending` as `lna:faults:input_width_halved_nf` with its figure (the architecture's sign-off section foresaw that NF moves less than NF minus NFmin). The halved pair also reads S21 10.54 dB at slow_hot.
+The halved pair raises NF by 0.79 dB at slow_hot, and 4.10 dB stays within the row's 4.5 dB, so `spec:nf` cannot catch the fault without making the design worse. The entry stays in `signoff/pending` as `lna:faults:input_width_halved_nf` with its figure (the architecture's sign-off section foresaw that NF moves less than NF minus NFmin). The halved pair also reads S21 9.99 dB at slow_hot, in the S11 fault's run.
 
 ### Sign and size of the coupling
 
-`blocks/lna/study/coupling.tcl` runs the input at 5.4 GHz with the drawn card, the card with its sign reversed, the card at 1.5 times k and with no coupling (`blocks/lna/study/coupling.txt`, 2026-12-24, on the closed design). Re{Zin} and mu are at 5.4 GHz, and the least mu is over 10 MHz to 20 GHz.
+`blocks/lna/study/coupling.tcl` runs the input at 5.4 GHz with the drawn card, the card with its sign reversed, the card at 1.5 times k and with no coupling (`blocks/lna/study/coupling.txt`, 2026-12-24, on the closed design with the bias block's Banba core). Re{Zin} and mu are at 5.4 GHz, and the least mu is over 10 MHz to 20 GHz.
 
 | Card | Corner | S11 at 5.4 GHz (dB) | mu at 5.4 GHz | Least mu | Re{Zin} at 5.4 GHz (ohm) | Worst S11 in band (dB) |
 |---|---|---|---|---|---|---|
-| k = -0.0824, as drawn | typical | -20.32 | 1.506 | 1.000 | 58.9 | -20.32 |
-| | slow_hot | -16.60 | 1.479 | 1.000 | 57.7 | -16.60 |
-| | fast_cold | -24.52 | 1.539 | 1.000 | 55.8 | -16.84 |
-| k = +0.0824, sign reversed | typical | -3.83 | 1.283 | -1.360 | 21.6 | -3.83 |
-| | slow_hot | -7.05 | 1.393 | -1.204 | 47.1 | -7.05 |
-| | fast_cold | -0.62 | 0.544 | -1.445 | 2.9 | -0.62 |
-| k = -0.1237, 1.5 times | typical | -15.30 | 1.514 | 1.000 | 58.0 | -15.30 |
-| | slow_hot | -13.33 | 1.484 | 1.000 | 54.1 | -13.33 |
-| | fast_cold | -17.92 | 1.552 | 1.000 | 59.1 | -15.64 |
-| no coupling | typical | -13.17 | 1.468 | -0.989 | 50.7 | -13.17 |
-| | slow_hot | -16.90 | 1.459 | 1.000 | 61.2 | -16.90 |
-| | fast_cold | -9.46 | 1.468 | -1.331 | 36.8 | -9.46 |
+| k = -0.0824, as drawn | typical | -20.46 | 1.506 | 1.000 | 59.2 | -20.46 |
+| | slow_hot | -16.91 | 1.479 | 1.000 | 58.1 | -16.91 |
+| | fast_cold | -24.03 | 1.539 | 1.000 | 56.0 | -17.05 |
+| k = +0.0824, sign reversed | typical | -4.03 | 1.309 | -1.357 | 23.3 | -4.03 |
+| | slow_hot | -7.33 | 1.405 | -1.178 | 49.4 | -7.33 |
+| | fast_cold | -0.76 | 0.647 | -1.444 | 3.6 | -0.76 |
+| k = -0.1237, 1.5 times | typical | -15.63 | 1.513 | 1.000 | 58.4 | -15.63 |
+| | slow_hot | -13.67 | 1.483 | 1.000 | 54.5 | -13.67 |
+| | fast_cold | -18.15 | 1.552 | 1.000 | 59.3 | -15.82 |
+| no coupling | typical | -13.06 | 1.471 | -0.935 | 51.3 | -13.06 |
+| | slow_hot | -16.73 | 1.461 | 1.000 | 61.6 | -16.73 |
+| | fast_cold | -9.44 | 1.471 | -1.328 | 37.1 | -9.44 |
 
-With the sign reversed, mu falls below zero at every corner, and at fast_cold Re{Zin} at 5.4 GHz falls to 2.9 ohm, so the amplifier can oscillate (design review O4). Without coupling mu falls below zero at typical and fast_cold: the transformer's series feedback is what keeps the amplifier stable above the band, besides matching it. Re{Zin} at the pad is not a clean measure of Rs,TF here, because the ladder transforms it: from k to 1.5 k it moves by -0.9, -3.6 and +3.3 ohm at the three corners.
+With the sign reversed, mu falls below zero at every corner, and at fast_cold Re{Zin} at 5.4 GHz falls to 3.6 ohm, so the amplifier can oscillate (design review O4). Without coupling mu falls below zero at typical and fast_cold: the transformer's series feedback is what keeps the amplifier stable above the band, besides matching it. Re{Zin} at the pad is not a clean measure of Rs,TF here, because the ladder transforms it: from k to 1.5 k it moves by -0.8, -3.6 and +3.3 ohm at the three corners.
 
 ## Closure
 
@@ -175,7 +175,7 @@ Zin and the amplifier's Zopt* tracked each other at every frequency, which is wh
 | 5 | Ld tuned at 5.4 GHz (1.84 nH), the drawn coils' resistance and the kit's RF MIM at the gates in the deck | -17.87 / 2.52 / 14.32 | -15.12 / 3.28 / 12.92 | -13.03 / 1.86 / 15.52 | 0.35 at slow_hot | \|S11\| 1.021 at 6.5 GHz, mu -0.90 at fast_cold |
 | 6 | Ld tuned at 5.8 GHz (1.60 nH) | -23.26 / 2.48 / 13.80 | -18.31 / 3.16 / 12.45 | -18.25 / 1.88 / 14.96 | 0.43 at slow_hot | mu 0.996 at 6.9 GHz, fast_cold |
 | 7 | Ld tuned at 6.2 GHz (1.38 nH), R3 300 ohm, fit's gap bound 0.3 dB | -27.18 / 2.50 / 14.43 | -20.27 / 3.15 / 13.03 | -21.94 / 1.91 / 15.67 | 0.49 at slow_hot, 2.4 GHz | stable; gap 0.01 dB under the row |
-| 8 | fit's gap bound 0.2 dB (committed; signoff run above) | -20.32 / 2.55 / 14.37 | -16.60 / 3.24 / 12.92 | -16.84 / 1.93 / 15.64 | 0.39 at slow_hot, 2.4 GHz | every row and goal met, stable |
+| 8 | fit's gap bound 0.2 dB (committed; signoff run before the bias block's Banba core) | -20.32 / 2.55 / 14.37 | -16.60 / 3.24 / 12.92 | -16.84 / 1.93 / 15.64 | 0.39 at slow_hot, 2.4 GHz | every row and goal met, stable |
 
 Side runs of the study, each one change on the design of the attempt named:
 
@@ -212,19 +212,19 @@ Side runs of the study, each one change on the design of the attempt named:
 
 ### Crossings
 
-`blocks/lna/study/closure.tcl -crossings 1` runs the same schematic once, outside CI, at seven points off the specification's corners (2026-12-24). `models/inductor2_high.lib` and `models/inductor2_low.lib` hold the coils on the high and the low TopMetal2 sheet at every temperature; elsewhere the sheet follows the temperature. The bias block is on the schematic, so its reference moves with the point.
+`blocks/lna/study/closure.tcl -crossings 1` runs the same schematic once, outside CI, at seven points off the specification's corners (2026-12-24, with the bias block's Banba core, and with ngspice's `noopiter` for its operating point). `models/inductor2_high.lib` and `models/inductor2_low.lib` hold the coils on the high and the low TopMetal2 sheet at every temperature; elsewhere the sheet follows the temperature. The bias block is on the schematic, so its reference moves with the point.
 
 | Point | MOS | Temp (C) | VDD (V) | R, C | Coils | S11 (dB) | NF (dB) | S21 (dB) | NF - NFmin (dB) | Supply (mA) | Stage 1 (mA) | mu |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | -40 | 1.2 | wcs | by temperature | -16.25 | 1.87 | 15.96 | 0.28 | 6.75 | 2.99 | 1.000 |
-| ss_hot_1v08 | ss | 85 | 1.08 | wcs | by temperature | -16.52 | 3.27 | 12.66 | 0.39 | 6.80 | 3.09 | 1.000 |
-| ff_hot_1v08 | ff | 85 | 1.08 | bcs | by temperature | -17.99 | 3.29 | 12.55 | 0.32 | 7.05 | 3.20 | 1.000 |
-| ss_bcs_hot | ss | 85 | 1.2 | bcs | low sheet | -18.46 | 3.06 | 15.67 | 0.23 | 9.14 | 4.16 | 1.000 |
-| ff_wcs_cold | ff | -40 | 1.2 | wcs | high sheet | -19.26 | 2.66 | 13.13 | 0.19 | 5.33 | 2.33 | 1.000 |
-| slow_hot_low | ss | 85 | 1.2 | wcs | low sheet | -17.65 | 3.38 | 13.59 | 0.29 | 6.81 | 3.06 | 1.000 |
-| fast_cold_high | ff | -40 | 1.2 | bcs | high sheet | -17.22 | 2.36 | 15.23 | 0.13 | 6.96 | 3.08 | 1.000 |
+| ss_cold | ss | -40 | 1.2 | wcs | by temperature | -17.50 | 1.95 | 15.17 | 0.29 | 6.23 | 2.73 | 1.000 |
+| ss_hot_1v08 | ss | 85 | 1.08 | wcs | by temperature | -16.78 | 3.34 | 12.19 | 0.40 | 6.48 | 2.92 | 1.000 |
+| ff_hot_1v08 | ff | 85 | 1.08 | bcs | by temperature | -18.04 | 3.25 | 12.79 | 0.31 | 7.27 | 3.28 | 1.000 |
+| ss_bcs_hot | ss | 85 | 1.2 | bcs | low sheet | -19.09 | 3.12 | 15.07 | 0.24 | 8.55 | 3.86 | 1.000 |
+| ff_wcs_cold | ff | -40 | 1.2 | wcs | high sheet | -19.27 | 2.66 | 13.05 | 0.19 | 5.34 | 2.32 | 1.000 |
+| slow_hot_low | ss | 85 | 1.2 | wcs | low sheet | -18.15 | 3.44 | 13.08 | 0.30 | 6.49 | 2.89 | 1.000 |
+| fast_cold_high | ff | -40 | 1.2 | bcs | high sheet | -17.42 | 2.38 | 15.06 | 0.13 | 6.89 | 3.02 | 1.000 |
 
-Every RF row holds at every crossing. The supply current passes 8 mA at ss with bcs passives and 85 C (9.14 mA): the bias block's VGS/R reference follows the transistors' corner and adds rppd's low sheet there, so the stage currents rise 35% (design review X1, `doc/bias.md`). It stands in `signoff/pending` as `mandrel:crossings:lna` with its figure, beside `mandrel:crossings:bias`. At ff with wcs and -40 C the stage currents fall to 2.33 mA and the RF rows still hold.
+Every RF row holds at every crossing. The supply current passes 8 mA at ss with bcs passives and 85 C (8.55 mA): the VGS/R part of the bias block's reference follows the transistors' corner and adds rppd's low sheet there, so the stage currents rise 29% (design review X1, `doc/bias.md`). The block's Banba core lowered this point from 9.14 mA, the figure on VGS/R alone. It stands in `signoff/pending` as `mandrel:crossings:lna` with its figure, beside `mandrel:crossings:bias`. At ff with wcs and -40 C the stage currents fall to 2.32 mA and the RF rows still hold.
 
 ## Not yet covered
 

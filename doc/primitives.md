@@ -161,6 +161,17 @@ The contacts stand exactly Rppd.c (0.2 um) from the body, which is both the leas
 
 Magic writes no EXTBlock layer for `pres`, and without it the kit's LVS deck sees no resistor. `hints` holds an EXTBlock box Rppd.d beyond the poly, and `mandrel::hints` sets it on the edit cell as a mask hint, which Magic writes to GDS on that layer. `tests/test_resistor.tcl` checks the body, the contacts at the block space, the Metal1 over them and the EXTBlock box of a bar along y and one along x, the value by hand and against an ngspice run of the kit's model within 0.1%, and each refused argument just past its limit. The kit's DRC and LVS judge the drawn resistors of the bias block through signoff.
 
+## Vertical PNP
+
+`mandrel::pnp` draws the kit's `pnpMPA` from its layers: a p+ emitter with a contact array in an NWell over nBuLay, an n+ base ring in the same well and a p+ substrate ring around the well as collector. The emitter is given by its sides (`-w`, `-l` in um) or by the area and perimeter of a netlist line (`-a` in um², `-p` in um), so that a layout can take it from the schematic. The result holds the instance line, the area and perimeter, the shapes, and the emitter, base and collector boxes for routing.
+
+```tcl
+set q [mandrel::pnp -a 2 -p 6 -name Q1 -nets {vss vss a}]
+puts [dict get $q instance]   ;# XQ1 vss vss a pnpMPA a=2p p=6u
+```
+
+An emitter that holds no contact, or an area and perimeter that give no rectangle, is refused. `tests/test_pnp.tcl` checks the emitter, the gaps of the base and collector rings against NW.b1, NBL.c, pSD.c and pSD.d1, a placed copy, and a pair of devices of 2 and 16 um² that the kit's KLayout LVS deck finds as two pnpMPA with their areas. The bias block draws its two PNPs with it.
+
 ## SPICE netlists
 
 `mandrel::netlist::read PATH` reads a netlist into a dict of subcircuits, each with its ports and its instances (nets and parameters by name), and fails on any line that is not a comment, a subcircuit line or an instance. `mandrel::netlist::value` turns a SPICE number with its suffix into a number. The bias layout takes its sizes from the schematic's netlist this way, and the tests of the bias netlist use the same reader.
