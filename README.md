@@ -11,7 +11,7 @@ The library draws multi-finger MOS arrays that report their gate resistance, gua
 | Sample cells of the library (`primitives/`): nmos and pmos arrays at three sizes, a guard ring, the stage-1 input pair, a common-centroid pair, a 1:4 nmos and a 1:1:1 pmos mirror, MIM arrays of 1, 4 and 16 units, two spirals, the LNA's transformer and a concentric pair | `signoff/primitives.toml` | SIGNOFF OPEN on one `tool:` row only: signoff's rebuilt check reads the SPICE model libraries as Liberty, and `make models` compares them instead |
 | The LNA's transformer with its coupling card and k bench | `signoff/coupling.toml` | signed off, SIGNOFF PASS |
 | LNA (`blocks/lna/`) | `signoff/lna.toml` | sized by `sizing/bsnim.tcl` (`doc/sizing.md`), schematic written from the sizes file with its S-parameter, noise and dc benches; every binding row met on the schematic at the three corners, no layout yet, SIGNOFF OPEN on the post-layout rows, the linearity bench and one input-width fault that the NF row cannot catch (`doc/lna.md`) |
-| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic in xschem, layout drawn by `blocks/bias/layout.tcl`, every row met on the extracted netlist at the three corners, signed off, SIGNOFF PASS (`doc/bias.md`); its crossings outside the specification's corners miss by up to +32% and -26% and stay listed in `signoff/pending`, and `blocks/bias/study/crossings.tcl` runs them outside CI |
+| Bias block (`blocks/bias/`) | `signoff/bias.toml` | schematic in xschem, layout drawn by `blocks/bias/layout.tcl`, a VGS/R reference with a Banba bandgap core on two pnpMPA, every row met on the extracted netlist at the three corners, signed off, SIGNOFF PASS (`doc/bias.md`); its crossings outside the specification's corners miss by up to +23% and -22% and stay listed in `signoff/pending`, and `blocks/bias/study/crossings.tcl` runs them outside CI |
 
 ## Setting up and building
 
