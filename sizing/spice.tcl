@@ -6,7 +6,7 @@ namespace eval ::bsnim::spice {
 }
 
 # Corners of a limits file: each [[corner]] table with name, process,
-# vdd, temp, res and cap, and hbt if given. Anything unread fails.
+# vdd, temp, res and cap. Anything unread fails.
 proc ::bsnim::spice::corners {path} {
     if {![file isfile $path]} {
         error "corners: no limits file $path"
@@ -52,28 +52,21 @@ proc ::bsnim::spice::finish_corner {corner path} {
     foreach key {vdd temp} {
         ::bsnim::number [dict get $corner $key] "corner [dict get $corner name] $key"
     }
-
-    # Take the kit's typical HBT section where the corner names none, as
-    # signoff does, because the bias block's core holds two pnpMPA
-    if {![dict exists $corner hbt]} {
-        dict set corner hbt typ
-    }
     return $corner
 }
 
 # The corner include: the kit's corner sections, the temperature and the
-# parameters given. A corner with an hbt key also takes the kit's HBT
-# section, which holds pnpMPA.
+# parameters given. The HBT section, which holds pnpMPA, is the corner's
+# hbt key or typical, as signoff takes it.
 proc ::bsnim::spice::corner_text {corner parameters} {
+    set hbt [expr {[dict exists $corner hbt] ? [dict get $corner hbt] : "typ"}]
     set lines [list \
         "* corner [dict get $corner name]" \
         ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".lib cornerRES.lib res_[dict get $corner res]" \
-        ".lib cornerCAP.lib cap_[dict get $corner cap]"]
-    if {[dict exists $corner hbt]} {
-        lappend lines ".lib cornerHBT.lib hbt_[dict get $corner hbt]"
-    }
-    lappend lines ".temp [dict get $corner temp]"
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib cornerHBT.lib hbt_$hbt" \
+        ".temp [dict get $corner temp]"]
     set params "vdd=[dict get $corner vdd]"
     dict for {key value} $parameters {
         append params " $key=$value"

@@ -79,12 +79,12 @@ set all {
 }
 
 # Check the corner include with and without an hbt key
-puts "corner include with and without the HBT section"
+puts "corner include with and without an hbt key"
 set corner [dict create name stub process ss res bcs cap bcs temp 85 vdd 1.08]
-set text [::bsnim::spice::corner_text [dict merge $corner {hbt typ}] {}]
-report corner_hbt [string match "*\n.lib cornerHBT.lib hbt_typ\n*" $text] $text
+set text [::bsnim::spice::corner_text [dict merge $corner {hbt bcs}] {}]
+report corner_hbt [expr {[string match "*\n.lib cornerHBT.lib hbt_bcs\n*" $text] && [llength [regexp -all -inline cornerHBT $text]] == 1}] $text
 set text [::bsnim::spice::corner_text $corner {}]
-report corner_no_hbt [expr {![string match *cornerHBT* $text]}] $text
+report corner_hbt_typical [expr {[string match "*\n.lib cornerHBT.lib hbt_typ\n*" $text] && [llength [regexp -all -inline cornerHBT $text]] == 1}] $text
 
 # Run the first order: +10.01% then -12%, and 8.01 mA before 7.99 mA
 puts "running the crossings on stubs, larger negative error after a smaller positive one"

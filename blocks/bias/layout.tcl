@@ -195,14 +195,15 @@ foreach {type names} $columns {
 set columns_x0 [tcl::mathfunc::min {*}[lmap {type ring} $rings {lindex [dict get $ring bbox] 0}]]
 set columns_y0 [tcl::mathfunc::min {*}[lmap {type ring} $rings {lindex [dict get $ring bbox] 1}]]
 
-# Draw a resistor with its right edge at x and its body's lower end at y
+# Draw a resistor with its left edge at x and its body's lower end at y
 proc resistor {name nets x y} {
     set probe [mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along y]
     lassign [dict get $probe bbox] bx0 by0 bx1 by1
-    set at [list [mandrel::geom::um [expr {$x - $bx1}]] [mandrel::geom::um $y]]
+    set at [list [mandrel::geom::um [expr {$x - $bx0}]] [mandrel::geom::um $y]]
     mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets $nets -along y -at $at
 }
 
+# Centre of a box
 proc head {box} {
     lassign $box x0 y0 x1 y1
     list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]
@@ -297,9 +298,7 @@ proc strips {left} {
             }
             set other [expr {$joint eq $lower ? $upper : $lower}]
             set ends [expr {$top ? [list $other $joint] : [list $joint $other]}]
-            set probe [mandrel::resistor -w [size $name w] -l [size $name l] -name $name -nets [concat $ends $body] -along y]
-            lassign [dict get $probe bbox] bx0 by0 bx1 by1
-            set strip [resistor $name [concat $ends $body] [expr {$x + $bx1 - $bx0}] $::strips_y]
+            set strip [resistor $name [concat $ends $body] $x $::strips_y]
             lappend placed [list $name $ends $strip]
             set x [expr {[lindex [dict get $strip bbox] 2] + $::resistor_space}]
         }

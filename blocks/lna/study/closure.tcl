@@ -91,7 +91,7 @@ set pdk_root [::bsnim::spice::pdk_root]
 set points {}
 if {[dict get $options -crossings]} {
     foreach {name process temp vdd res cap coils} $crossings {
-        lappend points [dict create name $name process $process temp $temp vdd $vdd res $res cap $cap hbt typ coils $coils]
+        lappend points [dict create name $name process $process temp $temp vdd $vdd res $res cap $cap coils $coils]
     }
 } else {
     foreach corner [::bsnim::spice::corners $limits] {
