@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, the rows P while the bias block was built, the row X in the review after the sixth landing, and the rows Z while the LNA's design was closed on its schematic. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
+The table below holds every finding of the design reviews and of the build of the first release, one row per finding. The findings of *Design review of the first release* are fixed in the architecture. Its three readers looked for faults of ordinary operation (O), of limits, errors and mode changes (L), and of budgets (B). A fault that two readers found is one row with both ids. The rows G, S and C were found while the gate resistance, the sizing and the coil generators were built, the rows R in the review after the first cells, the four cases in a second review of the architecture, the rows N and V in the review after the third landing, the rows K while the own layout checks were built, the rows P while the bias block was built, the row X in the review after the sixth landing, and the rows Z while the LNA's design was closed on its schematic and in a review of it. Equation numbers refer to *Low-Noise Amplifier Design With Dual Reactive Feedback for Broadband Simultaneous Noise and Impedance Matching*.
 
 Most of the parts that carry the fixes are not built yet, so most rows are open. Each open row names the part whose issue builds the fix, and the test or run that must show it. When you build one of these parts, take its rows as requirements. A row is closed when its test or run passes on the part that carries the fix, and its status then names that run. A row that is closed for one part and open for another says both.
 
@@ -391,3 +391,9 @@ Note that the same section of the process specification lists a TopMetal2 temper
      - The fit's bound on NF minus NFmin is 0.2 dB. What in the deck is noisier was not taken apart.
      - The ladder fit's rounds in ``sizing/report.txt`` against the closure study.
      - Open. The schematic reads 0.39 dB against the deck's 0.20 dB (``make sizes`` and ``signoff run signoff/lna.toml``, 2026-12-24).
+   * - Z5
+     - The input ladder is fitted on the pair's pre-layout capacitance; with the stage-1 pair as extracted the schematic misses S11 at slow_hot and NF minus NFmin at typical and slow_hot.
+     - high
+     - None yet.
+     - Post-layout sparam and noise benches.
+     - Open.

@@ -82,7 +82,7 @@ The benches are in `blocks/bias/bench/`. Each is a plain ngspice deck that takes
 | `startup` | `settle_error_pct`, the reference current 20 us after a supply ramp from zero with no initial condition, against its operating point; `settle_us` | `startup`, at most 1%, for ramps of 1 us and 100 us at 1.08 and 1.32 V |
 | `stages` | stage currents against 3 mA, VDS minus VDSsat of M1N, M1P, M2 and M3, vcas | `stage_current` (10%), `headroom` (at least 50 mV), both at nine points and three supplies; `stage1_spread`, `stage2_spread` (3-sigma over 40 samples, printed) |
 
-`blocks/bias/bench/stages.sp` is written from the sizes file by `blocks/bias/bench/stages.tcl` (`make bias-netlist`), and signoff compares it with the one that `make netlists` builds. It holds the LNA's devices of both stages at DC, with the feeds and Rf in the kit's rhigh and rppd, in place of the ideal current sources and the fixed vcas of `sizing/design.sp`.
+`blocks/bias/bench/stages.sp` is written from the sizes file by `blocks/bias/bench/stages.tcl` (`make bias-netlist`), and signoff compares it with the one that `make netlists` builds. It holds the LNA's devices of both stages at DC, with the feeds and Rf in the kit's rhigh and rppd, in place of the ideal current sources and the fixed vcas of `sizing/design.sp`. It leaves out L2, L3 and R3, so M2's headroom and the stage-2 current read higher than in the LNA (114 mV at typical against 106 mV from the LNA's dc bench).
 
 The rows `output_current_nine`, `supply_current`, `startup`, `stage_current` and `headroom` are the project's own, and they bind like the specification's two. `stage1_spread` and `stage2_spread` are stretch rows, printed and never gating.
 
@@ -176,7 +176,7 @@ VDS minus VDSsat of each device in mV.
 
 Over 40 mismatch samples at typical, 27 C and 1.2 V the stage-1 current has a sigma of 4.13% and the stage-2 current 5.11% (`signoff sim blocks/bias/crossings.toml iout stages dc --corner typical --at vdd=1.08,1.2,1.32 --at temp=-40,27,85`). The LNA's own mirror devices set most of it: two 6 um by 0.13 um fingers of MD1 against fourteen of M1N for stage 1, and four 1.35 um by 0.13 um fingers against a hundred for stage 2. A diode large enough to halve them would draw more than the bias budget of 1.0 mA. The core adds its own mismatch to the reference, so the output currents spread with a sigma of 1.2% at typical. The block, both diodes and the stage-1 loop draw 0.72 to 0.84 mA in all.
 
-At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 0.99 V at ss and -40 C), so vcas sits lower than at 1.2 V. M2 still keeps at least 88 mV there. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
+At 1.08 V the vcas replica's PMOS source has less than its VSDsat (vcas is 0.99 V at ss and -40 C), so vcas sits lower than at 1.2 V. On this bench M2 still keeps at least 88 mV there, and in the LNA less. The sizing's bound holds vcas plus that VSDsat 50 mV under 1.2 V, and its report prints the margin at 1.08 V (-39 mV at slow_hot).
 
 ### Start-up
 

@@ -4,16 +4,18 @@ The LNA amplifies 2.4 to 5.4 GHz from a 50 ohm source into a 50 ohm load on a 1.
 
 The schematic is `blocks/lna/lna.sch`. `blocks/lna/schematic.tcl` writes it from the sizes file `blocks/lna/sizes.tcl`, which `make sizes` writes from the sizing, so no value on the sheet is typed by hand. The same script writes `blocks/lna/coupling.spice`, the coupling card of the drawn transformer, and xschem writes `blocks/lna/lna.spice` from the sheet with the kit's symbols. `make netlists` rebuilds all three under `build/netlists`, where signoff compares them with the committed copies, and `make lna-netlist` writes the committed copies. The layout is not drawn yet.
 
-On the schematic the design meets every binding row of the specification at the three corners, and the project's goals beside them (NF at most 4.0 dB, S11 at most -12 dB and S21 at least 12 dB at the worst corner). The closure study below records how the sizing got there. The post-layout rows stay open until the layout is drawn and extracted.
+On the schematic the design meets every binding row of the specification at the three corners, and the project's goals beside them (NF at most 4.0 dB, S11 at most -12 dB and S21 at least 12 dB at the worst corner). The closure study below records how the sizing got there. The post-layout rows stay open until the layout is drawn and extracted. The schematic's RF devices carry the kit's pre-layout estimate of their capacitance (pre_layout=1), and the input ladder is fitted on it. The stage-1 pair as extracted has less gate capacitance, and with it in place of M1N and M1P the schematic misses S11 at slow_hot and NF minus NFmin at typical and slow_hot.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| `vdd` | supply | 1.2 V |
-| `vss` | ground | |
+| `vdd` | supply | 1.2 V, ideal at the pin. The cell has no decoupling |
+| `vss` | ground | ground, to which `in` and `out` are referred |
 | `in` | input | RF input, 50 ohm. L1 holds it at ground for DC |
 | `out` | output | RF output into 50 ohm, through the output MIM |
+
+Every figure holds with an ideal supply and ground at the cell's pins. The cell has no decoupling of its own. A supply lead with the inductance of a bond wire and only a small capacitor at the cell makes the amplifier oscillate, and so does inductance between `vss` and the ground of the ports.
 
 ## Circuit
 
